@@ -1,0 +1,51 @@
+# Quadrature clock IP
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists symbols dev test loop-full plots clean
+
+all: netlists dev
+
+netlists: $(CELL_NETLISTS)
+
+build/xschem/%.spice: cells/%.sch | build/xschem
+	$(XSCHEM) -o build/xschem $<
+	@test -s $@
+
+build/xschem:
+	mkdir -p $@ $(HOME)/.xschem
+
+# Regenerate the committed symbols from the schematics' pins
+symbols: | build/xschem
+	for cell in $(CELLS); do \
+	  xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    --command 'xschem make_symbol; xschem exit closewindow' cells/$$cell.sch || exit 1; \
+	done
+
+# Header and netlist of the typical corner for runs outside signoff
+dev: netlists
+	$(PYTHON) benches/spice.py dev-header typ
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+loop-full: dev
+	$(PYTHON) benches/characterise.py loop-full
+
+# Plots from the typical corner's blocks and loop runs of 'signoff sim'
+SIM := build/signoff/quadclock.sim
+plots:
+	$(PYTHON) benches/plots.py $(SIM).blocks/spec/blocks/typ/command.log \
+	  $(SIM).loop/spec/loop/typ/typ/settle/settle.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Oscillator characterisation and closed-loop runs"""
+
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+import spice
+import vco
+
+ROOT = spice.ROOT
+REF_PERIOD = 5e-9
+F_TARGET = 6.4e9
+FIT_POINTS = (0.3, 0.575, 0.85)
+SETTLE_STOP = 1.2e-6
+PHASE_STEP = 500e-12
+SMALL_ERROR = 100e-12
+LOCK_CYCLES = 20
+COUNT_CYCLES = 10
+CYCLES_WAVES = ["ref", "fb", "tank0", "tank2", "idd", "zero", "cp_out", "vtune", "probe"]
+SETTLE_WAVES = ["ref", "fb", "vtune", "up", "dn"]
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def work_dir(name):
+    base = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "characterise"
+    return Path(base) / os.environ.get("SIGNOFF_CORNER", "typ") / name
+
+
+def child_cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def band_bits(band):
+    return {f"bit{bit}": (band >> bit) & 1 for bit in range(4)}
+
+
+# Oscillator fit
+
+def band_curve(band):
+    """Frequency of one band at the fit points, from the oscillator bench."""
+    def one(vt):
+        data = vco.transient(f"fit_b{band}_v{vt}", band, vt, 10e-9)
+        return vco.frequency(data, 6e-9, 10e-9)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        values = list(pool.map(one, FIT_POINTS))
+    for vt, value in zip(FIT_POINTS, values):
+        print(f"band {band} vtune {vt:.3f} V: {value / 1e9:.4f} GHz", flush=True)
+    return np.array(values)
+
+
+def fit_preset_band():
+    """Band whose curve crosses the target nearest mid range, and its quadratic fit."""
+    band = 8
+    tried = {}
+    for _ in range(4):
+        freqs = band_curve(band)
+        tried[band] = freqs
+        if freqs[0] <= F_TARGET <= freqs[-1]:
+            break
+        step = (freqs[-1] - freqs[0]) / 0.55 * 0.3
+        move = 1 if F_TARGET > freqs[-1] else -1
+        band = min(15, max(0, band + move))
+        if band in tried:
+            break
+    freqs = tried[band]
+    if not (freqs[0] <= F_TARGET <= freqs[-1]):
+        raise measure.MeasurementError(f"no band reaches {F_TARGET / 1e9} GHz within the fit points")
+    if not np.all(np.diff(freqs) > 0):
+        raise measure.MeasurementError(f"band {band} tuning curve is not rising: {freqs}")
+    v0 = FIT_POINTS[1]
+    k2, k1, f0 = np.polyfit(np.array(FIT_POINTS) - v0, freqs, 2)
+    roots = np.roots([k2, k1, f0 - F_TARGET]) + v0
+    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and 0.3 <= r.real <= 0.85]
+    if not roots:
+        raise measure.MeasurementError("fitted curve misses the target inside 0.3 to 0.85 V")
+    return dict(band=band, f0=f0, k1=k1, k2=k2, v0=v0, vlock=roots[0])
+
+
+def filter_capacitance():
+    """Capacitance of each filter node to vss, from the filter's netlist (MIM area only)."""
+    text = (ROOT / "build" / "xschem" / "lf.spice").read_text()
+    caps = {}
+    for line in text.splitlines():
+        match = re.match(r"XC\S*\s+(\S+)\s+vss\s+cap_cmim\s+w=(\S+)\s+l=(\S+)\s+m=(\d+)", line)
+        if match:
+            node, w, l, m = match.group(1), float(match.group(2)), float(match.group(3)), int(match.group(4))
+            caps[node] = caps.get(node, 0.0) + 1.5e-3 * (w * 1e6) * (l * 1e6) * m * 1e-12
+    if set(caps) != {"zero", "cp_out", "vtune"}:
+        raise measure.MeasurementError(f"unexpected filter capacitors: {sorted(caps)}")
+    return caps
+
+
+# Settling run, behavioural oscillator and divider
+
+def settling_run(fit, phase_error=PHASE_STEP, tstop=SETTLE_STOP, name="settle"):
+    tref = 1e-9
+    params = dict(f0=fit["f0"], k1=fit["k1"], k2=fit["k2"], v0=fit["v0"], vt0=fit["vlock"],
+                  cvtune=fit.get("cvtune", 100e-15), tref=tref, tstop=tstop,
+                  phi0=-(tref + phase_error) / REF_PERIOD)
+    body = (ROOT / "benches" / "loop_settle.cir").read_text()
+    folder = work_dir(name)
+    spice.run(folder, name, spice.deck_text("settling run, behavioural oscillator", body, params))
+    return spice.read_wrdata(folder / "settle.txt", [f"v({w})" for w in SETTLE_WAVES])
+
+
+def detector_errors(t, ref, fb, vdd):
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    return ref_edges, measure.edge_offsets_ps(ref_edges, fb_edges)
+
+
+# Reference cycles on transistors alone
+
+def reference_pwl(edges, vdd, stop):
+    """PWL text of a reference with 50 ps edges rising at the given times, high for 2.5 ns."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + 2.5e-9, vdd), (edge + 2.55e-9, 0.0)]
+    if points[-1][0] < stop:
+        points.append((stop, 0.0))
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def cycles_run(name, fit, edges, tstop, vdd):
+    params = dict(vt0=fit["vlock"], tstop=tstop, tmax=3e-12, kick=3e-3, qp=1 / F_TARGET / 4)
+    params.update(band_bits(fit["band"]))
+    body = (ROOT / "benches" / "loop_cycles.cir").read_text()
+    body = body.replace("{ref_pwl}", reference_pwl(edges, vdd, tstop))
+    folder = work_dir(name)
+    start = time.time()
+    spice.run(folder, name, spice.deck_text("reference cycles on transistors", body, params,
+                                            ["netlists/qvco.spice", "netlists/divider.spice",
+                                             "netlists/quadclock.spice"]))
+    print(f"# {name}: {time.time() - start:.0f} s, {tstop * 1e9:.1f} ns", flush=True)
+    names = ["v(ref_in)", "v(xq.fb)", "v(xq.tank0)", "v(xq.tank2)", "i(vdd)", "v(xq.xlf.zero)",
+             "v(xq.cp_out)", "v(xq.vtune)", "v(probe)"]
+    data = spice.read_wrdata(folder / "cycles.txt", names)
+    return {key: data[column] for key, column in zip(["time"] + CYCLES_WAVES, ["time"] + names)}
+
+
+def filter_charge(data, caps, before, after, span=0.4e-9):
+    """Charge the pump put on the filter between two quiet windows."""
+    t = data["time"]
+    total = 0.0
+    for node, cap in caps.items():
+        v_before = np.mean(data[node][(t >= before - span) & (t <= before)])
+        v_after = np.mean(data[node][(t >= after) & (t <= after + span)])
+        total += cap * (v_after - v_before)
+    return total
+
+
+def feedback_edges(data, vdd):
+    return measure.crossings(data["time"], data["fb"], vdd / 2, "rise")
+
+
+def start_in_lock(fit, vdd, prefix, tries=3):
+    """Reference edges that meet the first two feedback edges of the transistor deck.
+
+    The divider leaves reset with an arbitrary count, so its first edge is met by a reference
+    edge with no error and the count starts at the second. Two short runs find them; each is
+    identical to the main run up to the time it stops. The preset tuning voltage is corrected
+    from the oscillator frequency that the second run reads, because the fit comes from the
+    oscillator bench and not from this deck.
+    """
+    for attempt in range(tries):
+        first = cycles_run(f"{prefix}_probe_a{attempt}", fit, [], 4e-9, vdd)
+        edges = feedback_edges(first, vdd)
+        if len(edges) == 0:
+            raise measure.MeasurementError("no feedback edge in the first 4 ns")
+        delay = measure.crossings(first["time"], first["probe"], vdd / 2, "rise")[0] - 1e-9
+        startup_edge = edges[0] - delay
+        second = cycles_run(f"{prefix}_probe_b{attempt}", fit, [startup_edge],
+                            edges[0] + 1.3 * REF_PERIOD, vdd)
+        later = feedback_edges(second, vdd)
+        later = later[later > edges[0] + 0.5 * REF_PERIOD]
+        if len(later) == 0:
+            raise measure.MeasurementError("no second feedback edge")
+        osc = measure.frequency(second["time"], second["tank0"] - second["tank2"], 0.0,
+                                later[0] - 2e-9, later[0])
+        print(f"vtune {fit['vlock']:.4f} V: feedback edges {edges[0] * 1e9:.3f} and "
+              f"{later[0] * 1e9:.3f} ns, reference buffer {delay * 1e12:.1f} ps, oscillator "
+              f"{osc / 1e9:.4f} GHz before the count", flush=True)
+        if abs(osc / F_TARGET - 1) < 1.5e-3:
+            return startup_edge, later[0] - delay
+        slope = fit["k1"] + 2 * fit["k2"] * (fit["vlock"] - fit["v0"])
+        fit["vlock"] = float(np.clip(fit["vlock"] + (F_TARGET - osc) / slope, 0.2, 1.0))
+    raise measure.MeasurementError(f"oscillator not preset within 0.15 % after {tries} tries")
+
+
+def transistor_cycles(fit, vdd):
+    """Ten reference cycles on transistors, started in lock with a small lead, then a lag."""
+    startup_edge, grid = start_in_lock(fit, vdd, "cycles")
+    edges = [startup_edge] + [grid - SMALL_ERROR + k * REF_PERIOD for k in range(COUNT_CYCLES + 1)]
+    edges.append(grid + (COUNT_CYCLES + 1) * REF_PERIOD + 3 * SMALL_ERROR)
+    data = cycles_run("cycles", fit, edges, edges[-1] + 2e-9, vdd)
+
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")[1:]
+    if len(ref_edges) != COUNT_CYCLES + 2:
+        raise measure.MeasurementError(f"{len(ref_edges)} reference edges, expected {COUNT_CYCLES + 2}")
+    osc_edges = measure.crossings(t, data["tank0"] - data["tank2"], 0.0, "rise")
+    counts = measure.period_counts(ref_edges[:COUNT_CYCLES + 1], osc_edges)
+    offsets = measure.edge_offsets_ps(ref_edges, feedback_edges(data, vdd))
+    print(f"counts {counts.tolist()}", flush=True)
+    print(f"detector errors (ps) {np.round(offsets, 1).tolist()}", flush=True)
+
+    caps = filter_capacitance()
+    caps["vtune"] += fit.get("cvtune", 0.0)
+    lead = filter_charge(data, caps, ref_edges[0] - 0.3e-9, ref_edges[0] + 1.2e-9)
+    lag = filter_charge(data, caps, ref_edges[-1] - 0.3e-9, ref_edges[-1] + 1.2e-9)
+    print(f"pump charge after the lead {lead * 1e15:.2f} fC, after the lag {lag * 1e15:.2f} fC", flush=True)
+
+    power = measure.mean_power_w(t, data["idd"], vdd, ref_edges[COUNT_CYCLES - 5], ref_edges[COUNT_CYCLES])
+    count_error = int(np.max(np.abs(counts - 32)))
+    correct = int(offsets[0] > 0 > offsets[-1] and lead > 0 > lag)
+    return count_error, correct, power, data
+
+
+# Benches
+
+def blocks():
+    vco.main(["tune", "cap"])
+
+
+def loop():
+    vdd = float(spice.corner_value("vdd"))
+    print("fitting the preset band", flush=True)
+    fit = fit_preset_band()
+    print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V, "
+          f"gain {fit['k1'] / 1e6:.1f} MHz/V at {fit['v0']} V", flush=True)
+
+    print("settling run (detector, pump and filter on transistors, oscillator and divider "
+          "behavioural) and ten reference cycles on transistors, started in lock", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, fit)
+        cycles = pool.submit(transistor_cycles, dict(fit), vdd)
+        data = settling.result()
+        count_error, correct, power, _ = cycles.result()
+    ref_edges, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
+    figure("lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
+    figure("settle_start_error_ps", offsets[0])
+    figure("count_error", count_error)
+    figure("correction_sign", correct)
+    figure("power_mw", power * 1e3)
+
+
+def loop_full():
+    """The whole transistor deck from the 500 ps phase error until it settles."""
+    vdd = float(spice.corner_value("vdd"))
+    fit = fit_preset_band()
+    start_cpu = child_cpu_minutes()
+    startup_edge, grid = start_in_lock(fit, vdd, "full")
+    cycles = int(SETTLE_STOP / REF_PERIOD)
+    edges = [startup_edge] + [grid - PHASE_STEP + k * REF_PERIOD for k in range(cycles)]
+    data = cycles_run("full", fit, edges, edges[-1] + 1e-9, vdd)
+    cpu = child_cpu_minutes() - start_cpu
+    ref_edges, offsets = detector_errors(data["time"], data["ref"], data["fb"], vdd)
+    figure("full_lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
+    figure("full_cpu_minutes", cpu)
+
+
+if __name__ == "__main__":
+    commands = {"blocks": blocks, "loop": loop, "loop-full": loop_full}
+    if len(sys.argv) != 2 or sys.argv[1] not in commands:
+        sys.exit(f"usage: characterise.py {{{','.join(commands)}}}")
+    try:
+        commands[sys.argv[1]]()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Divider chain and TSPC testbenches"""
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice
+
+ROOT = spice.ROOT
+CORNER = os.environ.get("SIGNOFF_CORNER", "typ")
+WORK = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "div") / CORNER
+N = 32
+
+
+def metered_divider(folder):
+    """Copy of the divider netlist with a supply port per stage, so each stage's current can be read."""
+    text = (ROOT / "netlists" / "divider.spice").read_text()
+    stages = []
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] in ("cml_div2", "cml2cmos", "tspc_div8"):
+            words[-3] = f"vdd_{words[0]}"
+            stages.append(words[0])
+            line = " ".join(words)
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    text = re.sub(r"^(\.subckt divider .*)$", lambda m: m.group(1) + " " + " ".join(f"vdd_{s}" for s in stages),
+                  text, count=1, flags=re.M)
+    path = Path(folder) / "divider_metered.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def chain(name, fin, amp):
+    folder = WORK / name
+    netlist = metered_divider(folder)
+    body = (ROOT / "benches" / "div_chain.cir").read_text()
+    body = f'.include "{netlist}"\n' + body
+    params = dict(fin=fin, amp=amp, rsource=50, tstop=2e-9 + 4 * N / fin)
+    start = time.time()
+    figures = spice.run(folder, name, spice.deck_text(f"divider chain at {fin / 1e9:g} GHz", body, params))
+    print(f"# {name}: {time.time() - start:.0f} s", flush=True)
+    cycles = [figures.get("cycles_a", 0), figures.get("cycles_b", 0)]
+    vdd = float(spice.corner_value("vdd"))
+    swing = figures.get("fb_high_v", 0) > 0.9 * vdd and figures.get("fb_low_v", vdd) < 0.1 * vdd
+    figures["ok"] = int(swing and all(abs(c - N) < 0.1 for c in cycles))
+    return figures
+
+
+def tspc_div2():
+    folder = WORK / "tspc2"
+    body = (ROOT / "benches" / "div_tspc2.cir").read_text()
+    start = time.time()
+    figures = spice.run(folder, "tspc2", spice.deck_text("tspc_div2 at 200 MHz", body))
+    print(f"# tspc2: {time.time() - start:.0f} s", flush=True)
+    vdd = float(spice.corner_value("vdd"))
+    swing = figures.get("out_high_v", 0) > 0.9 * vdd and figures.get("out_low_v", vdd) < 0.1 * vdd
+    figures["ok"] = int(swing and abs(figures.get("f_div2_mhz", 0) - 100) < 0.1)
+    return figures
+
+
+def main():
+    # nominal drive: division, load and currents
+    print(f"# chain at 6.4 GHz, 0.35 V per side, corner {CORNER}", flush=True)
+    nominal = chain("chain", 6.4e9, 0.35)
+    print(f"div_ok = {nominal['ok']}")
+    cycles = (nominal["cycles_a"] + nominal["cycles_b"]) / 2
+    print(f"f_fb_mhz = {6.4e3 / cycles:.3f}")
+    for stage in ("d1", "twin", "d2", "cc", "d8"):
+        print(f"i_{stage}_ma = {nominal[f'i_{stage}_ma']:.3f}")
+    caps = [nominal[f"tank{k}_cap_ff"] for k in range(4)]
+    for k, cap in enumerate(caps):
+        print(f"tank{k}_cap_ff = {cap:.3f}")
+    print(f"div_cap_ff_min = {min(caps):.3f}")
+    print(f"div_cap_ff_max = {max(caps):.3f}")
+
+    # frequency range at the least amplitude
+    results = {}
+    for label, fin in (("fmin", 4.9e9), ("fnom", 6.4e9), ("fmax", 8.2e9)):
+        print(f"# chain at {fin / 1e9:g} GHz, 0.25 V per side", flush=True)
+        try:
+            results[label] = chain(f"chain_{label}", fin, 0.25)["ok"]
+        except spice.SimulationError as error:
+            # A stalled divider leaves the edge measurements empty, which ngspice reports as errors
+            print(f"# chain_{label} did not divide: {str(error).splitlines()[0]}", flush=True)
+            results[label] = 0
+    print(f"div_fmin_ok = {results['fmin']}")
+    print(f"div_fnom_ok = {results['fnom']}")
+    print(f"div_fmax_ok = {results['fmax']}")
+
+    # reference halving
+    print("# tspc_div2 at 200 MHz", flush=True)
+    half = tspc_div2()
+    print(f"div2_ok = {half['ok']}")
+    print(f"f_div2_mhz = {half['f_div2_mhz']:.3f}")
+    print(f"i_div2_ua = {half['i_div2_ua']:.2f}")
+
+
+if __name__ == "__main__":
+    main()

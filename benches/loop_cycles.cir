@@ -1,0 +1,51 @@
+* supplies: the IP on vdd, bench gates on vddb
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* reference through a kit buffer, 50 ps edges at the times the bench sets
+vref ref_src 0 pwl({ref_pwl})
+xrefbuf ref_in ref_src vddb 0 sg13g2_buf_1
+
+* the same buffer on its own, to read its delay
+vprobe probe_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+xprobebuf probe probe_src vddb 0 sg13g2_buf_1
+
+xq ref_in clk0_p clk0_n clk90_p clk90_n clk_ctl clk_fbd band0 band1 band2 band3
++ en vt_lo vt_mid vt_hi lock_smp vdd 0 quadclock
+
+* PHY load
+cl0p clk0_p 0 150f
+cl0n clk0_n 0 150f
+cl90p clk90_p 0 150f
+cl90n clk90_n 0 150f
+
+* controller pins, held; its inputs as kit gate loads
+vband0 band0 0 {bit0*vdd}
+vband1 band1 0 {bit1*vdd}
+vband2 band2 0 {bit2*vdd}
+vband3 band3 0 {bit3*vdd}
+ven en 0 {vdd}
+xl1 l1 vt_lo vddb 0 sg13g2_buf_1
+xl2 l2 vt_mid vddb 0 sg13g2_buf_1
+xl3 l3 vt_hi vddb 0 sg13g2_buf_1
+xl4 l4 lock_smp vddb 0 sg13g2_buf_1
+xl5 l5 clk_ctl vddb 0 sg13g2_buf_1
+xl6 l6 clk_fbd vddb 0 sg13g2_buf_1
+
+* start-up kicks in the +90 degree pattern, 30 ps each
+ikick0 0 xq.tank0 pwl(0 0 1p 0 11p {kick} 41p {kick} 51p 0)
+ikick1 0 xq.tank1 pwl(0 0 {1p+qp} 0 {11p+qp} {kick} {41p+qp} {kick} {51p+qp} 0)
+ikick2 0 xq.tank2 pwl(0 0 {1p+2*qp} 0 {11p+2*qp} {kick} {41p+2*qp} {kick} {51p+2*qp} 0)
+ikick3 0 xq.tank3 pwl(0 0 {1p+3*qp} 0 {11p+3*qp} {kick} {41p+3*qp} {kick} {51p+3*qp} 0)
+
+.ic v(xq.vtune)={vt0} v(xq.cp_out)={vt0} v(xq.xlf.zero)={vt0}
+.csparam tstop={tstop}
+.csparam tmax={tmax}
+* The kit's RF varactor model stalls trap integration at the default reltol
+.option method=trap reltol=5e-4
+
+.control
+set num_threads=1
+tran $&tmax $&tstop 0 $&tmax
+wrdata cycles.txt v(ref_in) v(xq.fb) v(xq.tank0) v(xq.tank2) i(vdd) v(xq.xlf.zero) v(xq.cp_out) v(xq.vtune) v(probe)
+.endc

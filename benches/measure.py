@@ -1,0 +1,242 @@
+"""Waveform measurements"""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform or edge list that cannot give the figure asked for."""
+
+
+def _array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasurementError(f"{name} is not numeric ({exc})") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size == 0:
+        raise MeasurementError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise MeasurementError(f"{name} is not finite: {number}")
+    return number
+
+
+def _waveform(t, *signals):
+    time = _array(t, "time")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least 2 samples")
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise MeasurementError("time does not increase")
+    columns = []
+    for index, signal in enumerate(signals):
+        column = _array(signal, f"signal {index + 1}")
+        if column.size != time.size:
+            raise MeasurementError(f"signal {index + 1} has {column.size} samples, time has {time.size}")
+        columns.append(column)
+    return (time, *columns)
+
+
+def _edges(edges, name):
+    times = _array(edges, name)
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError(f"{name} are not in strictly increasing order")
+    return times
+
+
+def _bounds(start, stop):
+    start = None if start is None else _number(start, "start")
+    stop = None if stop is None else _number(stop, "stop")
+    if start is not None and stop is not None and start >= stop:
+        raise MeasurementError(f"window start {start:g} s is not before its stop {stop:g} s")
+    return start, stop
+
+
+def _inside(times, start, stop):
+    start, stop = _bounds(start, stop)
+    keep = np.ones(times.size, dtype=bool)
+    if start is not None:
+        keep &= times >= start
+    if stop is not None:
+        keep &= times <= stop
+    return keep
+
+
+def _integral(t, y, start, stop):
+    start, stop = _bounds(_number(start, "start"), _number(stop, "stop"))
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s runs outside the waveform "
+                               f"({t[0]:g} to {t[-1]:g} s)")
+    if np.count_nonzero((t >= start) & (t <= stop)) < 2:
+        raise MeasurementError(f"window {start:g} to {stop:g} s holds fewer than 2 samples")
+
+    # interpolate the window ends so the integral covers exactly start to stop
+    interior = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[interior], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[interior], [np.interp(stop, t, y)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level upward ("rise") or downward ("fall"), linearly interpolated."""
+    if not isinstance(edge, str) or edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _waveform(t, v)
+    level = _number(level, "level")
+
+    # a sample exactly on the level counts as above it, so a touch gives one rise and one fall
+    above = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    before, after = v[index], v[index + 1]
+    return t[index] + (level - before) / (after - before) * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, start=None, stop=None):
+    """Mean frequency in Hz from the rising crossings in the window."""
+    edges = crossings(t, v, level)
+    edges = edges[_inside(edges, start, stop)]
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} rising crossings in the window, at least 3 needed")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def period_counts(t_edges_ref, t_edges_osc):
+    """Oscillator edges inside each reference period, as an int array."""
+    reference = _edges(t_edges_ref, "reference edges")
+    oscillator = _edges(t_edges_osc, "oscillator edges")
+    if reference.size < 2:
+        raise MeasurementError("at least 2 reference edges are needed for one period")
+
+    # count each period as [edge k, edge k+1) so an edge on a reference edge counts once
+    first = np.searchsorted(oscillator, reference[:-1], side="left")
+    last = np.searchsorted(oscillator, reference[1:], side="left")
+    return (last - first).astype(int)
+
+
+def phase_lag_deg(t, a, b, level_a, level_b, start=None):
+    """Mean delay of b's rising crossings after a's, in degrees of a's period, in [0, 360)."""
+    edges_a = crossings(t, a, level_a)
+    edges_b = crossings(t, b, level_b)
+    edges_a = edges_a[_inside(edges_a, start, None)]
+    if edges_a.size < 3:
+        raise MeasurementError(f"{edges_a.size} rising crossings of a in the window, at least 3 needed")
+    period = (edges_a[-1] - edges_a[0]) / (edges_a.size - 1)
+
+    # pair each b crossing with the last a crossing at or before it
+    edges_b = edges_b[edges_b >= edges_a[0]]
+    if edges_b.size == 0:
+        raise MeasurementError("no rising crossing of b follows one of a")
+    index = np.searchsorted(edges_a, edges_b, side="right") - 1
+    angles = 2 * np.pi * (edges_b - edges_a[index]) / period
+
+    # average on the circle so lags either side of 0 do not average to 180
+    mean = np.mean(np.exp(1j * angles))
+    if abs(mean) < 0.5:
+        raise MeasurementError(f"b holds no steady phase to a (mean vector length {abs(mean):.2f})")
+    lag = float(np.degrees(np.angle(mean)) % 360.0)
+    return 0.0 if lag >= 360.0 else lag
+
+
+def quadrature_error_deg(lag_deg):
+    """Departure of a lag from +90 degrees, as a magnitude in [0, 180]."""
+    lag = _number(lag_deg, "lag")
+    return abs((lag - 90.0 + 180.0) % 360.0 - 180.0)
+
+
+def edge_offsets_ps(ref_edges, fb_edges):
+    """Signed time in ps from each reference edge to the nearest feedback edge (late is positive)."""
+    reference = _edges(ref_edges, "reference edges")
+    feedback = _edges(fb_edges, "feedback edges")
+    if reference.size < 2:
+        raise MeasurementError("at least 2 reference edges are needed for the reference period")
+    period = (reference[-1] - reference[0]) / (reference.size - 1)
+
+    # take the nearer of the feedback edges either side of each reference edge
+    after = np.clip(np.searchsorted(feedback, reference), 0, feedback.size - 1)
+    before = np.clip(after - 1, 0, None)
+    late = feedback[after] - reference
+    early = feedback[before] - reference
+    offsets = np.where(np.abs(early) < np.abs(late), early, late)
+
+    # refuse half a period or more, where the sign of the offset is ambiguous
+    far = np.abs(offsets) >= period / 2
+    if np.any(far):
+        raise MeasurementError(f"{np.count_nonzero(far)} reference edges have no feedback edge "
+                               f"within half a period ({period / 2:g} s)")
+    return offsets * 1e12
+
+
+def worst_magnitude(values):
+    """The largest magnitude among the values."""
+    return float(np.max(np.abs(_array(values, "values"))))
+
+
+def worst_by(values, key):
+    """The value whose key is largest (the first one on a tie)."""
+    try:
+        values = list(values)
+    except TypeError:
+        raise MeasurementError(f"values are not a sequence: {values!r}") from None
+    if not values:
+        raise MeasurementError("values are empty")
+    keys = _array([key(value) for value in values], "keys")
+    return values[int(np.argmax(keys))]
+
+
+def amplitude(t, v, start=None, stop=None):
+    """Half the peak-to-peak of v in the window."""
+    t, v = _waveform(t, v)
+    window = v[_inside(t, start, stop)]
+    if window.size < 2:
+        raise MeasurementError(f"the window holds {window.size} samples, at least 2 needed")
+    return float((window.max() - window.min()) / 2)
+
+
+def mean_power_w(t, current, volts, start, stop):
+    """Mean power drawn from a supply whose branch current is negative when it delivers."""
+    if np.ndim(volts) == 0:
+        t, current = _waveform(t, current)
+        supply = np.full(t.size, _number(volts, "volts"))
+    else:
+        t, current, supply = _waveform(t, current, volts)
+    start, stop = _bounds(_number(start, "start"), _number(stop, "stop"))
+    return -_integral(t, supply * current, start, stop) / (stop - start)
+
+
+def net_charge(t, current, start, stop):
+    """Trapezoidal integral of current over the window, in coulombs."""
+    t, current = _waveform(t, current)
+    return _integral(t, current, start, stop)
+
+
+def band_overlap(f_low, f_high):
+    """Least overlap of adjacent bands, as a fraction of the step between their centres."""
+    low = _array(f_low, "f_low")
+    high = _array(f_high, "f_high")
+    if low.size != high.size:
+        raise MeasurementError(f"{low.size} band bottoms but {high.size} band tops")
+    if low.size < 2:
+        raise MeasurementError("at least 2 bands are needed for an overlap")
+    empty = np.flatnonzero(high <= low)
+    if empty.size:
+        raise MeasurementError(f"bands {empty.tolist()} have f_high <= f_low")
+
+    # take the step as a magnitude because frequency falls as the code adds capacitance
+    centre = (low + high) / 2
+    step = np.diff(centre)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise MeasurementError("band centres do not move one way with the code")
+    overlap = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    return float(np.min(overlap / np.abs(step)))

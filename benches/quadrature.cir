@@ -1,0 +1,46 @@
+* supply, ramped from 0 in the supply start
+vdd vdd 0 pwl(0 {vdd*(1-supply_ramp)} 2n {vdd})
+
+* enable from the controller, 50 ps edge, late in the tail start
+ven en_src 0 pwl(0 {vdd*(1-tail_start)} 1n {vdd*(1-tail_start)} 1.05n {vdd})
+xenbuf en en_src vdd 0 sg13g2_buf_1
+
+* tuning voltage held at mid range, band code as CMOS levels
+vtune vtune 0 0.575
+vband0 band0 0 {bit0*vdd}
+vband1 band1 0 {bit1*vdd}
+vband2 band2 0 {bit2*vdd}
+vband3 band3 0 {bit3*vdd}
+
+xvco tank0 tank1 tank2 tank3 vtune band0 band1 band2 band3 vvar vring vbn vtail vdd 0 qvco
+xdiv tank0 tank1 tank2 tank3 fb iref_d1 iref_d2 iref_twin iref_cc vdd 0 divider
+xbuf0 tank0 tank2 clk0_p clk0_n iref_b0 vdd 0 cml_buffer
+xbuf90 tank1 tank3 clk90_p clk90_n iref_b1 vdd 0 cml_buffer
+xbias en iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
++ vvar vring vbn vtail vdd 0 bias
+
+* pump input in place of the pump, and the feedback into a kit gate
+xcpload iref_cp iref_cp 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xfbload fbl fb vdd 0 sg13g2_buf_1
+
+* PHY load
+cl0p clk0_p 0 150f
+cl0n clk0_n 0 150f
+cl90p clk90_p 0 150f
+cl90n clk90_n 0 150f
+
+* start-up kicks, one 30 ps current pulse per tank, delayed to set the pattern
+ikick0 0 tank0 pwl(0 0 {delay0} 0 {delay0+10p} {sign0*kick} {delay0+40p} {sign0*kick} {delay0+50p} 0)
+ikick1 0 tank1 pwl(0 0 {delay1} 0 {delay1+10p} {sign1*kick} {delay1+40p} {sign1*kick} {delay1+50p} 0)
+ikick2 0 tank2 pwl(0 0 {delay2} 0 {delay2+10p} {sign2*kick} {delay2+40p} {sign2*kick} {delay2+50p} 0)
+ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*kick} {delay3+50p} 0)
+
+.csparam tstop={tstop}
+* The kit's RF varactor model stalls trap integration at the default reltol
+.option method=trap reltol=5e-4
+
+.control
+set num_threads=1
+tran 2p $&tstop 0 2p
+wrdata quadrature.txt v(clk0_p) v(clk0_n) v(clk90_p) v(clk90_n) v(tank0) v(tank1) v(tank2) v(tank3)
+.endc

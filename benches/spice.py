@@ -1,0 +1,150 @@
+"""ngspice runs of the project's benches"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# Corner settings for runs outside signoff; signoff writes its own header
+CORNERS = {
+    "typ": dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=1.2, temp=25, coil_q=11),
+    "slow": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.14, temp=125, coil_q=10),
+    "fast": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.26, temp=-40, coil_q=12),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+ERROR = re.compile(r"^(Error|.*\berror\b.*:|.*[Ff]atal)|could not find|doAnalyses: TRAN:|timestep too small", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def dev_dir(corner):
+    return ROOT / "build" / "dev" / corner
+
+
+def header_path():
+    """Corner header: signoff's when set, else the development copy."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"])
+    path = dev_dir(os.environ.get("SIGNOFF_CORNER", "typ")) / "header.spice"
+    if not path.exists():
+        raise SimulationError(f"no corner header: run 'make dev' or set SIGNOFF_HEADER ({path})")
+    return path
+
+
+def netlist_path():
+    """Leaf cell netlists: signoff's when set, else the development copy."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    path = dev_dir(os.environ.get("SIGNOFF_CORNER", "typ")) / "cells.spice"
+    if not path.exists():
+        raise SimulationError(f"no cell netlist: run 'make dev' or set SIGNOFF_NETLIST ({path})")
+    return path
+
+
+def corner_value(name):
+    """A corner setting from signoff's environment, else from the table above."""
+    corner = os.environ.get("SIGNOFF_CORNER", "typ")
+    env = os.environ.get("SIGNOFF_" + name.upper())
+    if env not in (None, ""):
+        return env
+    return CORNERS[corner][name]
+
+
+def write_dev_header(corner):
+    settings = CORNERS[corner]
+    folder = dev_dir(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [
+        f"* {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{settings['process']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{settings['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{settings['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{settings['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{settings['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{settings['process']}",
+        ".option seed=1",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']}",
+        f".param coil_q={settings['coil_q']}",
+    ]
+    (folder / "header.spice").write_text("\n".join(lines) + "\n")
+    cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    (folder / "cells.spice").write_text("".join(f'.include "{c}"\n' for c in cells))
+
+
+def write_spiceinit(folder):
+    lines = [f"osdi '{KIT}/libs.tech/ngspice/osdi/{name}'" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck_text(title, body, params=None, includes=()):
+    """A whole deck: corner header, leaf cells, kit gates, coil, then the bench body."""
+    lines = [f"* {title}", f'.include "{header_path()}"', f'.include "{netlist_path()}"',
+             f'.include "{STDCELLS}"', f'.include "{ROOT}/models/coil.spice"']
+    lines += [f'.include "{ROOT}/{name}"' for name in includes]
+    for key, value in (params or {}).items():
+        lines.append(f".param {key}={value}")
+    lines.append(body.replace("{root}", str(ROOT)))
+    if not lines[-1].rstrip().endswith(".end"):
+        lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text, timeout_steps=None):
+    """Run one deck in its own folder; returns the figures it printed as 'name = number'."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    if proc.returncode != 0 or ERROR.search(log):
+        tail = "\n".join(log.splitlines()[-15:])
+        raise SimulationError(f"{deck} failed (exit {proc.returncode}):\n{tail}")
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: time first, then one column per name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"unreadable waveform file {path}: {exc}") from exc
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    columns = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "dev-header":
+        write_dev_header(sys.argv[2])
+    else:
+        sys.exit("usage: spice.py dev-header CORNER")

@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""Oscillator testbenches"""
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+import spice
+
+BIAS = dict(vtail=0.48, vbn=0.8, vvar=1.0, vring=1.0)
+TUNE_POINTS = (0.3, 0.575, 0.85)
+PERIOD = 1 / 6.4e9
+WAVES = ["tank0", "tank1", "tank2", "tank3", "end0", "end1", "end2", "end3", "tail", "idd"]
+KICK = 3e-3
+
+
+def work_dir(name):
+    base = os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "work" / "vco"
+    return Path(base) / os.environ.get("SIGNOFF_CORNER", "typ") / name
+
+
+def band_bits(band):
+    return {f"bit{bit}": (band >> bit) & 1 for bit in range(4)}
+
+
+def kicks(pattern):
+    """Delays and signs of the four tank kicks for a start pattern."""
+    if pattern == "+90":
+        steps, signs = [0, 1, 2, 3], [1, 1, 1, 1]
+    elif pattern == "-90":
+        steps, signs = [0, 3, 2, 1], [1, 1, 1, 1]
+    elif pattern == "antiphase":
+        steps, signs = [0, 0, 0, 0], [1, -1, 1, -1]
+    else:
+        steps, signs = [0, 0, 0, 0], [0, 0, 0, 0]
+    params = {}
+    for tank in range(4):
+        params[f"delay{tank}"] = 1e-12 + steps[tank] * PERIOD / 4
+        params[f"sign{tank}"] = signs[tank]
+    return params
+
+
+def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0):
+    params = dict(BIAS, vt=vt, tstep=2.5e-12, tstop=tstop, tramp=2e-9, kick=KICK,
+                  supply_ramp=supply_ramp, tail_ramp=tail_ramp)
+    params.update(band_bits(band))
+    params.update(kicks(pattern))
+    body = (spice.ROOT / "benches" / "vco_tran.cir").read_text()
+    folder = work_dir(name)
+    start = time.time()
+    spice.run(folder, name, spice.deck_text(f"oscillator {name}", body, params, ["netlists/qvco.spice"]))
+    print(f"# {name}: {time.time() - start:.0f} s", flush=True)
+    return spice.read_wrdata(folder / "out.txt", [f"v({w})" for w in WAVES[:4]]
+                             + [f"v(xvco.{w})" for w in WAVES[4:9]] + ["i(vdd)"])
+
+
+def wave(data, name):
+    key = f"v({name})" if name.startswith("tank") else ("i(vdd)" if name == "idd" else f"v(xvco.{name})")
+    return data[key]
+
+
+def window(data, start, stop):
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    return {key: values[keep] for key, values in data.items()}
+
+
+def frequency(data, start, stop):
+    tank = wave(data, "tank0")
+    level = float(np.mean(tank[data["time"] >= start]))
+    return measure.frequency(data["time"], tank, level, start, stop)
+
+
+def lags(data):
+    """Lag of tanks 1 to 3 behind tank 0, in degrees."""
+    t = data["time"]
+    levels = [float(np.mean(wave(data, f"tank{k}"))) for k in range(4)]
+    return [measure.phase_lag_deg(t, wave(data, "tank0"), wave(data, f"tank{k}"), levels[0], levels[k])
+            for k in (1, 2, 3)]
+
+
+def tuning():
+    """Every band at the three tuning points; returns f[band][point] in Hz."""
+    tstop = 10e-9
+    jobs = [(band, vt) for band in range(16) for vt in TUNE_POINTS]
+
+    def one(job):
+        band, vt = job
+        data = transient(f"tune_b{band}_v{vt}", band, vt, tstop)
+        return job, frequency(data, 6e-9, tstop), data
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(one, jobs))
+    table = {band: {} for band in range(16)}
+    waves = {}
+    for (band, vt), value, data in results:
+        table[band][vt] = value
+        waves[(band, vt)] = data
+        print(f"band {band:2d} vtune {vt:.3f} V: {value / 1e9:.4f} GHz", flush=True)
+    return table, waves
+
+
+def swing_ratios(data, start, stop):
+    part = window(data, start, stop)
+    t = part["time"]
+    return [measure.amplitude(t, wave(part, f"tank{k}")) / measure.amplitude(t, wave(part, f"end{k}"))
+            for k in range(4)]
+
+
+def tank_caps(band):
+    params = dict(BIAS, vt=0.575)
+    params.update(band_bits(band))
+    body = (spice.ROOT / "benches" / "vco_cap.cir").read_text()
+    start = time.time()
+    figures = spice.run(work_dir("cap"), "cap", spice.deck_text("tank capacitance", body, params,
+                                                                ["netlists/divider.spice"]))
+    print(f"# cap: {time.time() - start:.0f} s", flush=True)
+    missing = [k for k in range(4) if f"tank{k}_cap_ff" not in figures]
+    if missing:
+        raise spice.SimulationError(f"tank capacitance run printed no figure for tanks {missing}")
+    return [figures[f"tank{k}_cap_ff"] for k in range(4)]
+
+
+def start_history(data, step=10e-9):
+    """Lags of tanks 1 to 3 in successive windows, and the time the ring holds +90 from."""
+    history = []
+    end = data["time"][-1]
+    for begin in np.arange(0, end - step / 2, step):
+        part = window(data, begin, begin + step)
+        try:
+            history.append((begin, lags(part)))
+        except measure.MeasurementError:
+            history.append((begin, None))
+    settled = None
+    for begin, lag in history:
+        good = lag is not None and all(measure.quadrature_error_deg(value - 90 * k) < 10
+                                       for k, value in enumerate(lag))
+        if good and settled is None:
+            settled = begin
+        elif not good:
+            settled = None
+    return history, settled
+
+
+def starts(band, tstop):
+    cases = {"supply": dict(pattern=None, supply_ramp=1),
+             "tail": dict(pattern=None, tail_ramp=1),
+             "minus90": dict(pattern="-90"),
+             "antiphase": dict(pattern="antiphase")}
+
+    def one(item):
+        name, settings = item
+        return name, transient(f"start_{name}", band, 0.575, tstop, **settings)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(one, cases.items()))
+    figures = {}
+    for name, data in results:
+        history, settled = start_history(data)
+        for begin, lag in history:
+            text = "no steady phase" if lag is None else " ".join(f"{value:5.0f}" for value in lag)
+            print(f"start {name} {begin * 1e9:5.0f} ns: lags {text}", flush=True)
+        final = history[-1][1]
+        if final is not None:
+            for k, value in enumerate(final, start=1):
+                figures[f"start_{name}_lag{k}_deg"] = value
+            errors = [measure.quadrature_error_deg(value - 90 * k) for k, value in enumerate(final)]
+            figures[f"start_{name}_error_deg"] = measure.worst_magnitude(errors)
+        figures[f"start_{name}_settle_ns"] = -1 if settled is None else settled * 1e9
+    return figures
+
+
+def main(parts):
+    figures = {}
+    if "tune" in parts:
+        print("tuning sweep, 16 bands at 3 points", flush=True)
+        table, waves = tuning()
+        low = [table[band][0.3] for band in range(16)]
+        high = [table[band][0.85] for band in range(16)]
+        figures["f_low_ghz"] = min(low) / 1e9
+        figures["f_high_ghz"] = max(high) / 1e9
+        figures["band_overlap"] = measure.band_overlap(low, high)
+        middle = min(range(16), key=lambda band: abs(table[band][0.575] - 6.4e9))
+        figures["mid_band"] = middle
+        figures["k_mhz_per_v"] = (table[middle][0.85] - table[middle][0.3]) / 0.55 / 1e6
+
+        print("swing ratio at mid band", flush=True)
+        data = waves[(middle, 0.575)]
+        ratios = swing_ratios(data, 6e-9, 10e-9)
+        figures["swing_ratio_min"] = min(ratios)
+        figures["swing_ratio_max"] = max(ratios)
+        part = window(data, 6e-9, 10e-9)
+        figures["tank_amplitude_v"] = measure.amplitude(part["time"], wave(part, "tank0"))
+        figures["tail_min_v"] = float(np.min(wave(part, "tail")))
+        figures["current_ma"] = -float(np.mean(wave(part, "idd"))) * 1e3
+    if "cap" in parts:
+        print("tank capacitance", flush=True)
+        caps = tank_caps(8)
+        figures["tank_cap_ff_min"] = min(caps)
+        figures["tank_cap_ff_max"] = max(caps)
+        figures["tank_cap_spread_ff"] = max(caps) - min(caps)
+    if "start" in parts:
+        tstop = float(os.environ.get("VCO_START_NS", "200")) * 1e-9
+        print(f"four starts, {tstop * 1e9:.0f} ns each", flush=True)
+        figures.update(starts(8, tstop))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:] or ["tune", "cap", "start"])

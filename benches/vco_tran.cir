@@ -1,0 +1,39 @@
+* supplies and biases, each with an optional ramp from 0
+vdd vdd 0 pwl(0 {vdd*(1-supply_ramp)} {tramp} {vdd})
+vtail vtail 0 pwl(0 {vtail*(1-tail_ramp)} {tramp} {vtail})
+vbn vbn 0 {vbn}
+vvar vvar 0 {vvar}
+vring vring 0 {vring}
+vtune vtune 0 {vt}
+
+* band code as CMOS levels
+vband0 band0 0 {bit0*vdd}
+vband1 band1 0 {bit1*vdd}
+vband2 band2 0 {bit2*vdd}
+vband3 band3 0 {bit3*vdd}
+
+xvco tank0 tank1 tank2 tank3 vtune band0 band1 band2 band3 vvar vring vbn vtail vdd 0 qvco
+
+* divider and buffer inputs on every tank, at their small-signal value (27.0 and 21.8 fF)
+cload0 tank0 0 49f
+cload1 tank1 0 49f
+cload2 tank2 0 49f
+cload3 tank3 0 49f
+
+* start-up kicks, one 30 ps current pulse per tank, delayed to set the pattern
+ikick0 0 tank0 pwl(0 0 {delay0} 0 {delay0+10p} {sign0*kick} {delay0+40p} {sign0*kick} {delay0+50p} 0)
+ikick1 0 tank1 pwl(0 0 {delay1} 0 {delay1+10p} {sign1*kick} {delay1+40p} {sign1*kick} {delay1+50p} 0)
+ikick2 0 tank2 pwl(0 0 {delay2} 0 {delay2+10p} {sign2*kick} {delay2+40p} {sign2*kick} {delay2+50p} 0)
+ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*kick} {delay3+50p} 0)
+
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+
+* The kit's RF varactor model stalls trap integration at the default reltol
+.option method=trap reltol=5e-4
+
+.control
+set num_threads=1
+tran $&tstep $&tstop 0 $&tstep
+wrdata out.txt v(tank0) v(tank1) v(tank2) v(tank3) v(xvco.end0) v(xvco.end1) v(xvco.end2) v(xvco.end3) v(xvco.tail) i(vdd)
+.endc
