@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev test loop-full plots clean
+.PHONY: all netlists symbols dev test loop-full quadrature-full plots clean
 
 all: netlists dev
 
@@ -40,6 +40,10 @@ test: netlists
 
 loop-full: dev
 	$(PYTHON) benches/characterise.py loop-full
+
+# The four starts run to 200 ns each
+quadrature-full: dev
+	QUADRATURE_FULL=1 $(PYTHON) benches/quadrature.py
 
 # Plots from the typical corner's blocks and loop runs of 'signoff sim'
 SIM := build/signoff/quadclock.sim

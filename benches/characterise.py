@@ -213,8 +213,12 @@ def transistor_cycles(fit, vdd):
     if len(ref_edges) != COUNT_CYCLES + 2:
         raise measure.MeasurementError(f"{len(ref_edges)} reference edges, expected {COUNT_CYCLES + 2}")
     osc_edges = measure.crossings(t, data["tank0"] - data["tank2"], 0.0, "rise")
-    counts = measure.period_counts(ref_edges[:COUNT_CYCLES + 1], osc_edges)
     offsets = measure.edge_offsets_ps(ref_edges, feedback_edges(data, vdd))
+
+    # Count between the feedback edges that meet the reference edges: an oscillator edge near a
+    # reference edge would otherwise move between cycles as the loop pulls the phase.
+    met = ref_edges[:COUNT_CYCLES + 1] + offsets[:COUNT_CYCLES + 1] * 1e-12
+    counts = measure.period_counts(met, osc_edges)
     print(f"counts {counts.tolist()}", flush=True)
     print(f"detector errors (ps) {np.round(offsets, 1).tolist()}", flush=True)
 

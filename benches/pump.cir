@@ -48,6 +48,11 @@ cvar3 vtune3 0 0.1p
 vhold3 hold3 0 {vt3}
 shold3 hold3 pump3 release 0 hold
 
+* start every detector idle
+* The flip-flops also have operating points with UP or DN latched on, which mismatch can select.
+* The pump then runs one-sided from the start and needs more than 10 ns to recover.
+.nodeset v(up1)=0 v(dn1)=0 v(up2)=0 v(dn2)=0 v(up3)=0 v(dn3)=0
+
 .option method=trap
 
 .control

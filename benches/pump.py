@@ -16,6 +16,8 @@ WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work" / "pump")) / "
 VTUNE = {"0p3": 0.3, "0p575": 0.575, "0p85": 0.85}
 EARLY, LATE = -20e-12, 20e-12
 PERIOD = 5e-9
+IDLE = 5e-6
+SETTLED = 0.1
 
 DC_BODY = """
 vdd vdd 0 {vdd}
@@ -83,11 +85,19 @@ def main():
     errors = []
     for index, key in enumerate(VTUNE, start=1):
         current = wave[f"i(vhold{index})"]
+        if abs(current[0]) > IDLE:
+            raise measure.MeasurementError(f"pump not idle at the start at {key} ({current[0]:.3g} A)")
+        first = measure.net_charge(t, current, 0, PERIOD)
         early = measure.net_charge(t, current, PERIOD, 2 * PERIOD)
         late = measure.net_charge(t, current, 2 * PERIOD, 3 * PERIOD)
         if late <= early:
             raise measure.MeasurementError(f"net charge does not grow with the offset at {key} "
                                            f"({early:.3g} C early, {late:.3g} C late)")
+
+        # Both early cycles must agree, because a start-up transient in the pump would be read as offset.
+        if abs(early - first) > SETTLED * (late - early):
+            raise measure.MeasurementError(f"pump not settled at {key} ({first:.3g} C and {early:.3g} C "
+                                           f"in the two early cycles)")
         offset = EARLY - early * (LATE - EARLY) / (late - early)
         errors.append(offset * 1e12)
         figure(f"charge_fc_early_{key}", early * 1e15)

@@ -36,8 +36,10 @@ ikick2 0 tank2 pwl(0 0 {delay2} 0 {delay2+10p} {sign2*kick} {delay2+40p} {sign2*
 ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*kick} {delay3+50p} 0)
 
 .csparam tstop={tstop}
-* The kit's RF varactor model stalls trap integration at the default reltol
-.option method=trap reltol=5e-4
+* The kit's RF varactor model stalls trap integration at the default reltol. With the tail
+* off the shared source node floats, so a 1 Gohm shunt on every node lets the operating
+* point converge.
+.option method=trap reltol=5e-4 rshunt=1e9
 
 .control
 set num_threads=1

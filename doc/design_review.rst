@@ -27,7 +27,7 @@ Findings on the plan
      - 2 nH coil with about 620 fF at each end, ends equal within 2 %, bank and varactors across the
        coil or split evenly, every tap on end A.
      - ``blocks`` prints ``swing_ratio_min`` and ``swing_ratio_max`` (project goal 0.9 to 1.1).
-     - STATUS_R1
+     - Met at typical: 0.996 from the blocks bench (schematic).
    * - R2
      - A dummy divider input on tanks 1 and 3 a third the size of the real divider's clock gates leaves
        15 to 20 fF more on the I tanks; the degenerate ±90° modes then give 4° to 16° of quadrature
@@ -36,7 +36,7 @@ Findings on the plan
      - A second identical ``cml_div2`` on tanks 1 and 3, same current, outputs loaded alike.
      - ``blocks`` prints ``tank_cap_ff_min`` and ``tank_cap_ff_max`` (equal within 1 fF); the
        quadrature rows.
-     - STATUS_R2
+     - Twin built; the four tanks agree within 0.03 fF at typical with the twins and buffers attached (blocks bench, schematic).
    * - R3
      - The first filter (C3 equal to C2) gave 2.24 MHz and 38°; a band step granted at 0.80 V
        undershot to 0.25 V and held below 0.35 V longer than the debounce.
@@ -53,7 +53,7 @@ Findings on the plan
      - Span at least 1.8 S at typical, a third comparator at 0.575 V decides the search, offset
        budget ±15 mV (3σ).
      - ``band_overlap`` at every corner; the model's search run at the overlap limit.
-     - STATUS_R4
+     - Overlap 0.83 S at typical (blocks bench, schematic); the search run is not built yet (pending).
    * - R5
      - 128-cycle counts accept 0.78 % of frequency error, so a search that cannot succeed or a relock
        into a gap is declared locked while the detector slips cycles.
@@ -69,7 +69,7 @@ Findings on the plan
      - Four starts at every corner (supply ramp, tail enable, −90° pattern, antiphase pattern), each
        reaching +90° within 200 ns.
      - ``quadrature`` prints the worst of the four starts as ``error_deg``.
-     - STATUS_R6
+     - Fails: the supply start reaches +90° after about 70 ns, the −90° start drifts off it slowly and the antiphase start holds (pending).
    * - R7
      - The whole transistor loop at 200 steps a cycle is about 1.5 million points for some 300
        devices, likely 60 to 100 CPU minutes a corner.
@@ -78,7 +78,7 @@ Findings on the plan
        uses a behavioural oscillator and divider fitted at the corner, and ten reference cycles run on
        transistors alone.
      - ``make loop-full`` and the CPU time recorded in the README; CI's total time.
-     - STATUS_R7
+     - The whole deck runs at about 27 CPU seconds a simulated nanosecond, so the settling run uses the fitted behavioural oscillator and divider (README).
    * - R8
      - Three fit points a band put a quadratic's zero slope near 0.80 V and let a linear fit invent
        reach at the rails.
@@ -134,4 +134,4 @@ Cases from a second review
      - A CML polarity swap in the 90/270° output path set by a direction sampler, with a matching dummy
        in the 0/180° path, both in the quadrature bench.
      - ``quadrature``, the −90° start.
-     - STATUS_S4
+     - Holds: see R6. The sampler and swap are not built yet, and they would not cure the antiphase start (pending).
