@@ -43,10 +43,6 @@ def child_cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def band_bits(band):
-    return {f"bit{bit}": (band >> bit) & 1 for bit in range(4)}
-
-
 # Oscillator fit
 
 def band_curve(band):
@@ -71,7 +67,6 @@ def fit_preset_band():
         tried[band] = freqs
         if freqs[0] <= F_TARGET <= freqs[-1]:
             break
-        step = (freqs[-1] - freqs[0]) / 0.55 * 0.3
         move = 1 if F_TARGET > freqs[-1] else -1
         band = min(15, max(0, band + move))
         if band in tried:
@@ -88,6 +83,18 @@ def fit_preset_band():
     if not roots:
         raise measure.MeasurementError("fitted curve misses the target inside 0.3 to 0.85 V")
     return dict(band=band, f0=f0, k1=k1, k2=k2, v0=v0, vlock=roots[0])
+
+
+def vtune_load(fit):
+    """Small-signal capacitance that the varactors put on vtune at the lock point."""
+    params = dict(vco.BIAS, vt=fit["vlock"])
+    params.update(vco.band_bits(fit["band"]))
+    body = (ROOT / "benches" / "loop_vtune_cap.cir").read_text()
+    figures = spice.run(work_dir("vtune_load"), "vtune_load",
+                        spice.deck_text("varactor load on vtune", body, params, ["netlists/qvco.spice"]))
+    if "vtune_load_f" not in figures:
+        raise measure.MeasurementError("varactor load run printed no capacitance")
+    return figures["vtune_load_f"]
 
 
 def filter_capacitance():
@@ -109,7 +116,7 @@ def filter_capacitance():
 def settling_run(fit, phase_error=PHASE_STEP, tstop=SETTLE_STOP, name="settle"):
     tref = 1e-9
     params = dict(f0=fit["f0"], k1=fit["k1"], k2=fit["k2"], v0=fit["v0"], vt0=fit["vlock"],
-                  cvtune=fit.get("cvtune", 100e-15), tref=tref, tstop=tstop,
+                  cvtune=fit["cvtune"], tref=tref, tstop=tstop,
                   phi0=-(tref + phase_error) / REF_PERIOD)
     body = (ROOT / "benches" / "loop_settle.cir").read_text()
     folder = work_dir(name)
@@ -137,7 +144,7 @@ def reference_pwl(edges, vdd, stop):
 
 def cycles_run(name, fit, edges, tstop, vdd):
     params = dict(vt0=fit["vlock"], tstop=tstop, tmax=3e-12, kick=3e-3, qp=1 / F_TARGET / 4)
-    params.update(band_bits(fit["band"]))
+    params.update(vco.band_bits(fit["band"]))
     body = (ROOT / "benches" / "loop_cycles.cir").read_text()
     body = body.replace("{ref_pwl}", reference_pwl(edges, vdd, tstop))
     folder = work_dir(name)
@@ -223,7 +230,7 @@ def transistor_cycles(fit, vdd):
     print(f"detector errors (ps) {np.round(offsets, 1).tolist()}", flush=True)
 
     caps = filter_capacitance()
-    caps["vtune"] += fit.get("cvtune", 0.0)
+    caps["vtune"] += fit["cvtune"]
     lead = filter_charge(data, caps, ref_edges[0] - 0.3e-9, ref_edges[0] + 1.2e-9)
     lag = filter_charge(data, caps, ref_edges[-1] - 0.3e-9, ref_edges[-1] + 1.2e-9)
     print(f"pump charge after the lead {lead * 1e15:.2f} fC, after the lag {lag * 1e15:.2f} fC", flush=True)
@@ -244,8 +251,10 @@ def loop():
     vdd = float(spice.corner_value("vdd"))
     print("fitting the preset band", flush=True)
     fit = fit_preset_band()
+    fit["cvtune"] = vtune_load(fit)
     print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V, "
-          f"gain {fit['k1'] / 1e6:.1f} MHz/V at {fit['v0']} V", flush=True)
+          f"gain {fit['k1'] / 1e6:.1f} MHz/V at {fit['v0']} V, "
+          f"varactor load {fit['cvtune'] * 1e15:.0f} fF", flush=True)
 
     print("settling run (detector, pump and filter on transistors, oscillator and divider "
           "behavioural) and ten reference cycles on transistors, started in lock", flush=True)

@@ -27,7 +27,7 @@ Findings on the plan
      - 2 nH coil with about 620 fF at each end, ends equal within 2 %, bank and varactors across the
        coil or split evenly, every tap on end A.
      - ``blocks`` prints ``swing_ratio_min`` and ``swing_ratio_max`` (project goal 0.9 to 1.1).
-     - Met at typical: 0.996 from the blocks bench (schematic).
+     - Met at typical: 0.959 from the blocks bench (schematic).
    * - R2
      - A dummy divider input on tanks 1 and 3 a third the size of the real divider's clock gates leaves
        15 to 20 fF more on the I tanks; the degenerate ±90° modes then give 4° to 16° of quadrature
@@ -53,7 +53,7 @@ Findings on the plan
      - Span at least 1.8 S at typical, a third comparator at 0.575 V decides the search, offset
        budget ±15 mV (3σ).
      - ``band_overlap`` at every corner; the model's search run at the overlap limit.
-     - Overlap 0.83 S at typical (blocks bench, schematic); the search run is not built yet (pending).
+     - Overlap 0.86 S at typical (blocks bench, schematic); the search run is not built yet (pending).
    * - R5
      - 128-cycle counts accept 0.78 % of frequency error, so a search that cannot succeed or a relock
        into a gap is declared locked while the detector slips cycles.
