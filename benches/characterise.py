@@ -97,9 +97,9 @@ def vtune_load(fit):
     return figures["vtune_load_f"]
 
 
-def filter_capacitance():
+def filter_capacitance(netlist=ROOT / "build" / "xschem" / "lf.spice"):
     """Capacitance of each filter node to vss, from the filter's netlist (MIM area only)."""
-    text = (ROOT / "build" / "xschem" / "lf.spice").read_text()
+    text = Path(netlist).read_text()
     caps = {}
     for line in text.splitlines():
         match = re.match(r"XC\S*\s+(\S+)\s+vss\s+cap_cmim\s+w=(\S+)\s+l=(\S+)\s+m=(\d+)", line)
@@ -162,11 +162,16 @@ def cycles_run(name, fit, edges, tstop, vdd):
 def filter_charge(data, caps, before, after, span=0.4e-9):
     """Charge the pump put on the filter between two quiet windows."""
     t = data["time"]
+    first = (t >= before - span) & (t <= before)
+    second = (t >= after) & (t <= after + span)
+    if not first.any() or not second.any() or after <= before:
+        raise measure.MeasurementError("filter charge windows hold no samples")
     total = 0.0
     for node, cap in caps.items():
-        v_before = np.mean(data[node][(t >= before - span) & (t <= before)])
-        v_after = np.mean(data[node][(t >= after) & (t <= after + span)])
-        total += cap * (v_after - v_before)
+        wave = np.asarray(data[node], dtype=float)
+        if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+            raise measure.MeasurementError(f"filter node {node} is missing samples")
+        total += cap * (np.mean(wave[second]) - np.mean(wave[first]))
     return total
 
 
@@ -236,7 +241,7 @@ def transistor_cycles(fit, vdd):
     print(f"pump charge after the lead {lead * 1e15:.2f} fC, after the lag {lag * 1e15:.2f} fC", flush=True)
 
     power = measure.mean_power_w(t, data["idd"], vdd, ref_edges[COUNT_CYCLES - 5], ref_edges[COUNT_CYCLES])
-    count_error = int(np.max(np.abs(counts - 32)))
+    count_error = int(measure.worst_magnitude(counts - 32))
     correct = int(offsets[0] > 0 > offsets[-1] and lead > 0 > lag)
     return count_error, correct, power, data
 

@@ -1,0 +1,79 @@
+"""Tests of the loop bench's own measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import characterise
+import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
+CAPS = {"zero": 10e-12, "cp_out": 1e-12, "vtune": 0.5e-12}
+
+
+def ramp_data(steps):
+    """Filter node voltages that step by the given amounts at 5 ns."""
+    t = np.linspace(0, 10e-9, 1001)
+    data = {"time": t}
+    for node, step in steps.items():
+        data[node] = 0.5 + step * (t > 5e-9)
+    return data
+
+
+def test_filter_capacitance_reads_mim_area():
+    caps = characterise.filter_capacitance(CASES / "lf_netlist.spice")
+    assert caps["zero"] == pytest.approx(1.5e-3 * 200 * 4 * 1e-12)
+    assert caps["cp_out"] == pytest.approx(0.15e-12)
+    assert caps["vtune"] == pytest.approx(0.03e-12)
+
+
+def test_filter_capacitance_rejects_other_netlist(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text("XC1 a vss cap_cmim w=1e-6 l=1e-6 m=1\n")
+    with pytest.raises(measure.MeasurementError):
+        characterise.filter_capacitance(netlist)
+
+
+def test_filter_charge_known_answer_and_sign():
+    up = ramp_data({"zero": 1e-3, "cp_out": 2e-3, "vtune": 4e-3})
+    down = ramp_data({"zero": -1e-3, "cp_out": -2e-3, "vtune": -4e-3})
+    expected = 10e-12 * 1e-3 + 1e-12 * 2e-3 + 0.5e-12 * 4e-3
+    assert characterise.filter_charge(up, CAPS, 4e-9, 6e-9) == pytest.approx(expected)
+    assert characterise.filter_charge(down, CAPS, 4e-9, 6e-9) == pytest.approx(-expected)
+
+
+def test_filter_charge_weights_each_node_by_its_capacitance():
+    only_zero = ramp_data({"zero": 1e-3, "cp_out": 0.0, "vtune": 0.0})
+    only_vtune = ramp_data({"zero": 0.0, "cp_out": 0.0, "vtune": 1e-3})
+    assert characterise.filter_charge(only_zero, CAPS, 4e-9, 6e-9) == pytest.approx(10e-15)
+    assert characterise.filter_charge(only_vtune, CAPS, 4e-9, 6e-9) == pytest.approx(0.5e-15)
+
+
+def test_filter_charge_rejects_empty_window_and_garbled_node():
+    data = ramp_data({"zero": 1e-3, "cp_out": 0.0, "vtune": 0.0})
+    with pytest.raises(measure.MeasurementError):
+        characterise.filter_charge(data, CAPS, 20e-9, 21e-9)
+    data["vtune"] = data["vtune"].copy()
+    data["vtune"][10] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        characterise.filter_charge(data, CAPS, 4e-9, 6e-9)
+    del data["cp_out"]
+    with pytest.raises(KeyError):
+        characterise.filter_charge(data, CAPS, 4e-9, 6e-9)
+
+
+def test_reference_pwl_rises_at_the_edges():
+    text = characterise.reference_pwl([1e-9, 6e-9], 1.2, 10e-9)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    t = np.array(times)
+    v = np.array(levels)
+    rises = measure.crossings(t, v, 0.6, "rise")
+    falls = measure.crossings(t, v, 0.6, "fall")
+    assert rises == pytest.approx([1.025e-9, 6.025e-9])
+    assert falls == pytest.approx([3.525e-9, 8.525e-9])
+    assert times[-1] == pytest.approx(10e-9)
