@@ -133,10 +133,15 @@ def detector_errors(t, ref, fb, vdd):
 # Reference cycles on transistors alone
 
 def reference_pwl(edges, vdd, stop):
-    """PWL text of a reference with 50 ps edges rising at the given times, high for 2.5 ns."""
+    """PWL text of a reference with 50 ps edges rising at the given times.
+
+    Each pulse is high for 2.5 ns, or for half the time to the next edge where that is shorter:
+    the divider's first period after power-up can be under 5 ns.
+    """
     points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + 2.5e-9, vdd), (edge + 2.55e-9, 0.0)]
+    for edge, following in zip(edges, list(edges[1:]) + [np.inf]):
+        high = min(2.5e-9, (following - edge) / 2)
+        points += [(edge, 0.0), (edge + 50e-12, vdd), (edge + high, vdd), (edge + high + 50e-12, 0.0)]
     if points[-1][0] < stop:
         points.append((stop, 0.0))
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)

@@ -77,3 +77,12 @@ def test_reference_pwl_rises_at_the_edges():
     assert rises == pytest.approx([1.025e-9, 6.025e-9])
     assert falls == pytest.approx([3.525e-9, 8.525e-9])
     assert times[-1] == pytest.approx(10e-9)
+
+
+def test_reference_pwl_keeps_close_edges_apart():
+    text = characterise.reference_pwl([1.0e-9, 3.6e-9, 8.6e-9], 1.2, 12e-9)
+    values = [float(x) for x in text.split()]
+    times = np.array(values[0::2])
+    assert np.all(np.diff(times) >= 0)
+    rises = measure.crossings(times, np.array(values[1::2]), 0.6, "rise")
+    assert rises == pytest.approx([1.025e-9, 3.625e-9, 8.625e-9])

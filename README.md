@@ -25,7 +25,8 @@ not built yet. `signoff/pending` lists every row of the specification that is no
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 25 °C, coil Q 11) from `signoff run`. "Schematic" means
+Figures at the typical corner (tt, 1.2 V, 25 °C, coil Q 11) from one `signoff run` of the whole
+configuration, which took 77 minutes on 8 cores. "Schematic" means
 the xschem leaf cells with estimated wire loads; no block is drawn yet.
 
 | Figure | Value | Limit | Run | Source |
@@ -37,13 +38,19 @@ the xschem leaf cells with estimated wire loads; no block is drawn yet.
 | Spread of the four tank capacitances | 0.03 fF | at most 1 fF (project) | `blocks` | schematic |
 | Static phase error, worst of 0.3, 0.575, 0.85 V | 4.0 ps | at most 30 ps | `pump` | schematic |
 | Static phase error, 10 mismatch samples | at most 20.9 ps | at most 30 ps | `pump` | schematic |
-| Detector error over the last 20 reference cycles | 1.6 ps | at most 50 ps | `loop`, settling run | detector, pump, filter and bias schematic; oscillator and divider behavioural |
+| Detector error over the last 20 reference cycles | 6.0 ps | at most 50 ps | `loop`, settling run | detector, pump, filter and bias schematic; oscillator and divider behavioural |
 | Departure from 32 oscillator cycles per reference cycle | 0 | 0 | `loop`, ten cycles | schematic |
 | Pump charge has the correcting sign | 1 | 1 | `loop`, ten cycles | schematic |
 | Supply power in lock, buffers into the PHY load | 23.5 mW | at most 48 mW | `loop`, ten cycles | schematic |
 | Quadrature error, worst of four starts | 180° | at most 3° | `quadrature`, read at 12 ns | schematic |
 
-The ring does not yet pick +90° from every start, so the quadrature rows are open. Random jitter,
+The blocks rows also hold at the slow and fast corners (5.63 to 7.01 GHz with an overlap of 0.78 at
+slow, 5.90 to 7.05 GHz with 0.72 at fast), and the pump's static phase error is at most 20.9 ps over
+every corner and sample. At the slow corner the ten transistor cycles cannot yet be preset in lock
+(`doc/failures/loop-slow-preset.md`), and the last run at the fast corner stopped on a bench fault
+that is mended but not yet run again (`doc/failures/loop-reference-overlap.md`), so the lock rows of
+every corner stay open. The ring does not
+yet pick +90° from every start, so the quadrature rows are open. Random jitter,
 spur, drift and relock figures come with the model and are not produced yet.
 
 ## Getting started
@@ -98,8 +105,8 @@ is read once after a lead and once after a lag, and `correction_sign` is 1 only 
 opposite, correcting signs. Power is the mean supply power over the last five counted cycles.
 
 The whole transistor deck runs at about 29 CPU seconds a simulated nanosecond at typical (the ten-cycle
-run took 1856 s for 63.5 ns). The settling run needs about 1 µs to bring the error under 5 ps, so the
-whole deck would need about 8 CPU hours a corner, far over the 30 minutes allowed. The settling run in
+run took 1856 s for 63.5 ns). The settling run needs about 0.8 µs to come within 10 ps of its final
+error, so the whole deck would need about 6 to 8 CPU hours a corner, far over the 30 minutes allowed. The settling run in
 CI therefore uses the behavioural oscillator and divider. `make loop-full` runs the whole deck from the
 500 ps error; it was not run to the end here.
 
