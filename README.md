@@ -49,9 +49,8 @@ slow, 5.90 to 7.05 GHz with 0.72 at fast), and the pump's static phase error is 
 every corner and sample. At the slow corner the ten transistor cycles cannot yet be preset in lock
 (`doc/failures/loop-slow-preset.md`), and the last run at the fast corner stopped on a bench fault
 that is mended but not yet run again (`doc/failures/loop-reference-overlap.md`), so the lock rows of
-every corner stay open. The ring does not
-yet pick +90° from every start, so the quadrature rows are open. Random jitter,
-spur, drift and relock figures come with the model and are not produced yet.
+every corner stay open. The ring does not yet pick +90° from every start, so the quadrature rows are
+open. Random jitter, spur, drift and relock figures come with the model and are not produced yet.
 
 ## Getting started
 
