@@ -43,7 +43,7 @@ def work_dir(name):
 def run_start(name, settings, tstop):
     params = dict(tstop=tstop, kick=vco.KICK, supply_ramp=settings["supply_ramp"],
                   tail_start=settings["tail_start"])
-    params.update({f"bit{bit}": (BAND >> bit) & 1 for bit in range(4)})
+    params.update(vco.band_bits(BAND))
     params.update(vco.kicks(settings["pattern"]))
     body = (ROOT / "benches" / "quadrature.cir").read_text()
     folder = work_dir(name)
