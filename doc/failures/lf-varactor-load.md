@@ -2,4 +2,4 @@
 
 The filter's drawn C3 of 0.1 pF assumed 0.1 pF of varactor load on vtune. An .ac run of the oscillator at band 8 and the lock point reads 0.91 pF on vtune, because eight tuning varactors of 84 µm have their source and drain on it.
 The first settling runs used the 0.1 pF allowance for the behavioural oscillator's load. The loop bench now measures the load at the corner and puts it on vtune in the settling run, and counts it in the filter charge of the ten-cycle run.
-With R3 at 4 kΩ the third pole moves from about 200 MHz to about 39 MHz, which costs some 4° of phase margin at 3 MHz and attenuates the 200 MHz ripple more. The filter values are not changed yet.
+With R3 at 4 kΩ the third pole moves from about 200 MHz to about 39 MHz, and below that frequency the load sits in parallel with C2 (0.70 pF), which moves the second pole from about 13 MHz to about 6 MHz. That costs about 12° of phase margin at 3 MHz, not the 4° first estimated here: 47° at the measured 277 MHz/V and 45° at 340 MHz/V, which is the 40 % overshoot of the lock transient. The fix is the four-times pump and filter, where the varactors are small beside C2 (doc/design_review.rst, Q3).
