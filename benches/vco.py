@@ -46,12 +46,16 @@ def kicks(pattern):
     return params
 
 
-def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0):
+def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, temp=None):
     params = dict(BIAS, vt=vt, tstep=2.5e-12, tstop=tstop, tramp=2e-9, kick=KICK,
                   supply_ramp=supply_ramp, tail_ramp=tail_ramp)
     params.update(band_bits(band))
     params.update(kicks(pattern))
     body = (spice.ROOT / "benches" / "vco_tran.cir").read_text()
+
+    # a temperature of its own overrides the corner header's
+    if temp is not None:
+        body = f".temp {temp}\n" + body
     folder = work_dir(name)
     start = time.time()
     spice.run(folder, name, spice.deck_text(f"oscillator {name}", body, params, ["netlists/qvco.spice"]))
