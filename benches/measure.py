@@ -240,3 +240,124 @@ def band_overlap(f_low, f_high):
         raise MeasurementError("band centres do not move one way with the code")
     overlap = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
     return float(np.min(overlap / np.abs(step)))
+
+
+def growth_rate(t, v, period, start, stop):
+    """Exponential growth rate in 1/s of v's amplitude, fitted over whole periods in the window."""
+    t, v = _waveform(t, v)
+    period = _number(period, "period")
+    if period <= 0:
+        raise MeasurementError(f"period must be positive, not {period:g}")
+    start, stop = _bounds(_number(start, "start"), _number(stop, "stop"))
+    count = int((stop - start) / period)
+    if count < 3:
+        raise MeasurementError(f"the window holds {count} periods, at least 3 needed")
+
+    # take half the peak-to-peak of each period, then fit its logarithm against time
+    centres, amplitudes = [], []
+    for index in range(count):
+        begin = start + index * period
+        keep = (t >= begin) & (t < begin + period)
+        if np.count_nonzero(keep) < 4:
+            raise MeasurementError(f"period at {begin:g} s holds fewer than 4 samples")
+        amplitude = (v[keep].max() - v[keep].min()) / 2
+        if amplitude <= 0:
+            raise MeasurementError(f"no swing in the period at {begin:g} s")
+        centres.append(begin + period / 2)
+        amplitudes.append(amplitude)
+    slope, _ = np.polyfit(np.array(centres), np.log(np.array(amplitudes)), 1)
+    return float(slope)
+
+
+def pair_lag_deg(t, i_pair, q_pair, floor):
+    """Lag of the Q pair behind the I pair in degrees, or None when either pair's amplitude is
+    below floor or the two hold no steady phase."""
+    t, i_pair, q_pair = _waveform(t, i_pair, q_pair)
+    floor = _number(floor, "floor")
+    if floor <= 0:
+        raise MeasurementError(f"floor must be positive, not {floor:g}")
+    if amplitude(t, i_pair) < floor or amplitude(t, q_pair) < floor:
+        return None
+
+    # read the pairs about their own means, so an offset does not move the crossings
+    try:
+        return phase_lag_deg(t, i_pair, q_pair, float(np.mean(i_pair)), float(np.mean(q_pair)))
+    except MeasurementError as error:
+        if "steady phase" in str(error) or "crossing" in str(error):
+            return None
+        raise
+
+
+def lag_difference_deg(first, second):
+    """Smallest difference between two angles in degrees, as a magnitude in [0, 180]."""
+    first = _number(first, "first lag")
+    second = _number(second, "second lag")
+    return abs((second - first + 180.0) % 360.0 - 180.0)
+
+
+def settled_lag(lags, tolerance):
+    """Index of the first window whose lag agrees with the window before it within tolerance, or
+    None; a window without a lag (None) never agrees."""
+    tolerance = _number(tolerance, "tolerance")
+    try:
+        lags = list(lags)
+    except TypeError:
+        raise MeasurementError(f"lags are not a sequence: {lags!r}") from None
+    for index in range(1, len(lags)):
+        before, after = lags[index - 1], lags[index]
+        if before is None or after is None:
+            continue
+        if lag_difference_deg(before, after) <= tolerance:
+            return index
+    return None
+
+
+def start_error_deg(lags, tolerance):
+    """Quadrature error of a start: its settled lag's departure from +90 degrees, or 180 when no
+    two successive windows agree."""
+    index = settled_lag(lags, tolerance)
+    if index is None:
+        return 180.0
+    return quadrature_error_deg(lags[index])
+
+
+def cycle_lags_deg(t, i_pair, q_pair):
+    """Times of the I pair's rising crossings and the Q pair's lag after each, in degrees of the
+    local period, read about each pair's mean."""
+    t, i_pair, q_pair = _waveform(t, i_pair, q_pair)
+    edges_i = crossings(t, i_pair, float(np.mean(i_pair)))
+    edges_q = crossings(t, q_pair, float(np.mean(q_pair)))
+    if edges_i.size < 3 or edges_q.size < 2:
+        raise MeasurementError("too few crossings for a lag in each cycle")
+    times, lags = [], []
+    for index in range(edges_i.size - 1):
+        start, stop = edges_i[index], edges_i[index + 1]
+        following = edges_q[(edges_q >= start) & (edges_q < stop)]
+        if following.size:
+            times.append(start)
+            lags.append(360.0 * (following[0] - start) / (stop - start))
+    if len(times) < 2:
+        raise MeasurementError("the Q pair crosses in fewer than 2 cycles of the I pair")
+    return np.array(times), np.array(lags)
+
+
+def settle_time(times, lags, final, within, span=8):
+    """First time after which the running mean of span cycle lags stays within `within` degrees
+    of final; raises when the last mean is still outside."""
+    times = _array(times, "times")
+    lags = _array(lags, "lags")
+    if times.size != lags.size:
+        raise MeasurementError(f"{times.size} times but {lags.size} lags")
+    if lags.size < span:
+        raise MeasurementError(f"{lags.size} cycles, at least {span} needed")
+    final = _number(final, "final lag")
+    within = _number(within, "within")
+
+    # unwrap about the final lag so 359 and 1 degrees read 2 degrees apart
+    offsets = (lags - final + 180.0) % 360.0 - 180.0
+    means = np.convolve(offsets, np.ones(span) / span, mode="valid")
+    outside = np.flatnonzero(np.abs(means) > within)
+    if outside.size and outside[-1] == means.size - 1:
+        raise MeasurementError("the lag does not come within the band of its final value")
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return float(times[first + span - 1])

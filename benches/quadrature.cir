@@ -5,8 +5,8 @@ vdd vdd 0 pwl(0 {vdd*(1-supply_ramp)} 2n {vdd})
 ven en_src 0 pwl(0 {vdd*(1-tail_start)} 1n {vdd*(1-tail_start)} 1.05n {vdd})
 xenbuf en en_src vdd 0 sg13g2_buf_1
 
-* tuning voltage held at mid range, band code as CMOS levels
-vtune vtune 0 0.575
+* tuning voltage held, band code as CMOS levels
+vtune vtune 0 {vt}
 vband0 band0 0 {bit0*vdd}
 vband1 band1 0 {bit1*vdd}
 vband2 band2 0 {bit2*vdd}
@@ -35,14 +35,10 @@ ikick1 0 tank1 pwl(0 0 {delay1} 0 {delay1+10p} {sign1*kick} {delay1+40p} {sign1*
 ikick2 0 tank2 pwl(0 0 {delay2} 0 {delay2+10p} {sign2*kick} {delay2+40p} {sign2*kick} {delay2+50p} 0)
 ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*kick} {delay3+50p} 0)
 
-.csparam tstop={tstop}
-* The kit's RF varactor model stalls trap integration at the default reltol. With the tail
-* off the shared source node floats, so a 1 Gohm shunt on every node lets the operating
-* point converge.
-.option method=trap reltol=5e-4 rshunt=1e9
+* With the tail off the shared source nodes float, so a 1 Gohm shunt on every node lets the
+* operating point converge.
+.option method=trap rshunt=1e9
 
 .control
 set num_threads=1
-tran 2p $&tstop 0 2p
-wrdata quadrature.txt v(clk0_p) v(clk0_n) v(clk90_p) v(clk90_n) v(tank0) v(tank1) v(tank2) v(tank3)
 .endc

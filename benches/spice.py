@@ -143,6 +143,61 @@ def read_wrdata(path, names):
     return columns
 
 
+class Session:
+    """One ngspice process in pipe mode, driven a command at a time so a bench can stop a run early."""
+
+    MARK = "@@command-done@@"
+
+    def __init__(self, folder, name, text):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
+        self.deck = self.folder / f"{name}.cir"
+        self.deck.write_text(text)
+        self.log_path = self.folder / f"{name}.log"
+        self.log = []
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+        self.proc = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder, env=env,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def command(self, line):
+        """Send one command and return what it printed; an ngspice error raises SimulationError."""
+        self.proc.stdin.write(f"{line}\necho {self.MARK}\n")
+        self.proc.stdin.flush()
+        lines = []
+        while True:
+            text = self.proc.stdout.readline()
+            if not text:
+                self._fail(f"ngspice ended during '{line}'", lines)
+            if text.strip() == self.MARK:
+                break
+            lines.append(text)
+        output = "".join(lines)
+        self.log.append(output)
+        if ERROR.search(output):
+            self._fail(f"'{line}' failed", lines)
+        return output
+
+    def close(self):
+        self.proc.stdin.write("quit\n")
+        self.proc.stdin.flush()
+        rest = self.proc.stdout.read()
+        code = self.proc.wait()
+        self.log.append(rest)
+        self.log_path.write_text("".join(self.log))
+        if code != 0:
+            raise SimulationError(f"{self.deck} ended with exit {code}")
+
+    def _fail(self, message, lines):
+        self.log.append("".join(lines))
+        self.proc.kill()
+        self.proc.wait()
+        self.log_path.write_text("".join(self.log))
+        tail = "".join(lines[-15:])
+        raise SimulationError(f"{self.deck}: {message}:\n{tail}")
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "dev-header":
         write_dev_header(sys.argv[2])

@@ -4,7 +4,6 @@
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,7 @@ import spice
 BIAS = dict(vtail=0.48, vbn=0.8, vvar=1.0, vring=1.0)
 TUNE_POINTS = (0.3, 0.575, 0.85)
 PERIOD = 1 / 6.4e9
-WAVES = ["tank0", "tank1", "tank2", "tank3", "end0", "end1", "end2", "end3", "tail", "idd"]
+WAVES = ["tank0", "tank1", "tank2", "tank3", "end0", "end1", "end2", "end3", "s02", "s13", "idd"]
 KICK = 3e-3
 
 
@@ -37,6 +36,10 @@ def kicks(pattern):
         steps, signs = [0, 3, 2, 1], [1, 1, 1, 1]
     elif pattern == "antiphase":
         steps, signs = [0, 0, 0, 0], [1, -1, 1, -1]
+    elif pattern == "pairs":
+        steps, signs = [0, 0, 0, 0], [1, 1, -1, -1]
+    elif pattern == "+90late":
+        steps, signs = [0, 1 + 1 / 3, 2, 3 + 1 / 3], [1, 1, 1, 1]
     else:
         steps, signs = [0, 0, 0, 0], [0, 0, 0, 0]
     params = {}
@@ -46,8 +49,8 @@ def kicks(pattern):
     return params
 
 
-def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, temp=None):
-    params = dict(BIAS, vt=vt, tstep=2.5e-12, tstop=tstop, tramp=2e-9, kick=KICK,
+def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, temp=None, kick=KICK):
+    params = dict(BIAS, vt=vt, tstep=2.5e-12, tstop=tstop, tramp=2e-9, kick=kick,
                   supply_ramp=supply_ramp, tail_ramp=tail_ramp)
     params.update(band_bits(band))
     params.update(kicks(pattern))
@@ -61,7 +64,7 @@ def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, 
     spice.run(folder, name, spice.deck_text(f"oscillator {name}", body, params, ["netlists/qvco.spice"]))
     print(f"# {name}: {time.time() - start:.0f} s", flush=True)
     return spice.read_wrdata(folder / "out.txt", [f"v({w})" for w in WAVES[:4]]
-                             + [f"v(xvco.{w})" for w in WAVES[4:9]] + ["i(vdd)"])
+                             + [f"v(xvco.{w})" for w in WAVES[4:10]] + ["i(vdd)"])
 
 
 def wave(data, name):
@@ -89,24 +92,22 @@ def lags(data):
 
 
 def tuning():
-    """Every band at the three tuning points; returns f[band][point] in Hz."""
+    """Every band at the three tuning points; returns f[band][point] in Hz and the waveforms."""
     tstop = 10e-9
-    jobs = [(band, vt) for band in range(16) for vt in TUNE_POINTS]
-
-    def one(job):
-        band, vt = job
-        data = transient(f"tune_b{band}_v{vt}", band, vt, tstop)
-        return job, frequency(data, 6e-9, tstop), data
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(one, jobs))
     table = {band: {} for band in range(16)}
     waves = {}
-    for (band, vt), value, data in results:
-        table[band][vt] = value
-        waves[(band, vt)] = data
-        print(f"band {band:2d} vtune {vt:.3f} V: {value / 1e9:.4f} GHz", flush=True)
+    for band in range(16):
+        for vt in TUNE_POINTS:
+            data = transient(f"tune_b{band}_v{vt}", band, vt, tstop)
+            table[band][vt] = frequency(data, 6e-9, tstop)
+            waves[(band, vt)] = data
+            print(f"band {band:2d} vtune {vt:.3f} V: {table[band][vt] / 1e9:.4f} GHz", flush=True)
     return table, waves
+
+
+def tank_amplitudes(data, start, stop):
+    part = window(data, start, stop)
+    return [measure.amplitude(part["time"], wave(part, f"tank{k}")) for k in range(4)]
 
 
 def swing_ratios(data, start, stop):
@@ -156,15 +157,9 @@ def starts(band, tstop):
              "tail": dict(pattern=None, tail_ramp=1),
              "minus90": dict(pattern="-90"),
              "antiphase": dict(pattern="antiphase")}
-
-    def one(item):
-        name, settings = item
-        return name, transient(f"start_{name}", band, 0.575, tstop, **settings)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(one, cases.items()))
     figures = {}
-    for name, data in results:
+    for name, settings in cases.items():
+        data = transient(f"start_{name}", band, 0.575, tstop, **settings)
         history, settled = start_history(data)
         for begin, lag in history:
             text = "no steady phase" if lag is None else " ".join(f"{value:5.0f}" for value in lag)
@@ -179,11 +174,25 @@ def starts(band, tstop):
     return figures
 
 
+def mode_growth(pattern, band=8, vt=0.575, tstop=2e-9):
+    """Growth rate in 1/s of a small start in the +90 or antiphase pattern."""
+    data = transient(f"growth_{pattern}", band, vt, tstop, pattern=pattern, kick=KICK * 1e-2)
+    tanks = [wave(data, f"tank{k}") for k in range(4)]
+    if pattern == "antiphase":
+        signal = (tanks[0] - tanks[1] + tanks[2] - tanks[3]) / 4
+    else:
+        signal = (tanks[0] - tanks[2]) / 2
+    return measure.growth_rate(data["time"], signal, PERIOD, 0.2e-9, 1.5e-9)
+
+
 def main(parts):
+    """Print the oscillator's figures; returns {band: Hz at TUNE_POINTS} when "tune" is run."""
     figures = {}
+    result = None
     if "tune" in parts:
         print("tuning sweep, 16 bands at 3 points", flush=True)
         table, waves = tuning()
+        result = {band: np.array([table[band][vt] for vt in TUNE_POINTS]) for band in range(16)}
         low = [table[band][0.3] for band in range(16)]
         high = [table[band][0.85] for band in range(16)]
         figures["f_low_ghz"] = min(low) / 1e9
@@ -193,6 +202,11 @@ def main(parts):
         figures["mid_band"] = middle
         figures["k_mhz_per_v"] = (table[middle][0.85] - table[middle][0.3]) / 0.55 / 1e6
 
+        # amplitude of every tank over every run of the sweep
+        amplitudes = [value for data in waves.values() for value in tank_amplitudes(data, 6e-9, 10e-9)]
+        figures["tank_amplitude_min_v"] = min(amplitudes)
+        figures["tank_amplitude_max_v"] = max(amplitudes)
+
         print("swing ratio at mid band", flush=True)
         data = waves[(middle, 0.575)]
         ratios = swing_ratios(data, 6e-9, 10e-9)
@@ -200,8 +214,16 @@ def main(parts):
         figures["swing_ratio_max"] = max(ratios)
         part = window(data, 6e-9, 10e-9)
         figures["tank_amplitude_v"] = measure.amplitude(part["time"], wave(part, "tank0"))
-        figures["tail_min_v"] = float(np.min(wave(part, "tail")))
+        figures["tail_min_v"] = float(min(np.min(wave(part, "s02")), np.min(wave(part, "s13"))))
         figures["current_ma"] = -float(np.mean(wave(part, "idd"))) * 1e3
+    if "growth" in parts:
+        print("growth of small +90 and antiphase starts at band 8", flush=True)
+        wanted = mode_growth("+90")
+        antiphase = mode_growth("antiphase")
+        print(f"growth rate: +90 {wanted / 1e9:.3f} /ns, antiphase {antiphase / 1e9:.3f} /ns", flush=True)
+        if wanted <= 0:
+            raise measure.MeasurementError(f"the +90 start does not grow ({wanted:.3g} /s)")
+        figures["antiphase_gain_ratio"] = antiphase / wanted
     if "cap" in parts:
         print("tank capacitance", flush=True)
         caps = tank_caps(8)
@@ -213,8 +235,9 @@ def main(parts):
         print(f"four starts, {tstop * 1e9:.0f} ns each", flush=True)
         figures.update(starts(8, tstop))
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
+    return result
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["tune", "cap", "start"])
+    main(sys.argv[1:] or ["tune", "growth", "cap", "start"])

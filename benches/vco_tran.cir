@@ -29,11 +29,10 @@ ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 
-* The kit's RF varactor model stalls trap integration at the default reltol
-.option method=trap reltol=5e-4
+.option method=trap
 
 .control
 set num_threads=1
 tran $&tstep $&tstop 0 $&tstep
-wrdata out.txt v(tank0) v(tank1) v(tank2) v(tank3) v(xvco.end0) v(xvco.end1) v(xvco.end2) v(xvco.end3) v(xvco.tail) i(vdd)
+wrdata out.txt v(tank0) v(tank1) v(tank2) v(tank3) v(xvco.end0) v(xvco.end1) v(xvco.end2) v(xvco.end3) v(xvco.s02) v(xvco.s13) i(vdd)
 .endc

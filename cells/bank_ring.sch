@@ -44,6 +44,14 @@ T {Bank of cell 3} 0 2550 0 0 0.3 0.3 {}
 T {Coupling ring, gate side toward the next tank} 0 3250 0 0 0.3 0.3 {}
 T {150 fF coupling} -60 3450 0 0 0.2 0.2 {}
 T {about 30 fF, couples 5 percent of the tank} 140 3450 0 0 0.2 0.2 {}
+T {27 Ohm, the gate resistance that the kit's RF model adds} 740 3450 0 0 0.2 0.2 {}
+T {Common-mode damper, quiet unless the four tanks move together} 0 3850 0 0 0.3 0.3 {}
+T {68 fF, end A load in the wanted modes} -60 4050 0 0 0.2 0.2 {}
+T {107 fF, end B load, 39 fF above end A for the taps and the ring on end A} 140 4050 0 0 0.2 0.2 {}
+T {91 Ohm, most loss at 6.4 GHz with four 68 fF units} 1540 4050 0 0 0.2 0.2 {}
+T {58 Ohm, the same for end B} 1740 4050 0 0 0.2 0.2 {}
+T {3 fF, joins four cells} 1940 4050 0 0 0.2 0.2 {}
+
 T {42 kOhm bias from vring} 340 3450 0 0 0.2 0.2 {}
 T {2 fF, short local net} 540 3450 0 0 0.2 0.2 {}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=a0}
@@ -480,9 +488,9 @@ C {lab_pin.sym} 5400 2730 0 0 {name=l288 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CR0 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3370 0 0 {name=l289 lab=a1}
 C {lab_pin.sym} 0 3430 0 0 {name=l290 lab=g0}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 3400 0 0 {name=MR0 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3400 0 0 {name=MR0 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 3370 0 0 {name=l291 lab=a0}
-C {lab_pin.sym} 180 3400 0 0 {name=l292 lab=g0}
+C {lab_pin.sym} 180 3400 0 0 {name=l292 lab=g0r}
 C {lab_pin.sym} 220 3430 0 0 {name=l293 lab=a0}
 C {lab_pin.sym} 220 3400 0 0 {name=l294 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 3400 0 0 {name=RR0 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
@@ -494,9 +502,9 @@ C {lab_pin.sym} 600 3430 0 0 {name=l298 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 3400 0 0 {name=CR1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 3370 0 0 {name=l299 lab=a2}
 C {lab_pin.sym} 1000 3430 0 0 {name=l300 lab=g1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1200 3400 0 0 {name=MR1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3400 0 0 {name=MR1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3370 0 0 {name=l301 lab=a1}
-C {lab_pin.sym} 1180 3400 0 0 {name=l302 lab=g1}
+C {lab_pin.sym} 1180 3400 0 0 {name=l302 lab=g1r}
 C {lab_pin.sym} 1220 3430 0 0 {name=l303 lab=a1}
 C {lab_pin.sym} 1220 3400 0 0 {name=l304 lab=vss}
 C {sg13g2_pr/rppd.sym} 1400 3400 0 0 {name=RR1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
@@ -508,9 +516,9 @@ C {lab_pin.sym} 1600 3430 0 0 {name=l308 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2000 3400 0 0 {name=CR2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 3370 0 0 {name=l309 lab=a3}
 C {lab_pin.sym} 2000 3430 0 0 {name=l310 lab=g2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 3400 0 0 {name=MR2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 3400 0 0 {name=MR2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 3370 0 0 {name=l311 lab=a2}
-C {lab_pin.sym} 2180 3400 0 0 {name=l312 lab=g2}
+C {lab_pin.sym} 2180 3400 0 0 {name=l312 lab=g2r}
 C {lab_pin.sym} 2220 3430 0 0 {name=l313 lab=a2}
 C {lab_pin.sym} 2220 3400 0 0 {name=l314 lab=vss}
 C {sg13g2_pr/rppd.sym} 2400 3400 0 0 {name=RR2 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
@@ -522,9 +530,9 @@ C {lab_pin.sym} 2600 3430 0 0 {name=l318 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3000 3400 0 0 {name=CR3 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 3370 0 0 {name=l319 lab=a0}
 C {lab_pin.sym} 3000 3430 0 0 {name=l320 lab=g3}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3200 3400 0 0 {name=MR3 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 3400 0 0 {name=MR3 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 3370 0 0 {name=l321 lab=a3}
-C {lab_pin.sym} 3180 3400 0 0 {name=l322 lab=g3}
+C {lab_pin.sym} 3180 3400 0 0 {name=l322 lab=g3r}
 C {lab_pin.sym} 3220 3430 0 0 {name=l323 lab=a3}
 C {lab_pin.sym} 3220 3400 0 0 {name=l324 lab=vss}
 C {sg13g2_pr/rppd.sym} 3400 3400 0 0 {name=RR3 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
@@ -533,3 +541,51 @@ C {lab_pin.sym} 3400 3430 0 0 {name=l326 lab=vring}
 C {capa.sym} 3600 3400 0 0 {name=cw_g3 value=2f}
 C {lab_pin.sym} 3600 3370 0 0 {name=l327 lab=g3}
 C {lab_pin.sym} 3600 3430 0 0 {name=l328 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 3400 0 0 {name=RG0 w=7.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 3370 0 0 {name=lg0a lab=g0}
+C {lab_pin.sym} 800 3430 0 0 {name=lg0b lab=g0r}
+C {sg13g2_pr/rppd.sym} 1800 3400 0 0 {name=RG1 w=7.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 3370 0 0 {name=lg1a lab=g1}
+C {lab_pin.sym} 1800 3430 0 0 {name=lg1b lab=g1r}
+C {sg13g2_pr/rppd.sym} 2800 3400 0 0 {name=RG2 w=7.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 3370 0 0 {name=lg2a lab=g2}
+C {lab_pin.sym} 2800 3430 0 0 {name=lg2b lab=g2r}
+C {sg13g2_pr/rppd.sym} 3800 3400 0 0 {name=RG3 w=7.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3800 3370 0 0 {name=lg3a lab=g3}
+C {lab_pin.sym} 3800 3430 0 0 {name=lg3b lab=g3r}
+C {sg13g2_pr/cap_cmim.sym} 0 4000 0 0 {name=CDA0 model=cap_cmim w=6.73u l=6.73u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3970 0 0 {name=lda0a lab=a0}
+C {lab_pin.sym} 0 4030 0 0 {name=lda0b lab=ma}
+C {sg13g2_pr/cap_cmim.sym} 200 4000 0 0 {name=CDB0 model=cap_cmim w=8.45u l=8.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 3970 0 0 {name=ldb0a lab=b0}
+C {lab_pin.sym} 200 4030 0 0 {name=ldb0b lab=mb}
+C {sg13g2_pr/cap_cmim.sym} 400 4000 0 0 {name=CDA1 model=cap_cmim w=6.73u l=6.73u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 3970 0 0 {name=lda1a lab=a1}
+C {lab_pin.sym} 400 4030 0 0 {name=lda1b lab=ma}
+C {sg13g2_pr/cap_cmim.sym} 600 4000 0 0 {name=CDB1 model=cap_cmim w=8.45u l=8.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 3970 0 0 {name=ldb1a lab=b1}
+C {lab_pin.sym} 600 4030 0 0 {name=ldb1b lab=mb}
+C {sg13g2_pr/cap_cmim.sym} 800 4000 0 0 {name=CDA2 model=cap_cmim w=6.73u l=6.73u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 3970 0 0 {name=lda2a lab=a2}
+C {lab_pin.sym} 800 4030 0 0 {name=lda2b lab=ma}
+C {sg13g2_pr/cap_cmim.sym} 1000 4000 0 0 {name=CDB2 model=cap_cmim w=8.45u l=8.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 3970 0 0 {name=ldb2a lab=b2}
+C {lab_pin.sym} 1000 4030 0 0 {name=ldb2b lab=mb}
+C {sg13g2_pr/cap_cmim.sym} 1200 4000 0 0 {name=CDA3 model=cap_cmim w=6.73u l=6.73u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3970 0 0 {name=lda3a lab=a3}
+C {lab_pin.sym} 1200 4030 0 0 {name=lda3b lab=ma}
+C {sg13g2_pr/cap_cmim.sym} 1400 4000 0 0 {name=CDB3 model=cap_cmim w=8.45u l=8.45u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 3970 0 0 {name=ldb3a lab=b3}
+C {lab_pin.sym} 1400 4030 0 0 {name=ldb3b lab=mb}
+C {sg13g2_pr/rppd.sym} 1600 4000 0 0 {name=RDA w=4e-6 l=1.13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 3970 0 0 {name=lrda lab=ma}
+C {lab_pin.sym} 1600 4030 0 0 {name=lrdb lab=vss}
+C {sg13g2_pr/rppd.sym} 1800 4000 0 0 {name=RDB w=4e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 3970 0 0 {name=lrdc lab=mb}
+C {lab_pin.sym} 1800 4030 0 0 {name=lrdd lab=vss}
+C {capa.sym} 2000 4000 0 0 {name=cw_ma value=3f}
+C {lab_pin.sym} 2000 3970 0 0 {name=lcwa lab=ma}
+C {lab_pin.sym} 2000 4030 0 0 {name=lcwb lab=vss}
+C {capa.sym} 2200 4000 0 0 {name=cw_mb value=3f}
+C {lab_pin.sym} 2200 3970 0 0 {name=lcwc lab=mb}
+C {lab_pin.sym} 2200 4030 0 0 {name=lcwd lab=vss}
