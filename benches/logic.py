@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Controller testbench and reset test in Icarus"""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+MODEL = ROOT / "models" / "quadclock_model.sv"
+PARAMS = ROOT / "models" / "quadclock_typ.params"
+TOOLS = ["iverilog", "vvp", "verilator"]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+MODEL_ERROR = re.compile(r"^(ERROR|FATAL):.*quadclock_model:")
+
+
+class BenchError(Exception):
+    pass
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def child_cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def read_count(text, name):
+    """The one integer figure NAME printed by a simulation."""
+    values = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) == name:
+            values.append(match.group(2))
+    if not values:
+        raise BenchError(f"no '{name} = N' line in the simulation output")
+    if len(values) > 1:
+        raise BenchError(f"{len(values)} '{name}' lines in the simulation output")
+    if not re.fullmatch(r"\d+", values[0]):
+        raise BenchError(f"'{name}' is not a count: {values[0]}")
+    return int(values[0])
+
+
+def model_errors(text):
+    """Assertion errors raised by the model and its grant checker."""
+    return sum(1 for line in text.splitlines() if MODEL_ERROR.match(line))
+
+
+def bench_failures(text):
+    """Failed checks of the testbench plus assertion errors of the model."""
+    failures = read_count(text, "failures")
+    listed = sum(1 for line in text.splitlines() if line.startswith("FAIL "))
+    if listed != failures:
+        raise BenchError(f"the testbench reports {failures} failures but lists {listed}")
+    return failures + model_errors(text)
+
+
+def reset_unknowns(text):
+    unknowns = read_count(text, "reset_unknowns")
+    listed = sum(1 for line in text.splitlines() if line.startswith("FAIL "))
+    if listed != unknowns:
+        raise BenchError(f"the reset test reports {unknowns} unknown outputs but lists {listed}")
+    return unknowns
+
+
+def run(command, log):
+    """Run one tool, echo its check lines, and keep its whole output in LOG."""
+    print("running " + " ".join(str(part) for part in command), flush=True)
+    lines = []
+    with subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith(("CASE", "FAIL", "INFO", "ERROR", "reset test")):
+                print("  " + line.rstrip().replace(" = ", ": "), flush=True)
+    text = "".join(lines)
+    log.write_text(text)
+    if process.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {process.returncode}, see {log}")
+    return text
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "logic") / "logic"
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Check the tools and inputs
+    for tool in TOOLS:
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    for path in RTL + [MODEL, PARAMS]:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    if not RTL:
+        raise BenchError("rtl/ holds no SystemVerilog")
+
+    # Lint the controller
+    run(["verilator", "--lint-only", "-Wall", "--top-module", "quadclock_ctrl"] + RTL, work / "lint.log")
+
+    # Compile and run the testbench around the model
+    define = f'-DQUADCLOCK_PARAMS="{PARAMS}"'
+    run(["iverilog", "-g2012", "-s", "quadclock_tb", define, "-o", work / "tb.vvp",
+         ROOT / "tb" / "quadclock_tb.sv"] + RTL + [MODEL], work / "tb_compile.log")
+    text = run(["vvp", "-n", work / "tb.vvp"], work / "tb.log")
+    failures = bench_failures(text)
+    print(f"testbench: {read_count(text, 'checks')} checks, {model_errors(text)} model assertion errors",
+          flush=True)
+
+    # Compile and run the reset test
+    run(["iverilog", "-g2012", "-s", "quadclock_reset_tb", "-o", work / "reset.vvp",
+         ROOT / "tb" / "quadclock_reset_tb.sv"] + RTL, work / "reset_compile.log")
+    text = run(["vvp", "-n", work / "reset.vvp"], work / "reset.log")
+    unknowns = reset_unknowns(text)
+
+    figure("failures", failures)
+    figure("reset_unknowns", unknowns)
+    figure("cpu_minutes", child_cpu_minutes())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
