@@ -20,9 +20,9 @@ T {five units of M3, 50 uA} 1540 360 0 0 0.2 0.2 {}
 T {kit inverter for the enable} 1940 360 0 0 0.2 0.2 {}
 T {turns every mirror off when en is low} 2340 360 0 0 0.2 0.2 {}
 T {discharges nb when en is low} 2740 360 0 0 0.2 0.2 {}
-T {weak pull-up, below 1 uA} -60 660 0 0 0.2 0.2 {}
+T {weak pull-up, about 2 uA} -60 660 0 0 0.2 0.2 {}
 T {clears st once the core runs} 340 660 0 0 0.2 0.2 {}
-T {kicks the core out of zero current} 740 660 0 0 0.2 0.2 {}
+T {pulls pb down, so the core and the oscillator tails run 20 ns after en} 740 660 0 0 0.2 0.2 {}
 T {holds st low when en is low} 1140 660 0 0 0.2 0.2 {}
 T {96 kOhm ladder, thresholds follow vdd} 1540 660 0 0 0.2 0.2 {}
 T {0.225 V step} 1940 660 0 0 0.2 0.2 {}
@@ -41,10 +41,10 @@ T {40 kOhm, 5 uA divider} 2340 1260 0 0 0.2 0.2 {}
 T {five times R7, 1.0 V at 1.2 V} 2740 1260 0 0 0.2 0.2 {}
 T {40 kOhm, 5 uA divider} -60 1560 0 0 0.2 0.2 {}
 T {five times R9, 1.0 V at 1.2 V} 340 1560 0 0 0.2 0.2 {}
-T {2.4 pF shunts the varactor bias resistors} 740 1560 0 0 0.2 0.2 {}
-T {2.4 pF shunts the ring bias resistors} 1140 1560 0 0 0.2 0.2 {}
-T {2.4 pF shunts the gate bias resistors} 1540 1560 0 0 0.2 0.2 {}
-T {2.4 pF takes the tail gate coupling} 1940 1560 0 0 0.2 0.2 {}
+T {150 fF, vvar settles in 10 ns after a supply ramp} 740 1560 0 0 0.2 0.2 {}
+T {150 fF, as C5} 1140 1560 0 0 0.2 0.2 {}
+T {150 fF, vbn settles in 10 ns from the 25 uA replica} 1540 1560 0 0 0.2 0.2 {}
+T {600 fF takes the tail gate coupling} 1940 1560 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=en}
 C {opin.sym} -400 40 0 0 {name=p1 lab=iref_cp}
 C {opin.sym} -400 80 0 0 {name=p2 lab=iref_d1}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 2820 270 0 0 {name=l55 lab=nb}
 C {lab_pin.sym} 2780 300 0 0 {name=l56 lab=enb}
 C {lab_pin.sym} 2820 330 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 2820 300 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M7 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M7 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l59 lab=st}
 C {lab_pin.sym} -20 600 0 0 {name=l60 lab=enb}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=vdd}
@@ -146,10 +146,10 @@ C {lab_pin.sym} 420 570 0 0 {name=l63 lab=st}
 C {lab_pin.sym} 380 600 0 0 {name=l64 lab=nb}
 C {lab_pin.sym} 420 630 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M9 l=0.7u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l67 lab=pb}
 C {lab_pin.sym} 780 600 0 0 {name=l68 lab=st}
-C {lab_pin.sym} 820 630 0 0 {name=l69 lab=nb}
+C {lab_pin.sym} 820 630 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 820 600 0 0 {name=l70 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l71 lab=st}
@@ -232,16 +232,16 @@ C {lab_pin.sym} 0 1530 0 0 {name=l126 lab=vring}
 C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R10 w=0.5e-6 l=390e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l127 lab=vring}
 C {lab_pin.sym} 400 1530 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C5 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C5 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1470 0 0 {name=l129 lab=vvar}
 C {lab_pin.sym} 800 1530 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=C6 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=C6 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1470 0 0 {name=l131 lab=vring}
 C {lab_pin.sym} 1200 1530 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=C7 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1470 0 0 {name=l133 lab=vbn}
 C {lab_pin.sym} 1600 1530 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=C8 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=C8 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 0 {name=l135 lab=vtail}
 C {lab_pin.sym} 2000 1530 0 0 {name=l136 lab=vss}
 C {capa.sym} 2400 1500 0 0 {name=cw_rep value=2f}
