@@ -14,6 +14,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL = ROOT / "models" / "quadclock_model.sv"
 PARAMS = ROOT / "models" / "quadclock_typ.params"
 TOOLS = ["iverilog", "vvp", "verilator"]
+ECHOED_ERRORS = 10
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 MODEL_ERROR = re.compile(r"^(ERROR|FATAL):.*quadclock_model:")
@@ -74,12 +75,19 @@ def run(command, log):
     """Run one tool, echo its check lines, and keep its whole output in LOG."""
     print("running " + " ".join(str(part) for part in command), flush=True)
     lines = []
+    errors = 0
     with subprocess.Popen([str(part) for part in command], cwd=ROOT, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True) as process:
         for line in process.stdout:
             lines.append(line)
+            if line.startswith("ERROR"):
+                errors += 1
+                if errors > ECHOED_ERRORS:
+                    continue
             if line.startswith(("CASE", "FAIL", "INFO", "ERROR", "reset test")):
                 print("  " + line.rstrip().replace(" = ", ": "), flush=True)
+    if errors > ECHOED_ERRORS:
+        print(f"  {errors - ECHOED_ERRORS} more ERROR lines in {log}", flush=True)
     text = "".join(lines)
     log.write_text(text)
     if process.returncode != 0:

@@ -186,6 +186,14 @@ module quadclock_tb;
     end
   endtask
 
+  task automatic wait_until_enabled(input int cycles, output bit seen);
+    seen = 0;
+    for (int i = 0; i < cycles && !seen; i++) begin
+      @(posedge clk_ctl);
+      seen = (en === 1'b1);
+    end
+  endtask
+
   task automatic wait_until_request(input int cycles, output bit seen);
     seen = 0;
     for (int i = 0; i < cycles && !seen; i++) begin
@@ -265,15 +273,17 @@ module quadclock_tb;
   // Start up to lock, checking each stage of the sequence
   task automatic cold_start(input string name, input real celsius, input real mhz,
                             input logic [31:0] timing, output bit locked);
-    real  release_ns, en_ns;
+    real  release_ns, en_ns, bias_period_ns;
     bit   seen;
     power_up(celsius, mhz);
+    bias_period_ns = 2000.0 / mhz;
     release_ns = $realtime;
     if (timing != TIMING_DEFAULT) write_timing(timing);
-    wait (en === 1'b1 || $realtime > release_ns + 20000.0);
+    wait_until_enabled(2000, seen);
     en_ns = $realtime - release_ns;
-    check(en === 1'b1 && en_ns > 9900.0 && en_ns < 10200.0,
-          $sformatf("%s: en rises %.2f us after reset release (10 us bias settle)", name, en_ns / 1000.0));
+    check(en === 1'b1 && en_ns > 995.0 * bias_period_ns && en_ns < 1010.0 * bias_period_ns,
+          $sformatf("%s: en rises %.2f us after reset release (1000 cycles of %.3f ns)", name,
+                    en_ns / 1000.0, bias_period_ns));
     wait_until_state(WAIT_LOCK, 8000, seen);
     check(seen && !dut.cal_fail, $sformatf("%s: search ends on code %0d without cal_fail (%.2f us)",
                                            name, band, ($realtime - release_ns) / 1000.0));
@@ -528,7 +538,7 @@ module quadclock_tb;
     wait_cycles(5);
     @(negedge clk_ctl);
     rst_n = 1'b1;
-    wait (en === 1'b1);
+    wait_until_enabled(2000, seen);
     wait_until_lock(8000, locked);
     check(locked && !dut.cal_fail, $sformatf("search after the reset locks on code %0d", band));
   endtask
@@ -558,7 +568,7 @@ module quadclock_tb;
     power_up(25.0, mhz);
     apb_write(BAND, 32'(code), err);
     apb_write(CTRL, 32'h0D, err);
-    wait (en === 1'b1);
+    wait_until_enabled(2000, seen);
     check(band == code, $sformatf("forced code %0d applied", code));
     wait_cycles(1500);
     apb_read(STATUS, data, err);
@@ -566,6 +576,17 @@ module quadclock_tb;
     apb_read(IRQ, data, err);
     check(data[4], $sformatf("code %0d: IRQ 0x%02h holds range_end", code, data));
     check(band == code && lock === 1'b0, $sformatf("code %0d: code kept and no lock", code));
+  endtask
+
+  // Place the lock point of code 7 above vt_hi, so the search keeps 7 and must step up to 8
+  task automatic case_search_step_up();
+    bit  locked;
+    real mhz;
+    $display("CASE  search ending above the window, one code up");
+    mhz = model.oscillator(7, 0.83, 25.0) / 32e6;
+    cold_start($sformatf("step up %.3f MHz", mhz), 25.0, mhz, TIMING_DEFAULT, locked);
+    check(search_step_ups == 1 && band == 4'd8,
+          $sformatf("search kept code 7 at vt_hi and stepped up to code %0d", band));
   endtask
 
   task automatic case_search_sweep(input real step_ratio);
@@ -579,13 +600,15 @@ module quadclock_tb;
       $display("INFO  sweep %.3f MHz: code %0d, %0d step up after the last bit", mhz, band, search_step_ups);
       stepped += search_step_ups;
     end
-    check(stepped > 0, $sformatf("%0d of the searches stepped up one code after the last bit", stepped));
+    $display("INFO  %0d of the searches stepped up one code after the last bit", stepped);
   endtask
 
   // Sequence
 
+  // Out-of-range references lie 3 % beyond the top of code 15 and the bottom of code 0
   initial begin
-    real start_ns;
+    real high_mhz;
+    real low_mhz;
     #0.5 rst_n = 1'b0;
     $display("quadclock_tb: model parameters from %s", `QUADCLOCK_PARAMS);
 
@@ -598,10 +621,13 @@ module quadclock_tb;
     case_busy_timeout();
     case_drift_ramp();
     case_reset_in_search();
-    case_cannot_succeed("reference 240 MHz", 240.0, 4'd15);
-    case_cannot_succeed("reference 165 MHz", 165.0, 4'd0);
-    case_range_end(4'd15, 240.0);
-    case_range_end(4'd0, 165.0);
+    high_mhz = model.oscillator(15, model.vdd_v, 25.0) * 1.03 / 32e6;
+    low_mhz  = model.oscillator(0, 0.0, 25.0) * 0.97 / 32e6;
+    case_cannot_succeed($sformatf("reference %.1f MHz", high_mhz), high_mhz, 4'd15);
+    case_cannot_succeed($sformatf("reference %.1f MHz", low_mhz), low_mhz, 4'd0);
+    case_range_end(4'd15, high_mhz);
+    case_range_end(4'd0, low_mhz);
+    case_search_step_up();
     case_search_sweep(0.012);
 
     check(grant_check.violations == 0,

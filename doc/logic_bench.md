@@ -1,0 +1,54 @@
+# Controller testbench
+
+The controller is verified in Icarus Verilog against the real-number model of the analog top. The
+testbench `tb/quadclock_tb.sv` drives the 200 MHz reference, the die temperature, the APB port and
+the `step_grant` pin, and takes `clk_ctl`, `clk_fbd`, the comparators and the lock sampler from the
+model. The model reads its typical parameters from `models/quadclock_typ.params`. Every check prints
+one PASS or FAIL line, and the run ends with `failures = N`.
+
+Run it through the bench script:
+
+```
+python3 benches/logic.py
+```
+
+The script lints the RTL with `verilator --lint-only -Wall`, runs the testbench and the reset test
+in Icarus, and prints `failures`, `reset_unknowns` and `cpu_minutes`. An assertion error of the model
+(a line starting `ERROR:` from `quadclock_model`) counts as one failure. A missing tool, a failed
+compile, a simulator that exits with an error or a missing figure line stops the script with a
+non-zero exit.
+
+## Cases
+
+| Case | What is checked |
+|---|---|
+| Reset values and registers | Outputs and register values after reset, PSLVERR on 0x1C and on a misaligned address, refused BAND and TIMING writes that leave the register unchanged |
+| Cold start at 25 °C | `en` after 1000 cycles, search without `cal_fail`, lock with vtune inside 0.35 to 0.80 V and the oscillator within 0.1 % of 32 times the reference, COUNT, IRQ and the `irq` pin |
+| Grant with no request | Pin and CTRL grants change nothing |
+| Grant 5 µs after the request | Request held, one code up, `step_busy` ends by relock before 10 µs, lock held |
+| Request withdrawn | `step_req` falls when `vt_hi` clears, a later grant is ignored |
+| Grant that never comes | Lock lost after the 20 µs grant timeout, request still pending, CTRL grant then relocks within 10 µs |
+| Step that cannot relock | `step_busy` ends 1000 cycles after the grant and the debounce raises a new request |
+| Drift ramp | Start at −40 °C, ramp to 125 °C in 120 µs with grants 2 µs after each request, lock held and vtune within 0.3 to 0.85 V |
+| Reset during the search | Outputs return to reset values at once, and the next search locks |
+| Search that cannot succeed | Reference 3 % above the top of code 15 and 3 % below the bottom of code 0: `cal_fail`, parked code, no lock |
+| Codes 15 and 0 | Forced code at the end of the range with the comparator set: `range_end` and no request |
+| Search one code up | Reference placed so that code 7 locks at 0.83 V: the search keeps code 7, steps up to 8 and locks |
+| Sweep over one band step | Six cold starts 0.24 % apart in reference frequency, each must lock |
+
+The reference is the stimulus for the handshake cases. It is raised in 0.1 MHz steps until a request
+appears, which moves vtune the way a temperature change would but at a rate the bench can afford.
+The drift ramp and the failed searches use the temperature and the model's own range.
+
+To keep the run short, the drift ramp and the two failed searches set the search settle time to 200
+cycles (2 µs) instead of 300. The other cases keep the reset value, because the search is under test
+there. The drift ramp covers 165 °C in 120 µs, far faster than a die heats, which the model allows
+because its temperature enters as a static shift.
+
+## Reset test
+
+`tb/quadclock_reset_tb.sv` drives every input of the controller to X for 200 ns, then asserts
+`rst_n` with the other inputs at their idle values, releases it and reads every register. It uses
+two unrelated clocks of its own (100 MHz and about 94 MHz) rather than the model, because the model
+asserts on an unknown `band` or `en`. Every output bit that is X or Z at any `clk_ctl` edge from
+20 ns after reset is counted, and the test prints `reset_unknowns = N`.
