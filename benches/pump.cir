@@ -20,7 +20,7 @@ csmp1 smp1 0 5f
 iref1 vdd bias1 50u
 xcp1 up1 upb1 dn1 dnb1 pump1 bias1 vdd 0 cp
 xlf1 pump1 vtune1 0 lf
-cvar1 vtune1 0 0.1p
+cvar1 vtune1 0 1p  $ varactor load, 0.9 to 1.06 pF measured
 vhold1 hold1 0 {vt1}
 shold1 hold1 pump1 release 0 hold
 
@@ -32,7 +32,7 @@ csmp2 smp2 0 5f
 iref2 vdd bias2 50u
 xcp2 up2 upb2 dn2 dnb2 pump2 bias2 vdd 0 cp
 xlf2 pump2 vtune2 0 lf
-cvar2 vtune2 0 0.1p
+cvar2 vtune2 0 1p
 vhold2 hold2 0 {vt2}
 shold2 hold2 pump2 release 0 hold
 
@@ -44,19 +44,21 @@ csmp3 smp3 0 5f
 iref3 vdd bias3 50u
 xcp3 up3 upb3 dn3 dnb3 pump3 bias3 vdd 0 cp
 xlf3 pump3 vtune3 0 lf
-cvar3 vtune3 0 0.1p
+cvar3 vtune3 0 1p
 vhold3 hold3 0 {vt3}
 shold3 hold3 pump3 release 0 hold
 
 * start every detector idle
 * The flip-flops also have operating points with UP or DN latched on, which mismatch can select.
 * The pump then runs one-sided from the start and needs more than 10 ns to recover.
-.nodeset v(up1)=0 v(dn1)=0 v(up2)=0 v(dn2)=0 v(up3)=0 v(dn3)=0
+.nodeset v(xpfd1.up_state)=0 v(xpfd1.dn_state)=0 v(xpfd2.up_state)=0 v(xpfd2.dn_state)=0 v(xpfd3.up_state)=0 v(xpfd3.dn_state)=0
+* Dump and the pump node start at the held voltage, because some mismatch samples find no operating point otherwise.
+.nodeset v(xcp1.dump)={vt1} v(xcp2.dump)={vt2} v(xcp3.dump)={vt3} v(pump1)={vt1} v(pump2)={vt2} v(pump3)={vt3}
 
 .option method=trap
 
 .control
 set num_threads=1
 tran 25p 20.5n
-wrdata out.txt i(vhold1) i(vhold2) i(vhold3) v(vtune1) v(vtune2) v(vtune3) v(ref2) v(fb2) v(up2) v(xpfd2.dn_state) v(xpfd2.rst_b) v(smp1) v(smp2) v(smp3)
+wrdata out.txt i(vhold1) i(vhold2) i(vhold3) v(vtune1) v(vtune2) v(vtune3) v(ref2) v(fb2) v(up2) v(xpfd2.dn_state) v(xpfd2.up_state) v(xpfd2.rst_b) v(smp1) v(smp2) v(smp3)
 .endc

@@ -2,6 +2,7 @@
 """Detector and pump testbench"""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -37,7 +38,7 @@ wrdata dc.txt i(vmeterup) i(vmeterdn)
 """
 
 TRAN_SIGNALS = ["i(vhold1)", "i(vhold2)", "i(vhold3)", "v(vtune1)", "v(vtune2)", "v(vtune3)",
-                "v(ref2)", "v(fb2)", "v(up2)", "v(xpfd2.dn_state)", "v(xpfd2.rst_b)", "v(smp1)", "v(smp2)", "v(smp3)"]
+                "v(ref2)", "v(fb2)", "v(up2)", "v(xpfd2.dn_state)", "v(xpfd2.up_state)", "v(xpfd2.rst_b)", "v(smp1)", "v(smp2)", "v(smp3)"]
 
 
 def figure(name, value):
@@ -115,10 +116,11 @@ def main():
     start = 3 * PERIOD
     ref = first_edge(t, wave["v(ref2)"], half, "rise", start)
     up_rise = first_edge(t, wave["v(up2)"], half, "rise", start)
+    up_state_rise = first_edge(t, wave["v(xpfd2.up_state)"], half, "rise", start)
     dn_rise = first_edge(t, wave["v(xpfd2.dn_state)"], half, "rise", start)
     up_fall = first_edge(t, wave["v(up2)"], half, "fall", start)
     reset = first_edge(t, wave["v(xpfd2.rst_b)"], half, "fall", start)
-    figure("reset_delay_ps", (reset - max(up_rise, dn_rise)) * 1e12)
+    figure("reset_delay_ps", (reset - max(up_state_rise, dn_rise)) * 1e12)
     figure("pulse_width_ps", (up_fall - up_rise) * 1e12)
     figure("pulse_end_ps", (up_fall - ref) * 1e12)
 
@@ -128,6 +130,9 @@ def main():
         for cycle in (2, 3, 4.1):
             flags += int(np.interp(cycle * PERIOD, t, wave[f"v(smp{index})"]) > half)
     figure("unclean_samples", flags)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 
 
 if __name__ == "__main__":

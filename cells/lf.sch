@@ -4,30 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {18 kohm, sets the zero with C1 at 0.63 MHz} 140 350 0 0 0.2 0.2 {}
-T {14 pF as 10 units of 1.4 pF, 9300 um2} 460 350 0 0 0.2 0.2 {}
-T {0.7 pF, sets the 10 MHz ripple pole} 780 350 0 0 0.2 0.2 {}
-T {4 kohm, with C3 the ripple pole near 260 MHz} 1100 350 0 0 0.2 0.2 {}
-T {0.1 pF drawn, the varactors add 0.1 pF for 0.2 pF on vtune} 1420 350 0 0 0.2 0.2 {}
-T {20f, spans the 14 pF array} 1740 350 0 0 0.2 0.2 {}
-C {iopin.sym} -200 40 0 0 {name=p1 lab=cp_out}
-C {iopin.sym} -200 80 0 0 {name=p2 lab=vtune}
-C {iopin.sym} -200 120 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R1 w=0.5e-6 l=35.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 270 0 0 {name=l1 lab=cp_out}
-C {lab_pin.sym} 200 330 0 0 {name=l2 lab=zero}
-C {sg13g2_pr/cap_cmim.sym} 520 300 0 0 {name=C1 model=cap_cmim w=30.5e-6 l=30.5e-6 m=10 spiceprefix=X}
-C {lab_pin.sym} 520 270 0 0 {name=l3 lab=zero}
-C {lab_pin.sym} 520 330 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 840 300 0 0 {name=C2 model=cap_cmim w=21.55e-6 l=21.55e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 270 0 0 {name=l5 lab=cp_out}
-C {lab_pin.sym} 840 330 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/rppd.sym} 1160 300 0 0 {name=R3 w=0.5e-6 l=7.60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1160 270 0 0 {name=l7 lab=cp_out}
-C {lab_pin.sym} 1160 330 0 0 {name=l8 lab=vtune}
-C {sg13g2_pr/cap_cmim.sym} 1480 300 0 0 {name=C3 model=cap_cmim w=8.11e-6 l=8.11e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1480 270 0 0 {name=l9 lab=vtune}
-C {lab_pin.sym} 1480 330 0 0 {name=l10 lab=vss}
-C {capa.sym} 1800 300 0 0 {name=cw_zero value=20f}
-C {lab_pin.sym} 1800 270 0 0 {name=l11 lab=zero}
-C {lab_pin.sym} 1800 330 0 0 {name=l12 lab=vss}
+T {2.8 pF, holds cp_out through each pump pulse} 275 -150 0 0 0.2 0.2 {}
+T {4.6 kohm, zero with C1 at 0.62 MHz} 475 -160 0 0 0.2 0.2 {}
+T {56 pF as 20 units of 2.8 pF, 37,300 um2} 475 -50 0 0 0.2 0.2 {}
+T {60f, spans the 56 pF array} 580 -75 0 0 0.15 0.15 {}
+T {2 kohm, with the varactor load the ripple pole near 80 MHz} 640 -260 0 0 0.2 0.2 {}
+T {10f} 200 -150 0 0 0.15 0.15 {}
+T {10f, to the oscillator} 840 -150 0 0 0.15 0.15 {}
+C {iopin.sym} -200 -320 0 0 {name=p1 lab=cp_out}
+C {iopin.sym} -200 -280 0 0 {name=p2 lab=vtune}
+C {iopin.sym} -200 -240 0 0 {name=p3 lab=vss}
+C {lab_pin.sym} 100 -200 0 0 {name=l1 lab=cp_out}
+C {sg13g2_pr/cap_cmim.sym} 250 -140 0 0 {name=C2 model=cap_cmim w=43.2e-6 l=43.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 250 -110 0 1 {name=l2 lab=vss}
+C {sg13g2_pr/rppd.sym} 450 -150 0 0 {name=R1 w=0.5e-6 l=8.78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 450 -40 0 0 {name=C1 model=cap_cmim w=43.2e-6 l=43.2e-6 m=20 spiceprefix=X}
+C {lab_pin.sym} 450 -10 0 1 {name=l3 lab=vss}
+C {capa.sym} 560 -65 0 0 {name=cw_zero value=60f}
+C {lab_pin.sym} 560 -35 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/rppd.sym} 700 -200 3 0 {name=R3 w=0.5e-6 l=3.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 100 -200 180 -200 {}
+N 180 -200 250 -200 {}
+N 250 -200 450 -200 {}
+N 450 -200 670 -200 {}
+N 250 -200 250 -170 {}
+N 450 -200 450 -180 {}
+N 450 -120 450 -95 {}
+N 450 -95 450 -70 {}
+N 450 -95 560 -95 {}
+C {lab_pin.sym} 560 -95 0 1 {name=l5 lab=zero}
+C {capa.sym} 180 -140 0 0 {name=cw_cp_out value=10f}
+C {lab_pin.sym} 180 -110 0 1 {name=l6 lab=vss}
+N 180 -200 180 -170 {}
+N 730 -200 820 -200 {}
+N 820 -200 900 -200 {}
+C {capa.sym} 820 -140 0 0 {name=cw_vtune value=10f}
+C {lab_pin.sym} 820 -110 0 1 {name=l7 lab=vss}
+N 820 -200 820 -170 {}
+C {lab_pin.sym} 900 -200 0 1 {name=l8 lab=vtune}
