@@ -6,12 +6,13 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import div
+import loopgain
 import measure
 import spice
 import vco
@@ -47,42 +48,35 @@ def child_cpu_minutes():
 
 def band_curve(band):
     """Frequency of one band at the fit points, from the oscillator bench."""
-    def one(vt):
+    values = []
+    for vt in FIT_POINTS:
         data = vco.transient(f"fit_b{band}_v{vt}", band, vt, 10e-9)
-        return vco.frequency(data, 6e-9, 10e-9)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        values = list(pool.map(one, FIT_POINTS))
-    for vt, value in zip(FIT_POINTS, values):
-        print(f"band {band} vtune {vt:.3f} V: {value / 1e9:.4f} GHz", flush=True)
+        values.append(vco.frequency(data, 6e-9, 10e-9))
+        print(f"band {band} vtune {vt:.3f} V: {values[-1] / 1e9:.4f} GHz", flush=True)
     return np.array(values)
 
 
 def fit_preset_band():
-    """Band whose curve crosses the target nearest mid range, and its quadratic fit."""
+    """Band whose lock point lies nearest mid range, the band search's rule, and its quadratic fit."""
+    curves = {}
     band = 8
-    tried = {}
-    for _ in range(4):
-        freqs = band_curve(band)
-        tried[band] = freqs
-        if freqs[0] <= F_TARGET <= freqs[-1]:
+    while len(curves) < 6:
+        curves[band] = band_curve(band)
+        vlock = loopgain.lock_point(curves[band], F_TARGET, FIT_POINTS)
+
+        # step toward the band whose lock point is nearer mid range, until the step returns
+        if vlock is None:
+            step = 1 if F_TARGET > curves[band][-1] else -1
+        else:
+            step = 1 if vlock > loopgain.MIDDLE else -1
+        following = min(15, max(0, band + step))
+        if following in curves:
             break
-        move = 1 if F_TARGET > freqs[-1] else -1
-        band = min(15, max(0, band + move))
-        if band in tried:
-            break
-    freqs = tried[band]
-    if not (freqs[0] <= F_TARGET <= freqs[-1]):
-        raise measure.MeasurementError(f"no band reaches {F_TARGET / 1e9} GHz within the fit points")
-    if not np.all(np.diff(freqs) > 0):
-        raise measure.MeasurementError(f"band {band} tuning curve is not rising: {freqs}")
-    v0 = FIT_POINTS[1]
-    k2, k1, f0 = np.polyfit(np.array(FIT_POINTS) - v0, freqs, 2)
-    roots = np.roots([k2, k1, f0 - F_TARGET]) + v0
-    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and 0.3 <= r.real <= 0.85]
-    if not roots:
-        raise measure.MeasurementError("fitted curve misses the target inside 0.3 to 0.85 V")
-    return dict(band=band, f0=f0, k1=k1, k2=k2, v0=v0, vlock=roots[0])
+        band = following
+    band, vlock = loopgain.preset_band(curves, F_TARGET)
+    loopgain.gains(curves[band], FIT_POINTS)
+    k2, k1, f0 = loopgain.quadratic(curves[band], FIT_POINTS)
+    return dict(band=band, f0=f0, k1=k1, k2=k2, v0=FIT_POINTS[1], vlock=vlock)
 
 
 def vtune_load(fit):
@@ -106,8 +100,11 @@ def filter_capacitance(netlist=ROOT / "build" / "xschem" / "lf.spice"):
         if match:
             node, w, l, m = match.group(1), float(match.group(2)), float(match.group(3)), int(match.group(4))
             caps[node] = caps.get(node, 0.0) + 1.5e-3 * (w * 1e6) * (l * 1e6) * m * 1e-12
-    if set(caps) != {"zero", "cp_out", "vtune"}:
+    if set(caps) - {"vtune"} != {"zero", "cp_out"}:
         raise measure.MeasurementError(f"unexpected filter capacitors: {sorted(caps)}")
+
+    # The varactors can serve as the filter's last capacitor, with no MIM on vtune
+    caps.setdefault("vtune", 0.0)
     return caps
 
 
@@ -122,6 +119,15 @@ def settling_run(fit, phase_error=PHASE_STEP, tstop=SETTLE_STOP, name="settle"):
     folder = work_dir(name)
     spice.run(folder, name, spice.deck_text("settling run, behavioural oscillator", body, params))
     return spice.read_wrdata(folder / "settle.txt", [f"v({w})" for w in SETTLE_WAVES])
+
+
+def overshoot_pct(offsets):
+    """Largest swing past zero after a phase step, as a share of the starting error."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or offsets[0] == 0 or not np.all(np.isfinite(offsets)):
+        raise measure.MeasurementError("settling run gave no starting error to compare with")
+    beyond = -np.sign(offsets[0]) * offsets[1:]
+    return max(0.0, float(np.max(beyond))) / abs(offsets[0]) * 100
 
 
 def detector_errors(t, ref, fb, vdd):
@@ -254,7 +260,9 @@ def transistor_cycles(fit, vdd):
 # Benches
 
 def blocks():
-    vco.main(["tune", "cap"])
+    table = vco.main(["tune", "cap"])
+    loopgain.main(table)
+    div.range_ratio()
 
 
 def loop():
@@ -268,17 +276,16 @@ def loop():
 
     print("settling run (detector, pump and filter on transistors, oscillator and divider "
           "behavioural) and ten reference cycles on transistors, started in lock", flush=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, fit)
-        cycles = pool.submit(transistor_cycles, dict(fit), vdd)
-        data = settling.result()
-        count_error, correct, power, _ = cycles.result()
+    data = settling_run(fit)
+    count_error, correct, power, _ = transistor_cycles(dict(fit), vdd)
     ref_edges, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
     figure("lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
     figure("settle_start_error_ps", offsets[0])
+    figure("settle_overshoot_pct", overshoot_pct(offsets))
     figure("count_error", count_error)
     figure("correction_sign", correct)
     figure("power_mw", power * 1e3)
+    figure("cpu_minutes", child_cpu_minutes())
 
 
 def loop_full():

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice
+import vco
 
 ROOT = spice.ROOT
 CORNER = os.environ.get("SIGNOFF_CORNER", "typ")
@@ -63,6 +64,49 @@ def tspc_div2():
     swing = figures.get("out_high_v", 0) > 0.9 * vdd and figures.get("out_low_v", vdd) < 0.1 * vdd
     figures["ok"] = int(swing and abs(figures.get("f_div2_mhz", 0) - 100) < 0.1)
     return figures
+
+
+def works(name, fin, amp):
+    """True when the chain divides the input by 32 with full CMOS swing."""
+    try:
+        return bool(chain(name, fin, amp)["ok"])
+    except spice.SimulationError as error:
+        # A stalled divider leaves the edge measurements empty, which ngspice reports as errors
+        print(f"# {name} did not divide: {str(error).splitlines()[0]}", flush=True)
+        return False
+
+
+def range_ratio(runs=5, step=1.05):
+    """Highest working input over 1.15 times the oscillator's highest frequency."""
+    vdd = float(spice.corner_value("vdd"))
+    print("oscillator's highest frequency: band 15 with vtune at vdd", flush=True)
+    data = vco.transient("div_top_b15", 15, vdd, 10e-9)
+    top = vco.frequency(data, 6e-9, 10e-9)
+    amp = min(vco.tank_amplitudes(data, 6e-9, 10e-9))
+    limit = 1.15 * top
+    print(f"highest oscillator frequency {top / 1e9:.3f} GHz, tank amplitude {amp:.3f} V, "
+          f"divider must reach {limit / 1e9:.3f} GHz", flush=True)
+
+    # step up from the limit while the chain works, or down until it does
+    fin, best, lowest_failed = limit, None, None
+    for run in range(runs):
+        ok = works(f"range_{run}", fin, amp)
+        print(f"chain at {fin / 1e9:.3f} GHz: {'divides' if ok else 'fails'}", flush=True)
+        if ok:
+            best = fin
+            fin *= step
+        elif best is not None:
+            break
+        else:
+            lowest_failed = fin
+            fin /= step
+    if best is None:
+        ratio = lowest_failed / step / limit
+        print(f"no working input down to {lowest_failed / 1e9:.3f} GHz; the ratio is an upper bound", flush=True)
+    else:
+        ratio = best / limit
+    print(f"divider_range_ratio = {ratio:.4g}", flush=True)
+    return ratio
 
 
 def main():

@@ -1,0 +1,26 @@
+* supplies, oscillator biases and band code
+vdd vdd 0 {vdd}
+vtail vtail 0 {vtail}
+vbn vbn 0 {vbn}
+vvar vvar 0 {vvar}
+vring vring 0 {vring}
+vband0 band0 0 {bit0*vdd}
+vband1 band1 0 {bit1*vdd}
+vband2 band2 0 {bit2*vdd}
+vband3 band3 0 {bit3*vdd}
+
+* tuning voltage through a high resistance, pump current of 1 A into the filter
+vt vt_src 0 {vt}
+rt vt_src cp_out 1e9
+ipump 0 cp_out dc 0 ac 1
+
+xlf cp_out vtune 0 lf
+xvco tank0 tank1 tank2 tank3 vtune band0 band1 band2 band3 vvar vring vbn vtail vdd 0 qvco
+
+.control
+set num_threads=1
+ac dec 40 1e5 1e9
+let z_real = real(v(vtune))
+let z_imag = imag(v(vtune))
+wrdata z.txt z_real z_imag
+.endc
