@@ -118,8 +118,9 @@ def main():
          ROOT / "tb" / "quadclock_tb.sv"] + RTL + [MODEL], work / "tb_compile.log")
     text = run(["vvp", "-n", work / "tb.vvp"], work / "tb.log")
     failures = bench_failures(text)
-    print(f"testbench: {read_count(text, 'checks')} checks, {model_errors(text)} model assertion errors",
-          flush=True)
+    errors = model_errors(text)
+    print(f"testbench: {read_count(text, 'checks')} checks, {failures - errors} failed, "
+          f"{errors} model assertion errors", flush=True)
 
     # Compile and run the reset test
     run(["iverilog", "-g2012", "-s", "quadclock_reset_tb", "-o", work / "reset.vvp",
@@ -128,6 +129,7 @@ def main():
     unknowns = reset_unknowns(text)
 
     figure("failures", failures)
+    figure("model_errors", errors)
     figure("reset_unknowns", unknowns)
     figure("cpu_minutes", child_cpu_minutes())
 
