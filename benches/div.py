@@ -13,7 +13,7 @@ import vco
 
 ROOT = spice.ROOT
 CORNER = os.environ.get("SIGNOFF_CORNER", "typ")
-WORK = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "div") / CORNER
+WORK = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "div").resolve() / CORNER
 N = 32
 
 
@@ -71,9 +71,40 @@ def works(name, fin, amp):
     try:
         return bool(chain(name, fin, amp)["ok"])
     except spice.SimulationError as error:
-        # A stalled divider leaves the edge measurements empty, which ngspice reports as errors
+        # A stalled divider leaves the edge measurements empty, which ngspice reports as errors.
+        # Any other error means the run itself failed.
+        text = str(error).lower()
+        stalled = "no such vector" in text or "meas" in text
+        if not stalled or "fatal" in text or "could not find" in text:
+            raise
         print(f"# {name} did not divide: {str(error).splitlines()[0]}", flush=True)
         return False
+
+
+def search_ratio(limit, divides, runs=5, step=1.05):
+    """Highest working input over the limit, from at most runs trials in steps of step.
+
+    The search steps up from the limit while the chain divides, or down until it does. When no
+    trial divides, the ratio is an upper bound one step below the lowest failing input.
+    """
+    fin, best, lowest_failed = limit, None, None
+    for run in range(runs):
+        ok = divides(run, fin)
+        print(f"chain at {fin / 1e9:.3f} GHz: {'divides' if ok else 'fails'}", flush=True)
+        if ok:
+            best = fin
+            if lowest_failed is not None:
+                break
+            fin *= step
+        elif best is not None:
+            break
+        else:
+            lowest_failed = fin
+            fin /= step
+    if best is None:
+        print(f"no working input down to {lowest_failed / 1e9:.3f} GHz; the ratio is an upper bound", flush=True)
+        return lowest_failed / step / limit
+    return best / limit
 
 
 def range_ratio(runs=5, step=1.05):
@@ -87,24 +118,7 @@ def range_ratio(runs=5, step=1.05):
     print(f"highest oscillator frequency {top / 1e9:.3f} GHz, tank amplitude {amp:.3f} V, "
           f"divider must reach {limit / 1e9:.3f} GHz", flush=True)
 
-    # step up from the limit while the chain works, or down until it does
-    fin, best, lowest_failed = limit, None, None
-    for run in range(runs):
-        ok = works(f"range_{run}", fin, amp)
-        print(f"chain at {fin / 1e9:.3f} GHz: {'divides' if ok else 'fails'}", flush=True)
-        if ok:
-            best = fin
-            fin *= step
-        elif best is not None:
-            break
-        else:
-            lowest_failed = fin
-            fin /= step
-    if best is None:
-        ratio = lowest_failed / step / limit
-        print(f"no working input down to {lowest_failed / 1e9:.3f} GHz; the ratio is an upper bound", flush=True)
-    else:
-        ratio = best / limit
+    ratio = search_ratio(limit, lambda run, fin: works(f"range_{run}", fin, amp), runs, step)
     print(f"divider_range_ratio = {ratio:.4g}", flush=True)
     return ratio
 
