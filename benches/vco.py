@@ -64,11 +64,11 @@ def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, 
     spice.run(folder, name, spice.deck_text(f"oscillator {name}", body, params, ["netlists/qvco.spice"]))
     print(f"# {name}: {time.time() - start:.0f} s", flush=True)
     return spice.read_wrdata(folder / "out.txt", [f"v({w})" for w in WAVES[:4]]
-                             + [f"v(xvco.{w})" for w in WAVES[4:10]] + ["i(vdd)"])
+                             + [f"v(xvco.{w})" for w in WAVES[4:10]] + ["i(vosc)"])
 
 
 def wave(data, name):
-    key = f"v({name})" if name.startswith("tank") else ("i(vdd)" if name == "idd" else f"v(xvco.{name})")
+    key = f"v({name})" if name.startswith("tank") else ("i(vosc)" if name == "idd" else f"v(xvco.{name})")
     return data[key]
 
 

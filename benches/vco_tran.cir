@@ -1,10 +1,18 @@
-* supplies and biases, each with an optional ramp from 0
+* supply with an optional ramp from 0, and the enable with an optional late rise
 vdd vdd 0 pwl(0 {vdd*(1-supply_ramp)} {tramp} {vdd})
-vtail vtail 0 pwl(0 {vtail*(1-tail_ramp)} {tramp} {vtail})
-vbn vbn 0 {vbn}
-vvar vvar 0 {vvar}
-vring vring 0 {vring}
+ven en 0 pwl(0 {vdd*(1-tail_ramp)} {tramp} {vdd})
 vtune vtune 0 {vt}
+
+* the oscillator's biases from the bias cell, the other blocks' currents into diode loads
+xbias en iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
++ vvar vring vbn vtail vdd 0 bias
+xlcp iref_cp iref_cp 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xld1 iref_d1 iref_d1 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xld2 iref_d2 iref_d2 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xltw iref_twin iref_twin 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xlcc iref_cc iref_cc 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xlb0 iref_b0 iref_b0 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xlb1 iref_b1 iref_b1 0 0 sg13_lv_nmos w=10u l=2u ng=1
 
 * band code as CMOS levels
 vband0 band0 0 {bit0*vdd}
@@ -12,7 +20,9 @@ vband1 band1 0 {bit1*vdd}
 vband2 band2 0 {bit2*vdd}
 vband3 band3 0 {bit3*vdd}
 
-xvco tank0 tank1 tank2 tank3 vtune band0 band1 band2 band3 vvar vring vbn vtail vdd 0 qvco
+* the oscillator on its own supply branch, so its current reads alone
+vosc vdd vddo 0
+xvco tank0 tank1 tank2 tank3 vtune band0 band1 band2 band3 vvar vring vbn vtail vddo 0 qvco
 
 * divider and buffer inputs on every tank, at their small-signal value (27.0 and 21.8 fF)
 cload0 tank0 0 49f
@@ -34,5 +44,5 @@ ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*
 .control
 set num_threads=1
 tran $&tstep $&tstop 0 $&tstep
-wrdata out.txt v(tank0) v(tank1) v(tank2) v(tank3) v(xvco.end0) v(xvco.end1) v(xvco.end2) v(xvco.end3) v(xvco.s02) v(xvco.s13) i(vdd)
+wrdata out.txt v(tank0) v(tank1) v(tank2) v(tank3) v(xvco.end0) v(xvco.end1) v(xvco.end2) v(xvco.end3) v(xvco.s02) v(xvco.s13) i(vosc)
 .endc

@@ -31,9 +31,9 @@ T {0.35 V to ground} 2740 660 0 0 0.2 0.2 {}
 T {600 fF takes the comparator kick} -60 960 0 0 0.2 0.2 {}
 T {600 fF takes the comparator kick} 340 960 0 0 0.2 0.2 {}
 T {600 fF takes the comparator kick} 740 960 0 0 0.2 0.2 {}
-T {five half units of M3, 25 uA, 1/40 of a cell} -60 1260 0 0 0.2 0.2 {}
-T {cell NMOS at 1/40 width} 340 1260 0 0 0.2 0.2 {}
-T {7.5 kOhm, replica source at the 0.19 V tail} 740 1260 0 0 0.2 0.2 {}
+T {twenty half units of M3, 100 uA, so vbn charges its eight gate networks in 15 ns} -60 1260 0 0 0.2 0.2 {}
+T {cell NMOS at 1/10 width} 340 1260 0 0 0.2 0.2 {}
+T {1.9 kOhm, replica source at the 0.19 V tail} 740 1260 0 0 0.2 0.2 {}
 T {twelve units of M3, 120 uA, for 0.48 V} 1140 1260 0 0 0.2 0.2 {}
 T {four tails at 1/40 width, same L} 1540 1260 0 0 0.2 0.2 {}
 T {turns the oscillator tails off} 1940 1260 0 0 0.2 0.2 {}
@@ -41,8 +41,8 @@ T {40 kOhm, 5 uA divider} 2340 1260 0 0 0.2 0.2 {}
 T {five times R7, 1.0 V at 1.2 V} 2740 1260 0 0 0.2 0.2 {}
 T {40 kOhm, 5 uA divider} -60 1560 0 0 0.2 0.2 {}
 T {five times R9, 1.0 V at 1.2 V} 340 1560 0 0 0.2 0.2 {}
-T {150 fF, vvar settles in 10 ns after a supply ramp} 740 1560 0 0 0.2 0.2 {}
-T {150 fF, as C5} 1140 1560 0 0 0.2 0.2 {}
+T {2.4 pF holds vvar while the tank bias moves} 740 1560 0 0 0.2 0.2 {}
+T {2.4 pF holds vring while the tank bias moves} 1140 1560 0 0 0.2 0.2 {}
 T {150 fF, vbn settles in 10 ns from the 25 uA replica} 1540 1560 0 0 0.2 0.2 {}
 T {600 fF takes the tail gate coupling} 1940 1560 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=en}
@@ -192,17 +192,17 @@ C {lab_pin.sym} 2400 930 0 0 {name=l96 lab=vss}
 C {capa.sym} 2800 900 0 0 {name=cw_enb value=3f}
 C {lab_pin.sym} 2800 870 0 0 {name=l97 lab=enb}
 C {lab_pin.sym} 2800 930 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M17 l=1u w=4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M17 l=1u w=4u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 0 {name=l99 lab=vbn}
 C {lab_pin.sym} -20 1200 0 0 {name=l100 lab=pb}
 C {lab_pin.sym} 20 1170 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 20 1200 0 0 {name=l102 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M18 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l103 lab=vbn}
 C {lab_pin.sym} 380 1200 0 0 {name=l104 lab=vbn}
 C {lab_pin.sym} 420 1230 0 0 {name=l105 lab=rep}
 C {lab_pin.sym} 420 1200 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R6 w=1e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R6 w=4e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1170 0 0 {name=l107 lab=rep}
 C {lab_pin.sym} 800 1230 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M19 l=1u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
@@ -232,10 +232,10 @@ C {lab_pin.sym} 0 1530 0 0 {name=l126 lab=vring}
 C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R10 w=0.5e-6 l=390e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1470 0 0 {name=l127 lab=vring}
 C {lab_pin.sym} 400 1530 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C5 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C5 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1470 0 0 {name=l129 lab=vvar}
 C {lab_pin.sym} 800 1530 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=C6 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=C6 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1470 0 0 {name=l131 lab=vring}
 C {lab_pin.sym} 1200 1530 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}

@@ -1,5 +1,22 @@
 # Ring does not pick +90 degrees from every start
 
 The oscillator bench's four starts at band 8 and vtune 0.575 V (oscillator alone, 200 ns each) ended as follows: the supply ramp reached 86/180/266 degrees by 70 ns; the tail start ran in phase for 85 ns and then drifted to 122/180/301 degrees; the -90 degree start held for about 80 ns and drifted toward 0/0/180/180; the antiphase start stayed antiphase.
-The coupling varactors' large-signal asymmetry is too weak to pull the ring out of the other modes within 200 ns, and the antiphase mode is stable at this drive.
-This is not fixed. The direction sampler with a CML polarity swap in the 90/270 degree path, a matching dummy in the 0/180 degree path, and a mechanism that rejects the antiphase mode are still to be designed; the quadrature rows stay pending until then.
+
+In every mix of the +90° and -90° modes, tank K+1 and tank K-1 are in antiphase, so their currents into tank K through the varactor ring cancel. The ring adds capacitance but no force between the two pairs, and it treats +90° and -90° alike. The shared source node is a virtual ground for the antiphase mode as well, so that mode has the full gain of the core pair. The slow drift of the -90° start came from the shared node's 2ω voltage (doc/failures/vco-shared-node-drift.md).
+
+## Fix
+
+Each cell now has a complementary coupler driven from the cell before it. A PMOS (MPC) drives end A from the previous end B through a 700 Ω rppd into its own gate capacitance, and an NMOS (MNC) pulls end B from the previous end A through a 216 fF MIM and a 960 Ω rppd, biased from vbn. Each RC network lags the previous cell by about 60°, so the injected current has a component in phase with the cell's own swing in the +90° mode and against it in the -90° mode. The wrap from cell 3 to cell 0 needs no crossing, because single-ended cells in a ring of four return to the same phase after four quarter turns. The sign was checked on the first run, where a -90° start turned to +90° within 2.5 ns.
+
+The shared source node is split into s02 (cells 0 and 2) and s13 (cells 1 and 3). Each node is a virtual ground only while its pair runs in antiphase, so the NMOS gain is taken from the antiphase and in-phase modes. Because the coupler also gives the in-phase mode gain, a common-mode damper was added (doc/failures/vco-in-phase-mode.md).
+
+## Results
+
+Oscillator alone, band 8, vtune 0.575 V, typical, 20 ns runs of `build/rf` decks before the cells were redrawn:
+
+| Start | Result |
+|---|---|
+| -90° | +90° by 2.5 ns, lags 89.4/178.4/269.0° |
+| antiphase | decays to 4 mV by 5 ns, then grows as +90° and holds from 10 ns |
+
+The quadrature bench's results at every corner are in the README's table. The direction sampler and polarity swap are no longer needed.
