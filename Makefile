@@ -41,7 +41,7 @@ test: netlists
 loop-full: dev
 	$(PYTHON) benches/characterise.py loop-full
 
-# The four starts run to 200 ns each
+# The quadrature starts, each run to 100 ns
 quadrature-full: dev
 	QUADRATURE_FULL=1 $(PYTHON) benches/quadrature.py
 

@@ -215,7 +215,7 @@ def main(parts):
         part = window(data, 6e-9, 10e-9)
         figures["tank_amplitude_v"] = measure.amplitude(part["time"], wave(part, "tank0"))
         figures["tail_min_v"] = float(min(np.min(wave(part, "s02")), np.min(wave(part, "s13"))))
-        figures["current_ma"] = -float(np.mean(wave(part, "idd"))) * 1e3
+        figures["current_ma"] = float(np.mean(wave(part, "idd"))) * 1e3
     if "growth" in parts:
         print("growth of small +90 and antiphase starts at band 8", flush=True)
         wanted = mode_growth("+90")
