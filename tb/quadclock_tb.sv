@@ -65,6 +65,9 @@ module quadclock_tb;
 
   // Checks
 
+  // Stop after 20 failed checks to keep a failing run short
+  localparam int FAILURE_LIMIT = 20;
+
   task automatic check(input bit ok, input string what);
     checks++;
     if (ok) begin
@@ -72,6 +75,12 @@ module quadclock_tb;
     end else begin
       failures++;
       $display("FAIL  %s", what);
+      if (failures == FAILURE_LIMIT) begin
+        $display("INFO  stopping after %0d failed checks", failures);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+      end
     end
   endtask
 

@@ -16,7 +16,8 @@ The script lints the RTL with `verilator --lint-only -Wall`, runs the testbench 
 in Icarus, and prints `failures`, `reset_unknowns` and `cpu_minutes`. An assertion error of the model
 (a line starting `ERROR:` from `quadclock_model`) counts as one failure. A missing tool, a failed
 compile, a simulator that exits with an error or a missing figure line stops the script with a
-non-zero exit.
+non-zero exit. The testbench stops after 20 failed checks, so a broken controller fails in a few
+minutes instead of running every case at the rails.
 
 ## Cases
 
@@ -52,3 +53,32 @@ because its temperature enters as a static shift.
 two unrelated clocks of its own (100 MHz and about 94 MHz) rather than the model, because the model
 asserts on an unknown `band` or `en`. Every output bit that is X or Z at any `clk_ctl` edge from
 20 ns after reset is counted, and the test prints `reset_unknowns = N`.
+
+## Results
+
+These figures come from `signoff sim signoff/quadclock.toml logic --corner typ`, which runs the RTL
+against the model with `models/quadclock_typ.params`.
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures | 622 | at most 0 |
+| model_errors (included in failures) | 622 | |
+| reset_unknowns | 0 | at most 0 |
+| cpu_minutes | 3.4 | |
+
+All 123 checks of the testbench passed. Every counted failure is a model assertion on vtune below
+0 V during a railed search trial (`doc/failures/logic-model-vtune-rail.md`), so `logic_bench` stays
+open until the model holds vtune inside the rails. In the drift ramp the model moved vtune only from
+0.723 to 0.741 V between −40 and 125 °C, so no request was raised and the ramp exercised no grant.
+The handshake itself is covered by the cases driven from the reference. Over the searches, lock was
+declared 3.8 to 3.9 µs after the search ended, and 3.8 µs after each granted band step.
+
+With `tests/faults/search_decision_swapped.patch` applied to a copy of the tree, the first cold
+start ends in `cal_fail`, and the bench reports `failures = 20` when the testbench stops, after 2.5
+CPU minutes.
+
+## Synthesis
+
+Yosys (`read_slang` of `rtl/*.sv`, `synth -top quadclock_ctrl`) maps the controller to 1390 generic
+cells with 284 flip-flops, every one with an asynchronous reset, and no latches. `verilator
+--lint-only -Wall` reports nothing.
