@@ -75,6 +75,7 @@ def test_missing_tool_fails(monkeypatch, tmp_path):
 
 def test_missing_parameter_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: "/usr/bin/" + tool)
     monkeypatch.setattr(logic, "PARAMS", tmp_path / "absent.params")
     with pytest.raises(logic.BenchError, match="missing"):
         logic.main()
