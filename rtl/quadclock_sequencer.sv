@@ -102,7 +102,7 @@ module quadclock_sequencer #(
             end
           end
 
-          // Keep a bit while vtune sits above mid, so the band is too slow
+          // Keep the trial bit when vtune sits above mid, since that code is still too slow
           SEARCH: begin
             timer <= timer + 1'b1;
             if (timer_done) begin
