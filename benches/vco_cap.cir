@@ -11,10 +11,10 @@ vband2 band2 0 {bit2*vdd}
 vband3 band3 0 {bit3*vdd}
 
 * the oscillator's leaves, wired as in qvco
-xcell0 tank0 end0 tank3 end3 s02 vtune vvar vbn vtail vdd 0 colpitts_cell
-xcell1 tank1 end1 tank0 end0 s13 vtune vvar vbn vtail vdd 0 colpitts_cell
-xcell2 tank2 end2 tank1 end1 s02 vtune vvar vbn vtail vdd 0 colpitts_cell
-xcell3 tank3 end3 tank2 end2 s13 vtune vvar vbn vtail vdd 0 colpitts_cell
+xcell0 vdd end3 tank0 end0 tank3 vvar vtune s02 vtail vbn 0 colpitts_cell
+xcell1 vdd end0 tank1 end1 tank0 vvar vtune s13 vtail vbn 0 colpitts_cell
+xcell2 vdd end1 tank2 end2 tank1 vvar vtune s02 vtail vbn 0 colpitts_cell
+xcell3 vdd end2 tank3 end3 tank2 vvar vtune s13 vtail vbn 0 colpitts_cell
 xbank tank0 end0 tank1 end1 tank2 end2 tank3 end3 band0 band1 band2 band3 vring vdd 0 bank_ring
 
 * The coils are replaced by 10 uH chokes: they keep the PMOS gates biased and leave only

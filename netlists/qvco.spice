@@ -5,10 +5,10 @@
 * Cells, each coupled from the one before it. Cells 0 and 2 share source node s02 and cells
 * 1 and 3 share s13: each node is a virtual ground only while its pair runs in antiphase,
 * which takes the NMOS gain away from the antiphase and in-phase modes.
-xcell0 tank0 end0 tank3 end3 s02 vtune vvar vbn vtail vdd vss colpitts_cell
-xcell1 tank1 end1 tank0 end0 s13 vtune vvar vbn vtail vdd vss colpitts_cell
-xcell2 tank2 end2 tank1 end1 s02 vtune vvar vbn vtail vdd vss colpitts_cell
-xcell3 tank3 end3 tank2 end2 s13 vtune vvar vbn vtail vdd vss colpitts_cell
+xcell0 vdd end3 tank0 end0 tank3 vvar vtune s02 vtail vbn vss colpitts_cell
+xcell1 vdd end0 tank1 end1 tank0 vvar vtune s13 vtail vbn vss colpitts_cell
+xcell2 vdd end1 tank2 end2 tank1 vvar vtune s02 vtail vbn vss colpitts_cell
+xcell3 vdd end2 tank3 end3 tank2 vvar vtune s13 vtail vbn vss colpitts_cell
 
 * Coils, end A to end B
 xcoil0 tank0 end0 vss coil q={coil_q}
