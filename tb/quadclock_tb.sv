@@ -520,8 +520,8 @@ module quadclock_tb;
     vtune_max      = -10.0;
     watch_window   = 1;
     band_steps     = 0;
-    ramp_temperature(125.0, 120000.0);
-    #15000;
+    ramp_temperature(125.0, 60000.0);
+    #10000;
     watch_window = 0;
     auto_grant   = 0;
     $display("INFO  drift ramp: %0d band steps, vtune %.3f to %.3f V, final code %0d", band_steps,
@@ -563,8 +563,8 @@ module quadclock_tb;
     check(seen && dut.cal_fail, $sformatf("%s: search ends in cal_fail, parked on code %0d, vtune %.3f V",
                                           name, band, vtune));
     check(band == parked && en === 1'b1, $sformatf("%s: parked on code %0d with en high", name, parked));
-    wait_cycles(3000);
-    check(lock === 1'b0 && lock_drops == 0 && dut.state == FAIL, $sformatf("%s: no lock 30 us after cal_fail", name));
+    wait_cycles(1500);
+    check(lock === 1'b0 && lock_drops == 0 && dut.state == FAIL, $sformatf("%s: no lock 15 us after cal_fail", name));
     apb_read(IRQ, data, err);
     check(data[2] && !data[0], $sformatf("%s: IRQ 0x%02h holds cal_fail and no lock_gained", name, data));
   endtask

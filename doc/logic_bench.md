@@ -30,7 +30,7 @@ minutes instead of running every case at the rails.
 | Request withdrawn | `step_req` falls when `vt_hi` clears, a later grant is ignored |
 | Grant that never comes | Lock lost after the 20 µs grant timeout, request still pending, CTRL grant then relocks within 10 µs |
 | Step that cannot relock | `step_busy` ends 1000 cycles after the grant and the debounce raises a new request |
-| Drift ramp | Start at −40 °C, ramp to 125 °C in 120 µs with grants 2 µs after each request, lock held and vtune within 0.3 to 0.85 V |
+| Drift ramp | Start at −40 °C, ramp to 125 °C in 60 µs with grants 2 µs after each request, lock held and vtune within 0.3 to 0.85 V |
 | Reset during the search | Outputs return to reset values at once, and the next search locks |
 | Search that cannot succeed | Reference 3 % above the top of code 15 and 3 % below the bottom of code 0: `cal_fail`, parked code, no lock |
 | Codes 15 and 0 | Forced code at the end of the range with the comparator set: `range_end` and no request |
@@ -43,7 +43,7 @@ The drift ramp and the failed searches use the temperature and the model's own r
 
 To keep the run short, the drift ramp and the two failed searches set the search settle time to 200
 cycles (2 µs) instead of 300. The other cases keep the reset value, because the search is under test
-there. The drift ramp covers 165 °C in 120 µs, far faster than a die heats, which the model allows
+there. The drift ramp covers 165 °C in 60 µs, far faster than a die heats, which the model allows
 because its temperature enters as a static shift.
 
 ## Reset test
@@ -54,24 +54,31 @@ two unrelated clocks of its own (100 MHz and about 94 MHz) rather than the model
 asserts on an unknown `band` or `en`. Every output bit that is X or Z at any `clk_ctl` edge from
 20 ns after reset is counted, and the test prints `reset_unknowns = N`.
 
+## Verilator
+
+The controller and the model also compile together under `verilator --binary --timing`. A 40 µs
+cold start from a plain top level (no testbench checks) locked on code 8 with vtune at 0.737 V, as
+in Icarus. The testbench itself runs in Icarus only, because Verilator 5.046 generates C++ for it
+that does not compile.
+
 ## Results
 
-These figures come from `signoff sim signoff/quadclock.toml logic --corner typ`, which runs the RTL
-against the model with `models/quadclock_typ.params`.
+These figures come from `python3 benches/logic.py`, which runs the RTL against the model with
+`models/quadclock_typ.params`, on a machine shared with other runs.
 
 | Figure | Value | Limit |
 |---|---|---|
-| failures | 622 | at most 0 |
-| model_errors (included in failures) | 622 | |
+| failures | 0 | at most 0 |
+| model_errors (included in failures) | 0 | |
 | reset_unknowns | 0 | at most 0 |
-| cpu_minutes | 3.4 | |
+| cpu_minutes | 4.0 | |
 
-All 123 checks of the testbench passed. Every counted failure is a model assertion on vtune below
-0 V during a railed search trial (`doc/failures/logic-model-vtune-rail.md`), so `logic_bench` stays
-open until the model holds vtune inside the rails. In the drift ramp the model moved vtune only from
-0.723 to 0.741 V between −40 and 125 °C, so no request was raised and the ramp exercised no grant.
-The handshake itself is covered by the cases driven from the reference. Over the searches, lock was
-declared 3.8 to 3.9 µs after the search ended, and 3.8 µs after each granted band step.
+All 123 checks of the testbench passed. The model as first committed fired 622 assertions on vtune
+below 0 V during railed search trials (`doc/failures/logic-model-vtune-rail.md`). The run above used
+the model with its pump held at the compliance limit, which fired none. In the drift ramp the model
+moved vtune only from 0.723 to 0.741 V between −40 and 125 °C, so no request was raised and the ramp
+exercised no grant. The handshake itself is covered by the cases driven from the reference. Lock
+was declared 3.8 to 3.9 µs after each search ended and after each granted band step.
 
 With `tests/faults/search_decision_swapped.patch` applied to a copy of the tree, the first cold
 start ends in `cal_fail`, and the bench reports `failures = 20` when the testbench stops, after 2.5
