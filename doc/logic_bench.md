@@ -13,8 +13,9 @@ python3 benches/logic.py
 ```
 
 The script lints the RTL with `verilator --lint-only -Wall`, runs the testbench and the reset test
-in Icarus, and prints `failures`, `reset_unknowns` and `cpu_minutes`. An assertion error of the model
-(a line starting `ERROR:` from `quadclock_model`) counts as one failure. A missing tool, a failed
+in Icarus, and prints `failures`, `model_errors`, `reset_unknowns` and `cpu_minutes`. An assertion
+error of the model (a line starting `ERROR:` from `quadclock_model`) counts as one failure, and
+`model_errors` gives their number alone. A missing tool, a failed
 compile, a simulator that exits with an error or a missing figure line stops the script with a
 non-zero exit. The testbench stops after 20 failed checks, so a broken controller fails in a few
 minutes instead of running every case at the rails.
