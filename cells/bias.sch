@@ -33,9 +33,9 @@ T {600 fF takes the comparator kick} 340 960 0 0 0.2 0.2 {}
 T {600 fF takes the comparator kick} 740 960 0 0 0.2 0.2 {}
 T {twenty half units of M3, 100 uA, so vbn charges its eight gate networks in 15 ns} -60 1260 0 0 0.2 0.2 {}
 T {cell NMOS at 1/10 width} 340 1260 0 0 0.2 0.2 {}
-T {1.9 kOhm, replica source at the 0.19 V tail} 740 1260 0 0 0.2 0.2 {}
+T {1.3 kOhm, replica source at the 0.17 V tail, leaves end B room at ss and 125 C} 740 1260 0 0 0.2 0.2 {}
 T {twelve units of M3, 120 uA, for 0.48 V} 1140 1260 0 0 0.2 0.2 {}
-T {four tails at 1/40 width, same L} 1540 1260 0 0 0.2 0.2 {}
+T {four tails at 1/60 width, same L} 1540 1260 0 0 0.2 0.2 {}
 T {turns the oscillator tails off} 1940 1260 0 0 0.2 0.2 {}
 T {40 kOhm, 5 uA divider} 2340 1260 0 0 0.2 0.2 {}
 T {five times R7, 1.0 V at 1.2 V} 2740 1260 0 0 0.2 0.2 {}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 420 1170 0 0 {name=l103 lab=vbn}
 C {lab_pin.sym} 380 1200 0 0 {name=l104 lab=vbn}
 C {lab_pin.sym} 420 1230 0 0 {name=l105 lab=rep}
 C {lab_pin.sym} 420 1200 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R6 w=4e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R6 w=5.8e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1170 0 0 {name=l107 lab=rep}
 C {lab_pin.sym} 800 1230 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M19 l=1u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1220 1230 0 0 {name=l109 lab=vtail}
 C {lab_pin.sym} 1180 1200 0 0 {name=l110 lab=pb}
 C {lab_pin.sym} 1220 1170 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 1220 1200 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M20 l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M20 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l113 lab=vtail}
 C {lab_pin.sym} 1580 1200 0 0 {name=l114 lab=vtail}
 C {lab_pin.sym} 1620 1230 0 0 {name=l115 lab=vss}

@@ -4,7 +4,7 @@ The quadrature bench's supply-ramp and enable starts read 180° because the ring
 
 ## Fix
 
-M9 now pulls pb to vss (0.5/0.7 µm), and the pull-up on its gate (M7) is 0.5/4 µm. The capacitors on vvar, vring and vbn are 150 fF and the one on vtail is 600 fF. The bias's outputs keep their values once settled (iref_cp 50.2 µA and 6.35 mA in the four tails at 1 µs, as before).
+M9 now pulls pb to vss (0.5/0.7 µm), and the pull-up on its gate (M7) is 0.5/4 µm. The vbn replica runs at 100 µA (M17 with 20 units, M18 6 µm wide, R6 1.9 kΩ), four times the first cut's, so vbn charges the eight gate networks of the cells in about 15 ns, and its capacitor is 150 fF. The capacitor on vtail is 600 fF. The capacitors on vvar and vring stay at 2.4 pF: at 150 fF, vvar sagged to 0.7 V while the tanks' DC level settled after an enable. The bias's outputs keep their values once settled (iref_cp 50.2 µA and 6.35 mA in the four tails at 1 µs, as before).
 
 | Time after en (typical, bias alone) | Tail current before | Tail current after |
 |---|---|---|
@@ -14,3 +14,7 @@ M9 now pulls pb to vss (0.5/0.7 µm), and the pull-up on its gate (M7) is 0.5/4 
 | 400 ns | 5.8 mA | 6.4 mA |
 
 The faster start overshoots by about 25 %, which the core removes with a time constant near 100 ns. A stronger M9 (0.5/0.5 µm) started a few nanoseconds sooner and overshot by 40 %.
+
+## Still open
+
+In the quadrature bench's enable start (typical, whole quadrature deck) the tanks' DC level still takes until about 45 ns to fall from vdd to its running value, and the ring settles by 55 ns (lags 90.1 and 89.7° in the windows ending at 50 and 55 ns, 100 ns run). Under the bench's 40 ns limit this start reads 180°. The remaining delay comes from the AC-coupled gate and varactor networks of the cells (42 kΩ bias resistors with about 1 pF each), which lower resistors would shorten at some cost in tank Q.
