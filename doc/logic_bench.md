@@ -82,8 +82,8 @@ exercised no grant. The handshake itself is covered by the cases driven from the
 was declared 3.8 to 3.9 µs after each search ended and after each granted band step.
 
 With `tests/faults/search_decision_swapped.patch` applied to a copy of the tree, the first cold
-start ends in `cal_fail`, and the bench reports `failures = 20` when the testbench stops, after 2.5
-CPU minutes.
+start ends in `cal_fail` on code 1 with vtune at 1.1 V, and the bench reports `failures = 20` when
+the testbench stops, after 2.4 CPU minutes.
 
 ## Synthesis
 
