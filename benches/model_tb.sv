@@ -44,11 +44,13 @@ module model_tb;
   real   late_grant_us = 50.0;
   real   ref_delay_ns = 0.0;
 
-  // 200 MHz reference
+  // 200 MHz reference, its half period pulled by the relock case
+  real ref_half_ns = 2.5;
+
   initial begin
     void'($value$plusargs("ref_delay_ns=%f", ref_delay_ns));
     #(ref_delay_ns);
-    forever #2.5 ref_in = ~ref_in;
+    forever #(ref_half_ns) ref_in = ~ref_in;
   end
 
   // Tracking records, armed at the first lock
@@ -157,26 +159,37 @@ module model_tb;
         ramp(temp_c, t_end_c, ramp_us, 0);
         #20000;
     end else if (run_case == "relock") begin
-        // heat until a request, hold the temperature and grant
-        ramp(t_start_c, t_end_c, ramp_us, 1);
-        wait (step_req);
-        report("relock_request_c", temp_c);
-        #(grant_latency_us * 1e3);
-        band_before = band;
-        step_grant = 1'b1;
-        wait (band != band_before);
-        t_grant = $realtime;
-        step_grant = 1'b0;
-        @(posedge clk_ctl);
-        while (!u_ctrl.qualified && $realtime - t_grant < 50000) @(posedge clk_ctl);
-        t_lock = $realtime;
-        v_lock = vtune;
-        #30000;
-        v_final = vtune;
-        report("relock_us", u_ctrl.qualified || t_lock - t_grant < 50000 ? (t_lock - t_grant) / 1e3 : -1.0);
-        report("relock_vtune_v", v_lock);
-        report("relock_final_vtune_v", v_final);
-        report("relock_distance_pct", 100.0 * (v_lock - v_final) / v_final);
+      // pull the reference up at a fixed temperature until a step is requested, then hold it
+      for (int k = 0; k < 5000 && !step_req; k++) begin
+        #100;
+        ref_half_ns = ref_half_ns * (1.0 - 4e-6);
+      end
+      if (!step_req) $fatal(1, "model_tb: no step request for the relock run");
+
+      // a further 300 ppm keeps vt_hi set through the grant latency
+      repeat (10) begin
+        #100;
+        ref_half_ns = ref_half_ns * (1.0 - 30e-6);
+      end
+      report("relock_request_c", temp_c);
+      report("relock_reference_ppm", 1e6 * (2.5 / ref_half_ns - 1.0));
+      #(grant_latency_us * 1e3);
+      band_before = band;
+      step_grant = 1'b1;
+      repeat (1000) if (band == band_before) @(posedge clk_ctl);
+      if (band == band_before) $fatal(1, "model_tb: the grant did not move the band (req %b up %b busy %b state %0d vt %b%b)", step_req, step_up, step_busy, u_ctrl.state, vt_lo, vt_hi);
+      t_grant = $realtime;
+      step_grant = 1'b0;
+      @(posedge clk_ctl);
+      while (!u_ctrl.qualified && $realtime - t_grant < 50000) @(posedge clk_ctl);
+      t_lock = $realtime;
+      v_lock = vtune;
+      #30000;
+      v_final = vtune;
+      report("relock_us", u_ctrl.qualified || t_lock - t_grant < 50000 ? (t_lock - t_grant) / 1e3 : -1.0);
+      report("relock_vtune_v", v_lock);
+      report("relock_final_vtune_v", v_final);
+      report("relock_distance_pct", 100.0 * (v_lock - v_final) / v_final);
     end else begin
       $fatal(1, "model_tb: unknown case %s", run_case);
     end

@@ -17,14 +17,20 @@ module quadclock_model #(parameter string PARAMS = "") (
 );
 
   localparam int MAX_PARAMS = 512;
-  localparam int MAX_VTUNE_KNOTS = 12;
+  localparam int MAX_VTUNE_KNOTS = 24;
   localparam int MAX_TEMP_KNOTS = 8;
   localparam int MAX_TEMP_BANDS = 4;
   localparam int MAX_TEMP_VTUNE = 8;
 
+  // Time is read as $realtime / 1.0e9 throughout, because Verilator 5 folds $realtime * 1e-9 to
+  // whole time units.
+
   // The filter is integrated exactly between breakpoints; the step limit only bounds the
   // trapezoid error of the oscillator phase while vtune moves.
   localparam real MAX_STEP_S = 1.25e-9;
+
+  // Steps are shorter while the pump drives, so the compliance limit holds within a few mV
+  localparam real PUMP_STEP_S = 50e-12;
 
   // Parameter table
   string param_name [MAX_PARAMS];
@@ -308,7 +314,7 @@ module quadclock_model #(parameter string PARAMS = "") (
   // Set every filter node to one voltage and the time to the next feedback edge, for step runs
   task automatic preset(real v, real next_edge_s);
     wait (ready);
-    advance_to($realtime * 1e-9);
+    advance_to($realtime / 1.0e9);
     for (int k = 0; k < 3; k++) z[k] = (mode_w[k][0] + mode_w[k][1] + mode_w[k][2]) * v;
     vtune = v;
     f_osc_hz = en_used ? oscillator(band_used, v, temp_c) : 0.0;
@@ -332,11 +338,14 @@ module quadclock_model #(parameter string PARAMS = "") (
       z[k] = e * z[k] + mode_b[k] * i * (e - 1.0) / lambda[k];
     end
 
-    // A pump at its compliance limit stops sourcing, so take the excess charge back off C2
+    // A pump at its compliance limit stops, so take back the part of its own charge beyond the limit
     excess = 0.0;
-    if (i > 0.0 && node_voltage(1) > vdd_v - pump_headroom_v) excess = node_voltage(1) - (vdd_v - pump_headroom_v);
-    if (i < 0.0 && node_voltage(1) < pump_headroom_v) excess = node_voltage(1) - pump_headroom_v;
-    for (int k = 0; k < 3; k++) z[k] -= mode_b[k] * excess * c2_f;
+    if (i > 0.0 && node_voltage(1) > vdd_v - pump_headroom_v)
+      excess = (node_voltage(1) - (vdd_v - pump_headroom_v)) * c2_f;
+    if (i < 0.0 && node_voltage(1) < pump_headroom_v)
+      excess = (node_voltage(1) - pump_headroom_v) * c2_f;
+    if (excess / (i * h) > 1.0) excess = i * h;
+    for (int k = 0; k < 3; k++) z[k] -= mode_b[k] * excess;
   endtask
 
   // Detector
@@ -373,6 +382,7 @@ module quadclock_model #(parameter string PARAMS = "") (
       if (h > MAX_STEP_S) h = MAX_STEP_S;
       if (reset_pending && t_reset - t_now < h) h = (t_reset > t_now) ? t_reset - t_now : 0.0;
       i = pump_current();
+      if (i != 0.0 && h > PUMP_STEP_S) h = PUMP_STEP_S;
       v0 = node_voltage(2);
       f0 = en_used ? oscillator(band_used, v0, temp_c) : 0.0;
       for (int k = 0; k < 3; k++) saved[k] = z[k];
@@ -421,7 +431,7 @@ module quadclock_model #(parameter string PARAMS = "") (
     build_filter();
     for (int k = 0; k < 3; k++) z[k] = 0.0;
     fb_target = n_div;
-    t_now = $realtime * 1e-9;
+    t_now = $realtime / 1.0e9;
     ready = 1;
     $display("quadclock_model: %0d parameters from %s, filter poles %.3g and %.3g MHz",
              param_count, PARAMS, -lambda[1] / 6.283185307e6, -lambda[2] / 6.283185307e6);
@@ -431,7 +441,7 @@ module quadclock_model #(parameter string PARAMS = "") (
   always begin : time_keeper
     real wait_s;
     wait (ready);
-    advance_to($realtime * 1e-9);
+    advance_to($realtime / 1.0e9);
     wait_s = MAX_STEP_S;
     if (en_used && f_osc_hz > 0.0 && (fb_target - osc_phase) / f_osc_hz < wait_s)
       wait_s = (fb_target - osc_phase) / f_osc_hz;
@@ -442,7 +452,7 @@ module quadclock_model #(parameter string PARAMS = "") (
 
   // Inputs take effect at the instant they change
   always @(band or en) begin
-    advance_to($realtime * 1e-9);
+    advance_to($realtime / 1.0e9);
     if (en === 1'b1 && !en_used) begin
       osc_phase = 0.0;
       fb_target = n_div;
@@ -457,7 +467,7 @@ module quadclock_model #(parameter string PARAMS = "") (
   end
 
   always @(posedge ref_in) begin
-    advance_to($realtime * 1e-9);
+    advance_to($realtime / 1.0e9);
     reference_edge(t_now);
     clk_ctl <= ~clk_ctl;
   end
@@ -465,13 +475,13 @@ module quadclock_model #(parameter string PARAMS = "") (
   // Lock sampler, a flip-flop clocked a fixed delay after the reference edge
   always @(posedge ref_in) begin
     #(sample_delay_s * 1e9);
-    advance_to($realtime * 1e-9);
+    advance_to($realtime / 1.0e9);
     lock_smp <= up | dn;
   end
 
   // Window comparators
   always @(posedge clk_ctl) begin
-    advance_to($realtime * 1e-9);
+    advance_to($realtime / 1.0e9);
     vt_lo <= vtune < th_lo_v + off_lo_v;
     vt_mid <= vtune > th_mid_v + off_mid_v;
     vt_hi <= vtune > th_hi_v + off_hi_v;

@@ -1,0 +1,713 @@
+#!/usr/bin/env python3
+"""Real-number model fit and runs"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+import spice
+import vco
+
+ROOT = spice.ROOT
+MODEL = ROOT / "models" / "quadclock_model.sv"
+TYPICAL = ROOT / "models" / "quadclock_typ.params"
+
+TABLE_POINTS = (0.3, 0.575, 0.85)
+SHAPE_BANDS = (0, 5, 10, 15)
+SHAPE_POINTS = (0.0, 0.15, 0.45, 0.6)
+TEMP_BANDS = (0, 8, 15)
+TEMPERATURES = (-40.0, 0.0, 42.0, 85.0, 125.0)
+REFERENCE_BAND = 8
+
+# Short oscillator runs: the kicks start the ring at full swing, so 2 ns settles it
+RUN_STOP = 5e-9
+RUN_START = 2e-9
+
+DIVIDE_RATIO = 32
+WINDOW_V = (0.35, 0.575, 0.80)
+OFFSET_BUDGET_V = 0.015
+LOCK_SAMPLE_DELAY_S = 1.06e-9
+PUMP_HEADROOM_V = 0.1
+MIN_GAIN_HZ_PER_V = 1e6
+
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def work_dir(name):
+    base = os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "model"
+    return Path(base) / os.environ.get("SIGNOFF_CORNER", "typ") / name
+
+
+def corner_temperature():
+    return float(spice.corner_value("temp"))
+
+
+# Oscillator points
+
+def run_temperature(name):
+    """Temperature that ngspice reports for an oscillator run."""
+    log = vco.work_dir(name) / f"{name}.log"
+    found = TEMPERATURE.findall(log.read_text()) if log.exists() else []
+    if not found:
+        raise measure.MeasurementError(f"{log} does not report its temperature")
+    return float(found[-1])
+
+
+def oscillator_point(band, vt, temp=None):
+    """Frequency of one short run, and the temperature the simulator used."""
+    label = f"model_b{band}_v{vt:.3f}" + ("" if temp is None else f"_t{temp:g}")
+    data = vco.transient(label, band, vt, RUN_STOP, temp=temp)
+    value = vco.frequency(data, RUN_START, RUN_STOP)
+    used = run_temperature(label)
+    if temp is not None and abs(used - temp) > 1e-6:
+        raise measure.MeasurementError(f"{label} ran at {used} C, not {temp} C")
+    print(f"band {band:2d} vtune {vt:.3f} V {used:6.1f} C: {value / 1e9:.5f} GHz", flush=True)
+    return value
+
+
+def seven_points(vdd):
+    return SHAPE_POINTS[:2] + (TABLE_POINTS[0], SHAPE_POINTS[2], SHAPE_POINTS[3], TABLE_POINTS[2], vdd)
+
+
+def measure_points(table, vdd):
+    """Shape and temperature points that the fit needs beyond the tuning table."""
+    corner = corner_temperature()
+
+    # short runs read slightly apart from the table's longer ones, so scale them by one shared ratio
+    short = oscillator_point(REFERENCE_BAND, TABLE_POINTS[1])
+    scale = table[REFERENCE_BAND][TABLE_POINTS[1]] / short
+    print(f"short-run scale {scale:.6f} from band {REFERENCE_BAND} at {TABLE_POINTS[1]} V", flush=True)
+
+    runs = {}
+    for band in SHAPE_BANDS:
+        for vt in SHAPE_POINTS + (vdd,):
+            runs[(band, vt, corner)] = oscillator_point(band, vt)
+    shapes = {band: {vt: scale * runs[(band, vt, corner)] for vt in SHAPE_POINTS + (vdd,)}
+              for band in SHAPE_BANDS}
+
+    # temperature shifts are ratios of short runs, so the scale drops out
+    temps = {}
+    for band in TEMP_BANDS:
+        temps[band] = {}
+        for temp in (corner,) + TEMPERATURES:
+            if temp != corner and abs(temp - corner) < 0.5:
+                continue
+            row = {}
+            for vt in seven_points(vdd):
+                if (band, vt, corner) not in runs or temp != corner:
+                    runs[(band, vt, temp)] = oscillator_point(band, vt, None if temp == corner else temp)
+                row[vt] = runs[(band, vt, temp)]
+            temps[band][temp] = row
+    return shapes, temps
+
+
+# Fit
+
+def monotone(values, floor):
+    """Nearest rising sequence (pool adjacent violators), then at least floor between points."""
+    blocks = [[float(v), 1] for v in values]
+    merged = []
+    for value, count in blocks:
+        merged.append([value, count])
+        while len(merged) > 1 and merged[-2][0] >= merged[-1][0]:
+            value, count = merged.pop()
+            merged[-1] = [(merged[-1][0] * merged[-1][1] + value * count) / (merged[-1][1] + count),
+                          merged[-1][1] + count]
+    result = []
+    for value, count in merged:
+        result += [value] * count
+    for k in range(1, len(result)):
+        result[k] = max(result[k], result[k - 1] + floor)
+    return result
+
+
+def vtune_knots(vdd):
+    return sorted(set(SHAPE_POINTS + TABLE_POINTS + (vdd,)))
+
+
+def shape_of(curve):
+    """Each knot's place against the table points, so that another band can take the shape."""
+    low, mid, high = (curve[v] for v in TABLE_POINTS)
+    shape = {}
+    for vt, value in curve.items():
+        if vt <= TABLE_POINTS[1]:
+            shape[vt] = (value - low) / (mid - low)
+        else:
+            shape[vt] = 1.0 + (value - mid) / (high - mid)
+    return shape
+
+
+def apply_shape(shape, low, mid, high):
+    return {vt: (low + u * (mid - low)) if vt <= TABLE_POINTS[1] else (mid + (u - 1.0) * (high - mid))
+            for vt, u in shape.items()}
+
+
+def fit_curves(table, shapes, vdd):
+    """Frequency of every band at every vtune knot, rising in vtune."""
+    knots = vtune_knots(vdd)
+    for band in range(16):
+        values = [table[band][v] for v in TABLE_POINTS]
+        if not (values[0] < values[1] < values[2]):
+            raise measure.MeasurementError(f"band {band} does not rise over the table points: {values}")
+
+    measured = {}
+    for band, points in shapes.items():
+        curve = dict(points)
+        curve.update({v: table[band][v] for v in TABLE_POINTS})
+        if set(curve) != set(knots):
+            raise measure.MeasurementError(f"band {band} has points {sorted(curve)}, expected {knots}")
+        measured[band] = shape_of(curve)
+
+    curves = {}
+    for band in range(16):
+        lower = max([b for b in measured if b <= band], default=min(measured))
+        upper = min([b for b in measured if b >= band], default=max(measured))
+        weight = 0.0 if upper == lower else (band - lower) / (upper - lower)
+        shape = {vt: (1 - weight) * measured[lower][vt] + weight * measured[upper][vt] for vt in knots}
+        curve = apply_shape(shape, *(table[band][v] for v in TABLE_POINTS))
+        values = [curve[vt] for vt in knots]
+        fixed = monotone(values, MIN_GAIN_HZ_PER_V * min(np.diff(knots)))
+        if max(abs(a - b) for a, b in zip(values, fixed)) > 0:
+            print(f"band {band}: curve made rising at the rails", flush=True)
+        curves[band] = fixed
+    return knots, curves
+
+
+def fit_drift(temps, vdd):
+    """Relative frequency shift of each temperature band from the corner, at each temperature and point."""
+    corner = corner_temperature()
+    knots = sorted(set(TEMPERATURES) | {corner})
+    knots = [t for t in knots if t == corner or abs(t - corner) >= 0.5]
+    points = seven_points(vdd)
+    drift = {}
+    for band in TEMP_BANDS:
+        if band not in temps or corner not in temps[band]:
+            raise measure.MeasurementError(f"no corner-temperature points for band {band}")
+        base = temps[band][corner]
+        rows = []
+        for temp in knots:
+            if temp not in temps[band] or set(temps[band][temp]) != set(points):
+                raise measure.MeasurementError(f"band {band} lacks points at {temp} C")
+            rows.append([temps[band][temp][v] / base[v] - 1.0 for v in points])
+        drift[band] = rows
+    return knots, points, drift
+
+
+# Parameter file
+
+def model_values(table, shapes, temps, loop, vdd, offsets=(0.0, 0.0, 0.0)):
+    """Every name the model reads, in file order."""
+    values = {"vdd_v": vdd, "divide_ratio": DIVIDE_RATIO,
+              "pump_up_a": loop["pump_up_a"], "pump_dn_a": loop["pump_dn_a"],
+              "pump_headroom_v": PUMP_HEADROOM_V, "pfd_overlap_s": loop["overlap_s"],
+              "lock_sample_delay_s": LOCK_SAMPLE_DELAY_S,
+              "lf_r1_ohm": loop["r1"], "lf_c1_f": loop["c1"], "lf_c2_f": loop["c2"],
+              "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"] + loop["cvtune"]}
+    for name, threshold, offset in zip(("lo", "mid", "hi"), WINDOW_V, offsets):
+        values[f"window_{name}_v"] = threshold
+        values[f"window_{name}_offset_v"] = offset
+
+    knots, curves = fit_curves(table, shapes, vdd)
+    values["band_first"] = 0
+    values["band_last"] = 15
+    values["vtune_knots"] = len(knots)
+    for k, vt in enumerate(knots):
+        values[f"vtune_knot_{k}"] = vt
+    for band in range(16):
+        for k, value in enumerate(curves[band]):
+            values[f"f_hz_b{band}_k{k}"] = value
+
+    temp_knots, points, drift = fit_drift(temps, vdd)
+    values["temp_knots"] = len(temp_knots)
+    values["temp_bands"] = len(TEMP_BANDS)
+    values["temp_vtunes"] = len(points)
+    for i, temp in enumerate(temp_knots):
+        values[f"temp_knot_{i}"] = temp
+    for j, band in enumerate(TEMP_BANDS):
+        values[f"temp_band_{j}"] = band
+    for v, vt in enumerate(points):
+        values[f"temp_vtune_{v}"] = vt
+    for j, band in enumerate(TEMP_BANDS):
+        for i in range(len(temp_knots)):
+            for v in range(len(points)):
+                values[f"drift_b{j}_t{i}_v{v}"] = drift[band][i][v]
+    return values
+
+
+def write_params(path, values, corner, source="the blocks bench"):
+    lines = [f"# Generated by benches/model.py from {source} at the {corner} corner; do not edit",
+             f"# corner {corner}, temperature {corner_temperature():g} C"]
+    lines += [f"{name} {value:.9g}" for name, value in values.items()]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {len(values)} model parameters to {path}", flush=True)
+
+
+def read_params(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split()
+        if len(parts) != 2:
+            raise measure.MeasurementError(f"{path} line {number} does not parse: {line}")
+        values[parts[0]] = float(parts[1])
+    return values
+
+
+# Pump, detector and filter
+
+FILTER_DECK = """
+{elements}
+.control
+set num_threads=1
+op
+{op_prints}
+ac lin 1 1e6 1e6
+{ac_prints}
+.endc
+"""
+
+
+def filter_netlist():
+    """Lines of the lf subcircuit from the corner's netlist, or from the xschem build."""
+    candidates = [Path(os.environ["SIGNOFF_NETLIST"])] if os.environ.get("SIGNOFF_NETLIST") else []
+    candidates.append(ROOT / "build" / "xschem" / "lf.spice")
+    for path in candidates:
+        if not path.exists():
+            continue
+        texts = [path.read_text()]
+        texts += [Path(name).read_text() for name in re.findall(r'^\.include\s+"([^"]+)"', texts[0], re.M)
+                  if Path(name).exists()]
+        for text in texts:
+            match = re.search(r"^\.subckt\s+lf\s+(.*?)^\.ends", text, re.M | re.S | re.I)
+            if match:
+                return match.group(1).splitlines()
+    raise measure.MeasurementError("no lf subcircuit in the corner netlist or build/xschem/lf.spice")
+
+
+def filter_values(lines=None, measured=None):
+    """R1, C1, C2, R3 and the fixed C3 of the filter, each element simulated at the corner."""
+    lines = filter_netlist() if lines is None else lines
+    resistors, capacitors = [], []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if "rppd" in words:
+            resistors.append(words)
+        elif "cap_cmim" in words:
+            capacitors.append(words)
+        elif words[0].lower().startswith("cw_"):
+            capacitors.append(words)
+    if len(resistors) != 2 or len(capacitors) < 3:
+        raise measure.MeasurementError(f"filter has {len(resistors)} rppd and {len(capacitors)} capacitors")
+
+    if measured is None:
+        measured = measure_elements(resistors, capacitors)
+
+    nets = {}
+    for words in capacitors:
+        if words[2] != "vss":
+            raise measure.MeasurementError(f"filter capacitor {words[0]} is not to vss")
+        nets[words[1]] = nets.get(words[1], 0.0) + measured[words[0]]
+    pairs = {frozenset(words[1:3]): measured[words[0]] for words in resistors}
+    series = pairs.get(frozenset(("cp_out", "zero")))
+    output = pairs.get(frozenset(("cp_out", "vtune")))
+    if series is None or output is None or set(nets) != {"zero", "cp_out", "vtune"}:
+        raise measure.MeasurementError(f"unexpected filter topology: {sorted(nets)} {[sorted(p) for p in pairs]}")
+    return dict(r1=series, c1=nets["zero"], c2=nets["cp_out"], r3=output, c3=nets["vtune"])
+
+
+def measure_elements(resistors, capacitors):
+    """Resistance from a 1 V operating point and capacitance from a 1 MHz admittance."""
+    elements, op_prints, ac_prints = [], [], []
+    for index, words in enumerate(resistors):
+        node = f"r{index}"
+        elements += [f"v{node} {node} 0 dc 1", f"{words[0]} {node} 0 0 " + " ".join(words[4:])]
+        op_prints.append(f"let value = 1 / abs(i(v{node}))\necho {words[0]}_value = $&value")
+    for index, words in enumerate(capacitors):
+        node = f"c{index}"
+        elements.append(f"v{node} {node} 0 dc 0 ac 1")
+        elements.append(f"{words[0]} {node} 0 " + " ".join(words[3:]))
+        ac_prints.append(f"let value = abs(imag(i(v{node}))) / (2 * pi * 1e6)\necho {words[0]}_value = $&value")
+    body = FILTER_DECK.format(elements="\n".join(elements), op_prints="\n".join(op_prints),
+                              ac_prints="\n".join(ac_prints))
+    figures = spice.run(work_dir("filter"), "filter", spice.deck_text("filter elements", body))
+    values = {}
+    for words in resistors + capacitors:
+        key = f"{words[0]}_value"
+        if key not in figures or not figures[key] > 0:
+            raise measure.MeasurementError(f"filter element {words[0]} was not measured")
+        values[words[0]] = figures[key]
+    for name, value in values.items():
+        print(f"filter {name}: {value:.4g}", flush=True)
+    return values
+
+
+def detector_and_pump():
+    """Pump currents at mid window and the detector's UP and DN overlap, from the pump bench."""
+    import pump
+
+    currents = pump.pump_currents()
+    up_ua, dn_ua = currents["0p575"]
+    wave = pump.transient()
+    t = wave["time"]
+    half = float(spice.corner_value("vdd")) / 2
+    start = 3 * pump.PERIOD
+    rise = pump.first_edge(t, wave["v(up2)"], half, "rise", start)
+    fall = pump.first_edge(t, wave["v(up2)"], half, "fall", start)
+    overlap = fall - rise
+    if not 0 < overlap < 1e-9:
+        raise measure.MeasurementError(f"detector overlap {overlap * 1e12:.0f} ps is not a reset pulse")
+    print(f"pump UP {up_ua:.1f} uA, DN {dn_ua:.1f} uA at 0.575 V, detector overlap {overlap * 1e12:.0f} ps",
+          flush=True)
+    return dict(pump_up_a=up_ua * 1e-6, pump_dn_a=dn_ua * 1e-6, overlap_s=overlap)
+
+
+def loop_values(cvtune):
+    values = detector_and_pump()
+    values.update(filter_values())
+    values["cvtune"] = cvtune
+    print(f"filter R1 {values['r1']:.0f} ohm, C1 {values['c1'] * 1e12:.2f} pF, C2 {values['c2'] * 1e12:.3f} pF, "
+          f"R3 {values['r3']:.0f} ohm, C3 {values['c3'] * 1e15:.0f} fF and {cvtune * 1e15:.0f} fF of varactors",
+          flush=True)
+    return values
+
+
+# Model runs
+
+RESULT = re.compile(r"^result (\w+) ([-+0-9.eE]+|nan|inf)\s*$")
+RTL = ROOT / "rtl"
+CLOSED_LOOP_TOP = ROOT / "benches" / "model_tb.sv"
+STEP_TOP = ROOT / "benches" / "model_step_tb.sv"
+
+
+def build(folder, top, params, sources):
+    """Compile a model run with Verilator; returns the executable."""
+    if shutil.which("verilator") is None:
+        raise measure.MeasurementError("verilator is not installed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", top, f'-DMODEL_PARAMS="{Path(params).resolve()}"',
+               "-Mdir", str(folder / "obj"), "-o", top] + [str(s) for s in sources]
+    proc = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "build.log").write_text(proc.stdout + proc.stderr)
+    executable = folder / "obj" / top
+    if proc.returncode != 0 or not executable.exists():
+        tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-15:])
+        raise measure.MeasurementError(f"verilator build of {top} failed:\n{tail}")
+    return executable
+
+
+def closed_loop_sources():
+    sources = sorted(RTL.glob("*.sv"))
+    if not sources:
+        raise measure.MeasurementError("no controller sources under rtl/")
+    return [MODEL] + sources + [CLOSED_LOOP_TOP]
+
+
+def run(executable, label, **plusargs):
+    """One model run; returns its results and fails on any model error."""
+    args = [str(executable)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    proc = subprocess.run(args, cwd=Path(executable).parent, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (Path(executable).parent / f"{label}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"%Error|%Fatal|ERROR|%Warning", line)]
+    if proc.returncode != 0 or errors:
+        tail = "\n".join((errors or log.splitlines())[-10:])
+        raise measure.MeasurementError(f"model run {label} failed (exit {proc.returncode}):\n{tail}")
+    results = {}
+    for line in log.splitlines():
+        match = RESULT.match(line)
+        if match:
+            results.setdefault(match.group(1), []).append(float(match.group(2)))
+    return results, log
+
+
+def need(results, name, label):
+    """Last value of a result that the run must give."""
+    if name not in results or not np.isfinite(results[name][-1]):
+        raise measure.MeasurementError(f"model run {label} gave no {name}")
+    return results[name][-1]
+
+
+def drift_runs(executable, ramp_us, grant_latency_us, late_grant_us):
+    """Slow ramp from -40 to 125 C, and a heat-then-cool case with a late grant."""
+    worst = {}
+    cases = (("drift_ramp", {}), ("drift_late", {"late_grant_us": late_grant_us}))
+    for case, extra in cases:
+        results, _ = run(executable, case, case=case, t_start_c=TEMPERATURES[0], t_end_c=TEMPERATURES[-1],
+                         ramp_us=ramp_us, grant_latency_us=grant_latency_us, **extra)
+        low = need(results, "vtune_min_v", case)
+        high = need(results, "vtune_max_v", case)
+        steps = need(results, "band_steps", case)
+        violations = need(results, "grant_violations", case)
+        print(f"model {case}: band {need(results, 'search_band', case):.0f} chosen at -40 C, vtune "
+              f"{low:.3f} to {high:.3f} V, {steps:.0f} band steps, {violations:.0f} grant violations",
+              flush=True)
+        if violations:
+            raise measure.MeasurementError(f"model run {case} broke the grant rule")
+        worst["drift_vtune_min_v"] = min(low, worst.get("drift_vtune_min_v", np.inf))
+        worst["drift_vtune_max_v"] = max(high, worst.get("drift_vtune_max_v", -np.inf))
+        worst["drift_band_steps"] = max(steps, worst.get("drift_band_steps", -np.inf))
+    return worst
+
+
+def relock_run(executable, grant_latency_us):
+    results, _ = run(executable, "relock", case="relock", t_start_c=corner_temperature(),
+                     grant_latency_us=grant_latency_us)
+    relock = need(results, "relock_us", "relock")
+    distance = need(results, "relock_distance_pct", "relock")
+    if relock < 0:
+        raise measure.MeasurementError("model relock run never declared lock again")
+    print(f"model relock: step requested at {need(results, 'relock_request_c', 'relock'):.1f} C with the "
+          f"reference {need(results, 'relock_reference_ppm', 'relock'):.0f} ppm fast, lock declared "
+          f"{relock:.2f} us after the band moved, vtune {need(results, 'relock_vtune_v', 'relock'):.4f} V "
+          f"against {need(results, 'relock_final_vtune_v', 'relock'):.4f} V later", flush=True)
+    return relock, distance
+
+
+# Search at the overlap limit
+
+def squeeze(values, overlap=1 / 3):
+    """Scale every band's tuning about its 0.575 V frequency until adjacent bands overlap by the limit."""
+    knots = [values[f"vtune_knot_{k}"] for k in range(int(values["vtune_knots"]))]
+    low_knot, mid_knot, high_knot = (knots.index(v) for v in TABLE_POINTS)
+
+    def curve(band, k, scale):
+        centre = values[f"f_hz_b{band}_k{mid_knot}"]
+        return centre + scale * (values[f"f_hz_b{band}_k{k}"] - centre)
+
+    def least(scale):
+        return measure.band_overlap([curve(b, low_knot, scale) for b in range(16)],
+                                    [curve(b, high_knot, scale) for b in range(16)])
+
+    # a part already at or below the limit is run as measured
+    low_scale, high_scale = 1e-3, 1.0
+    if least(high_scale) > overlap:
+        for _ in range(60):
+            middle = (low_scale + high_scale) / 2
+            if least(middle) < overlap:
+                low_scale = middle
+            else:
+                high_scale = middle
+    squeezed = dict(values)
+    for band in range(16):
+        for k in range(len(knots)):
+            squeezed[f"f_hz_b{band}_k{k}"] = curve(band, k, high_scale)
+    return squeezed, high_scale, least(high_scale), mid_knot
+
+
+def shift_all(values, factor):
+    moved = dict(values)
+    for name in values:
+        if name.startswith("f_hz_"):
+            moved[name] = values[name] * factor
+    return moved
+
+
+def search_runs(folder, values, corner):
+    """Searches at the overlap limit with the window narrowed by the offset budget."""
+    squeezed, scale, overlap, mid_knot = squeeze(values)
+    print(f"search runs: tuning scaled by {scale:.3f} to an overlap of {overlap:.3f} of a step", flush=True)
+    centres = [squeezed[f"f_hz_b{b}_k{mid_knot}"] for b in range(16)]
+    target = DIVIDE_RATIO * 200e6
+    below = max([b for b in range(15) if centres[b] <= target], default=7)
+    step = centres[below + 1] / centres[below] - 1
+
+    worst = None
+    executable = None
+    for mid_sign in (1, -1):
+        for eighth in range(8):
+            trial = shift_all(squeezed, 1 / (1 + step * eighth / 8))
+            trial["window_lo_offset_v"] = OFFSET_BUDGET_V
+            trial["window_mid_offset_v"] = mid_sign * OFFSET_BUDGET_V
+            trial["window_hi_offset_v"] = -OFFSET_BUDGET_V
+            params = Path(folder) / "search.params"
+            write_params(params, trial, corner)
+            label = f"search_{'plus' if mid_sign > 0 else 'minus'}{eighth}"
+            # the file is read at run time, so one build serves every trial
+            if executable is None:
+                executable = build(Path(folder) / "search", "model_tb", params, closed_loop_sources())
+            results, _ = run(executable, label, case="search", t_start_c=corner_temperature())
+            fail = need(results, "search_cal_fail", label)
+            final = need(results, "search_final_vtune_v", label)
+            print(f"model {label}: band {need(results, 'search_final_band', label):.0f}, vtune {final:.3f} V, "
+                  f"cal_fail {fail:.0f}", flush=True)
+            badness = (fail, abs(final - TABLE_POINTS[1]))
+            if worst is None or badness > worst[0]:
+                worst = (badness, fail, final)
+    return worst[1], worst[2]
+
+
+# Benches
+
+RAMP_US = 1000.0
+GRANT_LATENCY_US = 2.0
+LATE_GRANT_US = 40.0
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "typ")
+
+
+def fit(table, vtune_load):
+    """Measure, fit and return the model's parameters at this corner."""
+    vdd = float(spice.corner_value("vdd"))
+    if not isinstance(table, dict) or set(table) != set(range(16)):
+        raise measure.MeasurementError("the oscillator bench gave no tuning table for 16 bands")
+    print(f"model fit at the {corner_name()} corner ({corner_temperature():g} C): shape and temperature points",
+          flush=True)
+    shapes, temps = measure_points(table, vdd)
+    cvtune = vtune_load(REFERENCE_BAND, TABLE_POINTS[1])
+    return model_values(table, shapes, temps, loop_values(cvtune), vdd)
+
+
+def blocks(table, vtune_load):
+    """The blocks bench's part: fit, parameter file and the model's drift, relock and search runs."""
+    start = child_cpu_minutes()
+    values = fit(table, vtune_load)
+    fit_cpu = child_cpu_minutes() - start
+    folder = work_dir("runs")
+    params = folder / f"quadclock_{corner_name()}.params"
+    write_params(params, values, corner_name())
+
+    print("model runs (real-number model with the controller, Verilator)", flush=True)
+    executable = build(folder / "closed_loop", "model_tb", params, closed_loop_sources())
+    print(f"drift: search at -40 C, then a {RAMP_US:g} us ramp to 125 C with grants {GRANT_LATENCY_US:g} us "
+          f"after each request; and heat until a request, cool with the grant {LATE_GRANT_US:g} us late",
+          flush=True)
+    drift = drift_runs(executable, RAMP_US, GRANT_LATENCY_US, LATE_GRANT_US)
+    relock, distance = relock_run(executable, GRANT_LATENCY_US)
+    cal_fail, final = search_runs(folder, values, corner_name())
+
+    print("figures below come from the real-number model", flush=True)
+    for name, value in drift.items():
+        figure(name, value)
+    figure("relock_us", relock)
+    figure("relock_vtune_error_pct", distance)
+    figure("search_cal_fail", cal_fail)
+    figure("search_final_vtune_v", final)
+    figure("model_fit_cpu_minutes", fit_cpu)
+    figure("model_cpu_minutes", child_cpu_minutes() - start)
+
+
+def child_cpu_minutes():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def typical():
+    """Write the committed typical parameter file from a fresh fit at the typical corner."""
+    import characterise
+
+    os.environ["SIGNOFF_CORNER"] = "typ"
+    table = vco.main(["tune"])
+    values = fit(table, lambda band, vt: characterise.vtune_load(dict(band=band, vlock=vt)))
+    write_params(TYPICAL, values, "typ")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] != ["typical"]:
+        sys.exit("usage: model.py typical")
+    try:
+        typical()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+# Phase-step comparison for the loop bench
+
+STEP_KNOTS = tuple(float(v) for v in np.round(np.arange(0.15, 1.001, 0.05), 3))
+
+
+def step_values(fit, neighbours, loop, vdd):
+    """Parameters for the step run: the preset band and its neighbours at the corner temperature."""
+    values = {"vdd_v": vdd, "divide_ratio": DIVIDE_RATIO,
+              "pump_up_a": loop["pump_up_a"], "pump_dn_a": loop["pump_dn_a"],
+              "pump_headroom_v": PUMP_HEADROOM_V, "pfd_overlap_s": loop["overlap_s"],
+              "lock_sample_delay_s": LOCK_SAMPLE_DELAY_S,
+              "lf_r1_ohm": loop["r1"], "lf_c1_f": loop["c1"], "lf_c2_f": loop["c2"],
+              "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"] + loop["cvtune"]}
+    for name, threshold in zip(("lo", "mid", "hi"), WINDOW_V):
+        values[f"window_{name}_v"] = threshold
+        values[f"window_{name}_offset_v"] = 0.0
+    bands = sorted(neighbours)
+    values["band_first"] = bands[0]
+    values["band_last"] = bands[-1]
+    values["vtune_knots"] = len(STEP_KNOTS)
+    for k, vt in enumerate(STEP_KNOTS):
+        values[f"vtune_knot_{k}"] = vt
+
+    # each band as the quadratic through its three points, so the preset band matches the settling run
+    for band in bands:
+        f0, k1, k2, v0 = neighbours[band]
+        curve = [f0 + k1 * (vt - v0) + k2 * (vt - v0) ** 2 for vt in STEP_KNOTS]
+        if not np.all(np.diff(curve)[3:-3] > 0):
+            raise measure.MeasurementError(f"band {band} quadratic does not rise over 0.3 to 0.85 V")
+        curve = monotone(curve, MIN_GAIN_HZ_PER_V * 0.05)
+        for k, value in enumerate(curve):
+            values[f"f_hz_b{band}_k{k}"] = value
+    values.update({"temp_knots": 1, "temp_bands": 1, "temp_vtunes": 1, "temp_knot_0": corner_temperature(),
+                   "temp_band_0": fit["band"], "temp_vtune_0": TABLE_POINTS[1], "drift_b0_t0_v0": 0.0})
+    return values
+
+
+def step_errors(values, folder, vtune, band, cycles, step_ps):
+    """Detector error at each reference edge of a model run started with a phase step."""
+    folder = Path(folder)
+    params = folder / "step.params"
+    write_params(params, values, corner_name())
+    executable = build(folder / "step", "model_step_tb", params, [MODEL, STEP_TOP])
+    results, _ = run(executable, "step", band=band, vtune=f"{vtune:.6f}", temp_c=corner_temperature(),
+                     cycles=cycles, step_ps=step_ps)
+    errors = np.array(results.get("error_ps", []))
+    if errors.size != cycles:
+        raise measure.MeasurementError(f"model step run gave {errors.size} errors, expected {cycles}")
+    return errors
+
+
+def step_difference_pct(model_ps, transistor_ps, step_ps):
+    """Largest difference of two error sequences, edge by edge, as a share of the step."""
+    model_ps = np.asarray(model_ps, dtype=float)
+    transistor_ps = np.asarray(transistor_ps, dtype=float)
+    count = min(model_ps.size, transistor_ps.size)
+    if count < 20:
+        raise measure.MeasurementError(f"only {count} reference edges to compare")
+    if not (np.all(np.isfinite(model_ps[:count])) and np.all(np.isfinite(transistor_ps[:count]))):
+        raise measure.MeasurementError("an error sequence holds a non-finite value")
+    return float(np.max(np.abs(model_ps[:count] - transistor_ps[:count]))) / abs(step_ps) * 100
+
+
+def loop_comparison(fit, band_curve, transistor_ps, step_ps):
+    """The loop bench's part: the model's answer to the settling run's phase step."""
+    vdd = float(spice.corner_value("vdd"))
+    neighbours = {fit["band"]: (fit["f0"], fit["k1"], fit["k2"], fit["v0"])}
+    for band in (fit["band"] - 1, fit["band"] + 1):
+        if 0 <= band <= 15:
+            k2, k1, f0 = np.polyfit(np.array(TABLE_POINTS) - fit["v0"], band_curve(band), 2)
+            neighbours[band] = (f0, k1, k2, fit["v0"])
+    values = step_values(fit, neighbours, loop_values(fit["cvtune"]), vdd)
+    transistor_ps = np.asarray(transistor_ps, dtype=float)
+    errors = step_errors(values, work_dir("step"), fit["vlock"], fit["band"], transistor_ps.size, step_ps)
+    print("model step errors (ps), every tenth edge: "
+          + " ".join(f"{value:.0f}" for value in errors[::10]), flush=True)
+    print("transistor step errors (ps), every tenth edge: "
+          + " ".join(f"{value:.0f}" for value in transistor_ps[::10]), flush=True)
+    return step_difference_pct(errors, transistor_ps, step_ps)
