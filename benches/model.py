@@ -34,7 +34,8 @@ RUN_START = 2e-9
 DIVIDE_RATIO = 32
 WINDOW_V = (0.35, 0.575, 0.80)
 OFFSET_BUDGET_V = 0.015
-LOCK_SAMPLE_DELAY_S = 1.06e-9
+# The detector's lock sampler is clocked through three delay gates, 0.84 ns after the reference edge
+SAMPLER_DELAY_S = 0.84e-9
 PUMP_HEADROOM_V = 0.1
 MIN_GAIN_HZ_PER_V = 1e6
 
@@ -212,7 +213,7 @@ def model_values(table, shapes, temps, loop, vdd, offsets=(0.0, 0.0, 0.0)):
     values = {"vdd_v": vdd, "divide_ratio": DIVIDE_RATIO,
               "pump_up_a": loop["pump_up_a"], "pump_dn_a": loop["pump_dn_a"],
               "pump_headroom_v": PUMP_HEADROOM_V, "pfd_overlap_s": loop["overlap_s"],
-              "lock_sample_delay_s": LOCK_SAMPLE_DELAY_S,
+              "lock_sample_delay_s": loop["sample_s"],
               "lf_r1_ohm": loop["r1"], "lf_c1_f": loop["c1"], "lf_c2_f": loop["c2"],
               "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"] + loop["cvtune"]}
     for name, threshold, offset in zip(("lo", "mid", "hi"), WINDOW_V, offsets):
@@ -367,14 +368,19 @@ def detector_and_pump():
     t = wave["time"]
     half = float(spice.corner_value("vdd")) / 2
     start = 3 * pump.PERIOD
+    ref = pump.first_edge(t, wave["v(ref2)"], half, "rise", start)
     rise = pump.first_edge(t, wave["v(up2)"], half, "rise", start)
     fall = pump.first_edge(t, wave["v(up2)"], half, "fall", start)
     overlap = fall - rise
-    if not 0 < overlap < 1e-9:
-        raise measure.MeasurementError(f"detector overlap {overlap * 1e12:.0f} ps is not a reset pulse")
-    print(f"pump UP {up_ua:.1f} uA, DN {dn_ua:.1f} uA at 0.575 V, detector overlap {overlap * 1e12:.0f} ps",
-          flush=True)
-    return dict(pump_up_a=up_ua * 1e-6, pump_dn_a=dn_ua * 1e-6, overlap_s=overlap)
+    if not 0 < overlap < 1e-9 or not 0 < rise - ref < SAMPLER_DELAY_S:
+        raise measure.MeasurementError(f"detector pulse from {(rise - ref) * 1e12:.0f} to {(fall - ref) * 1e12:.0f} ps "
+                                       "after the reference edge is not a reset pulse")
+
+    # the model's UP rises at the reference edge itself, so its sampler waits less by the clock-to-output time
+    sample = SAMPLER_DELAY_S - (rise - ref)
+    print(f"pump UP {up_ua:.1f} uA, DN {dn_ua:.1f} uA at 0.575 V, detector overlap {overlap * 1e12:.0f} ps "
+          f"from {(rise - ref) * 1e12:.0f} ps after the reference edge", flush=True)
+    return dict(pump_up_a=up_ua * 1e-6, pump_dn_a=dn_ua * 1e-6, overlap_s=overlap, sample_s=sample)
 
 
 def loop_values(cvtune):
@@ -642,7 +648,7 @@ def step_values(fit, neighbours, loop, vdd):
     values = {"vdd_v": vdd, "divide_ratio": DIVIDE_RATIO,
               "pump_up_a": loop["pump_up_a"], "pump_dn_a": loop["pump_dn_a"],
               "pump_headroom_v": PUMP_HEADROOM_V, "pfd_overlap_s": loop["overlap_s"],
-              "lock_sample_delay_s": LOCK_SAMPLE_DELAY_S,
+              "lock_sample_delay_s": loop["sample_s"],
               "lf_r1_ohm": loop["r1"], "lf_c1_f": loop["c1"], "lf_c2_f": loop["c2"],
               "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"] + loop["cvtune"]}
     for name, threshold in zip(("lo", "mid", "hi"), WINDOW_V):

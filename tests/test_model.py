@@ -37,8 +37,8 @@ def measured():
     return table, shapes, temps
 
 
-LOOP = dict(pump_up_a=600e-6, pump_dn_a=600e-6, overlap_s=150e-12, r1=4.6e3, c1=56e-12, c2=2.8e-12,
-            r3=2e3, c3=10e-15, cvtune=0.95e-12)
+LOOP = dict(pump_up_a=600e-6, pump_dn_a=600e-6, overlap_s=150e-12, sample_s=0.5e-9, r1=4.6e3, c1=56e-12,
+            c2=2.8e-12, r3=2e3, c3=10e-15, cvtune=0.95e-12)
 
 
 # Fit
