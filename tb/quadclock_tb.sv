@@ -532,6 +532,31 @@ module quadclock_tb;
     check(!step_busy && !step_req, "no step pending at the end of the ramp");
   endtask
 
+  // The fitted temperature drift is small, so a slow reference ramp stands in for a die that
+  // drifts across several codes
+  task automatic case_reference_ramp();
+    $display("CASE  reference ramp of 3 %% over 90 us with grants");
+    grant_delay_ns = 2000.0;
+    auto_grant     = 1;
+    vtune_min      = 10.0;
+    vtune_max      = -10.0;
+    watch_window   = 1;
+    band_steps     = 0;
+    lock_drops     = 0;
+    ramp_reference(reference_mhz() * 1.03, 90000.0);
+    #10000;
+    watch_window = 0;
+    auto_grant   = 0;
+    $display("INFO  reference ramp: %0d band steps, vtune %.3f to %.3f V, final code %0d", band_steps,
+             vtune_min, vtune_max, band);
+    check(band_steps >= 2, $sformatf("%0d granted band steps over the ramp", band_steps));
+    check(lock === 1'b1 && lock_drops == 0, "lock held over the reference ramp");
+    check(vtune_min >= 0.3 && vtune_max <= 0.85,
+          $sformatf("vtune stays within 0.3 to 0.85 V over the reference ramp (%.3f to %.3f V)",
+                    vtune_min, vtune_max));
+    check(!step_busy && !step_req, "no step pending at the end of the reference ramp");
+  endtask
+
   task automatic case_reset_in_search();
     bit locked;
     bit seen;
@@ -629,6 +654,7 @@ module quadclock_tb;
     case_no_grant();
     case_busy_timeout();
     case_drift_ramp();
+    case_reference_ramp();
     case_reset_in_search();
     high_mhz = model.oscillator(15, model.vdd_v, 25.0) * 1.03 / 32e6;
     low_mhz  = model.oscillator(0, 0.0, 25.0) * 0.97 / 32e6;

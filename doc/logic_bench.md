@@ -32,6 +32,7 @@ minutes instead of running every case at the rails.
 | Grant that never comes | Lock lost after the 20 µs grant timeout, request still pending, CTRL grant then relocks within 10 µs |
 | Step that cannot relock | `step_busy` ends 1000 cycles after the grant and the debounce raises a new request |
 | Drift ramp | Start at −40 °C, ramp to 125 °C in 60 µs with grants 2 µs after each request, lock held and vtune within 0.3 to 0.85 V |
+| Reference ramp | The reference rises 3 % in 90 µs with grants 2 µs after each request: at least two steps, lock held and vtune within 0.3 to 0.85 V |
 | Reset during the search | Outputs return to reset values at once, and the next search locks |
 | Search that cannot succeed | Reference 3 % above the top of code 15 and 3 % below the bottom of code 0: `cal_fail`, parked code, no lock |
 | Codes 15 and 0 | Forced code at the end of the range with the comparator set: `range_end` and no request |
@@ -40,7 +41,9 @@ minutes instead of running every case at the rails.
 
 The reference is the stimulus for the handshake cases. It is raised in 0.1 MHz steps until a request
 appears, which moves vtune the way a temperature change would but at a rate the bench can afford.
-The drift ramp and the failed searches use the temperature and the model's own range.
+The drift ramp and the failed searches use the temperature and the model's own range. Because the
+fitted drift of the typical model moves vtune by less than 20 mV over the whole temperature range,
+the reference ramp is the case that takes the controller through several granted steps in a row.
 
 To keep the run short, the drift ramp and the two failed searches set the search settle time to 200
 cycles (2 µs) instead of 300. The other cases keep the reset value, because the search is under test
@@ -72,14 +75,15 @@ These figures come from `python3 benches/logic.py`, which runs the RTL against t
 | failures | 0 | at most 0 |
 | model_errors (included in failures) | 0 | |
 | reset_unknowns | 0 | at most 0 |
-| cpu_minutes | 4.0 | |
+| cpu_minutes | 5.0 | |
 
-All 123 checks of the testbench passed. The model as first committed fired 622 assertions on vtune
+All 127 checks of the testbench passed. The model as first committed fired 622 assertions on vtune
 below 0 V during railed search trials (`doc/failures/logic-model-vtune-rail.md`). The run above used
 the model with its pump held at the compliance limit, which fired none. In the drift ramp the model
 moved vtune only from 0.723 to 0.741 V between −40 and 125 °C, so no request was raised and the ramp
-exercised no grant. The handshake itself is covered by the cases driven from the reference. Lock
-was declared 3.8 to 3.9 µs after each search ended and after each granted band step.
+exercised no grant. The reference ramp took three granted steps (code 8 to 11) with lock held and
+vtune between 0.505 and 0.817 V. Lock was declared 3.8 to 3.9 µs after each search ended and after
+each granted band step.
 
 With `tests/faults/search_decision_swapped.patch` applied to a copy of the tree, the first cold
 start ends in `cal_fail` on code 1 with vtune at 1.1 V, and the bench reports `failures = 20` when
