@@ -74,7 +74,7 @@ def works(name, fin, amp):
         # A stalled divider leaves the edge measurements empty, which ngspice reports as errors.
         # Any other error means the run itself failed.
         text = str(error).lower()
-        stalled = "no such vector" in text or "meas" in text
+        stalled = any(sign in text for sign in ("no such vector", "no such variable", "not available", "meas"))
         if not stalled or "fatal" in text or "could not find" in text:
             raise
         print(f"# {name} did not divide: {str(error).splitlines()[0]}", flush=True)

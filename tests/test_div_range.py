@@ -43,6 +43,11 @@ def test_stalled_chain_reads_as_not_dividing(monkeypatch):
     monkeypatch.setattr(div, "chain", stalled)
     assert div.works("x", 8e9, 0.3) is False
 
+    def stalled_late(name, fin, amp):
+        raise spice.SimulationError("deck failed (exit 0):\nError: &i_d8_ma: no such variable.")
+    monkeypatch.setattr(div, "chain", stalled_late)
+    assert div.works("x", 8e9, 0.3) is False
+
 
 def test_missing_netlist_is_not_a_stall(monkeypatch):
     def broken(name, fin, amp):
