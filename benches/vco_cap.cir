@@ -1,10 +1,15 @@
-* supplies, biases and band code
+* supply, band code and the oscillator's biases from the bias cell
 vdd vdd 0 {vdd}
-vtail vtail 0 {vtail}
-vbn vbn 0 {vbn}
-vvar vvar 0 {vvar}
-vring vring 0 {vring}
 vtune vtune 0 {vt}
+xbias vdd bias_cp bias_d1 bias_d2 bias_twin bias_cc bias_b0 bias_b1 ref_lo ref_mid ref_hi
++ vvar vring vbn vtail vdd 0 bias
+xlcp bias_cp bias_cp 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xld1 bias_d1 bias_d1 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xld2 bias_d2 bias_d2 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xltw bias_twin bias_twin 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xlcc bias_cc bias_cc 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xlb0 bias_b0 bias_b0 0 0 sg13_lv_nmos w=10u l=2u ng=1
+xlb1 bias_b1 bias_b1 0 0 sg13_lv_nmos w=10u l=2u ng=1
 vband0 band0 0 {bit0*vdd}
 vband1 band1 0 {bit1*vdd}
 vband2 band2 0 {bit2*vdd}

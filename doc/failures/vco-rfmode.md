@@ -11,7 +11,7 @@ The varactors now use rfmode=0, each with an rppd in series with its gate that s
 
 ## Comparison
 
-The tank Q comes from an .ac of the oscillator at band 8 (typical) with the cells biased off (vtail and vbn at 0 V), driven by four unit currents in the +90° pattern, as the resonance frequency over the -3 dB width of tank 0's impedance. The frequency comes from the oscillator's own transient (band 8, vtune 0.575 V, typical, 10 ns). Both runs used the first cut's cells, which differ from the present ones only in the coupler and the damper.
+The tank Q comes from an .ac of the oscillator at band 8 (typical) with the cells biased off (vtail and vbn at 0 V), driven by four unit currents in the +90° pattern, as the resonance frequency over the -3 dB width of tank 0's impedance. The frequency comes from the oscillator's own transient (band 8, vtune 0.575 V, typical, 10 ns). Both runs used the first cut's cells, before the coupler, the damper and the bias changes were added.
 
 | Figure | rfmode=1 | rfmode=0 with gate rppd | Difference |
 |---|---|---|---|
