@@ -216,7 +216,7 @@ def main(parts):
         figures["tank_amplitude_v"] = measure.amplitude(part["time"], wave(part, "tank0"))
         figures["tail_min_v"] = float(min(np.min(wave(part, "s02")), np.min(wave(part, "s13"))))
         figures["current_ma"] = float(np.mean(wave(part, "idd"))) * 1e3
-    if "growth" in parts:
+    if "tune" in parts or "growth" in parts:
         print("growth of small +90 and antiphase starts at band 8", flush=True)
         wanted = mode_growth("+90")
         antiphase = mode_growth("antiphase")
@@ -240,4 +240,4 @@ def main(parts):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or ["tune", "growth", "cap", "start"])
+    main(sys.argv[1:] or ["tune", "cap", "start"])
