@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import div
 import loopgain
 import measure
+import model
 import spice
 import vco
 
@@ -263,6 +264,7 @@ def blocks():
     table = vco.main(["tune", "cap"])
     loopgain.main(table)
     div.range_ratio()
+    model.blocks(table, lambda band, vt: vtune_load(dict(band=band, vlock=vt)))
 
 
 def loop():
@@ -285,6 +287,9 @@ def loop():
     figure("count_error", count_error)
     figure("correction_sign", correct)
     figure("power_mw", power * 1e3)
+
+    print("model step comparison: the preset band's neighbours, then the model on the same step", flush=True)
+    figure("model_error_pct", model.loop_comparison(fit, band_curve, offsets, PHASE_STEP * 1e12))
     figure("cpu_minutes", child_cpu_minutes())
 
 

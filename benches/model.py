@@ -359,11 +359,13 @@ def measure_elements(resistors, capacitors):
 
 
 def detector_and_pump():
-    """Pump currents at mid window and the detector's UP and DN overlap, from the pump bench."""
+    """Pump currents at mid window from the loop gain run, and the detector's pulse from the pump bench."""
+    import loopgain
     import pump
 
-    currents = pump.pump_currents()
-    up_ua, dn_ua = currents["0p575"]
+    currents = loopgain.pump_current()
+    middle = list(loopgain.POINTS).index(TABLE_POINTS[1])
+    up_ua, dn_ua = currents[0][middle] * 1e6, currents[1][middle] * 1e6
     wave = pump.transient()
     t = wave["time"]
     half = float(spice.corner_value("vdd")) / 2
