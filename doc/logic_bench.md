@@ -68,14 +68,15 @@ that does not compile.
 ## Results
 
 These figures come from `python3 benches/logic.py`, which runs the RTL against the model with
-`models/quadclock_typ.params`, on a machine shared with other runs.
+`models/quadclock_typ.params` as committed, on a machine shared with other runs (load about 6 on
+8 cores), so the CPU time is on the high side.
 
 | Figure | Value | Limit |
 |---|---|---|
 | failures | 0 | at most 0 |
 | model_errors (included in failures) | 0 | |
 | reset_unknowns | 0 | at most 0 |
-| cpu_minutes | 5.0 | |
+| cpu_minutes | 5.3 | |
 
 All 127 checks of the testbench passed. The model as first committed fired 622 assertions on vtune
 below 0 V during railed search trials (`doc/failures/logic-model-vtune-rail.md`). The run above used
@@ -87,7 +88,7 @@ each granted band step.
 
 With `tests/faults/search_decision_swapped.patch` applied to a copy of the tree, the first cold
 start ends in `cal_fail` on code 1 with vtune at 1.1 V, and the bench reports `failures = 20` when
-the testbench stops, after 2.4 CPU minutes.
+the testbench stops, after 2.9 CPU minutes.
 
 ## Synthesis
 
