@@ -4,4 +4,13 @@ At ss, 1.14 V and 125 °C the chain divides from 4.9 GHz up to 7.0 GHz at 0.25 V
 
 The first stage is load-limited. Driven alone it divides 8.2 GHz into 15 fF, gives reduced swing into 30 fF and fails 7.5 GHz into 45 fF. In the chain each output carries the second stage's clock input (28 fF), 5 fF of wiring and the stage's own gates. Narrowing the clock pair from 12 to 8 µm (35 to 27 fF on each tank) did not move the limit.
 
-This is not fixed yet. A second stage scaled for its half current (half widths, twice the load resistance) would halve that load. The divider must reach 1.15 times the highest oscillator frequency at this corner, so the limit must be checked against the oscillator's slow-corner range.
+The blocks bench now measures the limit against the oscillator. It runs band 15 with vtune at vdd, drives the chain with that run's least tank amplitude through 50 Ω, and searches the highest input that still divides by 32 from 1.15 times the oscillator's frequency, up or down in 5 % steps, five runs at most (`divider_range_ratio`).
+At the slow corner the oscillator's highest frequency is 6.987 GHz with 0.336 V on the tanks, so the chain must reach 8.035 GHz, and the present chain stalls there.
+
+| Attempt | Chain at 8.035 GHz, slow, 0.336 V |
+|---|---|
+| Present chain | stalls |
+| Second stage at half widths with a half-width bias diode, which gives it the first stage's current density at its own half current, load resistors twice as long and coupling capacitors of half the area | divides |
+| As above with the first stage's load resistors 20 % shorter | divides |
+
+These runs replaced the second stage in a copy of the divider netlist. The product still has one `cml_div2` for all three stages, so this is not fixed yet. The half-scale second stage needs a leaf cell of its own, and the dummy loads on the first stage's Q outputs and on the twin must then be resized to the new stage's input, so that all four tanks stay loaded alike.
