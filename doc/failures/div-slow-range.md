@@ -13,4 +13,5 @@ At the slow corner the oscillator's highest frequency is 6.987 GHz with 0.336 V 
 | Second stage at half widths with a half-width bias diode, which gives it the first stage's current density at its own half current, load resistors twice as long and coupling capacitors of half the area | divides |
 | As above with the first stage's load resistors 20 % shorter | divides |
 
-These runs replaced the second stage in a copy of the divider netlist. The product still has one `cml_div2` for all three stages, so this is not fixed yet. The half-scale second stage needs a leaf cell of its own, and the dummy loads on the first stage's Q outputs and on the twin must then be resized to the new stage's input, so that all four tanks stay loaded alike.
+A later run of the same search (`div.range_ratio`) read 6.968 GHz and 0.408 V from the oscillator at slow, found that the chain stalls at 8.013 GHz and divides at 7.631 GHz, and printed a ratio of 0.952. At typical and fast the chain still divided at the fifth step (1.216 times the limit).
+The attempts in the table replaced the second stage in a copy of the divider netlist. The product still has one `cml_div2` for all three stages, so this is not fixed yet. The half-scale second stage needs a leaf cell of its own, and the dummy loads on the first stage's Q outputs and on the twin must then be resized to the new stage's input, so that all four tanks stay loaded alike.
