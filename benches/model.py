@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -578,6 +577,12 @@ def fit(table, vtune_load):
     vdd = float(spice.corner_value("vdd"))
     if not isinstance(table, dict) or set(table) != set(range(16)):
         raise measure.MeasurementError("the oscillator bench gave no tuning table for 16 bands")
+
+    # the oscillator bench gives each band as its frequencies at the table points, in order
+    if tuple(vco.TUNE_POINTS) != TABLE_POINTS:
+        raise measure.MeasurementError(f"the oscillator bench tunes at {vco.TUNE_POINTS}, not {TABLE_POINTS}")
+    table = {band: dict(zip(TABLE_POINTS, (float(f) for f in row))) if not isinstance(row, dict) else row
+             for band, row in table.items()}
     print(f"model fit at the {corner_name()} corner ({corner_temperature():g} C): shape and temperature points",
           flush=True)
     shapes, temps = measure_points(table, vdd)

@@ -166,8 +166,8 @@ module model_tb;
       end
       if (!step_req) $fatal(1, "model_tb: no step request for the relock run");
 
-      // a further 300 ppm keeps vt_hi set through the grant latency
-      repeat (10) begin
+      // pull on until vtune is 30 mV past the threshold, so vt_hi stays set through the grant latency
+      for (int k = 0; k < 1000 && vtune < u_model.th_hi_v + 0.03; k++) begin
         #100;
         ref_half_ns = ref_half_ns * (1.0 - 30e-6);
       end
