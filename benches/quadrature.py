@@ -94,7 +94,7 @@ def run_start(name, settings, band, vt, limit):
 
 
 def one_start(name, band=8, vt=0.575, limit=LIMIT):
-    label = name if (band, vt) == (8, 0.575) else f"{name}_b{band}_v{vt}"
+    label = name if (band, vt) == (8, 0.575) else f"{name}_b{band}_v{round(vt * 1000)}"
     data, lags = run_start(label, STARTS[name], band, vt, limit)
     text = " ".join("-" if lag is None else f"{lag:.1f}" for lag in lags)
     error = measure.start_error_deg(lags, AGREE_DEG)
