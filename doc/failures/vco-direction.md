@@ -12,11 +12,15 @@ The shared source node is split into s02 (cells 0 and 2) and s13 (cells 1 and 3)
 
 ## Results
 
-Oscillator alone, band 8, vtune 0.575 V, typical, 20 ns runs of `build/rf` decks before the cells were redrawn:
+Quadrature bench at typical (`signoff sim signoff/quadclock.toml quadrature --corner typ`), band 8, vtune 0.575 V, whole quadrature deck with the divider twins, buffers and bias, lags of the 90° output pair behind the 0° pair in successive 5 ns windows:
 
-| Start | Result |
-|---|---|
-| -90° | +90° by 2.5 ns, lags 89.4/178.4/269.0° |
-| antiphase | decays to 4 mV by 5 ns, then grows as +90° and holds from 10 ns |
+| Start | Lags by window (deg) | Result |
+|---|---|---|
+| -90° | 80.7, 90.0, 89.9 | settled by 15 ns, error 0.13° |
+| antiphase | 97.5, 90.0, 89.9 | settled by 15 ns, error 0.10° |
+| 0/0/180/180 | 87.6, 90.0, 89.9 | settled by 15 ns, error 0.05° |
+| +90° with tanks 1 and 3 30° late | 91.5, 89.9, 89.8 | settled by 15 ns, error 0.19°, `settle_ns` 1.58 |
+| supply ramp | none until 25 ns, then 101.3, 87.5, 90.6 | not settled at 40 ns, reads 180° |
+| enable | none within 40 ns | reads 180° |
 
-The quadrature bench's results at every corner are in the README's table. The direction sampler and polarity swap are no longer needed.
+Every kicked start turns to +90° within one window. The supply-ramp and enable starts wait for the bias and the tanks' DC level, which is open in doc/failures/vco-bias-start.md. The direction sampler and polarity swap are not needed.
