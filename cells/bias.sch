@@ -32,9 +32,9 @@ T {600 fF takes the comparator kick} -60 960 0 0 0.2 0.2 {}
 T {600 fF takes the comparator kick} 340 960 0 0 0.2 0.2 {}
 T {600 fF takes the comparator kick} 740 960 0 0 0.2 0.2 {}
 T {twenty half units of M3, 100 uA, so vbn charges its eight gate networks in 15 ns} -60 1260 0 0 0.2 0.2 {}
-T {cell NMOS at 1/10 width} 340 1260 0 0 0.2 0.2 {}
+T {cell NMOS and coupler at 1/15 width} 340 1260 0 0 0.2 0.2 {}
 T {1.3 kOhm, replica source at the 0.17 V tail, leaves end B room at ss and 125 C} 740 1260 0 0 0.2 0.2 {}
-T {twelve units of M3, 120 uA, for 0.48 V} 1140 1260 0 0 0.2 0.2 {}
+T {twelve units of M3, 120 uA, for 0.42 V} 1140 1260 0 0 0.2 0.2 {}
 T {four tails at 1/60 width, same L} 1540 1260 0 0 0.2 0.2 {}
 T {turns the oscillator tails off} 1940 1260 0 0 0.2 0.2 {}
 T {40 kOhm, 5 uA divider} 2340 1260 0 0 0.2 0.2 {}
@@ -43,7 +43,7 @@ T {40 kOhm, 5 uA divider} -60 1560 0 0 0.2 0.2 {}
 T {five times R9, 1.0 V at 1.2 V} 340 1560 0 0 0.2 0.2 {}
 T {2.4 pF holds vvar while the tank bias moves} 740 1560 0 0 0.2 0.2 {}
 T {2.4 pF holds vring while the tank bias moves} 1140 1560 0 0 0.2 0.2 {}
-T {150 fF, vbn settles in 10 ns from the 25 uA replica} 1540 1560 0 0 0.2 0.2 {}
+T {150 fF, vbn settles in 15 ns from the 100 uA replica} 1540 1560 0 0 0.2 0.2 {}
 T {600 fF takes the tail gate coupling} 1940 1560 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=en}
 C {opin.sym} -400 40 0 0 {name=p1 lab=iref_cp}
