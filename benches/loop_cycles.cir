@@ -38,6 +38,10 @@ ikick1 0 xq.tank1 pwl(0 0 {1p+qp} 0 {11p+qp} {kick} {41p+qp} {kick} {51p+qp} 0)
 ikick2 0 xq.tank2 pwl(0 0 {1p+2*qp} 0 {11p+2*qp} {kick} {41p+2*qp} {kick} {51p+2*qp} 0)
 ikick3 0 xq.tank3 pwl(0 0 {1p+3*qp} 0 {11p+3*qp} {kick} {41p+3*qp} {kick} {51p+3*qp} 0)
 
+* Start the detector idle with its reset released, because without it the whole deck at the
+* fast corner found no operating point.
+.nodeset v(xq.xpfd.up_state)=0 v(xq.xpfd.dn_state)=0 v(xq.xpfd.up_stateb)={vdd} v(xq.xpfd.dn_stateb)={vdd}
++ v(xq.xpfd.rst_b)={vdd}
 .ic v(xq.vtune)={vt0} v(xq.cp_out)={vt0} v(xq.xlf.zero)={vt0}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
