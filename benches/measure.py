@@ -279,9 +279,10 @@ def pair_lag_deg(t, i_pair, q_pair, floor):
     if amplitude(t, i_pair) < floor or amplitude(t, q_pair) < floor:
         return None
 
-    # read the pairs about their own means, so an offset does not move the crossings
+    # Read both pairs at zero, where a differential receiver switches. The mean of a window that
+    # holds a fraction of a cycle is off by up to 1 % of the swing, which read as 0.6 deg.
     try:
-        return phase_lag_deg(t, i_pair, q_pair, float(np.mean(i_pair)), float(np.mean(q_pair)))
+        return phase_lag_deg(t, i_pair, q_pair, 0.0, 0.0)
     except MeasurementError as error:
         if "steady phase" in str(error) or "crossing" in str(error):
             return None
@@ -323,10 +324,10 @@ def start_error_deg(lags, tolerance):
 
 def cycle_lags_deg(t, i_pair, q_pair):
     """Times of the I pair's rising crossings and the Q pair's lag after each, in degrees of the
-    local period, read about each pair's mean."""
+    local period, read at zero."""
     t, i_pair, q_pair = _waveform(t, i_pair, q_pair)
-    edges_i = crossings(t, i_pair, float(np.mean(i_pair)))
-    edges_q = crossings(t, q_pair, float(np.mean(q_pair)))
+    edges_i = crossings(t, i_pair, 0.0)
+    edges_q = crossings(t, q_pair, 0.0)
     if edges_i.size < 3 or edges_q.size < 2:
         raise MeasurementError("too few crossings for a lag in each cycle")
     times, lags = [], []

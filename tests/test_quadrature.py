@@ -36,9 +36,18 @@ def test_pair_lag_of_swapped_pairs_is_the_other_direction():
     assert measure.pair_lag_deg(t, q_pair, i_pair, 0.1) == pytest.approx(270.0, abs=0.1)
 
 
-def test_pair_lag_ignores_a_common_offset():
+def test_pair_lag_reads_an_offset_as_a_receiver_would():
+    # an offset of 0.05 V on a 0.4 V swing moves the zero crossing by asin(0.125) = 7.18 deg
     t, i_pair, q_pair = pairs(30, 90.0)
-    assert measure.pair_lag_deg(t, i_pair + 0.05, q_pair - 0.03, 0.1) == pytest.approx(90.0, abs=0.1)
+    assert measure.pair_lag_deg(t, i_pair + 0.05, q_pair, 0.1) == pytest.approx(97.18, abs=0.1)
+    assert measure.pair_lag_deg(t, i_pair, q_pair + 0.05, 0.1) == pytest.approx(82.82, abs=0.1)
+
+
+def test_pair_lag_does_not_depend_on_where_a_window_cuts_the_cycle():
+    t, i_pair, q_pair = pairs(31.6, 90.0)
+    for start in np.linspace(0, PERIOD, 7):
+        keep = t >= start
+        assert measure.pair_lag_deg(t[keep], i_pair[keep], q_pair[keep], 0.1) == pytest.approx(90.0, abs=0.05)
 
 
 def test_a_residue_of_the_antiphase_mode_reads_as_not_settled():
@@ -133,8 +142,13 @@ def decaying_lag(final, start, tau, cycles=200, steps=100):
 def test_cycle_lags_follow_the_lag():
     t, i_pair, q_pair = decaying_lag(90.0, 120.0, 2e-9)
     times, lags = measure.cycle_lags_deg(t, i_pair, q_pair)
+
+    # each reading is the lag where the Q pair crosses, within half a period of the I crossing
+    early = 90.0 + 30.0 * np.exp(-times / 2e-9)
+    late = 90.0 + 30.0 * np.exp(-(times + PERIOD / 2) / 2e-9)
+    assert np.all((lags <= early + 0.05) & (lags >= late - 0.05))
+    assert lags[0] > 115.0
     assert lags[-1] == pytest.approx(90.0, abs=0.1)
-    assert lags[0] == pytest.approx(120.0, abs=1.0)
     assert np.all(np.diff(times) > 0)
 
 
