@@ -12,15 +12,16 @@ The shared source node is split into s02 (cells 0 and 2) and s13 (cells 1 and 3)
 
 ## Results
 
-Quadrature bench at typical (`signoff sim signoff/quadclock.toml quadrature --corner typ`), band 8, vtune 0.575 V, whole quadrature deck with the divider twins, buffers and bias, lags of the 90° output pair behind the 0° pair in successive 5 ns windows:
+Quadrature bench (`signoff sim signoff/quadclock.toml quadrature --corner CORNER`), band 8, vtune 0.575 V, whole quadrature deck with the divider twins, buffers and bias. The table gives each start's error from +90° at the outputs and the window in which two successive 5 ns windows first agreed within 0.5°. The slow and fast runs read the output pairs at zero. The typical run came before that change, when each window was read about its own mean, which added up to 0.6° of window-to-window scatter.
 
-| Start | Lags by window (deg) | Result |
-|---|---|---|
-| -90° | 80.7, 90.0, 89.9 | settled by 15 ns, error 0.13° |
-| antiphase | 97.5, 90.0, 89.9 | settled by 15 ns, error 0.10° |
-| 0/0/180/180 | 87.6, 90.0, 89.9 | settled by 15 ns, error 0.05° |
-| +90° with tanks 1 and 3 30° late | 91.5, 89.9, 89.8 | settled by 15 ns, error 0.19°, `settle_ns` 1.58 |
-| supply ramp | none until 25 ns, then 101.3, 87.5, 90.6 | not settled at 40 ns, reads 180° |
-| enable | none within 40 ns | reads 180° |
+| Start | Typical | Slow | Fast |
+|---|---|---|---|
+| -90° | 0.13° by 15 ns | 0.02° by 15 ns | 0.01° by 15 ns |
+| antiphase | 0.10° by 15 ns | 0.08° by 15 ns | 0.04° by 15 ns |
+| 0/0/180/180 | 0.05° by 15 ns | 0.01° by 15 ns | 0.03° by 15 ns |
+| +90° with tanks 1 and 3 30° late | 0.19° by 15 ns | 0.02° by 15 ns | 0.00° by 15 ns |
+| `settle_ns` of that start | 1.58 | 1.61 | 1.56 |
+| supply ramp | not settled at 40 ns | no oscillation within 40 ns | 0.01° by 30 ns |
+| enable | no oscillation within 40 ns | no oscillation within 40 ns | 0.01° by 40 ns |
 
-Every kicked start turns to +90° within one window. The supply-ramp and enable starts wait for the bias and the tanks' DC level, which is open in doc/failures/vco-bias-start.md. The direction sampler and polarity swap are not needed.
+Every kicked start turns to +90° within one window at every corner. The supply-ramp and enable starts wait for the bias and the tanks' DC level, which is open in doc/failures/vco-bias-start.md. Three mismatch samples at typical (supply ramp and -90° starts) read 0.96°, 1.11° and 2.12° at their worst settled start, and the first sample's supply start had not settled by 40 ns. The direction sampler and polarity swap are not needed.
