@@ -17,4 +17,4 @@ The faster start overshoots by about 25 %, which the core removes with a time co
 
 ## Still open
 
-In the quadrature bench (typical, whole quadrature deck) the ring oscillates from about 25 ns after a supply ramp and settles a few nanoseconds after the 40 ns limit: the windows ending at 30, 35 and 40 ns read 101.3, 87.5 and 90.6°, and the same start at bands 0 and 8 with vtune 0.3 and 0.85 V ended its last two windows 0.5 to 2.3° apart. At band 15 it settled by 40 ns (errors 0.30 and 0.11°). After an enable the tanks' DC level takes until about 45 ns to fall from vdd to its running value, and the ring settles by 55 ns (100 ns run, lags 90.1 and 89.7° in the windows ending at 50 and 55 ns). Under the bench's 40 ns limit both starts read 180°. The remaining delay is the bias core's own start (about 20 ns with M9 at 0.5/0.7 µm) and the cells' AC-coupled gate networks (42 kΩ with about 200 fF each).
+In the quadrature bench (typical, whole quadrature deck) the ring oscillates from about 25 ns after a supply ramp and settles a few nanoseconds after the 40 ns limit: the windows ending at 30, 35 and 40 ns read 101.3, 87.5 and 90.6°, and the same start at bands 0 and 8 with vtune 0.3 and 0.85 V ended its last two windows 0.5 to 2.3° apart. At band 15 it settled by 40 ns (errors 0.30 and 0.11°). After an enable the tanks' DC level takes until about 45 ns to fall from vdd to its running value, and the ring settles by 55 ns (100 ns run, lags 90.1 and 89.7° in the windows ending at 50 and 55 ns). Under the bench's 40 ns limit both starts read 180° at typical. At the slow corner neither start oscillates within 40 ns. At the fast corner the supply-ramp start settles by 30 ns and the enable start by 40 ns. The remaining delay is the bias core's own start (about 20 ns with M9 at 0.5/0.7 µm) and the cells' AC-coupled gate networks (42 kΩ with about 200 fF each).
