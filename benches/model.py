@@ -612,7 +612,7 @@ def blocks(table, vtune_load):
     for name, value in drift.items():
         figure(name, value)
     figure("relock_us", relock)
-    figure("relock_vtune_error_pct", distance)
+    figure("relock_vtune_error_pct", abs(distance))
     figure("search_cal_fail", cal_fail)
     figure("search_final_vtune_v", final)
     figure("model_fit_cpu_minutes", fit_cpu)

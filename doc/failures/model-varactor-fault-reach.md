@@ -12,3 +12,5 @@ The circuit fault in `tests/faults/tuning_varactor_half_width.patch` draws both 
 | Search at the overlap limit, 16 trials | no `cal_fail` | no `cal_fail` | model search runs |
 
 The ring loses about half its gain and runs about 4 % faster, so the search picks code 6 instead of 8. The band overlap falls to 0.127 of a step, which the blocks bench's `band_overlap` row (at least 0.333, schematic) fails. No model row moves past its limit at typical: the drift grows to 0.12 V of vtune but stays inside 0.3 to 0.85 V, and a granted step lands 33 mV above `vt_lo`. The loop bench fits its own gain from the faulty oscillator, so the step agreement is not expected to move either. The slow and fast corners were not run with the fault.
+
+The half-width varactor is therefore not kept as a fault entry. The circuit fault that must move a model row is the filter's R1 drawn with its width and length swapped (`tests/faults/filter_resistor_swapped.patch`), which leaves R1 at about a hundredth of its value. With R1 at a hundredth in the typical parameter file, the model's relock run found no lock within its 50 µs watch, against 3.81 µs for the design; with R1 at a tenth it still relocked in 3.81 µs.
