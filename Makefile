@@ -11,9 +11,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev test loop-full quadrature-full plots clean
+.PHONY: all netlists symbols dev rtl logic test loop-full quadrature-full plots clean
 
-all: netlists dev
+all: netlists dev rtl
 
 netlists: $(CELL_NETLISTS)
 
@@ -34,6 +34,14 @@ symbols: | build/xschem
 # Header and netlist of the typical corner for runs outside signoff
 dev: netlists
 	$(PYTHON) benches/spice.py dev-header typ
+
+# Lint the controller
+rtl:
+	verilator --lint-only -Wall --top-module quadclock_ctrl rtl/*.sv
+
+# Controller testbench around the model and the reset test
+logic: rtl
+	$(PYTHON) benches/logic.py
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

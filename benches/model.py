@@ -24,6 +24,8 @@ SHAPE_BANDS = (0, 5, 10, 15)
 SHAPE_POINTS = (0.0, 0.15, 0.45, 0.6)
 TEMP_BANDS = (0, 8, 15)
 TEMPERATURES = (-40.0, 0.0, 42.0, 85.0, 125.0)
+# Temperature points at the tuning table's points only, to keep the bench within its CPU budget
+TEMP_POINTS = TABLE_POINTS
 REFERENCE_BAND = 8
 
 # Short oscillator runs: the kicks start the ring at full swing, so 2 ns settles it
@@ -33,8 +35,6 @@ RUN_START = 2e-9
 DIVIDE_RATIO = 32
 WINDOW_V = (0.35, 0.575, 0.80)
 OFFSET_BUDGET_V = 0.015
-# The detector's lock sampler is clocked through three delay gates, 0.84 ns after the reference edge
-SAMPLER_DELAY_S = 0.84e-9
 PUMP_HEADROOM_V = 0.1
 MIN_GAIN_HZ_PER_V = 1e6
 
@@ -77,8 +77,6 @@ def oscillator_point(band, vt, temp=None):
     return value
 
 
-def seven_points(vdd):
-    return SHAPE_POINTS[:2] + (TABLE_POINTS[0], SHAPE_POINTS[2], SHAPE_POINTS[3], TABLE_POINTS[2], vdd)
 
 
 def measure_points(table, vdd):
@@ -105,7 +103,7 @@ def measure_points(table, vdd):
             if temp != corner and abs(temp - corner) < 0.5:
                 continue
             row = {}
-            for vt in seven_points(vdd):
+            for vt in TEMP_POINTS:
                 if (band, vt, corner) not in runs or temp != corner:
                     runs[(band, vt, temp)] = oscillator_point(band, vt, None if temp == corner else temp)
                 row[vt] = runs[(band, vt, temp)]
@@ -190,7 +188,7 @@ def fit_drift(temps, vdd):
     corner = corner_temperature()
     knots = sorted(set(TEMPERATURES) | {corner})
     knots = [t for t in knots if t == corner or abs(t - corner) >= 0.5]
-    points = seven_points(vdd)
+    points = TEMP_POINTS
     drift = {}
     for band in TEMP_BANDS:
         if band not in temps or corner not in temps[band]:
@@ -372,15 +370,18 @@ def detector_and_pump():
     ref = pump.first_edge(t, wave["v(ref2)"], half, "rise", start)
     rise = pump.first_edge(t, wave["v(up2)"], half, "rise", start)
     fall = pump.first_edge(t, wave["v(up2)"], half, "fall", start)
+    late = pump.first_edge(t, wave["v(xpfd2.ref_late)"], half, "rise", start)
     overlap = fall - rise
-    if not 0 < overlap < 1e-9 or not 0 < rise - ref < SAMPLER_DELAY_S:
+    if not 0 < overlap < 1e-9 or not 0 < rise - ref < late - ref:
         raise measure.MeasurementError(f"detector pulse from {(rise - ref) * 1e12:.0f} to {(fall - ref) * 1e12:.0f} ps "
-                                       "after the reference edge is not a reset pulse")
+                                       f"after the reference edge, sampled at {(late - ref) * 1e12:.0f} ps, "
+                                       "is not a reset pulse")
 
     # the model's UP rises at the reference edge itself, so its sampler waits less by the clock-to-output time
-    sample = SAMPLER_DELAY_S - (rise - ref)
+    sample = late - rise
     print(f"pump UP {up_ua:.1f} uA, DN {dn_ua:.1f} uA at 0.575 V, detector overlap {overlap * 1e12:.0f} ps "
-          f"from {(rise - ref) * 1e12:.0f} ps after the reference edge", flush=True)
+          f"from {(rise - ref) * 1e12:.0f} ps after the reference edge, lock sampler clocked at "
+          f"{(late - ref) * 1e12:.0f} ps", flush=True)
     return dict(pump_up_a=up_ua * 1e-6, pump_dn_a=dn_ua * 1e-6, overlap_s=overlap, sample_s=sample)
 
 

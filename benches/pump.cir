@@ -60,5 +60,5 @@ shold3 hold3 pump3 release 0 hold
 .control
 set num_threads=1
 tran 25p 20.5n
-wrdata out.txt i(vhold1) i(vhold2) i(vhold3) v(vtune1) v(vtune2) v(vtune3) v(ref2) v(fb2) v(up2) v(xpfd2.dn_state) v(xpfd2.up_state) v(xpfd2.rst_b) v(smp1) v(smp2) v(smp3)
+wrdata out.txt i(vhold1) i(vhold2) i(vhold3) v(vtune1) v(vtune2) v(vtune3) v(ref2) v(fb2) v(up2) v(xpfd2.dn_state) v(xpfd2.up_state) v(xpfd2.rst_b) v(smp1) v(smp2) v(smp3) v(xpfd2.ref_late)
 .endc

@@ -38,7 +38,8 @@ wrdata dc.txt i(vmeterup) i(vmeterdn)
 """
 
 TRAN_SIGNALS = ["i(vhold1)", "i(vhold2)", "i(vhold3)", "v(vtune1)", "v(vtune2)", "v(vtune3)",
-                "v(ref2)", "v(fb2)", "v(up2)", "v(xpfd2.dn_state)", "v(xpfd2.up_state)", "v(xpfd2.rst_b)", "v(smp1)", "v(smp2)", "v(smp3)"]
+                "v(ref2)", "v(fb2)", "v(up2)", "v(xpfd2.dn_state)", "v(xpfd2.up_state)", "v(xpfd2.rst_b)", "v(smp1)", "v(smp2)", "v(smp3)",
+                "v(xpfd2.ref_late)"]
 
 
 def figure(name, value):

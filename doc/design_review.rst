@@ -27,7 +27,7 @@ Findings on the plan
      - 2 nH coil with about 620 fF at each end, ends equal within 2 %, bank and varactors across the
        coil or split evenly, every tap on end A.
      - ``blocks`` prints ``swing_ratio_min`` and ``swing_ratio_max`` (project goal 0.9 to 1.1).
-     - Met at typical: 0.959 from the blocks bench (schematic).
+     - Met at every corner: 0.946 to 1.066 (blocks bench, schematic).
    * - R2
      - A dummy divider input on tanks 1 and 3 a third the size of the real divider's clock gates leaves
        15 to 20 fF more on the I tanks; the degenerate ±90° modes then give 4° to 16° of quadrature
@@ -36,7 +36,7 @@ Findings on the plan
      - A second identical ``cml_div2`` on tanks 1 and 3, same current, outputs loaded alike.
      - ``blocks`` prints ``tank_cap_ff_min`` and ``tank_cap_ff_max`` (equal within 1 fF); the
        quadrature rows.
-     - Twin built; the four tanks agree within 0.03 fF at typical with the twins and buffers attached (blocks bench, schematic).
+     - Twin built; the four tanks agree within 0.12 fF at every corner with the twins and buffers attached (blocks bench, schematic).
    * - R3
      - The first filter (C3 equal to C2) gave 2.24 MHz and 38°; a band step granted at 0.80 V
        undershot to 0.25 V and held below 0.35 V longer than the debounce.
@@ -45,7 +45,7 @@ Findings on the plan
        while ``step_busy``.
      - The model's drift run and the blocks bench's bandwidth, phase margin and least vtune after a
        step.
-     - Filter built to these values; the model's runs are not built yet (pending).
+     - Replaced by the four-times pump and filter of Q3. The model's drift run keeps vtune within 0.653 to 0.739 V at typical (blocks bench, model).
    * - R4
      - A band span of 1.4 S left an overlap of 0.22 S at the slow corner, and two opposite
        comparator offsets left frequencies that no code brings into the window.
@@ -53,7 +53,7 @@ Findings on the plan
      - Span at least 1.8 S at typical, a third comparator at 0.575 V decides the search, offset
        budget ±15 mV (3σ).
      - ``band_overlap`` at every corner; the model's search run at the overlap limit.
-     - Overlap 0.86 S at typical (blocks bench, schematic); the search run is not built yet (pending).
+     - The model's search at the overlap limit, with the thresholds moved by ±15 mV, sets no ``cal_fail`` in 16 trials at typical (blocks bench, model).
    * - R5
      - 128-cycle counts accept 0.78 % of frequency error, so a search that cannot succeed or a relock
        into a gap is declared locked while the detector slips cycles.
@@ -61,7 +61,7 @@ Findings on the plan
      - Lock also needs 64 clean lock-sampler results and both window comparators clear; count windows
        restart on a grant.
      - The logic bench's failing-search case; the model's relock run.
-     - Lock sampler built in ``pfd``; the controller and model are not built yet (pending).
+     - The logic bench's failed-search cases end in ``cal_fail`` with no lock; the model's relock run declares lock 3.81 µs after a step with vtune at its final value (blocks bench, model).
    * - R6
      - At small signal the +90° and −90° modes grow alike, and a supply ramp settles the same way on
        every run, so a ring that holds −90° once started would pass every row.
@@ -69,7 +69,7 @@ Findings on the plan
      - Four starts at every corner (supply ramp, tail enable, −90° pattern, antiphase pattern), each
        reaching +90° within 200 ns.
      - ``quadrature`` prints the worst of the four starts as ``error_deg``.
-     - Fails: the supply start reaches +90° after about 70 ns, the −90° start drifts off it slowly and the antiphase start holds (pending).
+     - Superseded by the six starts of Q1.
    * - R7
      - The whole transistor loop at 200 steps a cycle is about 1.5 million points for some 300
        devices, likely 60 to 100 CPU minutes a corner.
@@ -78,7 +78,7 @@ Findings on the plan
        uses a behavioural oscillator and divider fitted at the corner, and ten reference cycles run on
        transistors alone.
      - ``make loop-full`` and the CPU time recorded in the README; CI's total time.
-     - The whole deck runs at about 27 CPU seconds a simulated nanosecond, so the settling run uses the fitted behavioural oscillator and divider (README).
+     - The whole deck now runs at about 6.6 CPU seconds a simulated nanosecond (Q9), still far over 30 CPU minutes for the settling run, so the two-run form stays (README).
    * - R8
      - Three fit points a band put a quadratic's zero slope near 0.80 V and let a linear fit invent
        reach at the rails.
@@ -86,7 +86,7 @@ Findings on the plan
      - Seven points on bands 0, 5, 10 and 15, three temperatures on bands 0, 8 and 15, a monotone fit,
        and a model assertion that the gain stays positive.
      - The model's assertion and its drift and search runs.
-     - Not built yet (pending).
+     - Built: seven points on bands 0, 5, 10 and 15, five temperatures on bands 0, 8 and 15 (at 0.3, 0.575 and 0.85 V), a monotone fit and the model's gain assertion.
 
 Cases from a second review
 --------------------------
@@ -109,7 +109,7 @@ Cases from a second review
      - After the last bit, if ``vt_hi`` is set and the code is below 15, move up one code, settle
        and check again; set ``cal_fail`` only if that check fails.
      - The logic bench with starting frequencies across a whole band step.
-     - Controller not built yet (pending).
+     - The logic bench's step-up case (code 7 placed at 0.83 V) keeps code 7, steps up to 8 and locks.
    * - S2
      - A step request raised at 0.80 V is not withdrawn when the die cools before the grant; the late
        grant moves the band the wrong way, ``vt_lo`` blocks lock, ``step_busy`` never clears and no
@@ -118,7 +118,7 @@ Cases from a second review
      - Withdraw ``step_req`` when its comparator clears, ignore a grant with no request, end
        ``step_busy`` and unfreeze the debounce 10 µs after a grant even without lock.
      - A heat-then-cool case with a late grant in the logic bench and the model's drift run.
-     - Controller not built yet (pending).
+     - The logic bench's withdrawal, grant-without-request and 10 µs busy cases pass; the model's drift run includes heat then cool with a grant 40 µs late.
    * - S3
      - Fit points at only the two end temperatures miss drift curvature: with equal frequency at both
        ends and a 60 MHz dip near 40 °C the model sees no drift while the circuit needs two band steps.
@@ -126,7 +126,7 @@ Cases from a second review
      - Measure bands 0, 8 and 15 at about 0, 42 and 85 °C too at every corner, fit the curvature and
        judge the drift budget over the whole curve.
      - The blocks bench's temperature points and the model's drift run.
-     - Temperature points not built yet (pending).
+     - Built: bands 0, 8 and 15 at −40, 0, 42, 85 and 125 °C at every corner, fitted over the whole curve (blocks bench).
    * - S4
      - A tail restart cannot cure a die that starts at −90° every time, and the quadrature bench has no
        sequencer, so the fallback neither ends nor passes its own row.
@@ -134,4 +134,143 @@ Cases from a second review
      - A CML polarity swap in the 90/270° output path set by a direction sampler, with a matching dummy
        in the 0/180° path, both in the quadrature bench.
      - ``quadrature``, the −90° start.
-     - Holds: see R6. The sampler and swap are not built yet, and they would not cure the antiphase start (pending).
+     - Not needed: the coupler of Q1 picks +90° at small signal, and the −90° and antiphase starts reach +90° within 15 ns at every corner (quadrature bench, schematic).
+
+Findings on the first transistor cut
+------------------------------------
+
+A reviewer read the landed netlists, benches, failure notes and results of the first loop, and an
+oscillator analysis worked the ring's mode equations with a small numpy model. Neither ran a circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - Q1
+     - In every mix of the ±90° modes of a four-cell ring, tanks K+1 and K−1 are in antiphase, so
+       their currents into tank K through the varactor ring cancel. The phase between the two pairs is
+       neutrally stable, the shared node is a virtual ground for the antiphase mode as well, and a
+       passive ring keeps ±90° degenerate. A −90° start held 80 ns and drifted to 0/0/180/180°.
+     - serious
+     - A first-order, non-reciprocal coupling mechanism around the ring, a way to take the gain away
+       from the antiphase mode, and the diagnostic run (10 pF on the shared node) first.
+     - ``quadrature``: six starts at every corner, each until two 5 ns windows agree within 0.5°;
+       ``settle_ns`` at most 20 ns (project row); ``quadrature_mismatch``.
+     - Built: a complementary coupler in each cell from the previous cell's ends through about 60° of lag, split source nodes s02 and s13, and a common-mode damper in ``bank_ring``. The −90°, antiphase, 0/0/180/180 and 30°-late starts settle within 0.2° by 15 ns at every corner, and ``settle_ns`` is about 1.6 ns. The supply-ramp and enable starts have not settled by 40 ns at typical and slow (pending).
+   * - Q2
+     - The constant-gm bias moved each cell's current from 3.5 mA at slow to 6.0 mA at fast, and the
+       swing from 0.28 to 0.49 V. The fast corner nears the clipping that gave standing waves.
+     - serious
+     - Amplitude regulation that holds the swing at 0.35 to 0.45 V on every tank.
+     - ``blocks`` prints ``tank_amplitude_min_v`` and ``tank_amplitude_max_v`` (project rows).
+     - Open: 0.368 to 0.443 V at typical, 0.322 to 0.406 V at slow and 0.379 to 0.446 V at fast (blocks bench, schematic). The peak-detector loop is not built yet (pending).
+   * - Q3
+     - The varactors put 0.9 to 1.06 pF on vtune beside a 0.70 pF C2, which leaves 47° of margin at
+       277 MHz/V and gives the 40 % overshoot of the lock transient.
+     - serious
+     - The four-times pump and filter (600 µA, R1 4.6 kΩ, C1 56 pF, C2 2.8 pF, R3 2 kΩ, the
+       varactors as C3).
+     - ``blocks`` prints the bandwidth and phase margin from the measured K, pump current and filter
+       (project rows 2.2 to 4.1 MHz and at least 55°); the model's drift run.
+     - Built. Bandwidth 3.07 to 4.11 MHz and least margin 55.2° at typical, 3.00 to 3.55 MHz and 59.0° at fast, 1.66 to 5.27 MHz and 45.5° at slow, where the gain falls from 447 to 95 MHz/V over vtune (blocks bench, schematic; pending at typical and slow).
+   * - Q4
+     - The quadrature bench read each start over 7 to 12 ns, while a pattern held 80 ns before it
+       drifted, so a start read as +90° could end at 0/0/180/180°. Only band 8 at 0.575 V was run.
+     - serious
+     - Each start runs until two 5 ns windows agree within 0.5°, or reads 180°; bands 0, 8 and 15 at
+       0.3 and 0.85 V.
+     - ``quadrature`` itself and ``settle_ns``; ``make quadrature-full`` runs the starts to 100 ns.
+     - Built. ``make quadrature-full`` needs about 70 CPU minutes and was not run to the end on the final design.
+   * - Q5
+     - UP and DN overlapped by about 450 ps, and the worst of 10 mismatch samples used 20.9 of the
+       30 ps static phase error, with no samples at the slow corner.
+     - serious
+     - The four-times pump and a reset delay of 80 to 150 ps beyond the flip-flops' own.
+     - ``pump``'s mismatch samples at typical and at slow (project row).
+     - Built: reset delay 124 ps at typical, UP pulse 370 ps (was 457 ps). Worst of 10 samples 19.2 ps at typical and 37.7 ps at slow (pump bench, schematic; pending at slow).
+   * - Q6
+     - The divider chain worked only to 7.0 GHz at slow, the oscillator's own top, so a loop railed
+       high loses its feedback and runs away.
+     - serious
+     - Resize the second stage and the first stage's load for the slow corner.
+     - ``blocks`` prints ``divider_range_ratio`` (project row, at least 1).
+     - Open: the chain's highest input is at least 1.216 times the oscillator's highest at typical and fast, and 0.952 at slow (blocks bench, schematic). A half-scale second stage needs a leaf cell of its own (pending).
+   * - Q7
+     - The output buffer's load pole near 3.2 GHz makes a 5 % difference between the PHY loads of
+       clk0 and clk90 cost about 1° of quadrature.
+     - moderate
+     - A replica bias and a pole above 10 GHz.
+     - ``quadrature`` once with the loads 5 % apart.
+     - Not built yet (pending).
+   * - Q8
+     - ``vvar`` and ``vring`` follow the supply, about 230 MHz/V of pushing.
+     - moderate
+     - Derive both from a supply-independent reference.
+     - ``blocks`` prints the pushing in MHz/V (project row at most 50 MHz/V).
+     - Not built yet (pending).
+   * - Q9
+     - rfmode=1 on the 12 varactors forced reltol to 5e-4, and the whole deck ran at 12 CPU s a
+       simulated ns; CI took 32 minutes on a quiet machine before the model and the new starts.
+     - moderate
+     - rfmode=0 with an explicit rppd gate resistor where it matches within 0.5 % in frequency and
+       10 % in Q; one ngspice process per bench job.
+     - The README's CPU table; CI time.
+     - Built: rfmode=0 with a gate rppd agrees within 0.31 % in frequency and 4.1 to 6.6 % in Q at band 8, and the whole deck runs at 6.6 instead of 17.7 CPU seconds a simulated nanosecond (doc/failures/vco-rfmode.md). CI time and CPU minutes are in the README.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - With m = 0.5 the antiphase mode keeps 0.67 of the wanted mode's excess gain and takes 50 to
+       80 ns to leave an antiphase start; a zero-crossing reading of the 0/180° pair's residue in
+       antiphase gives 42 to 45°.
+     - serious
+     - Antiphase excess gain at most 0.4 of the wanted mode's; a window whose differential amplitude
+       is below half the tank swing reads as not settled.
+     - ``quadrature``'s antiphase start at every corner; a measurement test with a 1e-4 residue.
+     - Built: the antiphase mode decays (``antiphase_gain_ratio`` −0.19 at typical, −0.31 at slow, −0.13 at fast, blocks bench, schematic), and the quadrature bench's amplitude floor has a test with a 1e-4 residue.
+   * - P2
+     - A coupler into end A alone loses half its current in common mode, so 1 mA gives m of about 0.5
+       and the worst of 16 samples uses about 2.5° of the 3°.
+     - moderate
+     - A complementary coupler (PMOS into end A, NMOS out of end B); check the sign and the wrap in
+       the first run.
+     - ``quadrature_mismatch``; the −90° and antiphase starts.
+     - Built: the coupler is complementary. ``quadrature_mismatch`` is pending with the supply-ramp start (Q1).
+   * - P3
+     - A damper on end A alone needs about 112 fF a tank, 18 % of end A, and a swing ratio near 0.85.
+     - moderate
+     - The same damper on the B ends, counted in the frequency plan.
+     - The swing-ratio and range rows.
+     - Built: the damper acts on both coil ends in ``bank_ring`` in place of the cells' end-balance capacitors, and the swing ratio stays within 0.946 to 1.066.
+   * - P4
+     - The four-times pump puts 1,920 µm² of gate on vbp, and the first cut's replica amplifier then
+       takes about 40 ns to recover after one-sided pumping.
+     - moderate
+     - Scale the replica amplifier and its Miller capacitor with the pump.
+     - ``model_agreement``; the phase-margin rows.
+     - Built: the replica amplifier and its 12 pF Miller capacitor are four times the first cut's. The settling run still overshoots by 37 % at typical, and ``model_agreement`` reads 20 to 26 % (pending).
+   * - P5
+     - The new quadrature starts and temperature points would take CI from 32 to between 50 and 230
+       minutes.
+     - serious
+     - Every start stops at 40 ns in CI; the 100 ns starts are a make target; short temperature-point
+       runs started near steady state.
+     - CI time and the README's CPU table.
+     - Built: every start stops at 40 ns in CI, and the temperature points are 5 ns runs started from kicks. CI time and CPU minutes are in the README.

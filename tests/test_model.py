@@ -32,7 +32,7 @@ def frequency(band, vt, temp=25.0):
 def measured():
     table = {b: {v: frequency(b, v) for v in model.TABLE_POINTS} for b in range(16)}
     shapes = {b: {v: frequency(b, v) for v in model.SHAPE_POINTS + (VDD,)} for b in model.SHAPE_BANDS}
-    temps = {b: {t: {v: frequency(b, v, t) for v in model.seven_points(VDD)} for t in (25.0,) + model.TEMPERATURES}
+    temps = {b: {t: {v: frequency(b, v, t) for v in model.TEMP_POINTS} for t in (25.0,) + model.TEMPERATURES}
              for b in model.TEMP_BANDS}
     return table, shapes, temps
 
@@ -78,10 +78,10 @@ def test_drift_is_the_ratio_to_the_corner():
     _, _, temps = measured()
     knots, points, drift = model.fit_drift(temps, VDD)
     assert knots == [-40.0, 0.0, 25.0, 42.0, 85.0, 125.0]
-    assert len(points) == 7
+    assert list(points) == [0.3, 0.575, 0.85]
     for band in model.TEMP_BANDS:
         for i, temp in enumerate(knots):
-            assert drift[band][i] == pytest.approx([-4e-5 * (temp - 25)] * 7, abs=1e-12)
+            assert drift[band][i] == pytest.approx([-4e-5 * (temp - 25)] * 3, abs=1e-12)
 
 
 def test_drift_refuses_a_missing_temperature():
