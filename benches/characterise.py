@@ -265,6 +265,7 @@ def blocks():
     loopgain.main(table)
     div.range_ratio()
     model.blocks(table, lambda band, vt: vtune_load(dict(band=band, vlock=vt)))
+    figure("cpu_minutes", child_cpu_minutes())
 
 
 def loop():

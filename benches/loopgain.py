@@ -87,7 +87,10 @@ def crossover(freq, impedance, current, gain, divide=N):
     k = below[0]
     weight = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
     unity = np.exp(np.log(freq[k]) + weight * (np.log(freq[k + 1]) - np.log(freq[k])))
+    # Unwrap from the type-2 loop's -180 degree asymptote, so that a loop with no phase lead
+    # reads a margin near or below zero rather than near 360 degrees
     phase = np.unwrap(np.angle(loop))
+    phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))
     margin = 180 + np.degrees(phase[k] + weight * (phase[k + 1] - phase[k]))
     return unity, margin
 

@@ -36,6 +36,8 @@ DIVIDE_RATIO = 32
 WINDOW_V = (0.35, 0.575, 0.80)
 OFFSET_BUDGET_V = 0.015
 PUMP_HEADROOM_V = 0.1
+# The closed-loop testbench watches for relock this long after a grant
+RELOCK_WATCH_US = 50.0
 MIN_GAIN_HZ_PER_V = 1e6
 
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
@@ -479,9 +481,11 @@ def relock_run(executable, grant_latency_us):
     results, _ = run(executable, "relock", case="relock", t_start_c=corner_temperature(),
                      grant_latency_us=grant_latency_us)
     relock = need(results, "relock_us", "relock")
-    distance = need(results, "relock_distance_pct", "relock")
     if relock < 0:
-        raise measure.MeasurementError("model relock run never declared lock again")
+        print(f"model relock: no lock within the run's {RELOCK_WATCH_US:g} us watch, so relock_us reads "
+              "the watch and the vtune distance 100 %", flush=True)
+        return RELOCK_WATCH_US, 100.0
+    distance = need(results, "relock_distance_pct", "relock")
     print(f"model relock: step requested at {need(results, 'relock_request_c', 'relock'):.1f} C with the "
           f"reference {need(results, 'relock_reference_ppm', 'relock'):.0f} ppm fast, lock declared "
           f"{relock:.2f} us after the band moved, vtune {need(results, 'relock_vtune_v', 'relock'):.4f} V "

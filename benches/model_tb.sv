@@ -128,8 +128,11 @@ module model_tb;
     report("search_vtune_v", vtune);
     report("search_cal_fail", u_ctrl.cal_fail);
     // a drift run without lock still records vtune, so a part that cannot lock reads out of range
-    if (!locked && run_case == "relock")
-      $fatal(1, "model_tb: run %s found no lock after the search", run_case);
+    // a relock run that never locks after the search reads as no relock
+    if (!locked && run_case == "relock") begin
+      report("relock_us", -1.0);
+      $finish;
+    end
 
     if (run_case == "search") begin
       // let a failing search park before the final reading

@@ -34,6 +34,12 @@ def test_crossover_known_answer():
     assert margin == pytest.approx(57.7, abs=0.3)
 
 
+def test_crossover_without_a_zero_reads_no_margin():
+    freq = np.logspace(5, 9, 161)
+    _, margin = loopgain.crossover(freq, third_order(freq, r1=20.0), 600e-6, 277e6)
+    assert -10 < margin < 3
+
+
 def test_crossover_follows_gain_and_current():
     freq = np.logspace(5, 9, 161)
     z = third_order(freq)
