@@ -178,7 +178,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
        varactors as C3).
      - ``blocks`` prints the bandwidth and phase margin from the measured K, pump current and filter
        (project rows 2.2 to 4.1 MHz and at least 55°); the model's drift run.
-     - Built. Bandwidth 3.07 to 4.11 MHz and least margin 55.2° at typical, 3.00 to 3.55 MHz and 59.0° at fast, 1.66 to 5.27 MHz and 45.5° at slow, where the gain falls from 447 to 95 MHz/V over vtune (blocks bench, schematic; pending at typical and slow).
+     - Built. Bandwidth 2.96 to 4.08 MHz and least margin 54.9° at typical, 3.15 to 3.62 MHz and 58.9° at fast, 2.15 to 4.99 MHz and 46.8° at slow, where the gain falls from about 450 to 95 MHz/V over vtune (blocks bench, schematic; pending at typical and slow).
    * - Q4
      - The quadrature bench read each start over 7 to 12 ns, while a pattern held 80 ns before it
        drifted, so a start read as +90° could end at 0/0/180/180°. Only band 8 at 0.575 V was run.
@@ -193,7 +193,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - serious
      - The four-times pump and a reset delay of 80 to 150 ps beyond the flip-flops' own.
      - ``pump``'s mismatch samples at typical and at slow (project row).
-     - Built: reset delay 124 ps at typical, UP pulse 370 ps (was 457 ps). Worst of 10 samples 19.2 ps at typical and 37.7 ps at slow (pump bench, schematic; pending at slow).
+     - Built: reset delay 124 ps at typical, UP pulse 370 ps (was 457 ps). Worst of 10 samples 19.6 ps at typical and 37.5 ps at slow (pump bench, schematic; pending at slow).
    * - Q6
      - The divider chain worked only to 7.0 GHz at slow, the oscillator's own top, so a loop railed
        high loses its feedback and runs away.
@@ -265,7 +265,7 @@ Findings on the revised plan
      - moderate
      - Scale the replica amplifier and its Miller capacitor with the pump.
      - ``model_agreement``; the phase-margin rows.
-     - Built: the replica amplifier and its 12 pF Miller capacitor are four times the first cut's. The settling run still overshoots by 37 % at typical, and ``model_agreement`` reads 20 to 26 % (pending).
+     - Built: the replica amplifier and its 12 pF Miller capacitor are four times the first cut's. The settling run still overshoots by 32 % at typical, and ``model_agreement`` reads 19.9 % at typical, 24.8 % at slow and 21.9 % at fast (loop bench; pending).
    * - P5
      - The new quadrature starts and temperature points would take CI from 32 to between 50 and 230
        minutes.

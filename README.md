@@ -2,98 +2,164 @@
 
 This IP turns a 200 MHz reference into four 6.4 GHz clock phases (0°, 90°, 180° and 270°) for the
 write-data launch and read-strobe centring of a DRAM PHY. It is an integer-N charge-pump PLL on
-IHP SG13G2 at 1.2 V. A tri-state phase-frequency detector and a charge pump with a replica
+IHP SG13G2 at 1.2 V. A tri-state phase-frequency detector and a 600 µA charge pump with a replica
 amplifier drive a passive third-order filter. The filter tunes a quadrature LC ring of four
 single-ended complementary Colpitts cells, whose tanks are coupled by a ring of MOS varactors at a
-fixed bias. Tanks 0 and 2 feed the feedback divider (two CML divide-by-2 stages, a CML-to-CMOS
-converter and a TSPC divide-by-8, so N = 32). Both tank pairs feed CML output buffers into the PHY
-load.
+fixed bias. Each cell also takes a complementary coupling current from the previous cell through
+about 60° of lag. That coupling is not reciprocal, so the ring picks +90° and holds it, while the
+split source nodes and a common-mode damper take the gain away from the antiphase and in-phase
+modes. Tanks 0 and 2 feed the feedback divider (two CML divide-by-2 stages, a CML-to-CMOS converter
+and a TSPC divide-by-8, so N = 32). Both tank pairs feed CML output buffers into the PHY load. A
+SystemVerilog controller searches the band, declares lock and steps the band as the die drifts,
+only in a window that the memory controller grants.
 
 ```
  ref_in ─┬─► pfd ─► cp ─► lf ─► vtune ─┬─► qvco: 4 × colpitts_cell, bank_ring, 4 coils
          │    ▲                         │     tank0/2 ─► cml_div2 ─► cml_div2 ─► cml2cmos ─► tspc_div8 ─┐
          │    └──────── fb ◄────────────┼──────────────────────────────────────────────────────────┘
-         │                              └─► vtune_window ─► vt_lo, vt_mid, vt_hi
-         └─► tspc_div2 ─► clk_ctl (100 MHz)              fb ─► tspc_div2 ─► clk_fbd
+         │                              └─► vtune_window ─► vt_lo, vt_mid, vt_hi ─┐
+         └─► tspc_div2 ─► clk_ctl (100 MHz) ─► quadclock_ctrl ◄── lock_smp, clk_fbd ◄┘
  tank0/2 ─► cml_buffer ─► clk0_p/n     tank1/3 ─► cml_buffer ─► clk90_p/n, and the twin cml_div2
  bias ─► currents and references for every block
 ```
 
-This is the first cut: every analog block exists as transistors and the loop locks at the typical
-corner. The controller, the real-number model, the bring-up code and the layout of `bank_ring` are
-not built yet. `signoff/pending` lists every row of the specification that is not met or not built.
+The analog blocks are transistor schematics, the controller is RTL with its own testbench, and the
+real-number model `models/quadclock_model.sv` is fitted at each corner from the blocks bench. The
+bring-up code, the controller's flow, the jitter and spur estimates and the layout of `bank_ring`
+are not built yet. `signoff/pending` lists every row of the specification that is not met or not
+built, with its reason.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 25 °C, coil Q 11) from one `signoff run` of the whole
-configuration, which took 77 minutes on 8 cores. "Schematic" means
-the xschem leaf cells with estimated wire loads; no block is drawn yet.
+Figures from one `signoff run` of the whole configuration on commit 7cbe43c (`.ci/run` in a clean
+clone on 8 cores, which reached the faults after 60 minutes while a second sign-off shared the machine). "Schematic" means the xschem leaf cells with estimated wire loads;
+no block is drawn yet. "Model" means the real-number model fitted by the blocks bench at that corner.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Lowest and highest frequency over 0.3 to 0.85 V | 5.77 to 7.06 GHz | 6.24 to 6.56 GHz covered | `blocks` | schematic |
-| Least band overlap | 0.86 of a step | at least 0.333 | `blocks` | schematic |
-| Oscillator gain at band 8 | 277 MHz/V | | `blocks` | schematic |
-| Swing ratio of end A to end B | 0.959 | 0.9 to 1.1 (project) | `blocks` | schematic |
-| Spread of the four tank capacitances | 0.03 fF | at most 1 fF (project) | `blocks` | schematic |
-| Static phase error, worst of 0.3, 0.575, 0.85 V | 4.0 ps | at most 30 ps | `pump` | schematic |
-| Static phase error, 10 mismatch samples | at most 20.9 ps | at most 30 ps | `pump` | schematic |
-| Detector error over the last 20 reference cycles | 6.0 ps | at most 50 ps | `loop`, settling run | detector, pump, filter and bias schematic; oscillator and divider behavioural |
-| Departure from 32 oscillator cycles per reference cycle | 0 | 0 | `loop`, ten cycles | schematic |
-| Pump charge has the correcting sign | 1 | 1 | `loop`, ten cycles | schematic |
-| Supply power in lock, buffers into the PHY load | 23.5 mW | at most 48 mW | `loop`, ten cycles | schematic |
-| Quadrature error, worst of four starts | 180° | at most 3° | `quadrature`, read at 12 ns | schematic |
+| Figure | Typical | Slow | Fast | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.78 | 5.64 | 5.92 | at most 6.24 | `blocks` | schematic |
+| Highest frequency over 0.3 to 0.85 V (GHz) | 7.05 | 6.95 | 7.11 | at least 6.56 | `blocks` | schematic |
+| Least band overlap (steps) | 1.06 | 0.73 | 1.36 | at least 0.333 | `blocks` | schematic |
+| Tank amplitude, least (V) | 0.368 | 0.322 | 0.379 | at least 0.35 (project) | `blocks` | schematic |
+| Tank amplitude, largest (V) | 0.443 | 0.406 | 0.446 | at most 0.45 (project) | `blocks` | schematic |
+| Swing ratio of end A to end B | 0.976 | 1.066 | 0.946 | 0.9 to 1.1 (project) | `blocks` | schematic |
+| Spread of the four tank capacitances (fF) | 0.03 | 0.10 | 0.12 | at most 1 (project) | `blocks` | schematic |
+| Antiphase excess gain over the wanted mode's | -0.19 | -0.31 | -0.13 | at most 0.4 (project) | `blocks` | schematic |
+| Loop bandwidth, least (MHz) | 2.96 | 2.15 | 3.15 | at least 2.2 (project) | `blocks` | schematic |
+| Loop bandwidth, largest (MHz) | 4.08 | 4.99 | 3.62 | at most 4.1 (project) | `blocks` | schematic |
+| Phase margin, least (deg) | 54.9 | 46.8 | 58.9 | at least 55 (project) | `blocks` | schematic |
+| Pump current (µA) | 601 | 699 | 580 |  | `blocks` | schematic |
+| Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 or more | 0.952 | 1.216 or more | at least 1 (project) | `blocks` | schematic |
+| Drift run, least vtune (V) | 0.654 | 0.401 | 0.570 | at least 0.3 | `blocks` | model |
+| Drift run, largest vtune (V) | 0.738 | 0.800 | 0.612 | at most 0.85 | `blocks` | model |
+| Drift run, band steps | 0 | 1 | 0 | at most 1 | `blocks` | model |
+| Relock after a band step (µs) | 3.81 | 3.80 | 3.79 | at most 10 | `blocks` | model |
+| Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
+| Quadrature error, worst of the starts (deg) | 180.00 | 180.00 | 0.04 | at most 3 | `quadrature` | schematic |
+| Quadrature error, kicked starts (deg) | 0.08 | 0.08 | 0.04 |  | `quadrature` | schematic |
+| Settling of the 30° late start (ns) | 1.58 | 1.61 | 1.56 | at most 20 (project) | `quadrature` | schematic |
+| Static phase error (ps) | 4.1 | 12.3 | 3.8 | at most 30 | `pump` | schematic |
+| Detector error, last 20 reference cycles (ps) | 7.7 | 26.4 | 3.7 | at most 50 | `loop` | schematic, settling run |
+| Settling overshoot (%) | 32 | 48 | 26 |  | `loop` | schematic, settling run |
+| Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | schematic, ten cycles |
+| Pump charge has the correcting sign | 1 | 1 | 1 | 1 | `loop` | schematic, ten cycles |
+| Supply power in lock (mW) | 26.7 | 25.1 | 29.0 | at most 48 at typical | `loop` | schematic, ten cycles |
+| Model against transistors on a 500 ps step (%) | 19.9 | 24.8 | 21.9 | at most 20 | `loop` | model and schematic |
+| Failed checks of the controller's testbench | 0 | | | 0 | `logic` | RTL and model |
+| Outputs unknown after reset | 0 | | | 0 | `logic` | RTL |
+| Quadrature error, 16 mismatch samples at typical (deg) | worst 180.0 | | | at most 3 | `quadrature` | schematic |
+| Static phase error, 10 mismatch samples at typical (ps) | worst 19.6 | | | at most 30 | `pump` | schematic |
+| Static phase error, 10 mismatch samples at slow (ps) | | worst 37.5 | | at most 30 (project) | `pump` | schematic |
 
-The blocks rows also hold at the slow and fast corners (5.63 to 7.01 GHz with an overlap of 0.78 at
-slow, 5.90 to 7.05 GHz with 0.72 at fast), and the pump's static phase error is at most 20.9 ps over
-every corner and sample. At the slow corner the ten transistor cycles cannot yet be preset in lock
-(`doc/failures/loop-slow-preset.md`), and the last run at the fast corner stopped on a bench fault
-that is mended but not yet run again (`doc/failures/loop-reference-overlap.md`), so the lock rows of
-every corner stay open. The ring does not yet pick +90° from every start, so the quadrature rows are
-open. Random jitter, spur, drift and relock figures come with the model and are not produced yet.
+Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: the
+supply-ramp and enable starts of the quadrature bench do not settle within the 40 ns that CI allows at
+typical and slow, because the bias core and the cells' gate networks take 25 to 45 ns to start the ring
+(`doc/failures/vco-bias-start.md`), so `quadrature` and `quadrature_mismatch` read 180°. Every kicked
+start (−90°, antiphase, 0/0/180/180 and 30° late) settles to within 0.1° of +90° by 15 ns at every
+corner, and the settled starts of the 16 mismatch samples are within 2.4°. The tank amplitude
+is low at slow because the peak-detector loop is not built yet. At slow the preset band's gain falls
+from about 450 to 95 MHz/V over 0.3 to 0.85 V, which no fixed pump current fits inside the bandwidth
+and margin rows, and the divider chain falls 5 % short of its range. The model meets the 20 %
+agreement on the phase step at typical only, because the transistor loop overshoots more than the
+model at slow and fast.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem,
-GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off
-command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
-that every failing item is on the pending list.
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Icarus
+Verilog, Verilator, GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the
+project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that every failing item is on the pending list.
 
-Run the closed loop at the typical corner (the main job, about 40 minutes):
+Run the closed loop at the typical corner (the main job, about 25 CPU minutes):
 
 ```
 make all && signoff sim signoff/quadclock.toml loop --corner typ
 ```
 
-Run the tests of the measurement code:
+Run the controller's testbench around the model, and the tests of the measurement code:
 
 ```
+make logic
 make test
 ```
 
-`make all` netlists the leaf schematics with xschem into `build/xschem/` and writes the typical
-corner's header for runs outside `signoff`. `.ci/run` installs the Python packages, builds
-everything, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`make all` netlists the leaf schematics with xschem into `build/xschem/`, writes the typical
+corner's header for runs outside `signoff` and lints the controller. `.ci/run` installs the tools
+and Python packages, builds everything, runs the tests and then `signoff run` on each configuration
+in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 
 ## Benches
 
-| Bench | What it runs | Figures |
+| Bench | What it runs | Main figures |
 |---|---|---|
-| `blocks` | the oscillator alone: every band at vtune 0.3, 0.575 and 0.85 V, swing of both coil ends, small-signal capacitance of the four tanks | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `swing_ratio_min`, `swing_ratio_max`, `tank_cap_ff_min`, `tank_cap_ff_max` |
-| `loop` | the settling run and ten reference cycles on transistors alone | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw` |
-| `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from four starts | `error_deg` |
+| `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the divider chain's range, and the model's fit and runs | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `divider_range_ratio`, `drift_vtune_min_v`, `relock_us` |
+| `loop` | the settling run, ten reference cycles on transistors alone, and the model on the same phase step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
+| `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, and the supply start at bands 0, 8 and 15 with vtune 0.3 and 0.85 V | `error_deg`, `settle_ns` |
 | `pump` | detector, pump and filter with the pump node held at 0.3, 0.575 and 0.85 V | `static_phase_error_ps` |
+| `logic` | the controller's testbench around the model in Icarus, and the reset test | `failures`, `reset_unknowns` |
+
+Three faults are planted by `signoff` in a copy of the project: the replica amplifier's inputs
+swapped (`pump`), the filter's R1 drawn with width and length swapped (the model's `relock` row in
+`blocks`), and the band search's decision inverted (`logic`).
+
+### CPU minutes
+
+Each bench prints its own CPU minutes. From the same run, except that the blocks bench printed no
+total there; its rows come from the clean runs of `signoff run --only faults` on the next commit.
+The bench runs of a whole sign-off take about 60 minutes on 8 cores, and the three faults, which
+rerun the blocks, pump and logic benches at every corner, add about 30, so CI is over its
+60-minute budget. The blocks bench (about 28 minutes a corner) is the long pole twice.
+
+| Bench | Run | CPU minutes |
+|---|---|---|
+| blocks | fast | no figure |
+| blocks | slow | no figure |
+| blocks | typ | no figure |
+| logic | typ | 7.0 |
+| loop | fast | 23.1 |
+| loop | slow | 25.9 |
+| loop | typ | 25.9 |
+| pump | fast | 0.5 |
+| pump | slow | 0.4 |
+| pump | typ | 0.5 |
+| pump | samples | 20 samples, largest 0.5, sum 9.5 |
+| quadrature | fast | 28.1 |
+| quadrature | slow | 28.5 |
+| quadrature | typ | 31.8 |
+| quadrature | samples | 16 samples, largest 5.6, sum 78.8 |
 
 ## How the loop is judged
 
-The settling run starts the loop in band 8 with the tuning voltage preset to the fitted lock point and
-a 500 ps reference phase error. The detector, pump, filter and bias are transistors. The oscillator and
-divider are behavioural: a phase integrator driven by a quadratic fit of band 8's tuning curve, measured
-by the oscillator bench at the same corner, and a 200 MHz output through a kit buffer. The run lasts
-1.2 µs and `lock_error_ps` is the largest detector error over its last 20 reference cycles
-(`doc/lock_typ.png`). The step overshoots by about 40 %, more than the filter's 61° phase margin
-predicts; the pump's replica loop recovers slowly after one-sided pumping, which is still to be
-looked at.
+The loop bench chooses the band whose lock point lies nearest 0.575 V at its corner, the rule of the
+band search. The settling run starts the loop in that band with the tuning voltage preset to the lock
+point and a 500 ps reference phase error. The detector, pump, filter and bias are transistors. The
+oscillator and divider are behavioural: a phase integrator driven by a quadratic fit of the band's
+tuning curve, measured by the oscillator bench at the same corner, with the measured varactor load on
+vtune, and a 200 MHz output through a kit buffer. The run lasts 1.2 µs and `lock_error_ps` is the
+largest detector error over its last 20 reference cycles (`doc/lock_typ.png`). The model runs the
+same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
+step. The transistor loop overshoots more than the model because the pump's dump follower lags the
+pump node after one-sided pumping (`doc/failures/pump-dump-tracking.md`).
 
 The ten reference cycles run the whole transistor deck (`netlists/quadclock.spice`). Two short runs of
 the same deck find the divider's first two output edges and correct the preset tuning voltage from the
@@ -103,17 +169,36 @@ meet the reference edges. A last reference edge arrives 300 ps late, so the pump
 is read once after a lead and once after a lag, and `correction_sign` is 1 only when the two have
 opposite, correcting signs. Power is the mean supply power over the last five counted cycles.
 
-The whole transistor deck runs at about 29 CPU seconds a simulated nanosecond at typical (the ten-cycle
-run took 1856 s for 63.5 ns). The settling run needs about 0.8 µs to come within 10 ps of its final
-error, so the whole deck would need about 6 to 8 CPU hours a corner, far over the 30 minutes allowed. The settling run in
-CI therefore uses the behavioural oscillator and divider. `make loop-full` runs the whole deck from the
+The whole transistor deck runs at about 6.6 CPU seconds a simulated nanosecond at typical with the
+varactors at rfmode=0 (`doc/failures/vco-rfmode.md`). The settling run needs about 0.8 µs to come
+within 10 ps of its final error, so the whole deck would take over 90 CPU minutes a corner, more than
+the 30 minutes allowed, and CI uses the two-run form. `make loop-full` runs the whole deck from the
 500 ps error; it was not run to the end here.
 
-The quadrature bench reads every start at 12 ns, which can only overstate the error of a start that
-reaches +90° later, to keep CI within its time. `make quadrature-full` runs each start to 200 ns; it was
-not run here. The oscillator bench's own 200 ns starts (oscillator alone, typical) gave: the supply
-ramp reached 86/180/266° by 70 ns, the tail start drifted to 122/180/301°, the −90° start held for
-about 80 ns and then drifted toward 0/0/180/180°, and the antiphase start stayed antiphase.
+## Quadrature
+
+Each cell takes a complementary coupling current from the cell before it: a PMOS into end A driven
+from the previous end B, and an NMOS out of end B driven from the previous end A, each through about
+60° of lag. The coupling is not reciprocal, so +90° grows and −90° decays at small signal. The NMOS
+sources of cells 0 and 2 share one node and those of cells 1 and 3 another, so each node is a virtual
+ground for its own pair only, and a common-mode damper in `bank_ring` takes the gain from the in-phase
+mode. The antiphase mode decays (`antiphase_gain_ratio` is negative at every corner).
+
+The quadrature bench runs each start until two successive 5 ns windows agree within 0.5°, for at most
+40 ns. A start that has not settled reads 180°, and so does a window in which either output pair's
+differential amplitude is below half the tank swing, because the zero crossings of an antiphase residue
+can read near 45°. `make quadrature-full` runs the same starts to 100 ns (about 70 CPU minutes); it
+was not run to the end on the final design. On an earlier state of the cells, 100 ns runs at typical
+settled the enable start by 55 ns (0.29°) and the supply start by 45 ns (0.48°).
+
+## Controller and model
+
+The controller (`rtl/`) runs on `clk_ctl` and holds the start-up sequencer, the binary band search,
+the lock and loss-of-lock detector, drift tracking with the step handshake, and the APB registers
+(`doc/registers.md`). Its testbench (`tb/`, `doc/logic_bench.md`) closes its loops around the model
+with its typical parameters. The model (`models/quadclock_model.sv`) reads a parameter file that the
+blocks bench writes at each corner from its own runs. `models/quadclock_typ.params` is the typical
+file, generated by `python3 benches/model.py typical`.
 
 ## Repository
 
@@ -121,10 +206,11 @@ about 80 ns and then drifted toward 0/0/180/180°, and the antiphase start staye
 |---|---|
 | `cells/` | leaf xschem schematics and symbols |
 | `netlists/` | SPICE levels above the leaves: `qvco`, `divider`, `quadclock` |
-| `models/` | the coil's pi model |
-| `benches/` | ngspice decks and the Python drivers and measurement code behind them |
+| `models/` | the coil's pi model, the real-number model and its typical parameters |
+| `rtl/`, `tb/` | the controller and its testbenches |
+| `benches/` | ngspice decks, the model's benches and the Python drivers and measurement code behind them |
 | `signoff/` | `quadclock.toml`, the locked limits and `pending` |
-| `doc/` | the design review table, failure notes and plots |
-| `tests/` | tests of the measurement code, with `tests/cases/` |
+| `doc/` | the registers, the design review table, failure notes and plots |
+| `tests/` | tests of the measurement code, with `tests/cases/` and the fault patches in `tests/faults/` |
 
 Symbols in `cells/` are generated from the schematics by `make symbols`.
