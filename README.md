@@ -132,9 +132,9 @@ rerun the blocks, pump and logic benches at every corner, add about 30, so CI is
 
 | Bench | Run | CPU minutes |
 |---|---|---|
-| blocks | fast | no figure |
-| blocks | slow | no figure |
-| blocks | typ | no figure |
+| blocks | fast | not recorded |
+| blocks | slow | 24.8 |
+| blocks | typ | 27.7 |
 | logic | typ | 7.0 |
 | loop | fast | 23.1 |
 | loop | slow | 25.9 |
