@@ -221,6 +221,31 @@ def net_charge(t, current, start, stop):
     return _integral(t, current, start, stop)
 
 
+def zero_charge_offset(first, early, late, early_offset, late_offset, settled):
+    """Offset of zero net pump charge, interpolated between the early and late cycles."""
+    first, early, late = (_number(value, name) for value, name in
+                          ((first, "first"), (early, "early"), (late, "late")))
+    early_offset = _number(early_offset, "early_offset")
+    late_offset = _number(late_offset, "late_offset")
+    settled = _number(settled, "settled")
+    step = late_offset - early_offset
+    if step <= 0:
+        raise MeasurementError(f"the late offset {late_offset:g} s is not after the early {early_offset:g} s")
+    if not 0 < settled < 1:
+        raise MeasurementError(f"the settled fraction {settled:g} is not between 0 and 1")
+    if late <= early:
+        raise MeasurementError(f"net charge does not grow with the offset ({early:.3g} C early, {late:.3g} C late)")
+    offset = early_offset - early * step / (late - early)
+
+    # accept a start-up drift that moves the offset by a small fraction of the step or of the
+    # offset itself, so a pump far off balance still reads a figure
+    drift = abs(early - first) / (late - early) * step
+    if drift > settled * max(step, abs(offset)):
+        raise MeasurementError(f"pump not settled: {first:.3g} C and {early:.3g} C in the two early cycles "
+                               f"move the offset by {drift:.3g} s of {offset:.3g} s")
+    return offset
+
+
 def band_overlap(f_low, f_high):
     """Least overlap of adjacent bands, as a fraction of the step between their centres."""
     low = _array(f_low, "f_low")

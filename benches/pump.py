@@ -92,15 +92,10 @@ def main():
         first = measure.net_charge(t, current, 0, PERIOD)
         early = measure.net_charge(t, current, PERIOD, 2 * PERIOD)
         late = measure.net_charge(t, current, 2 * PERIOD, 3 * PERIOD)
-        if late <= early:
-            raise measure.MeasurementError(f"net charge does not grow with the offset at {key} "
-                                           f"({early:.3g} C early, {late:.3g} C late)")
-
-        # Both early cycles must agree, because a start-up transient in the pump would be read as offset.
-        if abs(early - first) > SETTLED * (late - early):
-            raise measure.MeasurementError(f"pump not settled at {key} ({first:.3g} C and {early:.3g} C "
-                                           f"in the two early cycles)")
-        offset = EARLY - early * (LATE - EARLY) / (late - early)
+        try:
+            offset = measure.zero_charge_offset(first, early, late, EARLY, LATE, SETTLED)
+        except measure.MeasurementError as exc:
+            raise measure.MeasurementError(f"at {key}: {exc}") from None
         errors.append(offset * 1e12)
         figure(f"charge_fc_early_{key}", early * 1e15)
         figure(f"charge_fc_late_{key}", late * 1e15)

@@ -514,3 +514,39 @@ def test_wrdata_empty_file_fails(tmp_path):
     (tmp_path / "out.txt").write_text("")
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(tmp_path / "out.txt", ["v(a)"])
+
+
+def test_zero_charge_offset_of_a_balanced_pump():
+    gain = 600e-6
+    for true in (-7e-12, 12e-12):
+        early = gain * (-20e-12 - true)
+        late = gain * (20e-12 - true)
+        offset = measure.zero_charge_offset(early, early, late, -20e-12, 20e-12, 0.1)
+        assert offset == pytest.approx(true, abs=1e-15)
+
+
+def test_zero_charge_offset_refuses_a_drifting_start():
+    gain = 600e-6
+    early, late = gain * -24e-12, gain * 16e-12
+    first = early - 0.15 * (late - early)
+    with pytest.raises(ValueError, match="not settled"):
+        measure.zero_charge_offset(first, early, late, -20e-12, 20e-12, 0.1)
+    assert measure.zero_charge_offset(early - 0.05 * (late - early), early, late, -20e-12, 20e-12, 0.1) \
+        == pytest.approx(4e-12, abs=1e-15)
+
+
+def test_zero_charge_offset_reads_a_pump_far_off_balance():
+    # a drift of 17 ps against an offset of 1.8 ns is read, not refused
+    early, late = 1.07e-12, 1.094e-12
+    offset = measure.zero_charge_offset(1.08e-12, early, late, -20e-12, 20e-12, 0.1)
+    assert offset == pytest.approx(-20e-12 - 1.07e-12 / 24e-15 * 40e-12, rel=1e-9)
+    assert offset < -1.7e-9
+
+
+def test_zero_charge_offset_rejects_bad_input():
+    for first, early, late in ((0.0, 1e-15, 1e-15), (0.0, 2e-15, 1e-15), (float("nan"), 0.0, 1e-15),
+                               (0.0, None, 1e-15), (0.0, 0.0, "x")):
+        with pytest.raises(ValueError):
+            measure.zero_charge_offset(first, early, late, -20e-12, 20e-12, 0.1)
+    with pytest.raises(ValueError):
+        measure.zero_charge_offset(0.0, -1e-15, 1e-15, 20e-12, -20e-12, 0.1)
