@@ -15,7 +15,7 @@ module model_tb;
   real         temp_c = 25.0;
 
   logic        clk_ctl, clk_fbd, vt_lo, vt_mid, vt_hi, lock_smp;
-  logic        en, step_req, step_up, step_busy, lock, irq, pready, pslverr;
+  logic        bias_en, en, step_req, step_up, step_busy, lock, irq, pready, pslverr;
   logic [3:0]  band;
   logic [31:0] prdata;
   real         vtune, f_osc_hz, phase_err_s;
@@ -26,7 +26,7 @@ module model_tb;
   );
 
   quadclock_ctrl u_ctrl (
-    .clk_ctl, .rst_n, .clk_fbd, .vt_lo, .vt_mid, .vt_hi, .lock_smp, .band, .en,
+    .clk_ctl, .rst_n, .clk_fbd, .vt_lo, .vt_mid, .vt_hi, .lock_smp, .band, .bias_en, .en,
     .paddr(5'd0), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .pwdata(32'd0),
     .prdata, .pready, .pslverr, .step_grant, .step_req, .step_up, .step_busy, .lock, .irq
   );

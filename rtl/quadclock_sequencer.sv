@@ -20,6 +20,7 @@ module quadclock_sequencer #(
   input  logic        step_dec,
   output logic [2:0]  state,
   output logic [3:0]  band,
+  output logic        bias_en,
   output logic        en,
   output logic        lock,
   output logic        cal_fail,
@@ -50,6 +51,7 @@ module quadclock_sequencer #(
     if (!rst_n) begin
       state       <= IDLE;
       band        <= 4'd8;
+      bias_en     <= 1'b0;
       en          <= 1'b0;
       timer       <= '0;
       bit_index   <= 2'd3;
@@ -63,6 +65,9 @@ module quadclock_sequencer #(
       lock_gained <= 1'b0;
       lock_lost   <= 1'b0;
       cal_failed  <= 1'b0;
+
+      // The bias runs whenever the sequencer does, ahead of the oscillator and pump
+      bias_en <= enable;
 
       if (!enable) begin
         state <= IDLE;

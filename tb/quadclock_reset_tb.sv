@@ -13,7 +13,7 @@ module quadclock_reset_tb;
   logic        step_grant;
 
   logic [3:0]  band;
-  logic        en, pready, pslverr, step_req, step_up, step_busy, lock, irq;
+  logic        bias_en, en, pready, pslverr, step_req, step_up, step_busy, lock, irq;
   logic [31:0] prdata;
 
   // Two unrelated clocks, as before lock
@@ -22,13 +22,13 @@ module quadclock_reset_tb;
 
   quadclock_ctrl dut (.*);
 
-  localparam int OUTPUT_BITS = 44;
+  localparam int OUTPUT_BITS = 45;
 
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] unknown_seen = '0;
   bit                     watching = 0;
 
-  assign outputs = {band, en, prdata, pready, pslverr, step_req, step_up, step_busy, lock, irq};
+  assign outputs = {band, bias_en, en, prdata, pready, pslverr, step_req, step_up, step_busy, lock, irq};
 
   // Record every output bit that is X or Z while watched
   always @(posedge clk_ctl) if (watching) begin
@@ -38,7 +38,8 @@ module quadclock_reset_tb;
   end
 
   function automatic string bit_name(input int i);
-    if (i >= 40) return $sformatf("band[%0d]", i - 40);
+    if (i >= 41) return $sformatf("band[%0d]", i - 41);
+    if (i == 40) return "bias_en";
     if (i == 39) return "en";
     if (i >= 7)  return $sformatf("prdata[%0d]", i - 7);
     case (i)

@@ -37,7 +37,7 @@ module quadclock_tb;
   logic        step_grant = 1'b0;
 
   logic        clk_ctl, clk_fbd, vt_lo, vt_mid, vt_hi, lock_smp;
-  logic        en, pready, pslverr, step_req, step_up, step_busy, lock, irq;
+  logic        bias_en, en, pready, pslverr, step_req, step_up, step_busy, lock, irq;
   logic [3:0]  band;
   logic [31:0] prdata;
   real         vtune, f_osc_hz, phase_err_s;
@@ -53,7 +53,7 @@ module quadclock_tb;
   );
 
   quadclock_ctrl dut (
-    .clk_ctl, .rst_n, .clk_fbd, .vt_lo, .vt_mid, .vt_hi, .lock_smp, .band, .en,
+    .clk_ctl, .rst_n, .clk_fbd, .vt_lo, .vt_mid, .vt_hi, .lock_smp, .band, .bias_en, .en,
     .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready, .pslverr,
     .step_grant, .step_req, .step_up, .step_busy, .lock, .irq
   );
@@ -290,6 +290,7 @@ module quadclock_tb;
     if (timing != TIMING_DEFAULT) write_timing(timing);
     wait_until_enabled(2000, seen);
     en_ns = $realtime - release_ns;
+    check(bias_en === 1'b1, $sformatf("%s: bias_en high while the bias settles", name));
     check(en === 1'b1 && en_ns > 995.0 * bias_period_ns && en_ns < 1010.0 * bias_period_ns,
           $sformatf("%s: en rises %.2f us after reset release (1000 cycles of %.3f ns)", name,
                     en_ns / 1000.0, bias_period_ns));
@@ -336,6 +337,7 @@ module quadclock_tb;
     wait_cycles(4);
     check(en === 1'b0 && lock === 1'b0 && irq === 1'b0 && step_req === 1'b0 && step_busy === 1'b0,
           "reset: en, lock, irq, step_req and step_busy low");
+    check(bias_en === 1'b1, "reset released: bias_en high at once, ahead of en");
     check(band === 4'd8 && pready === 1'b1 && pslverr === 1'b0, "reset: band 8, pready high, pslverr low");
     apb_read(CTRL, data, err);
     check(!err && data == 32'h5, $sformatf("CTRL reads 0x%08h after reset (enable, track_en)", data));
@@ -567,8 +569,8 @@ module quadclock_tb;
     check(dut.state == SEARCH, $sformatf("search under way on trial code %0d", band));
     #3 rst_n = 1'b0;
     #20;
-    check(en === 1'b0 && band === 4'd8 && lock === 1'b0 && step_req === 1'b0 && irq === 1'b0,
-          "reset in the search clears en, band, lock, step_req and irq at once");
+    check(bias_en === 1'b0 && en === 1'b0 && band === 4'd8 && lock === 1'b0 && step_req === 1'b0 &&
+          irq === 1'b0, "reset in the search clears bias_en, en, band, lock, step_req and irq at once");
     wait_cycles(5);
     @(negedge clk_ctl);
     rst_n = 1'b1;

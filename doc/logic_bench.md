@@ -25,7 +25,7 @@ minutes instead of running every case at the rails.
 | Case | What is checked |
 |---|---|
 | Reset values and registers | Outputs and register values after reset, PSLVERR on 0x1C and on a misaligned address, refused BAND and TIMING writes that leave the register unchanged |
-| Cold start at 25 °C | `en` after 1000 cycles, search without `cal_fail`, lock with vtune inside 0.35 to 0.80 V and the oscillator within 0.1 % of 32 times the reference, COUNT, IRQ and the `irq` pin |
+| Cold start at 25 °C | `bias_en` at once and `en` after 1000 cycles, search without `cal_fail`, lock with vtune inside 0.35 to 0.80 V and the oscillator within 0.1 % of 32 times the reference, COUNT, IRQ and the `irq` pin |
 | Grant with no request | Pin and CTRL grants change nothing |
 | Grant 5 µs after the request | Request held, one code up, `step_busy` ends by relock before 10 µs, lock held |
 | Request withdrawn | `step_req` falls when `vt_hi` clears, a later grant is ignored |

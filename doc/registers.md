@@ -7,8 +7,8 @@ field outside its range is refused: the register keeps its old value and the acc
 Writes to the read-only registers (STATUS, COUNT) are ignored without an error.
 
 After reset the controller starts on its own. `enable` and `track_en` reset to 1, so the sequencer
-waits 10 µs for the bias, raises `en`, searches for a band and waits for lock without any register
-access. You only need to write registers to restart, force a band, change the timing or take
+raises `bias_en` at once, waits 10 µs for the bias, raises `en` (oscillator tails and pump),
+searches for a band and waits for lock without any register access. You only need to write registers to restart, force a band, change the timing or take
 interrupts.
 
 ## Map
@@ -27,7 +27,7 @@ interrupts.
 
 | Bits | Field | Description |
 |---|---|---|
-| 0 | enable | 1 runs the sequencer. 0 drops `en` and holds the sequencer idle. |
+| 0 | enable | 1 runs the sequencer and the bias. 0 drops `bias_en` and `en` and holds the sequencer idle. |
 | 1 | start | Write 1 to restart the sequence from the bias wait. It clears `cal_fail` and `lol` and reads as 0. |
 | 2 | track_en | 1 lets drift tracking raise step requests once the search has finished. |
 | 3 | band_force | 1 skips the search. The forced code in BAND is applied when `en` rises. |
@@ -54,7 +54,7 @@ changed. A grant with no pending request is ignored.
 
 | state | Name | Meaning |
 |---|---|---|
-| 0 | IDLE | `enable` is 0, `en` is low. |
+| 0 | IDLE | `enable` is 0, `bias_en` and `en` are low. |
 | 1 | BIAS | Bias settling, 10 µs (1000 cycles). |
 | 2 | SEARCH | Binary search, one bit per settle time. |
 | 3 | CHECK | Final code settling and checked, one code up if `vt_hi` is set. |
