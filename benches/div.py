@@ -15,6 +15,7 @@ ROOT = spice.ROOT
 CORNER = os.environ.get("SIGNOFF_CORNER", "typ")
 WORK = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "div").resolve() / CORNER
 N = 32
+STAGES = ("cml_div2", "cml_div2_half", "cml2cmos", "tspc_div8")
 
 
 def metered_divider(folder):
@@ -24,12 +25,17 @@ def metered_divider(folder):
     lines = []
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].startswith("x") and words[-1] in ("cml_div2", "cml2cmos", "tspc_div8"):
+        if words and words[0].startswith("x") and words[-1] in STAGES:
             words[-3] = f"vdd_{words[0]}"
             stages.append(words[0])
             line = " ".join(words)
         lines.append(line)
     text = "\n".join(lines) + "\n"
+
+    # The copy lives in the run's folder, so its relative includes are made absolute.
+    netlists = ROOT / "netlists"
+    text = re.sub(r'^\.include "([^"/][^"]*)"', lambda m: f'.include "{(netlists / m.group(1)).resolve()}"',
+                  text, flags=re.M)
     text = re.sub(r"^(\.subckt divider .*)$", lambda m: m.group(1) + " " + " ".join(f"vdd_{s}" for s in stages),
                   text, count=1, flags=re.M)
     path = Path(folder) / "divider_metered.spice"

@@ -11,7 +11,7 @@ vprobe probe_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 xprobebuf probe probe_src vddb 0 sg13g2_buf_1
 
 xq ref_in clk0_p clk0_n clk90_p clk90_n clk_ctl clk_fbd band0 band1 band2 band3
-+ en vt_lo vt_mid vt_hi lock_smp vdd 0 quadclock
++ en en vt_lo vt_mid vt_hi lock_smp vdd 0 quadclock
 
 * PHY load
 cl0p clk0_p 0 150f

@@ -1,7 +1,7 @@
 * supplies and the pump's reference from the bias block
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias vdd iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
+xbias vdd vdd iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
 + vvar vring vbn vtail vdd vss bias
 xdummy iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 vss bias_loads
 

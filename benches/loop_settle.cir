@@ -10,7 +10,7 @@ xrefbuf ref ref_src vdd vss sg13g2_buf_1
 xpfd ref fb up upb dn dnb lock_smp vdd vss pfd
 xcp up upb dn dnb cp_out iref_cp vdd vss cp
 xlf cp_out vtune vss lf
-xbias vdd iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
+xbias vdd vdd iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
 + vvar vring vbn vtail vdd vss bias
 * unused bias outputs into diode loads like the blocks they feed
 xdummy iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 vss bias_loads

@@ -5,7 +5,7 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 ven ensrc 0 pwl(0 0 1u {vdd} 6u {vdd} 6.05u 0 8u 0 8.05u {vdd})
 xenbuf en ensrc vdd 0 sg13g2_buf_1
 
-xbias en iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
+xbias en en iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
 + vvar vring vbn vtail vdd 0 bias
 
 * consuming diodes held at their typical input voltages

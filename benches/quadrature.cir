@@ -1,9 +1,10 @@
 * supply, ramped from 0 in the supply start
 vdd vdd 0 pwl(0 {vdd*(1-supply_ramp)} 2n {vdd})
 
-* enable from the controller, 50 ps edge, late in the tail start
+* oscillator enable from the controller, 50 ps edge, late in the tail start; the bias is
+* enabled with the supply, so in the tail start it runs from the operating point
 ven en_src 0 pwl(0 {vdd*(1-tail_start)} 1n {vdd*(1-tail_start)} 1.05n {vdd})
-xenbuf en en_src vdd 0 sg13g2_buf_1
+xenbuf en_osc en_src vdd 0 sg13g2_buf_1
 
 * tuning voltage held, band code as CMOS levels
 vtune vtune 0 {vt}
@@ -16,18 +17,18 @@ xvco tank0 tank1 tank2 tank3 vtune band0 band1 band2 band3 vvar vring vbn vtail 
 xdiv tank0 tank1 tank2 tank3 fb iref_d1 iref_d2 iref_twin iref_cc vdd 0 divider
 xbuf0 tank0 tank2 clk0_p clk0_n iref_b0 vdd 0 cml_buffer
 xbuf90 tank1 tank3 clk90_p clk90_n iref_b1 vdd 0 cml_buffer
-xbias en iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
+xbias vdd en_osc iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
 + vvar vring vbn vtail vdd 0 bias
 
 * pump input in place of the pump, and the feedback into a kit gate
 xcpload iref_cp iref_cp 0 0 sg13_lv_nmos w=10u l=2u ng=1
 xfbload fbl fb vdd 0 sg13g2_buf_1
 
-* PHY load
-cl0p clk0_p 0 150f
-cl0n clk0_n 0 150f
-cl90p clk90_p 0 150f
-cl90n clk90_n 0 150f
+* PHY load, 5 % heavier on the 90 degree pair in the loads start
+cl0p clk0_p 0 {load0}
+cl0n clk0_n 0 {load0}
+cl90p clk90_p 0 {load90}
+cl90n clk90_n 0 {load90}
 
 * Thermal noise of each tank's loss (about 3 mS) over 50 GHz, 1.6 uA rms in 10 ps steps, so the
 * starts without a kick grow from noise rather than from round-off. trrandom follows the

@@ -29,7 +29,9 @@ STARTS = {
     "antiphase": dict(supply_ramp=0, tail_start=0, pattern="antiphase"),
     "pairs": dict(supply_ramp=0, tail_start=0, pattern="pairs"),
     "late30": dict(supply_ramp=0, tail_start=0, pattern="+90late"),
+    "loads": dict(supply_ramp=0, tail_start=0, pattern="+90", load90=1.05),
 }
+PHY_LOAD = 150e-15
 SAMPLE_STARTS = ("supply", "minus90")
 SPREAD_BANDS = (0, 8, 15)
 SPREAD_TUNE = (0.3, 0.85)
@@ -63,7 +65,8 @@ def window_lag(data, start, stop):
 def run_start(name, settings, band, vt, limit):
     """One start, stopped once two successive windows agree; returns its waveforms and lags."""
     params = dict(kick=vco.KICK, vt=vt, supply_ramp=settings["supply_ramp"],
-                  tail_start=settings["tail_start"])
+                  tail_start=settings["tail_start"], load0=PHY_LOAD,
+                  load90=PHY_LOAD * settings.get("load90", 1.0))
     params.update(vco.band_bits(band))
     params.update(vco.kicks(settings["pattern"]))
     body = (ROOT / "benches" / "quadrature.cir").read_text()

@@ -1,7 +1,7 @@
 * supply, band code and the oscillator's biases from the bias cell
 vdd vdd 0 {vdd}
 vtune vtune 0 {vt}
-xbias vdd bias_cp bias_d1 bias_d2 bias_twin bias_cc bias_b0 bias_b1 ref_lo ref_mid ref_hi
+xbias vdd vdd bias_cp bias_d1 bias_d2 bias_twin bias_cc bias_b0 bias_b1 ref_lo ref_mid ref_hi
 + vvar vring vbn vtail vdd 0 bias
 xlcp bias_cp bias_cp 0 0 sg13_lv_nmos w=10u l=2u ng=1
 xld1 bias_d1 bias_d1 0 0 sg13_lv_nmos w=10u l=2u ng=1

@@ -1,10 +1,10 @@
-* supply with an optional ramp from 0, and the enable with an optional late rise
+* supply with an optional ramp from 0, and the oscillator enable with an optional late rise
 vdd vdd 0 pwl(0 {vdd*(1-supply_ramp)} {tramp} {vdd})
 ven en 0 pwl(0 {vdd*(1-tail_ramp)} {tramp} {vdd})
 vtune vtune 0 {vt}
 
 * the oscillator's biases from the bias cell, the other blocks' currents into diode loads
-xbias en iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
+xbias vdd en iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
 + vvar vring vbn vtail vdd 0 bias
 xlcp iref_cp iref_cp 0 0 sg13_lv_nmos w=10u l=2u ng=1
 xld1 iref_d1 iref_d1 0 0 sg13_lv_nmos w=10u l=2u ng=1

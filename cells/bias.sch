@@ -29,7 +29,7 @@ T {turns every mirror off when en is low} -345 -145 0 0 0.2 0.2 {}
 T {discharges nb when en is low} 785 115 0 0 0.2 0.2 {}
 T {weak pull-up, about 2 uA} 880 -105 0 0 0.2 0.2 {}
 T {clears st once the core runs} 865 130 0 0 0.2 0.2 {}
-T {pulls pb down, so the core and the oscillator tails run 20 ns after en} 1480 100 0 0 0.2 0.2 {}
+T {pulls pb 40 to 100 mV below its running value, so the tails run 15 ns after the supply at ss} 1480 100 0 0 0.2 0.2 {}
 T {holds st low when en is low} 1055 60 0 0 0.2 0.2 {}
 T {96 kOhm ladder, thresholds follow vdd} 2160 870 0 0 0.2 0.2 {}
 T {0.225 V step} 2305 990 0 0 0.2 0.2 {}
@@ -43,7 +43,8 @@ T {cell NMOS and coupler at 1/15 width} 205 1105 0 0 0.2 0.2 {}
 T {1.3 kOhm, replica source at the 0.17 V tail, leaves end B room at ss and 125 C} 55 1210 0 1 0.2 0.2 {}
 T {twelve units of M3, 120 uA, for 0.42 V} 280 885 0 0 0.2 0.2 {}
 T {four tails at 1/60 width, same L} 320 1120 0 0 0.2 0.2 {}
-T {turns the oscillator tails off} 975 1115 0 1 0.2 0.2 {}
+T {turns the oscillator tails off, wide so it holds vtail under 50 mV against M19} 975 1115 0 1 0.2 0.2 {}
+T {kit gate, the tails run only with both enables} 1000 1200 0 0 0.2 0.2 {}
 T {40 kOhm, 5 uA divider} 1270 870 0 1 0.2 0.2 {}
 T {five times R7, 1.0 V at 1.2 V} 1105 1090 0 0 0.2 0.2 {}
 T {40 kOhm, 5 uA divider} 1770 870 0 1 0.2 0.2 {}
@@ -53,6 +54,7 @@ T {2.4 pF holds vring while the tank bias moves} 1945 1010 0 0 0.2 0.2 {}
 T {150 fF, vbn settles in 15 ns from the 100 uA replica} 105 1020 0 1 0.2 0.2 {}
 T {600 fF takes the tail gate coupling} 965 1020 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=en}
+C {ipin.sym} -400 680 0 0 {name=p17 lab=en_osc}
 C {opin.sym} -400 40 0 0 {name=p1 lab=iref_cp}
 C {opin.sym} -400 80 0 0 {name=p2 lab=iref_d1}
 C {opin.sym} -400 120 0 0 {name=p3 lab=iref_d2}
@@ -87,7 +89,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -120 -120 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 100 0 1 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -120 0 0 {name=M7 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 100 0 0 {name=M8 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 100 0 0 {name=M9 l=0.7u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 100 0 0 {name=M9 l=0.7u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1180 -90 0 0 {name=C9 model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1180 -120 0 0 {name=l43 lab=en}
+T {20 fF, lifts st on the enable edge, the supply ramp included} 1200 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=M0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2400 880 0 0 {name=R2 w=1e-6 l=123e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2400 1000 0 0 {name=R3 w=1e-6 l=69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -106,7 +111,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 1 {name=M18 l=0.13u w=6u ng=3 m=1 mode
 C {sg13g2_pr/rppd.sym} 180 1220 0 0 {name=R6 w=5.8e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M19 l=1u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=M20 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 1 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 1 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1300 880 0 0 {name=R7 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1300 1100 0 0 {name=R8 w=0.5e-6 l=390e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1800 880 0 0 {name=R9 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -116,6 +121,12 @@ C {sg13g2_pr/cap_cmim.sym} 1880 1020 0 0 {name=C6 model=cap_cmim w=40e-6 l=40e-6
 C {sg13g2_pr/cap_cmim.sym} 120 1030 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 1030 0 0 {name=C8 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {capa.sym} 340 1190 0 0 {name=cw_rep value=2f}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1060 1260 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1000 1240 0 0 {name=l39 lab=en}
+C {lab_pin.sym} 1000 1280 0 0 {name=l40 lab=en_osc}
+C {lab_pin.sym} 1120 1260 0 1 {name=l41 lab=tails_off}
+C {capa.sym} 1160 1290 0 0 {name=cw_toff value=3f}
+C {lab_pin.sym} 1160 1320 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} -200 -120 0 0 {name=l1 lab=en}
 C {lab_pin.sym} 20 0 0 1 {name=l2 lab=enb}
 C {lab_pin.sym} -20 60 0 0 {name=l3 lab=vss}
@@ -144,7 +155,7 @@ C {lab_pin.sym} 320 960 0 1 {name=l25 lab=pb}
 C {lab_wire.sym} 260 1160 0 0 {name=l26 lab=rep}
 C {lab_pin.sym} 20 1000 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 120 1060 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} 860 1100 0 1 {name=l29 lab=enb}
+C {lab_pin.sym} 860 1100 0 1 {name=l29 lab=tails_off}
 C {lab_pin.sym} 960 1000 0 1 {name=l30 lab=vtail}
 C {lab_pin.sym} 900 1060 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1460 990 0 1 {name=l32 lab=vvar}
@@ -379,3 +390,5 @@ N 1800 1360 1880 1360 {}
 N 1880 1360 2400 1360 {}
 N 2400 1360 2660 1360 {}
 N 2660 1360 2740 1360 {}
+N 1120 1260 1160 1260 {}
+N 1180 -60 1180 -30 {}

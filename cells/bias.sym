@@ -9,6 +9,9 @@ P 4 5 130 -160 -130 -160 -130 160 130 160 130 -160 {}
 B 5 -152.5 -152.5 -147.5 -147.5 {name=en dir=in}
 L 4 -150 -150 -130 -150 {}
 T {en} -125 -154 0 0 0.2 0.2 {}
+B 5 -152.5 -132.5 -147.5 -127.5 {name=en_osc dir=in}
+L 4 -150 -130 -130 -130 {}
+T {en_osc} -125 -134 0 0 0.2 0.2 {}
 B 5 147.5 -152.5 152.5 -147.5 {name=iref_cp dir=out}
 L 4 130 -150 150 -150 {}
 T {iref_cp} 125 -154 0 1 0.2 0.2 {}

@@ -50,8 +50,8 @@ N 280 400 330 400 {lab=gnc}
 N 330 400 360 400 {lab=gnc}
 N 280 400 280 430 {lab=gnc}
 N 330 400 330 430 {lab=gnc}
-C {sg13g2_pr/rppd.sym} 280 460 0 0 {name=RBC w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
-T {42 kOhm bias from vbn, as RB} 120 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 280 460 0 0 {name=RBC w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kOhm bias from vbn, as RB} 120 540 0 0 0.2 0.2 {}
 C {capa.sym} 330 460 0 0 {name=cw_gnc value=2f}
 T {2 fF, short local net} 340 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 330 490 0 0 {name=l5 lab=vss}
@@ -87,8 +87,8 @@ N 680 300 760 300 {lab=gn}
 N 620 300 560 300 {lab=gn}
 N 560 300 560 330 {lab=gn}
 N 680 300 680 330 {lab=gn}
-C {sg13g2_pr/rppd.sym} 560 360 0 0 {name=RB w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
-T {42 kOhm gate bias, well above 1/(w CC)} 420 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 560 360 0 0 {name=RB w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 kOhm, well above 1/(w CC), settles the gate in 2 ns after a start} 420 400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 390 0 0 {name=l8 lab=vbn}
 C {capa.sym} 680 360 0 0 {name=cw_gn value=2f}
 C {lab_pin.sym} 680 390 0 0 {name=l9 lab=vss}

@@ -162,7 +162,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
        from the antiphase mode, and the diagnostic run (10 pF on the shared node) first.
      - ``quadrature``: six starts at every corner, each until two 5 ns windows agree within 0.5°;
        ``settle_ns`` at most 20 ns (project row); ``quadrature_mismatch``.
-     - Built: a complementary coupler in each cell from the previous cell's ends through about 60° of lag, split source nodes s02 and s13, and a common-mode damper in ``bank_ring``. The −90°, antiphase, 0/0/180/180 and 30°-late starts settle within 0.2° by 15 ns at every corner, and ``settle_ns`` is about 1.6 ns. The supply-ramp and enable starts have not settled by 40 ns at typical and slow (pending).
+     - Built: a complementary coupler in each cell from the previous cell's ends through about 60° of lag, split source nodes s02 and s13, and a common-mode damper in ``bank_ring``. The −90°, antiphase, 0/0/180/180 and 30°-late starts settle within 0.2° by 15 ns at every corner, and ``settle_ns`` is about 1.6 ns. The supply-ramp start (bands 0, 8 and 15 at vtune 0.3 and 0.85 V) and the enable start settle by 20 to 35 ns at every corner, after a faster bias start, a separate oscillator enable and 10 kΩ gate resistors in the cells (doc/failures/vco-bias-start.md). Worst start 0.94° at typical, 1.02° at slow and 0.88° at fast (the loads start), and the worst of 16 mismatch samples 2.59°, 2.46° and 2.83° (quadrature bench, schematic).
    * - Q2
      - The constant-gm bias moved each cell's current from 3.5 mA at slow to 6.0 mA at fast, and the
        swing from 0.28 to 0.49 V. The fast corner nears the clipping that gave standing waves.
@@ -200,14 +200,14 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - serious
      - Resize the second stage and the first stage's load for the slow corner.
      - ``blocks`` prints ``divider_range_ratio`` (project row, at least 1).
-     - Open: the chain's highest input is at least 1.216 times the oscillator's highest at typical and fast, and 0.952 at slow (blocks bench, schematic). A half-scale second stage needs a leaf cell of its own (pending).
+     - Built: the second stage is a half-scale leaf cell of its own (``cml_div2_half``), and the dummy loads on the first stage and its twin match its 17 fF input. The chain's highest input is 1.103 times the oscillator's highest at slow (it divides at 8.843 GHz) and at least 1.216 at typical and fast (blocks bench, schematic, doc/failures/div-slow-range.md).
    * - Q7
      - The output buffer's load pole near 3.2 GHz makes a 5 % difference between the PHY loads of
        clk0 and clk90 cost about 1° of quadrature.
      - moderate
      - A replica bias and a pole above 10 GHz.
      - ``quadrature`` once with the loads 5 % apart.
-     - Not built yet (pending).
+     - Built: 83 Ω loads with the pole near 11 GHz and a replica bias that holds the tail's drain at 0.22 V at slow (was 0.115 V). The loads start reads 0.94° at typical and 1.03° at slow, about what the first buffer cost, because a pole above the clock moves the phase by as much as one below it (doc/failures/buffer-load-pole.md).
    * - Q8
      - ``vvar`` and ``vring`` follow the supply, about 230 MHz/V of pushing.
      - moderate

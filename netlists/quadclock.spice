@@ -1,7 +1,7 @@
 * Quadrature clock PLL, analog top
-* Band code, enable and the comparator and lock-sampler outputs go to the controller.
+* Band code, the bias and oscillator enables and the comparator and lock-sampler outputs go to the controller.
 .subckt quadclock ref_in clk0_p clk0_n clk90_p clk90_n clk_ctl clk_fbd band0 band1 band2 band3
-+ en vt_lo vt_mid vt_hi lock_smp vdd vss
++ bias_en en vt_lo vt_mid vt_hi lock_smp vdd vss
 
 * detector, pump and filter
 xpfd ref_in fb up upb dn dnb lock_smp vdd vss pfd
@@ -26,6 +26,6 @@ xdivref ref_in clk_ctl vdd vss tspc_div2
 xdivfb fb clk_fbd vdd vss tspc_div2
 
 * references and currents
-xbias en iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
+xbias bias_en en iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_lo ref_mid ref_hi
 + vvar vring vbn vtail vdd vss bias
 .ends

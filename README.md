@@ -15,8 +15,8 @@ only in a window that the memory controller grants.
 
 ```
  ref_in ─┬─► pfd ─► cp ─► lf ─► vtune ─┬─► qvco: 4 × colpitts_cell, bank_ring, 4 coils
-         │    ▲                         │     tank0/2 ─► cml_div2 ─► cml_div2 ─► cml2cmos ─► tspc_div8 ─┐
-         │    └──────── fb ◄────────────┼──────────────────────────────────────────────────────────┘
+         │    ▲                         │     tank0/2 ─► cml_div2 ─► cml_div2_half ─► cml2cmos ─► tspc_div8 ─┐
+         │    └──────── fb ◄────────────┼───────────────────────────────────────────────────────────────┘
          │                              └─► vtune_window ─► vt_lo, vt_mid, vt_hi ─┐
          └─► tspc_div2 ─► clk_ctl (100 MHz) ─► quadclock_ctrl ◄── lock_smp, clk_fbd ◄┘
  tank0/2 ─► cml_buffer ─► clk0_p/n     tank1/3 ─► cml_buffer ─► clk90_p/n, and the twin cml_div2
@@ -114,7 +114,7 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 |---|---|---|
 | `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the divider chain's range, and the model's fit and runs | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `divider_range_ratio`, `drift_vtune_min_v`, `relock_us` |
 | `loop` | the settling run, ten reference cycles on transistors alone, and the model on the same phase step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
-| `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, and the supply start at bands 0, 8 and 15 with vtune 0.3 and 0.85 V | `error_deg`, `settle_ns` |
+| `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, a +90° start with the 90° pair's PHY load 5 % heavier, and the supply start at bands 0, 8 and 15 with vtune 0.3 and 0.85 V | `error_deg`, `settle_ns` |
 | `pump` | detector, pump and filter with the pump node held at 0.3, 0.575 and 0.85 V | `static_phase_error_ps` |
 | `logic` | the controller's testbench around the model in Icarus, and the reset test | `failures`, `reset_unknowns` |
 
@@ -190,6 +190,12 @@ differential amplitude is below half the tank swing, because the zero crossings 
 can read near 45°. `make quadrature-full` runs the same starts to 100 ns (about 70 CPU minutes); it
 was not run to the end on the final design. On an earlier state of the cells, 100 ns runs at typical
 settled the enable start by 55 ns (0.29°) and the supply start by 45 ns (0.48°).
+
+Each output buffer loads its outputs with about 83 Ω, so the pole with the 150 fF PHY load sits near
+11 GHz, and a replica of the input pair sets the gates' bias so that the tail keeps its headroom at
+the slow corner. A PHY load 5 % heavier on one pair still moves that pair by about 1° (the loads
+start), because a pole above the clock moves the phase by about as much as one below it
+(`doc/failures/buffer-load-pole.md`).
 
 ## Controller and model
 

@@ -9,4 +9,14 @@ The loop bench compares the model's detector error after the 500 ps phase step w
 
 Both figures come from one settling run at the typical corner (schematic, preset band 8 at vtune 0.659 V) and from the model with the loop bench's own fit of bands 7 to 9. The second attempt uses the pump current that the loop actually sees, because the settling run biases the pump from the bias block.
 
-The remaining difference is largest at the 20th reference edge, where the transistors read -133 ps and the model -34 ps. The transistor loop crosses zero about four cycles earlier and overshoots to -149 ps, against -85 ps in the model. The model's pump has constant UP and DN currents, so it leaves out the slow recovery of the pump's replica amplifier after one-sided pumping, which adds overshoot in the transistors. Only the typical corner was run, so the slow and fast corners stay unchecked and the row must be watched there.
+The remaining difference is largest at the 20th reference edge, where the transistors read -133 ps and the model -34 ps. The transistor loop crosses zero about four cycles earlier and overshoots to -149 ps, against -85 ps in the model. The model's pump has constant UP and DN currents, so it leaves out the dump follower's lag after one-sided pumping (`pump-dump-tracking.md`), which adds overshoot in the transistors.
+
+A symmetric OTA as the dump follower was tried next (`pump-dump-tracking.md`). The model was left as it is, and the comparison reads as follows (loop bench at each corner, schematic, the present follower's figures from the sign-off run on 7cbe43c).
+
+| Corner | model_error_pct, present follower | model_error_pct, symmetric follower | Settling overshoot, symmetric follower | lock_error_ps, symmetric follower |
+|---|---|---|---|---|
+| Typical | 19.9 | 15.8 | 23.5 % | 6.5 |
+| Slow | 24.8 | 21.2 | 44.0 % | 22.3 |
+| Fast | 21.9 | not measured | 18.1 % | 2.4 |
+
+The slow corner still misses the 20 % row with the faster follower, and that follower misses the typical corner's mismatch row, so the pump keeps its present follower and this row stays open at slow and fast. The fast run stopped before the comparison, so its overshoot and lock error were read from the settling run's waveforms (25.4 % and 2.9 ps for the present follower on the same bench). It stopped because the transistor deck's oscillator could not be preset within 0.15 % in three tries (6.30, 6.39 and 6.51 GHz at vtune 0.559, 0.876 and 0.906 V). That step reads the oscillator and divider of the whole transistor deck, ahead of the settling run's comparison.
