@@ -23,6 +23,7 @@ REF_PERIOD = 5e-9
 F_TARGET = 6.4e9
 FIT_POINTS = (0.3, 0.575, 0.85)
 SETTLE_STOP = 1.2e-6
+PROBE_STOP = 7e-9
 PHASE_STEP = 500e-12
 SMALL_ERROR = 100e-12
 LOCK_CYCLES = 20
@@ -201,10 +202,12 @@ def start_in_lock(fit, vdd, prefix, tries=3):
     oscillator bench and not from this deck.
     """
     for attempt in range(tries):
-        first = cycles_run(f"{prefix}_probe_a{attempt}", fit, [], 4e-9, vdd)
+        # the divider leaves its operating point with an arbitrary count, so its first rising
+        # edge can come up to one reference period after the ring starts
+        first = cycles_run(f"{prefix}_probe_a{attempt}", fit, [], PROBE_STOP, vdd)
         edges = feedback_edges(first, vdd)
         if len(edges) == 0:
-            raise measure.MeasurementError("no feedback edge in the first 4 ns")
+            raise measure.MeasurementError(f"no feedback edge in the first {PROBE_STOP * 1e9:g} ns")
         delay = measure.crossings(first["time"], first["probe"], vdd / 2, "rise")[0] - 1e-9
         startup_edge = edges[0] - delay
         second = cycles_run(f"{prefix}_probe_b{attempt}", fit, [startup_edge],
