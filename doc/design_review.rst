@@ -169,7 +169,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - serious
      - Amplitude regulation that holds the swing at 0.35 to 0.45 V on every tank.
      - ``blocks`` prints ``tank_amplitude_min_v`` and ``tank_amplitude_max_v`` (project rows).
-     - Open: 0.368 to 0.443 V at typical, 0.322 to 0.406 V at slow and 0.379 to 0.446 V at fast (blocks bench, schematic). The peak-detector loop is not built yet (pending).
+     - Open: 0.367 to 0.444 V at typical, 0.325 to 0.411 V at slow and 0.375 to 0.445 V at fast (blocks bench, schematic). The peak-detector loop is not built yet (pending).
    * - Q3
      - The varactors put 0.9 to 1.06 pF on vtune beside a 0.70 pF C2, which leaves 47° of margin at
        277 MHz/V and gives the 40 % overshoot of the lock transient.
@@ -178,7 +178,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
        varactors as C3).
      - ``blocks`` prints the bandwidth and phase margin from the measured K, pump current and filter
        (project rows 2.2 to 4.1 MHz and at least 55°); the model's drift run.
-     - Built. Bandwidth 2.96 to 4.08 MHz and least margin 54.9° at typical, 3.15 to 3.62 MHz and 58.9° at fast, 2.15 to 4.99 MHz and 46.8° at slow, where the gain falls from about 450 to 95 MHz/V over vtune (blocks bench, schematic; pending at typical and slow).
+     - Built. Bandwidth 2.97 to 4.07 MHz and least margin 54.97° at typical, 3.15 to 3.64 MHz and 58.9° at fast, 2.24 to 4.94 MHz and 47.1° at slow, where the gain falls from about 450 to 95 MHz/V over vtune (blocks bench, schematic; the margin is pending at typical and slow, the largest bandwidth at slow).
    * - Q4
      - The quadrature bench read each start over 7 to 12 ns, while a pattern held 80 ns before it
        drifted, so a start read as +90° could end at 0/0/180/180°. Only band 8 at 0.575 V was run.
@@ -193,7 +193,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - serious
      - The four-times pump and a reset delay of 80 to 150 ps beyond the flip-flops' own.
      - ``pump``'s mismatch samples at typical and at slow (project row).
-     - Built: reset delay 124 ps at typical, UP pulse 370 ps (was 457 ps). Worst of 10 samples 19.6 ps at typical and 37.5 ps at slow (pump bench, schematic; pending at slow).
+     - Built: reset delay 124 ps at typical, UP pulse 370 ps (was 457 ps). Worst of 10 samples 19.6 ps at typical and 37.5 ps at slow (pump bench, schematic; pending at slow after seven recorded attempts, doc/failures/pump-mismatch-four-times.md).
    * - Q6
      - The divider chain worked only to 7.0 GHz at slow, the oscillator's own top, so a loop railed
        high loses its feedback and runs away.
@@ -244,7 +244,7 @@ Findings on the revised plan
      - Antiphase excess gain at most 0.4 of the wanted mode's; a window whose differential amplitude
        is below half the tank swing reads as not settled.
      - ``quadrature``'s antiphase start at every corner; a measurement test with a 1e-4 residue.
-     - Built: the antiphase mode decays (``antiphase_gain_ratio`` −0.19 at typical, −0.31 at slow, −0.13 at fast, blocks bench, schematic), and the quadrature bench's amplitude floor has a test with a 1e-4 residue.
+     - Built: the antiphase mode decays (``antiphase_gain_ratio`` −0.19 at typical, −0.30 at slow, −0.13 at fast, blocks bench, schematic), and the quadrature bench's amplitude floor has a test with a 1e-4 residue.
    * - P2
      - A coupler into end A alone loses half its current in common mode, so 1 mA gives m of about 0.5
        and the worst of 16 samples uses about 2.5° of the 3°.
@@ -252,20 +252,20 @@ Findings on the revised plan
      - A complementary coupler (PMOS into end A, NMOS out of end B); check the sign and the wrap in
        the first run.
      - ``quadrature_mismatch``; the −90° and antiphase starts.
-     - Built: the coupler is complementary. ``quadrature_mismatch`` is pending with the supply-ramp start (Q1).
+     - Built: the coupler is complementary. ``quadrature_mismatch`` is met, worst of 16 samples 2.59° at typical (quadrature bench, schematic).
    * - P3
      - A damper on end A alone needs about 112 fF a tank, 18 % of end A, and a swing ratio near 0.85.
      - moderate
      - The same damper on the B ends, counted in the frequency plan.
      - The swing-ratio and range rows.
-     - Built: the damper acts on both coil ends in ``bank_ring`` in place of the cells' end-balance capacitors, and the swing ratio stays within 0.946 to 1.066.
+     - Built: the damper acts on both coil ends in ``bank_ring`` in place of the cells' end-balance capacitors, and the swing ratio stays within 0.942 to 1.056.
    * - P4
      - The four-times pump puts 1,920 µm² of gate on vbp, and the first cut's replica amplifier then
        takes about 40 ns to recover after one-sided pumping.
      - moderate
      - Scale the replica amplifier and its Miller capacitor with the pump.
      - ``model_agreement``; the phase-margin rows.
-     - Built: the replica amplifier and its 12 pF Miller capacitor are four times the first cut's. The settling run still overshoots by 32 % at typical, and ``model_agreement`` reads 19.9 % at typical, 24.8 % at slow and 21.9 % at fast (loop bench; pending).
+     - Built: the replica amplifier and its 12 pF Miller capacitor are four times the first cut's. The settling run still overshoots by 33 % at typical, and ``model_agreement`` reads 22.0 % at typical, 27.5 % at slow and 21.7 % at fast (loop bench; pending). A symmetric dump follower read 15.8 % at typical but broke the pump's typical mismatch row, so it was not kept (doc/failures/pump-dump-tracking.md).
    * - P5
      - The new quadrature starts and temperature points would take CI from 32 to between 50 and 230
        minutes.

@@ -31,57 +31,57 @@ built, with its reason.
 
 ## Results
 
-Figures from one `signoff run` of the whole configuration on commit 7cbe43c (`.ci/run` in a clean
-clone on 8 cores, which reached the faults after 60 minutes while a second sign-off shared the machine). "Schematic" means the xschem leaf cells with estimated wire loads;
-no block is drawn yet. "Model" means the real-number model fitted by the blocks bench at that corner.
+Figures from one `signoff run` of the whole configuration on commit aa603bf (`.ci/run` in a clean
+clone on 8 otherwise quiet cores). The later commits redraw `bank_ring` with wires, with a netlist
+checked equal to the one that ran, and refit the typical model file. "Schematic" means the xschem
+leaf cells with estimated wire loads; no block is drawn yet. "Model" means the real-number model
+fitted by the blocks bench at that corner.
 
 | Figure | Typical | Slow | Fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.78 | 5.64 | 5.92 | at most 6.24 | `blocks` | schematic |
-| Highest frequency over 0.3 to 0.85 V (GHz) | 7.05 | 6.95 | 7.11 | at least 6.56 | `blocks` | schematic |
-| Least band overlap (steps) | 1.06 | 0.73 | 1.36 | at least 0.333 | `blocks` | schematic |
-| Tank amplitude, least (V) | 0.368 | 0.322 | 0.379 | at least 0.35 (project) | `blocks` | schematic |
-| Tank amplitude, largest (V) | 0.443 | 0.406 | 0.446 | at most 0.45 (project) | `blocks` | schematic |
-| Swing ratio of end A to end B | 0.976 | 1.066 | 0.946 | 0.9 to 1.1 (project) | `blocks` | schematic |
-| Spread of the four tank capacitances (fF) | 0.03 | 0.10 | 0.12 | at most 1 (project) | `blocks` | schematic |
-| Antiphase excess gain over the wanted mode's | -0.19 | -0.31 | -0.13 | at most 0.4 (project) | `blocks` | schematic |
-| Loop bandwidth, least (MHz) | 2.96 | 2.15 | 3.15 | at least 2.2 (project) | `blocks` | schematic |
-| Loop bandwidth, largest (MHz) | 4.08 | 4.99 | 3.62 | at most 4.1 (project) | `blocks` | schematic |
-| Phase margin, least (deg) | 54.9 | 46.8 | 58.9 | at least 55 (project) | `blocks` | schematic |
-| Pump current (µA) | 601 | 699 | 580 |  | `blocks` | schematic |
-| Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 or more | 0.952 | 1.216 or more | at least 1 (project) | `blocks` | schematic |
-| Drift run, least vtune (V) | 0.654 | 0.401 | 0.570 | at least 0.3 | `blocks` | model |
-| Drift run, largest vtune (V) | 0.738 | 0.800 | 0.612 | at most 0.85 | `blocks` | model |
-| Drift run, band steps | 0 | 1 | 0 | at most 1 | `blocks` | model |
-| Relock after a band step (µs) | 3.81 | 3.80 | 3.79 | at most 10 | `blocks` | model |
+| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.79 | 5.65 | 5.92 | at most 6.24 | `blocks` | schematic |
+| Highest frequency over 0.3 to 0.85 V (GHz) | 7.06 | 6.96 | 7.12 | at least 6.56 | `blocks` | schematic |
+| Least band overlap (steps) | 1.06 | 0.72 | 1.36 | at least 0.333 | `blocks` | schematic |
+| Tank amplitude, least (V) | 0.367 | 0.325 | 0.375 | at least 0.35 (project) | `blocks` | schematic |
+| Tank amplitude, largest (V) | 0.444 | 0.411 | 0.445 | at most 0.45 (project) | `blocks` | schematic |
+| Swing ratio of end A to end B | 0.968 | 1.056 | 0.942 | 0.9 to 1.1 (project) | `blocks` | schematic |
+| Spread of the four tank capacitances (fF) | 0.02 | 0.06 | 0.12 | at most 1 (project) | `blocks` | schematic |
+| Antiphase excess gain over the wanted mode's | -0.19 | -0.30 | -0.13 | at most 0.4 (project) | `blocks` | schematic |
+| Loop bandwidth, least (MHz) | 2.97 | 2.24 | 3.15 | at least 2.2 (project) | `blocks` | schematic |
+| Loop bandwidth, largest (MHz) | 4.07 | 4.94 | 3.64 | at most 4.1 (project) | `blocks` | schematic |
+| Phase margin, least (deg) | 54.97 | 47.1 | 58.9 | at least 55 (project) | `blocks` | schematic |
+| Pump current (µA) | 601 | 701 | 581 |  | `blocks` | schematic |
+| Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 or more | 1.103 | 1.216 or more | at least 1 (project) | `blocks` | schematic |
+| Drift run, least vtune (V) | 0.626 | 0.405 | 0.540 | at least 0.3 | `blocks` | model |
+| Drift run, largest vtune (V) | 0.710 | 0.800 | 0.800 | at most 0.85 | `blocks` | model |
+| Drift run, band steps | 0 | 1 | 1 | at most 1 | `blocks` | model |
+| Relock after a band step (µs) | 3.81 | 3.79 | 3.83 | at most 10 | `blocks` | model |
 | Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
-| Quadrature error, worst of the starts (deg) | 180.00 | 180.00 | 0.04 | at most 3 | `quadrature` | schematic |
-| Quadrature error, kicked starts (deg) | 0.08 | 0.08 | 0.04 |  | `quadrature` | schematic |
-| Settling of the 30° late start (ns) | 1.58 | 1.61 | 1.56 | at most 20 (project) | `quadrature` | schematic |
+| Quadrature error, worst of the starts (deg) | 0.94 | 1.02 | 0.88 | at most 3 | `quadrature` | schematic |
+| Settling of the 30° late start (ns) | 1.57 | 1.60 | 1.55 | at most 20 (project) | `quadrature` | schematic |
 | Static phase error (ps) | 4.1 | 12.3 | 3.8 | at most 30 | `pump` | schematic |
-| Detector error, last 20 reference cycles (ps) | 7.7 | 26.4 | 3.7 | at most 50 | `loop` | schematic, settling run |
-| Settling overshoot (%) | 32 | 48 | 26 |  | `loop` | schematic, settling run |
+| Detector error, last 20 reference cycles (ps) | 7.2 | 25.0 | 2.9 | at most 50 | `loop` | schematic, settling run |
+| Settling overshoot (%) | 33 | 52 | 25 |  | `loop` | schematic, settling run |
 | Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | schematic, ten cycles |
 | Pump charge has the correcting sign | 1 | 1 | 1 | 1 | `loop` | schematic, ten cycles |
-| Supply power in lock (mW) | 26.7 | 25.1 | 29.0 | at most 48 at typical | `loop` | schematic, ten cycles |
-| Model against transistors on a 500 ps step (%) | 19.9 | 24.8 | 21.9 | at most 20 | `loop` | model and schematic |
+| Supply power in lock (mW) | 26.0 | 26.2 | 27.8 | at most 48 at typical | `loop` | schematic, ten cycles |
+| Model against transistors on a 500 ps step (%) | 22.0 | 27.5 | 21.7 | at most 20 | `loop` | model and schematic |
 | Failed checks of the controller's testbench | 0 | | | 0 | `logic` | RTL and model |
 | Outputs unknown after reset | 0 | | | 0 | `logic` | RTL |
-| Quadrature error, 16 mismatch samples at typical (deg) | worst 180.0 | | | at most 3 | `quadrature` | schematic |
+| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.59 | | | at most 3 | `quadrature` | schematic |
 | Static phase error, 10 mismatch samples at typical (ps) | worst 19.6 | | | at most 30 | `pump` | schematic |
 | Static phase error, 10 mismatch samples at slow (ps) | | worst 37.5 | | at most 30 (project) | `pump` | schematic |
 
-Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: the
-supply-ramp and enable starts of the quadrature bench do not settle within the 40 ns that CI allows at
-typical and slow, because the bias core and the cells' gate networks take 25 to 45 ns to start the ring
-(`doc/failures/vco-bias-start.md`), so `quadrature` and `quadrature_mismatch` read 180°. Every kicked
-start (−90°, antiphase, 0/0/180/180 and 30° late) settles to within 0.1° of +90° by 15 ns at every
-corner, and the settled starts of the 16 mismatch samples are within 2.4°. The tank amplitude
-is low at slow because the peak-detector loop is not built yet. At slow the preset band's gain falls
-from about 450 to 95 MHz/V over 0.3 to 0.85 V, which no fixed pump current fits inside the bandwidth
-and margin rows, and the divider chain falls 5 % short of its range. The model meets the 20 %
-agreement on the phase step at typical only, because the transistor loop overshoots more than the
-model at slow and fast.
+The worst quadrature start at every corner is the loads start, in which the 90° pair's PHY load is
+5 % heavier than the 0° pair's. Every other start settles to within 0.05° of +90°, the kicked ones
+by 15 ns and the supply-ramp and enable starts by 20 to 35 ns.
+
+Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: the tank
+amplitude is low at slow because the peak-detector loop is not built yet. At slow the preset band's
+gain falls from about 450 to 95 MHz/V over 0.3 to 0.85 V, which no fixed pump current fits inside the
+bandwidth and margin rows, and the typical margin is 0.03° short. The model misses the 20 % agreement
+on the phase step at every corner, because the transistor loop overshoots more than the model. One
+of the ten pump mismatch samples at slow misses the static phase error.
 
 ## Getting started
 
@@ -90,7 +90,7 @@ Verilog, Verilator, GNU make, Python 3 with the packages in `requirements.txt`, 
 project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-Run the closed loop at the typical corner (the main job, about 25 CPU minutes):
+Run the closed loop at the typical corner (the main job, about 8 CPU minutes):
 
 ```
 make all && signoff sim signoff/quadclock.toml loop --corner typ
@@ -124,29 +124,29 @@ swapped (`pump`), the filter's R1 drawn with width and length swapped (the model
 
 ### CPU minutes
 
-Each bench prints its own CPU minutes. From the same run, except that the blocks bench printed no
-total there; its rows come from the clean runs of `signoff run --only faults` on the next commit.
-The bench runs of a whole sign-off take about 60 minutes on 8 cores, and the three faults, which
-rerun the blocks, pump and logic benches at every corner, add about 30, so CI is over its
-60-minute budget. The blocks bench (about 28 minutes a corner) is the long pole twice.
+Each bench prints its own CPU minutes. The table is from the same run as the results. The whole
+`.ci/run` took 36 minutes on 8 otherwise quiet cores (125 CPU minutes): the bench runs 17 minutes
+and the three faults, which rerun the blocks, pump and logic benches at every corner in copies of
+the project, 19 minutes. On a machine shared with a second sign-off the same benches have taken
+about three times the CPU minutes.
 
 | Bench | Run | CPU minutes |
 |---|---|---|
-| blocks | fast | not recorded |
-| blocks | slow | 24.8 |
-| blocks | typ | 27.7 |
-| logic | typ | 7.0 |
-| loop | fast | 23.1 |
-| loop | slow | 25.9 |
-| loop | typ | 25.9 |
-| pump | fast | 0.5 |
-| pump | slow | 0.4 |
-| pump | typ | 0.5 |
-| pump | samples | 20 samples, largest 0.5, sum 9.5 |
-| quadrature | fast | 28.1 |
-| quadrature | slow | 28.5 |
-| quadrature | typ | 31.8 |
-| quadrature | samples | 16 samples, largest 5.6, sum 78.8 |
+| blocks | fast | 8.6 |
+| blocks | slow | 8.2 |
+| blocks | typ | 8.9 |
+| logic | typ | 2.0 |
+| loop | fast | 7.1 |
+| loop | slow | 8.4 |
+| loop | typ | 8.3 |
+| pump | fast | 0.1 |
+| pump | slow | 0.1 |
+| pump | typ | 0.1 |
+| pump | samples | 20 samples, largest 0.2, sum 2.8 |
+| quadrature | fast | 6.6 |
+| quadrature | slow | 8.1 |
+| quadrature | typ | 7.5 |
+| quadrature | samples | 16 samples, largest 1.2, sum 18.0 |
 
 ## How the loop is judged
 
@@ -156,8 +156,10 @@ point and a 500 ps reference phase error. The detector, pump, filter and bias ar
 oscillator and divider are behavioural: a phase integrator driven by a quadratic fit of the band's
 tuning curve, measured by the oscillator bench at the same corner, with the measured varactor load on
 vtune, and a 200 MHz output through a kit buffer. The run lasts 1.2 µs and `lock_error_ps` is the
-largest detector error over its last 20 reference cycles (`doc/lock_typ.png`). The model runs the
-same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
+largest detector error over its last 20 reference cycles (`doc/lock_typ.png`, drawn by
+`benches/plots.py` from the loop bench's settling run at typical on commit d6692fa, which gave the
+same figures as the results above; `doc/tuning_typ.png` is the blocks bench's tuning sweep at
+typical on the same commit). The model runs the same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
 step. The transistor loop overshoots more than the model because the pump's dump follower lags the
 pump node after one-sided pumping (`doc/failures/pump-dump-tracking.md`).
 
@@ -187,9 +189,11 @@ mode. The antiphase mode decays (`antiphase_gain_ratio` is negative at every cor
 The quadrature bench runs each start until two successive 5 ns windows agree within 0.5°, for at most
 40 ns. A start that has not settled reads 180°, and so does a window in which either output pair's
 differential amplitude is below half the tank swing, because the zero crossings of an antiphase residue
-can read near 45°. `make quadrature-full` runs the same starts to 100 ns (about 70 CPU minutes); it
-was not run to the end on the final design. On an earlier state of the cells, 100 ns runs at typical
-settled the enable start by 55 ns (0.29°) and the supply start by 45 ns (0.48°).
+can read near 45°. `make quadrature-full` runs the same starts to 100 ns; it was not run on the
+present cells. The supply-ramp and enable starts settle within the 40 ns because the bias core gets a
+kick from its enable edge, the cells' gate bias resistors are 10 kΩ, and the tails have an enable of
+their own, so that the controller can start the bias 10 µs ahead of the ring
+(`doc/failures/vco-bias-start.md`).
 
 Each output buffer loads its outputs with about 83 Ω, so the pole with the 150 fF PHY load sits near
 11 GHz, and a replica of the input pair sets the gates' bias so that the tail keeps its headroom at
