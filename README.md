@@ -33,7 +33,10 @@ built, with its reason.
 
 Figures from one `signoff run` of the whole configuration on commit aa603bf (`.ci/run` in a clean
 clone on 8 otherwise quiet cores). The later commits redraw `bank_ring` with wires, with a netlist
-checked equal to the one that ran, and refit the typical model file. "Schematic" means the xschem
+checked equal to the one that ran, and refit the typical model file. The redrawn cell lists its
+devices in another order, which changes the mismatch draws: its 16 quadrature samples at typical
+read 2.64° worst (quadrature bench on commit 38043f2), and the figures without mismatch are
+unchanged. "Schematic" means the xschem
 leaf cells with estimated wire loads; no block is drawn yet. "Model" means the real-number model
 fitted by the blocks bench at that corner.
 
