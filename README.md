@@ -174,11 +174,11 @@ meet the reference edges. A last reference edge arrives 300 ps late, so the pump
 is read once after a lead and once after a lag, and `correction_sign` is 1 only when the two have
 opposite, correcting signs. Power is the mean supply power over the last five counted cycles.
 
-The whole transistor deck runs at about 6.6 CPU seconds a simulated nanosecond at typical with the
-varactors at rfmode=0 (`doc/failures/vco-rfmode.md`). The settling run needs about 0.8 µs to come
-within 10 ps of its final error, so the whole deck would take over 90 CPU minutes a corner, more than
-the 30 minutes allowed, and CI uses the two-run form. `make loop-full` runs the whole deck from the
-500 ps error; it was not run to the end here.
+The whole transistor deck runs at about 2.1 CPU seconds a simulated nanosecond at typical with the
+varactors at rfmode=0 (`doc/failures/vco-rfmode.md`; the ten-cycle run of the loop bench on commit
+d6692fa took 139 s for 66.6 ns). The settling run lasts 1.2 µs, so the whole deck would take about
+40 CPU minutes a corner, five times the loop bench, and CI uses the two-run form. `make loop-full`
+runs the whole deck from the 500 ps error; it was not run to the end here.
 
 ## Quadrature
 
