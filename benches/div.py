@@ -31,11 +31,6 @@ def metered_divider(folder):
             line = " ".join(words)
         lines.append(line)
     text = "\n".join(lines) + "\n"
-
-    # The copy lives in the run's folder, so its relative includes are made absolute.
-    netlists = ROOT / "netlists"
-    text = re.sub(r'^\.include "([^"/][^"]*)"', lambda m: f'.include "{(netlists / m.group(1)).resolve()}"',
-                  text, flags=re.M)
     text = re.sub(r"^(\.subckt divider .*)$", lambda m: m.group(1) + " " + " ".join(f"vdd_{s}" for s in stages),
                   text, count=1, flags=re.M)
     path = Path(folder) / "divider_metered.spice"

@@ -1,5 +1,4 @@
 * Feedback divider, N = 32
-
 .subckt divider tank0 tank1 tank2 tank3 fb iref_d1 iref_d2 iref_twin iref_cc vdd vss
 
 * first stage on tanks 0 and 2, 6.4 to 3.2 GHz
