@@ -17,7 +17,6 @@ T {sets 10 uA core current} 60 210 0 0 0.2 0.2 {}
 T {0.2 V overdrive leaves 0.6 V for outputs} 470 -135 0 1 0.2 0.2 {}
 T {matches M3} 440 -115 0 0 0.2 0.2 {}
 T {150 fF holds pb to the supply} 1830 0 0 1 0.2 0.2 {}
-T {five units of M3, 50 uA} 1625 -135 0 0 0.2 0.2 {}
 T {five units of M3, 50 uA} 1845 -135 0 0 0.2 0.2 {}
 T {five half units of M3, 25 uA} 2045 -165 0 0 0.2 0.2 {}
 T {five units of M3, 50 uA} 2285 -135 0 0 0.2 0.2 {}
@@ -45,11 +44,8 @@ T {twelve units of M3, 120 uA, for 0.42 V} 280 885 0 0 0.2 0.2 {}
 T {four tails at 1/60 width, same L} 320 1120 0 0 0.2 0.2 {}
 T {turns the oscillator tails off, wide so it holds vtail under 50 mV against M19} 975 1115 0 1 0.2 0.2 {}
 T {kit gate, the tails run only with both enables} 1000 1200 0 0 0.2 0.2 {}
-T {40 kOhm, 5 uA divider} 1270 870 0 1 0.2 0.2 {}
-T {five times R7, 1.0 V at 1.2 V} 1105 1090 0 0 0.2 0.2 {}
 T {40 kOhm, 5 uA divider} 1770 870 0 1 0.2 0.2 {}
 T {five times R9, 1.0 V at 1.2 V} 1605 1090 0 0 0.2 0.2 {}
-T {2.4 pF holds vvar while the tank bias moves} 1690 1010 0 1 0.2 0.2 {}
 T {2.4 pF holds vring while the tank bias moves} 1945 1010 0 0 0.2 0.2 {}
 T {150 fF, vbn settles in 15 ns from the 100 uA replica} 105 1020 0 1 0.2 0.2 {}
 T {600 fF takes the tail gate coupling} 965 1020 0 0 0.2 0.2 {}
@@ -77,7 +73,6 @@ C {sg13g2_pr/rppd.sym} 220 220 0 0 {name=R1 w=1e-6 l=48e-6 model=rppd body=vss s
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -120 0 1 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -120 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1600 10 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -120 0 0 {name=M10 l=1u w=8u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -120 0 0 {name=M11 l=1u w=8u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -120 0 0 {name=M12 l=1u w=4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -120 0 0 {name=M13 l=1u w=8u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
@@ -112,11 +107,8 @@ C {sg13g2_pr/rppd.sym} 180 1220 0 0 {name=R6 w=5.8e-6 l=29e-6 model=rppd body=vs
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M19 l=1u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=M20 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 1 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1300 880 0 0 {name=R7 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1300 1100 0 0 {name=R8 w=0.5e-6 l=390e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1800 880 0 0 {name=R9 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1800 1100 0 0 {name=R10 w=0.5e-6 l=390e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1380 1020 0 0 {name=C5 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1880 1020 0 0 {name=C6 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 120 1030 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 1030 0 0 {name=C8 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -142,7 +134,6 @@ C {lab_wire.sym} 1100 -30 0 0 {name=l12 lab=st}
 C {lab_pin.sym} 1140 30 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1480 -20 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} 1600 40 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1780 -50 0 1 {name=l16 lab=iref_cp}
 C {lab_pin.sym} 2000 -50 0 1 {name=l17 lab=iref_d1}
 C {lab_pin.sym} 2220 -50 0 1 {name=l18 lab=iref_d2}
 C {lab_pin.sym} 2440 -50 0 1 {name=l19 lab=iref_twin}
@@ -158,7 +149,6 @@ C {lab_pin.sym} 120 1060 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 860 1100 0 1 {name=l29 lab=tails_off}
 C {lab_pin.sym} 960 1000 0 1 {name=l30 lab=vtail}
 C {lab_pin.sym} 900 1060 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 1460 990 0 1 {name=l32 lab=vvar}
 C {lab_pin.sym} 1960 990 0 1 {name=l33 lab=vring}
 C {lab_pin.sym} 2300 940 0 0 {name=l34 lab=ref_hi}
 C {lab_pin.sym} 2300 1060 0 0 {name=l35 lab=ref_mid}
@@ -238,11 +228,6 @@ N 1440 40 1440 70 {}
 N 1440 40 1520 40 {}
 N 1520 -20 1520 40 {}
 N 1480 -20 1520 -20 {}
-N 1780 -150 1780 -120 {}
-N 1780 -220 1780 -150 {}
-N 1720 -120 1740 -120 {}
-N 1720 -120 1720 -20 {}
-N 1780 -90 1780 -50 {}
 N 2000 -150 2000 -120 {}
 N 2000 -220 2000 -150 {}
 N 1940 -120 1960 -120 {}
@@ -338,13 +323,6 @@ N 780 1130 780 1360 {}
 N 820 1100 860 1100 {}
 N 780 1000 900 1000 {}
 N 900 1000 960 1000 {}
-N 1300 780 1300 850 {}
-N 1300 910 1300 990 {}
-N 1300 990 1300 1070 {}
-N 1300 1130 1300 1360 {}
-N 1300 990 1380 990 {}
-N 1380 990 1460 990 {}
-N 1380 1050 1380 1360 {}
 N 1800 780 1800 850 {}
 N 1800 910 1800 990 {}
 N 1800 990 1800 1070 {}
@@ -392,3 +370,190 @@ N 2400 1360 2660 1360 {}
 N 2660 1360 2740 1360 {}
 N 1120 1260 1160 1260 {}
 N 1180 -60 1180 -30 {}
+T {Varactor bias regulator} 1200 1420 0 0 0.3 0.3 {}
+T {one unit of M3, 10 uA into the reference} 1120 1535 0 0 0.2 0.2 {}
+T {two diodes near weak inversion: 0.60 V, about 4 % lower at ff and -40 C and level at ss and 125 C, as the varactors' flattest bias} 1000 1665 0 0 0.2 0.2 {}
+T {matches Md2, 10 uA tail} 1480 2060 0 0 0.2 0.2 {}
+T {long pair for a low offset} 1590 1900 0 0 0.2 0.2 {}
+T {mirror load} 1620 1600 0 0 0.2 0.2 {}
+T {pass device, in triode with 30 mV of headroom at 1.14 V} 1980 1500 0 0 0.2 0.2 {}
+T {0.94 pF Miller capacitor splits the two poles} 1700 1800 0 0 0.2 0.2 {}
+T {10 kOhm moves the right-half-plane zero out} 1700 1910 0 0 0.2 0.2 {}
+T {1.83 times the reference: 1.10 V at typical, 140 kOhm, 8 uA} 2040 1975 0 0 0.2 0.2 {}
+T {2.4 pF holds vvar while the tank bias moves} 2070 1690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 1500 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 1280 2140 0 0 {name=l51 lab=vss}
+N 1280 1500 1320 1500 {}
+N 1320 1500 1580 1500 {}
+N 1580 1500 1720 1500 {}
+N 1720 1500 1960 1500 {}
+N 1280 2140 1320 2140 {}
+N 1320 2140 1650 2140 {}
+N 1650 2140 1960 2140 {}
+N 1960 2140 2040 2140 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1560 0 0 {name=M22 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 1560 0 0 {name=l52 lab=pb}
+C {lab_pin.sym} 1320 1560 0 1 {name=l53 lab=vdd}
+N 1320 1530 1320 1500 {}
+N 1320 1590 1320 1600 {}
+N 1320 1600 1320 1620 {}
+N 1320 1620 1320 1650 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1680 0 0 {name=M23 l=1.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1680 0 1 {name=l54 lab=vss}
+N 1280 1680 1280 1620 {}
+N 1280 1620 1320 1620 {}
+N 1320 1710 1320 1740 {}
+N 1320 1740 1320 1760 {}
+N 1320 1760 1320 1770 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1800 0 0 {name=M24 l=1.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1800 0 1 {name=l55 lab=vss}
+N 1280 1800 1280 1740 {}
+N 1280 1740 1320 1740 {}
+N 1320 1830 1320 2140 {}
+C {lab_wire.sym} 1400 1600 0 0 {name=l56 lab=vref}
+N 1320 1600 1800 1600 {}
+N 1800 1600 1800 1880 {}
+N 1800 1880 1760 1880 {}
+C {lab_wire.sym} 1400 1760 0 0 {name=l57 lab=vm}
+N 1320 1760 1460 1760 {}
+N 1460 1760 1460 2040 {}
+N 1460 2040 1610 2040 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1630 2040 0 0 {name=M25 l=1.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1650 2040 0 1 {name=l58 lab=vss}
+N 1650 2070 1650 2140 {}
+N 1650 2010 1650 1960 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1880 0 0 {name=M26 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1880 0 1 {name=l59 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1740 1880 0 1 {name=M27 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1880 0 0 {name=l60 lab=vss}
+N 1580 1910 1580 1960 {}
+N 1580 1960 1650 1960 {}
+N 1650 1960 1720 1960 {}
+N 1720 1960 1720 1910 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1660 0 1 {name=M28 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1660 0 0 {name=l61 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1660 0 0 {name=M29 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1660 0 1 {name=l62 lab=vdd}
+N 1580 1630 1580 1500 {}
+N 1720 1630 1720 1500 {}
+N 1620 1660 1650 1660 {}
+N 1650 1660 1680 1660 {}
+N 1650 1660 1650 1740 {}
+N 1650 1740 1580 1740 {}
+N 1580 1690 1580 1740 {}
+N 1580 1740 1580 1850 {}
+C {lab_wire.sym} 1720 1780 0 0 {name=l63 lab=vreg_g}
+N 1720 1690 1720 1760 {}
+N 1720 1760 1720 1850 {}
+N 1720 1760 1880 1760 {}
+N 1880 1760 1880 1560 {}
+N 1880 1560 1920 1560 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1560 0 0 {name=M30 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 1560 0 1 {name=l64 lab=vdd}
+N 1960 1530 1960 1500 {}
+N 1960 1590 1960 1640 {}
+N 1960 1640 1960 1950 {}
+N 1960 1950 1960 1960 {}
+N 1880 1760 1880 1800 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 1830 0 0 {name=C10 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+N 1880 1860 1880 1890 {}
+C {sg13g2_pr/rppd.sym} 1880 1920 0 0 {name=R11 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1880 1950 1960 1950 {}
+C {sg13g2_pr/rppd.sym} 1960 1990 0 0 {name=R7 w=0.5e-6 l=124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1960 2020 1960 2040 {}
+N 1960 2040 1960 2060 {}
+C {sg13g2_pr/rppd.sym} 1960 2090 0 0 {name=R8 w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1960 2120 1960 2140 {}
+C {lab_wire.sym} 1990 2040 0 0 {name=l65 lab=vfb}
+N 1960 2040 2020 2040 {}
+N 2020 2040 2020 2170 {}
+N 2020 2170 1500 2170 {}
+N 1500 2170 1500 1880 {}
+N 1500 1880 1540 1880 {}
+N 1960 1640 2040 1640 {}
+N 2040 1640 2040 1670 {}
+C {sg13g2_pr/cap_cmim.sym} 2040 1700 0 0 {name=C5 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+N 2040 1730 2040 2140 {}
+N 2040 1640 2100 1640 {}
+C {lab_pin.sym} 2100 1640 0 1 {name=l32 lab=vvar}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 1700 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 1670 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 1730 1700 0 0 {name=l67 lab=en}
+C {lab_pin.sym} 1770 1700 0 1 {name=l68 lab=vdd}
+N 1770 1730 1770 1760 {}
+T {holds the pass device off when en is low} 1780 1715 0 0 0.2 0.2 {}
+T {Pump reference} 2300 1420 0 0 0.3 0.3 {}
+T {matches Md2, 10 uA tail} 2120 2060 0 0 0.2 0.2 {}
+T {long pair for a low offset} 2330 1900 0 0 0.2 0.2 {}
+T {mirror load} 2360 1600 0 0 0.2 0.2 {}
+T {three units of M3, 25 uA through R12} 2720 1515 0 0 0.2 0.2 {}
+T {twice M36, 50 uA to the pump} 2380 1515 0 1 0.2 0.2 {}
+T {24 kOhm of the filter's resistor type, so the pump current times R1 holds over corners} 2720 1975 0 0 0.2 0.2 {}
+T {turns the pump reference off when en is low} 2620 1720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2280 1500 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 2280 2140 0 0 {name=l70 lab=vss}
+N 2280 1500 2320 1500 {}
+N 2320 1500 2460 1500 {}
+N 2460 1500 2580 1500 {}
+N 2580 1500 2700 1500 {}
+N 2280 2140 2350 2140 {}
+N 2350 2140 2700 2140 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2330 2040 0 0 {name=M31 l=1.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2310 2040 0 0 {name=l71 lab=vm}
+C {lab_pin.sym} 2350 2040 0 1 {name=l72 lab=vss}
+N 2350 2070 2350 2140 {}
+N 2350 2010 2350 1960 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1880 0 0 {name=M32 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1880 0 1 {name=l73 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 1880 0 1 {name=M33 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 1880 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} 2500 1880 0 1 {name=l75 lab=vref}
+N 2320 1910 2320 1960 {}
+N 2320 1960 2350 1960 {}
+N 2350 1960 2460 1960 {}
+N 2460 1960 2460 1910 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 1660 0 1 {name=M34 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1660 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 1660 0 0 {name=M35 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 1660 0 1 {name=l77 lab=vdd}
+N 2320 1630 2320 1500 {}
+N 2460 1630 2460 1500 {}
+N 2360 1660 2390 1660 {}
+N 2390 1660 2420 1660 {}
+N 2390 1660 2390 1740 {}
+N 2390 1740 2320 1740 {}
+N 2320 1690 2320 1740 {}
+N 2320 1740 2320 1850 {}
+C {lab_wire.sym} 2460 1790 0 0 {name=l78 lab=gcp}
+N 2460 1690 2460 1760 {}
+N 2460 1760 2460 1850 {}
+N 2460 1760 2520 1760 {}
+N 2520 1760 2600 1760 {}
+N 2600 1760 2640 1760 {}
+N 2520 1760 2520 1560 {}
+N 2520 1560 2540 1560 {}
+N 2640 1760 2640 1560 {}
+N 2640 1560 2660 1560 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1560 0 0 {name=M10 l=1u w=8u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 1560 0 1 {name=l16 lab=vdd}
+N 2580 1530 2580 1500 {}
+N 2580 1590 2580 1620 {}
+C {lab_pin.sym} 2580 1620 0 1 {name=l79 lab=iref_cp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 1700 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2600 1670 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 2560 1700 0 0 {name=l81 lab=en}
+C {lab_pin.sym} 2600 1700 0 1 {name=l82 lab=vdd}
+N 2600 1730 2600 1760 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 1560 0 0 {name=M36 l=1u w=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2700 1560 0 1 {name=l83 lab=vdd}
+N 2700 1530 2700 1500 {}
+N 2700 1590 2700 1920 {}
+N 2700 1920 2700 1960 {}
+C {sg13g2_pr/rppd.sym} 2700 1990 0 0 {name=R12 w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 2700 2020 2700 2140 {}
+C {lab_wire.sym} 2730 1920 0 0 {name=l84 lab=vx}
+N 2700 1920 2760 1920 {}
+N 2760 1920 2760 2170 {}
+N 2760 2170 2260 2170 {}
+N 2260 2170 2260 1880 {}
+N 2260 1880 2280 1880 {}

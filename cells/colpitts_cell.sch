@@ -28,8 +28,8 @@ N 280 -200 280 -180 {lab=gpc}
 C {capa.sym} 280 -150 0 0 {name=cw_gpc value=2f}
 T {2 fF, short local net} 200 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -120 0 0 {name=l1 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -200 0 0 {name=MPC l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {half the core PMOS, turns a -90 deg start within 5 ns} 410 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -200 0 0 {name=MPC l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.4 of the core PMOS, turns a -90 deg start within 5 ns; a wider coupler adds its own mismatch} 410 -250 0 0 0.2 0.2 {}
 N 400 -230 400 -260 {lab=vdd}
 C {lab_pin.sym} 400 -260 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 400 -200 0 0 {name=l3 lab=vdd}
@@ -55,8 +55,8 @@ T {10 kOhm bias from vbn, as RB} 120 540 0 0 0.2 0.2 {}
 C {capa.sym} 330 460 0 0 {name=cw_gnc value=2f}
 T {2 fF, short local net} 340 540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 330 490 0 0 {name=l5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 400 0 0 {name=MNC l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the core NMOS, pulls end B as MPC drives end A} 420 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 400 0 0 {name=MNC l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.4 of the core NMOS, pulls end B as MPC drives end A} 420 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 400 0 0 {name=l6 lab=vss}
 N 400 370 400 100 {lab=b}
 N 400 430 400 440 {lab=tail}

@@ -39,15 +39,15 @@ T {replica amplifier, 4 times the first cut's for the 1,920 um2 of gate on vbp} 
 T {20f, runs across the source array} 2200 -360 0 0 0.15 0.15 {}
 T {mirror load, long for gain} 2945 -475 0 0 0.2 0.2 {}
 T {NMOS pair, serves the upper part of the out range} 2945 -335 0 0 0.2 0.2 {}
-T {80 uA tail} 3045 -195 0 0 0.2 0.2 {}
+T {320 uA tail} 3045 -195 0 0 0.2 0.2 {}
 T {1f} 2840 -380 0 0 0.15 0.15 {}
 T {1f} 3220 -220 0 0 0.15 0.15 {}
-T {80 uA tail} 3545 -475 0 0 0.2 0.2 {}
+T {320 uA tail} 3545 -475 0 0 0.2 0.2 {}
 T {PMOS pair, serves the lower part of the out range, bulk on the tail} 3445 -335 0 0 0.2 0.2 {}
 T {mirror load, long for gain} 3445 -175 0 0 0.2 0.2 {}
 T {1f} 3340 -190 0 0 0.15 0.15 {}
 T {1f} 3720 -380 0 0 0.15 0.15 {}
-T {dump follower, 8 times the unit for the 12 um switch kicks} 2900 -560 0 0 0.3 0.3 {}
+T {dump follower, 32 times the unit, so dump follows out through a phase step} 2900 -560 0 0 0.3 0.3 {}
 T {4.8 pF, holds dump through the switching edges} 3325 -130 0 0 0.2 0.2 {}
 T {6f} 3420 -360 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=up}
@@ -267,9 +267,9 @@ N 2520 -400 2600 -400 {}
 C {capa.sym} 2180 -350 0 0 {name=cw_vbp value=20f}
 C {lab_pin.sym} 2180 -320 0 1 {name=l79 lab=vss}
 N 2100 -380 2180 -380 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -460 0 0 {name=Mload2p l=1u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -460 0 0 {name=Mload2p l=1u w=2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2920 -460 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -460 0 0 {name=Mout2p l=1u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -460 0 0 {name=Mout2p l=1u w=2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -460 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 2920 -490 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 3120 -490 0 0 {name=l83 lab=vdd}
@@ -279,9 +279,9 @@ N 2920 -430 2920 -400 {}
 N 2920 -400 3000 -400 {}
 N 3000 -400 3000 -460 {}
 N 3000 -460 3080 -460 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -320 0 0 {name=Min2np l=0.5u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -320 0 0 {name=Min2np l=0.5u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -320 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -320 0 0 {name=Min2nm l=0.5u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -320 0 0 {name=Min2nm l=0.5u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -320 0 1 {name=l85 lab=vss}
 N 2920 -400 2920 -350 {}
 N 3120 -430 3120 -380 {}
@@ -290,7 +290,7 @@ N 3120 -380 3200 -380 {}
 C {lab_pin.sym} 3200 -380 0 1 {name=l86 lab=dump}
 C {lab_pin.sym} 2880 -320 0 0 {name=l87 lab=out}
 C {lab_pin.sym} 3080 -320 0 0 {name=l88 lab=dump}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -180 0 0 {name=Mtail2n l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -180 0 0 {name=Mtail2n l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -180 0 1 {name=l89 lab=vss}
 N 2920 -290 2920 -240 {}
 N 2920 -240 3020 -240 {}
@@ -307,15 +307,15 @@ C {capa.sym} 3200 -210 0 0 {name=cw_tail2n value=1f}
 C {lab_pin.sym} 3200 -240 0 1 {name=l94 lab=tail2n}
 C {lab_pin.sym} 3200 -180 0 1 {name=l95 lab=vss}
 N 3120 -240 3200 -240 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -460 0 0 {name=Mtail2p l=1u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -460 0 0 {name=Mtail2p l=1u w=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -460 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 3520 -490 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 3480 -460 0 0 {name=l98 lab=pbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -320 0 0 {name=Min2pp l=0.5u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -320 0 0 {name=Min2pp l=0.5u w=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 N 3420 -320 3440 -320 {}
 N 3440 -320 3440 -350 {}
 N 3440 -350 3420 -350 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -320 0 0 {name=Min2pm l=0.5u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -320 0 0 {name=Min2pm l=0.5u w=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 N 3620 -320 3640 -320 {}
 N 3640 -320 3640 -350 {}
 N 3640 -350 3620 -350 {}
@@ -326,9 +326,9 @@ N 3620 -400 3520 -400 {}
 N 3520 -430 3520 -400 {}
 C {lab_pin.sym} 3380 -320 0 0 {name=l99 lab=out}
 C {lab_pin.sym} 3580 -320 0 0 {name=l100 lab=dump}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -160 0 0 {name=Mload2n l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -160 0 0 {name=Mload2n l=1u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -160 0 1 {name=l101 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -160 0 0 {name=Mout2n l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -160 0 0 {name=Mout2n l=1u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -160 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 3420 -130 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 3620 -130 0 0 {name=l104 lab=vss}

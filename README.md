@@ -151,6 +151,18 @@ about three times the CPU minutes.
 | quadrature | typ | 7.5 |
 | quadrature | samples | 16 samples, largest 1.2, sum 18.0 |
 
+## Bias
+
+The bias cell (`cells/bias.sch`) is a constant-gm core with a mirror output for every block. Two of
+its outputs do not follow the core. The varactors' gate bias `vvar` is held at 1.83 times a
+reference of two stacked NMOS diodes by an amplifier and a PMOS pass device, which gives 1.10 V at
+typical, 1.11 V at slow and 1.05 V at fast, close to the bias at which each corner's tuning gain is
+flattest over 0.3 to 0.85 V. The pump's reference is the same diode reference across an rppd
+resistor, forced by a second amplifier, so the pump current times the filter's R1 holds over corners
+and the loop bandwidth with it (`doc/failures/loop-gain-slow.md`). `vring` still comes from a
+divider on the supply, and the tail current is still the constant-gm current, because the amplitude
+loop is not built yet (`doc/failures/vco-amplitude.md`).
+
 ## How the loop is judged
 
 The loop bench chooses the band whose lock point lies nearest 0.575 V at its corner, the rule of the
@@ -163,8 +175,9 @@ largest detector error over its last 20 reference cycles (`doc/lock_typ.png`, dr
 `benches/plots.py` from the loop bench's settling run at typical on commit d6692fa, which gave the
 same figures as the results above; `doc/tuning_typ.png` is the blocks bench's tuning sweep at
 typical on the same commit). The model runs the same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
-step. The transistor loop overshoots more than the model because the pump's dump follower lags the
-pump node after one-sided pumping (`doc/failures/pump-dump-tracking.md`).
+step. The dump follower must hold the dump node to the pump node while one-sided pumping draws 600 µA from
+it, because the current sources' drain nodes carry any difference into the filter at each switching
+edge. It runs with 320 µA tails for that reason (`doc/failures/model-step-agreement.md`).
 
 The ten reference cycles run the whole transistor deck (`netlists/quadclock.spice`). Two short runs of
 the same deck find the divider's first two output edges and correct the preset tuning voltage from the

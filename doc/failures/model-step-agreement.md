@@ -20,3 +20,25 @@ A symmetric OTA as the dump follower was tried next (`pump-dump-tracking.md`). T
 | Fast | 21.9 | not measured | 18.1 % | 2.4 |
 
 The slow corner still misses the 20 % row with the faster follower, and that follower misses the typical corner's mismatch row, so the pump keeps its present follower and this row stays open at slow and fast. The fast run stopped before the comparison, so its overshoot and lock error were read from the settling run's waveforms (25.4 % and 2.9 ps for the present follower on the same bench). It stopped because the transistor deck's oscillator could not be preset within 0.15 % in three tries (6.30, 6.39 and 6.51 GHz at vtune 0.559, 0.876 and 0.906 V). That step reads the oscillator and divider of the whole transistor deck, ahead of the settling run's comparison.
+
+## Dump follower at four times its current
+
+After the varactor bias regulator and the resistor-set pump reference went in, the typical corner read 26.5 % (loop bench, typical, schematic). The settling run shows why. During the step the dump node runs up to 150 mV above the pump node, and at each switching edge the current sources' drain nodes (about 0.65 pF) carry that difference into the filter. The charge per reference cycle was measured with a probe in series with the pump output:
+
+| Reference edge | Detector error | Pump charge | 575 µA times the error | dump minus out |
+|---|---|---|---|---|
+| 4 | 374 ps | 292 fC | 215 fC | 37 mV |
+| 8 | 173 ps | 208 fC | 100 fC | 130 mV |
+| 10 | 68 ps | 141 fC | 39 fC | 154 mV |
+| 20 | -170 ps | -149 fC | -98 fC | -96 mV |
+
+The follower is a unity-gain amplifier whose output can source or sink only its tail current, so it cannot hold dump to out while one-sided pumping draws 600 µA from dump. Its tails, pairs and mirrors were scaled together, which keeps its current densities and offset.
+
+| Follower | model_error_pct, typical | slow | fast |
+|---|---|---|---|
+| 8 units (80 µA tails) | 26.5 | 20.3 | 21.9 |
+| 32 units (320 µA tails) | 19.96 | 15.3 | 16.0 |
+| 64 units, settling deck only | 18.9 | | |
+| Replica amplifier at four times its current instead | 96, the replica loop rings | | |
+
+The typical figures for 32 and 64 units come from the loop bench's settling deck run alone with the same step and model run (schematic). The slow and fast figures come from the loop bench at each corner. The follower was kept at 32 units. It adds 0.6 mA, and it raises the static phase error without mismatch at slow from 12.3 to 21.9 ps (pump bench).
