@@ -162,14 +162,14 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
        from the antiphase mode, and the diagnostic run (10 pF on the shared node) first.
      - ``quadrature``: six starts at every corner, each until two 5 ns windows agree within 0.5°;
        ``settle_ns`` at most 20 ns (project row); ``quadrature_mismatch``.
-     - Built: a complementary coupler in each cell from the previous cell's ends through about 60° of lag, split source nodes s02 and s13, and a common-mode damper in ``bank_ring``. The −90°, antiphase, 0/0/180/180 and 30°-late starts settle within 0.2° by 15 ns at every corner, and ``settle_ns`` is about 1.6 ns. The supply-ramp start (bands 0, 8 and 15 at vtune 0.3 and 0.85 V) and the enable start settle by 20 to 35 ns at every corner, after a faster bias start, a separate oscillator enable and 10 kΩ gate resistors in the cells (doc/failures/vco-bias-start.md). Worst start 0.94° at typical, 1.02° at slow and 0.88° at fast (the loads start), and the worst of 16 mismatch samples 2.59°, 2.46° and 2.83° (quadrature bench, schematic).
+     - Built: a complementary coupler in each cell from the previous cell's ends through about 60° of lag, split source nodes s02 and s13, and a common-mode damper in ``bank_ring``. The −90°, antiphase, 0/0/180/180 and 30°-late starts settle within 0.2° by 15 ns at every corner, and ``settle_ns`` is about 1.6 ns. The supply-ramp start (bands 0, 8 and 15 at vtune 0.3 and 0.85 V) and the enable start settle by 20 to 35 ns at every corner, after a faster bias start, a separate oscillator enable and 10 kΩ gate resistors in the cells (doc/failures/vco-bias-start.md). Worst start 0.94° at typical, 1.02° at slow and 0.87° at fast (the loads start), and the worst of 16 mismatch samples 2.79°, 2.28° and 2.97° with the coupler at 0.4 of the core devices (quadrature bench, schematic; doc/failures/vco-quadrature-mismatch.md).
    * - Q2
      - The constant-gm bias moved each cell's current from 3.5 mA at slow to 6.0 mA at fast, and the
        swing from 0.28 to 0.49 V. The fast corner nears the clipping that gave standing waves.
      - serious
      - Amplitude regulation that holds the swing at 0.35 to 0.45 V on every tank.
      - ``blocks`` prints ``tank_amplitude_min_v`` and ``tank_amplitude_max_v`` (project rows).
-     - Open: 0.367 to 0.444 V at typical, 0.325 to 0.411 V at slow and 0.375 to 0.445 V at fast (blocks bench, schematic). The peak-detector loop is not built yet (pending).
+     - Open: 0.377 to 0.457 V at typical, 0.338 to 0.427 V at slow and 0.388 to 0.461 V at fast (blocks bench, schematic). A proportional peak-detector loop met both rows at every corner in a copy of the design, but it widened the loop gain's spread over vtune past the bandwidth rows and was not merged (pending, doc/failures/vco-amplitude.md).
    * - Q3
      - The varactors put 0.9 to 1.06 pF on vtune beside a 0.70 pF C2, which leaves 47° of margin at
        277 MHz/V and gives the 40 % overshoot of the lock transient.
@@ -178,7 +178,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
        varactors as C3).
      - ``blocks`` prints the bandwidth and phase margin from the measured K, pump current and filter
        (project rows 2.2 to 4.1 MHz and at least 55°); the model's drift run.
-     - Built. Bandwidth 2.97 to 4.07 MHz and least margin 54.97° at typical, 3.15 to 3.64 MHz and 58.9° at fast, 2.24 to 4.94 MHz and 47.1° at slow, where the gain falls from about 450 to 95 MHz/V over vtune (blocks bench, schematic; the margin is pending at typical and slow, the largest bandwidth at slow).
+     - Built, with the varactor bias from a regulator and the pump reference set by an rppd resistor (doc/failures/loop-gain-slow.md). Bandwidth 3.00 to 3.64 MHz and least margin 58.2° at typical, 2.75 to 3.53 MHz and 55.3° at slow, 3.28 to 3.76 MHz and 58.5° at fast (blocks bench, schematic).
    * - Q4
      - The quadrature bench read each start over 7 to 12 ns, while a pattern held 80 ns before it
        drifted, so a start read as +90° could end at 0/0/180/180°. Only band 8 at 0.575 V was run.
@@ -193,7 +193,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - serious
      - The four-times pump and a reset delay of 80 to 150 ps beyond the flip-flops' own.
      - ``pump``'s mismatch samples at typical and at slow (project row).
-     - Built: reset delay 124 ps at typical, UP pulse 370 ps (was 457 ps). Worst of 10 samples 19.6 ps at typical and 37.5 ps at slow (pump bench, schematic; pending at slow after seven recorded attempts, doc/failures/pump-mismatch-four-times.md).
+     - Built: reset delay 124 ps at typical, UP pulse 370 ps (was 457 ps). Worst of 10 samples 18.8 ps at typical and 41.9 ps at slow with the dump follower at four times its current (pump bench, schematic; pending at slow after eight recorded attempts, doc/failures/pump-mismatch-four-times.md).
    * - Q6
      - The divider chain worked only to 7.0 GHz at slow, the oscillator's own top, so a loop railed
        high loses its feedback and runs away.
@@ -213,7 +213,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - moderate
      - Derive both from a supply-independent reference.
      - ``blocks`` prints the pushing in MHz/V (project row at most 50 MHz/V).
-     - Not built yet (pending).
+     - Partly built: ``vvar`` comes from a regulator on a diode reference (1.097 V at typical, 1.113 V at slow, 1.050 V at fast; a 50 mV supply step moves it by about 5 mV at typical and 14 mV at slow, DC runs of the bias cell). ``vring`` still follows the supply, and the pushing figure is not printed yet (pending).
    * - Q9
      - rfmode=1 on the 12 varactors forced reltol to 5e-4, and the whole deck ran at 12 CPU s a
        simulated ns; CI took 32 minutes on a quiet machine before the model and the new starts.
@@ -265,7 +265,7 @@ Findings on the revised plan
      - moderate
      - Scale the replica amplifier and its Miller capacitor with the pump.
      - ``model_agreement``; the phase-margin rows.
-     - Built: the replica amplifier and its 12 pF Miller capacitor are four times the first cut's. The settling run still overshoots by 33 % at typical, and ``model_agreement`` reads 22.0 % at typical, 27.5 % at slow and 21.7 % at fast (loop bench; pending). A symmetric dump follower read 15.8 % at typical but broke the pump's typical mismatch row, so it was not kept (doc/failures/pump-dump-tracking.md).
+     - Built: the replica amplifier and its 12 pF Miller capacitor are four times the first cut's. The dump follower runs at four times its first current, so that dump holds to the pump node during one-sided pumping. The settling run overshoots by 27 % at typical, and ``model_agreement`` reads 16.5 % at typical, 21.2 % at slow and 16.0 % at fast (loop bench, schematic; pending at slow, doc/failures/model-step-agreement.md).
    * - P5
      - The new quadrature starts and temperature points would take CI from 32 to between 50 and 230
        minutes.

@@ -31,60 +31,56 @@ built, with its reason.
 
 ## Results
 
-Figures from one `signoff run` of the whole configuration on commit aa603bf (`.ci/run` in a clean
-clone on 8 otherwise quiet cores). The later commits redraw `bank_ring` with wires, with a netlist
-checked equal to the one that ran, and refit the typical model file. The redrawn cell lists its
-devices in another order, which changes the mismatch draws: its 16 quadrature samples at typical
-read 2.64° worst (quadrature bench on commit 38043f2), and the figures without mismatch are
-unchanged. "Schematic" means the xschem
+Figures from one `signoff run` of the whole configuration on commit 31072c6 (`.ci/run` in a clean
+clone on 8 cores, with a refit of the typical model file running beside it). The row for phase
+margin was still on the pending list in that run and has been taken off since. "Schematic" means the xschem
 leaf cells with estimated wire loads; no block is drawn yet. "Model" means the real-number model
 fitted by the blocks bench at that corner.
 
 | Figure | Typical | Slow | Fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.79 | 5.65 | 5.92 | at most 6.24 | `blocks` | schematic |
-| Highest frequency over 0.3 to 0.85 V (GHz) | 7.06 | 6.96 | 7.12 | at least 6.56 | `blocks` | schematic |
-| Least band overlap (steps) | 1.06 | 0.72 | 1.36 | at least 0.333 | `blocks` | schematic |
-| Tank amplitude, least (V) | 0.367 | 0.325 | 0.375 | at least 0.35 (project) | `blocks` | schematic |
-| Tank amplitude, largest (V) | 0.444 | 0.411 | 0.445 | at most 0.45 (project) | `blocks` | schematic |
-| Swing ratio of end A to end B | 0.968 | 1.056 | 0.942 | 0.9 to 1.1 (project) | `blocks` | schematic |
+| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.80 | 5.64 | 5.95 | at most 6.24 | `blocks` | schematic |
+| Highest frequency over 0.3 to 0.85 V (GHz) | 7.06 | 6.96 | 7.15 | at least 6.56 | `blocks` | schematic |
+| Least band overlap (steps) | 1.03 | 0.83 | 1.30 | at least 0.333 | `blocks` | schematic |
+| Tank amplitude, least (V) | 0.377 | 0.338 | 0.388 | at least 0.35 (project) | `blocks` | schematic |
+| Tank amplitude, largest (V) | 0.457 | 0.427 | 0.461 | at most 0.45 (project) | `blocks` | schematic |
+| Swing ratio of end A to end B | 0.963 | 1.052 | 0.933 | 0.9 to 1.1 (project) | `blocks` | schematic |
 | Spread of the four tank capacitances (fF) | 0.02 | 0.06 | 0.12 | at most 1 (project) | `blocks` | schematic |
-| Antiphase excess gain over the wanted mode's | -0.19 | -0.30 | -0.13 | at most 0.4 (project) | `blocks` | schematic |
-| Loop bandwidth, least (MHz) | 2.97 | 2.24 | 3.15 | at least 2.2 (project) | `blocks` | schematic |
-| Loop bandwidth, largest (MHz) | 4.07 | 4.94 | 3.64 | at most 4.1 (project) | `blocks` | schematic |
-| Phase margin, least (deg) | 54.97 | 47.1 | 58.9 | at least 55 (project) | `blocks` | schematic |
-| Pump current (µA) | 601 | 701 | 581 |  | `blocks` | schematic |
+| Antiphase excess gain over the wanted mode's | -0.10 | -0.22 | 0.005 | at most 0.4 (project) | `blocks` | schematic |
+| Loop bandwidth, least (MHz) | 3.00 | 2.75 | 3.28 | at least 2.2 (project) | `blocks` | schematic |
+| Loop bandwidth, largest (MHz) | 3.64 | 3.53 | 3.76 | at most 4.1 (project) | `blocks` | schematic |
+| Phase margin, least (deg) | 58.2 | 55.3 | 58.5 | at least 55 (project) | `blocks` | schematic |
+| Pump current (µA) | 564 | 504 | 619 |  | `blocks` | schematic |
 | Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 or more | 1.103 | 1.216 or more | at least 1 (project) | `blocks` | schematic |
-| Drift run, least vtune (V) | 0.626 | 0.405 | 0.540 | at least 0.3 | `blocks` | model |
-| Drift run, largest vtune (V) | 0.710 | 0.800 | 0.800 | at most 0.85 | `blocks` | model |
-| Drift run, band steps | 0 | 1 | 1 | at most 1 | `blocks` | model |
-| Relock after a band step (µs) | 3.81 | 3.79 | 3.83 | at most 10 | `blocks` | model |
+| Drift run, least vtune (V) | 0.631 | 0.503 | 0.621 | at least 0.3 | `blocks` | model |
+| Drift run, largest vtune (V) | 0.710 | 0.800 | 0.678 | at most 0.85 | `blocks` | model |
+| Drift run, band steps | 0 | 1 | 0 | at most 1 | `blocks` | model |
+| Relock after a band step (µs) | 3.81 | 3.80 | 3.81 | at most 10 | `blocks` | model |
 | Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
-| Quadrature error, worst of the starts (deg) | 0.94 | 1.02 | 0.88 | at most 3 | `quadrature` | schematic |
-| Settling of the 30° late start (ns) | 1.57 | 1.60 | 1.55 | at most 20 (project) | `quadrature` | schematic |
-| Static phase error (ps) | 4.1 | 12.3 | 3.8 | at most 30 | `pump` | schematic |
-| Detector error, last 20 reference cycles (ps) | 7.2 | 25.0 | 2.9 | at most 50 | `loop` | schematic, settling run |
-| Settling overshoot (%) | 33 | 52 | 25 |  | `loop` | schematic, settling run |
+| Quadrature error, worst of the starts (deg) | 0.94 | 1.02 | 0.87 | at most 3 | `quadrature` | schematic |
+| Settling of the 30° late start (ns) | 1.57 | 1.61 | 1.54 | at most 20 (project) | `quadrature` | schematic |
+| Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
+| Detector error, last 20 reference cycles (ps) | 6.1 | 9.7 | 0.4 | at most 50 | `loop` | schematic, settling run |
+| Settling overshoot (%) | 27 | 37 | 20 |  | `loop` | schematic, settling run |
 | Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | schematic, ten cycles |
 | Pump charge has the correcting sign | 1 | 1 | 1 | 1 | `loop` | schematic, ten cycles |
-| Supply power in lock (mW) | 26.0 | 26.2 | 27.8 | at most 48 at typical | `loop` | schematic, ten cycles |
-| Model against transistors on a 500 ps step (%) | 22.0 | 27.5 | 21.7 | at most 20 | `loop` | model and schematic |
+| Supply power in lock (mW) | 26.5 | 26.2 | 28.5 | at most 48 at typical | `loop` | schematic, ten cycles |
+| Model against transistors on a 500 ps step (%) | 16.5 | 21.2 | 16.0 | at most 20 | `loop` | model and schematic |
 | Failed checks of the controller's testbench | 0 | | | 0 | `logic` | RTL and model |
 | Outputs unknown after reset | 0 | | | 0 | `logic` | RTL |
-| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.59 | | | at most 3 | `quadrature` | schematic |
-| Static phase error, 10 mismatch samples at typical (ps) | worst 19.6 | | | at most 30 | `pump` | schematic |
-| Static phase error, 10 mismatch samples at slow (ps) | | worst 37.5 | | at most 30 (project) | `pump` | schematic |
+| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.79 | | | at most 3 | `quadrature` | schematic |
+| Static phase error, 10 mismatch samples at typical (ps) | worst 18.8 | | | at most 30 | `pump` | schematic |
+| Static phase error, 10 mismatch samples at slow (ps) | | worst 41.9 | | at most 30 (project) | `pump` | schematic |
 
 The worst quadrature start at every corner is the loads start, in which the 90° pair's PHY load is
 5 % heavier than the 0° pair's. Every other start settles to within 0.05° of +90°, the kicked ones
 by 15 ns and the supply-ramp and enable starts by 20 to 35 ns.
 
-Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: the tank
-amplitude is low at slow because the peak-detector loop is not built yet. At slow the preset band's
-gain falls from about 450 to 95 MHz/V over 0.3 to 0.85 V, which no fixed pump current fits inside the
-bandwidth and margin rows, and the typical margin is 0.03° short. The model misses the 20 % agreement
-on the phase step at every corner, because the transistor loop overshoots more than the model. One
-of the ten pump mismatch samples at slow misses the static phase error.
+Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: the
+amplitude loop is not built, so the swing is low at slow and, since the coupler went to 0.4 of the
+core devices for the quadrature mismatch row, high at typical and fast. The model misses the 20 %
+agreement on the phase step at slow, where the transistor loop still rings after the step. Three of
+the ten pump mismatch samples at slow miss the static phase error.
 
 ## Getting started
 
@@ -128,28 +124,27 @@ swapped (`pump`), the filter's R1 drawn with width and length swapped (the model
 ### CPU minutes
 
 Each bench prints its own CPU minutes. The table is from the same run as the results. The whole
-`.ci/run` took 36 minutes on 8 otherwise quiet cores (125 CPU minutes): the bench runs 17 minutes
-and the three faults, which rerun the blocks, pump and logic benches at every corner in copies of
-the project, 19 minutes. On a machine shared with a second sign-off the same benches have taken
+`.ci/run` took 37 minutes on 8 cores: the bench runs 18 minutes and the three faults, which rerun
+the blocks, pump and logic benches at every corner in copies of the project, 19 minutes. On a machine shared with a second sign-off the same benches have taken
 about three times the CPU minutes.
 
 | Bench | Run | CPU minutes |
 |---|---|---|
-| blocks | fast | 8.6 |
-| blocks | slow | 8.2 |
-| blocks | typ | 8.9 |
-| logic | typ | 2.0 |
-| loop | fast | 7.1 |
-| loop | slow | 8.4 |
-| loop | typ | 8.3 |
+| blocks | fast | 10.1 |
+| blocks | slow | 9.4 |
+| blocks | typ | 10.4 |
+| logic | typ | 1.6 |
+| loop | fast | 7.6 |
+| loop | slow | 7.9 |
+| loop | typ | 7.2 |
 | pump | fast | 0.1 |
 | pump | slow | 0.1 |
 | pump | typ | 0.1 |
-| pump | samples | 20 samples, largest 0.2, sum 2.8 |
-| quadrature | fast | 6.6 |
-| quadrature | slow | 8.1 |
-| quadrature | typ | 7.5 |
-| quadrature | samples | 16 samples, largest 1.2, sum 18.0 |
+| pump | samples | 20 samples, largest 0.1, sum 2.5 |
+| quadrature | fast | 7.2 |
+| quadrature | slow | 8.9 |
+| quadrature | typ | 8.1 |
+| quadrature | samples | 16 samples, largest 1.3, sum 19.4 |
 
 ## Bias
 
@@ -172,9 +167,8 @@ oscillator and divider are behavioural: a phase integrator driven by a quadratic
 tuning curve, measured by the oscillator bench at the same corner, with the measured varactor load on
 vtune, and a 200 MHz output through a kit buffer. The run lasts 1.2 µs and `lock_error_ps` is the
 largest detector error over its last 20 reference cycles (`doc/lock_typ.png`, drawn by
-`benches/plots.py` from the loop bench's settling run at typical on commit d6692fa, which gave the
-same figures as the results above; `doc/tuning_typ.png` is the blocks bench's tuning sweep at
-typical on the same commit). The model runs the same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
+`benches/plots.py` from the loop bench's settling run at typical in the run of the results above;
+`doc/tuning_typ.png` is the blocks bench's tuning sweep at typical in the same run). The model runs the same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
 step. The dump follower must hold the dump node to the pump node while one-sided pumping draws 600 µA from
 it, because the current sources' drain nodes carry any difference into the filter at each switching
 edge. It runs with 320 µA tails for that reason (`doc/failures/model-step-agreement.md`).
