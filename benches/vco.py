@@ -13,7 +13,7 @@ import measure
 import spice
 
 # bias cell outputs at typical, for decks that hold the oscillator biases fixed
-BIAS = dict(vtail=0.424, vbn=0.731, vvar=1.1, vring=1.0)
+BIAS = dict(vtail=0.424, vbn=0.731, vvar=1.05, vring=1.0)
 TUNE_POINTS = (0.3, 0.575, 0.85)
 PERIOD = 1 / 6.4e9
 WAVES = ["tank0", "tank1", "tank2", "tank3", "end0", "end1", "end2", "end3", "s02", "s13", "idd"]

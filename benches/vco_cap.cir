@@ -21,6 +21,7 @@ xcell1 vdd end0 tank1 end1 tank0 vvar vtune s13 vtail vbn 0 colpitts_cell
 xcell2 vdd end1 tank2 end2 tank1 vvar vtune s02 vtail vbn 0 colpitts_cell
 xcell3 vdd end2 tank3 end3 tank2 vvar vtune s13 vtail vbn 0 colpitts_cell
 xbank tank0 end0 tank1 end1 tank2 end2 tank3 end3 band0 band1 band2 band3 vring vdd 0 bank_ring
+xamp tank0 tank1 tank2 tank3 vtail vbn vdd 0 amp_detector
 
 * The coils are replaced by 10 uH chokes: they keep the PMOS gates biased and leave only
 * the node's own load at 6.4 GHz (0.06 fF error).

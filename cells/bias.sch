@@ -40,7 +40,7 @@ T {600 fF takes the comparator kick} 2595 950 0 1 0.2 0.2 {}
 T {twenty half units of M3, 100 uA, so vbn charges its eight gate networks in 15 ns} 140 890 0 1 0.2 0.2 {}
 T {cell NMOS and coupler at 1/15 width} 205 1105 0 0 0.2 0.2 {}
 T {1.3 kOhm, replica source at the 0.17 V tail, leaves end B room at ss and 125 C} 55 1210 0 1 0.2 0.2 {}
-T {twelve units of M3, 120 uA, for 0.42 V} 280 885 0 0 0.2 0.2 {}
+T {thirty-six units of M3, 360 uA, three times the running current, and amp_detector takes the excess from vtail} 280 885 0 0 0.2 0.2 {}
 T {four tails at 1/60 width, same L} 320 1120 0 0 0.2 0.2 {}
 T {turns the oscillator tails off, wide so it holds vtail under 50 mV against M19} 975 1115 0 1 0.2 0.2 {}
 T {kit gate, the tails run only with both enables} 1000 1200 0 0 0.2 0.2 {}
@@ -48,7 +48,7 @@ T {40 kOhm, 5 uA divider} 1770 870 0 1 0.2 0.2 {}
 T {five times R9, 1.0 V at 1.2 V} 1605 1090 0 0 0.2 0.2 {}
 T {2.4 pF holds vring while the tank bias moves} 1945 1010 0 0 0.2 0.2 {}
 T {150 fF, vbn settles in 15 ns from the 100 uA replica} 105 1020 0 1 0.2 0.2 {}
-T {600 fF takes the tail gate coupling} 965 1020 0 0 0.2 0.2 {}
+T {150 fF takes the tail gate coupling and leaves vtail fast enough for the amplitude loop} 965 1020 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=en}
 C {ipin.sym} -400 680 0 0 {name=p17 lab=en_osc}
 C {opin.sym} -400 40 0 0 {name=p1 lab=iref_cp}
@@ -104,14 +104,14 @@ C {capa.sym} -20 30 0 0 {name=cw_enb value=3f}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 1 {name=M17 l=1u w=4u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 1 {name=M18 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 180 1220 0 0 {name=R6 w=5.8e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M19 l=1u w=8u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M19 l=1u w=8u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=M20 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 1 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1100 0 1 {name=M21 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1800 880 0 0 {name=R9 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1800 1100 0 0 {name=R10 w=0.5e-6 l=390e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1880 1020 0 0 {name=C6 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 120 1030 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 900 1030 0 0 {name=C8 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1030 0 0 {name=C8 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {capa.sym} 340 1190 0 0 {name=cw_rep value=2f}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1060 1260 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1000 1240 0 0 {name=l39 lab=en}
@@ -376,11 +376,11 @@ T {two diodes near weak inversion: 0.60 V, about 4 % lower at ff and -40 C and l
 T {matches Md2, 10 uA tail} 1480 2060 0 0 0.2 0.2 {}
 T {long pair for a low offset} 1590 1900 0 0 0.2 0.2 {}
 T {mirror load} 1620 1600 0 0 0.2 0.2 {}
-T {pass device, in triode with 30 mV of headroom at 1.14 V} 1980 1500 0 0 0.2 0.2 {}
+T {pass device, wide enough to carry the bleed with 70 mV of headroom at 1.14 V} 1980 1500 0 0 0.2 0.2 {}
 T {0.94 pF Miller capacitor splits the two poles} 1700 1800 0 0 0.2 0.2 {}
 T {10 kOhm moves the right-half-plane zero out} 1700 1910 0 0 0.2 0.2 {}
-T {1.83 times the reference: 1.10 V at typical, 140 kOhm, 8 uA} 2040 1975 0 0 0.2 0.2 {}
-T {2.4 pF holds vvar while the tank bias moves} 2070 1690 0 0 0.2 0.2 {}
+T {1.76 times the reference: 1.05 V at typical, 135 kOhm, 8 uA} 2040 1975 0 0 0.2 0.2 {}
+T {10 pF takes the charge that the varactor gates return while the ring starts} 2070 1690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 1500 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 1280 2140 0 0 {name=l51 lab=vss}
 N 1280 1500 1320 1500 {}
@@ -391,6 +391,7 @@ N 1280 2140 1320 2140 {}
 N 1320 2140 1650 2140 {}
 N 1650 2140 1960 2140 {}
 N 1960 2140 2040 2140 {}
+N 2040 2140 2120 2140 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1560 0 0 {name=M22 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 1560 0 0 {name=l52 lab=pb}
 C {lab_pin.sym} 1320 1560 0 1 {name=l53 lab=vdd}
@@ -448,7 +449,7 @@ N 1720 1760 1720 1850 {}
 N 1720 1760 1880 1760 {}
 N 1880 1760 1880 1560 {}
 N 1880 1560 1920 1560 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1560 0 0 {name=M30 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1560 0 0 {name=M30 l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 1560 0 1 {name=l64 lab=vdd}
 N 1960 1530 1960 1500 {}
 N 1960 1590 1960 1640 {}
@@ -459,7 +460,7 @@ C {sg13g2_pr/cap_cmim.sym} 1880 1830 0 0 {name=C10 model=cap_cmim w=25e-6 l=25e-
 N 1880 1860 1880 1890 {}
 C {sg13g2_pr/rppd.sym} 1880 1920 0 0 {name=R11 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1880 1950 1960 1950 {}
-C {sg13g2_pr/rppd.sym} 1960 1990 0 0 {name=R7 w=0.5e-6 l=124e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1960 1990 0 0 {name=R7 w=0.5e-6 l=113.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1960 2020 1960 2040 {}
 N 1960 2040 1960 2060 {}
 C {sg13g2_pr/rppd.sym} 1960 2090 0 0 {name=R8 w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -472,10 +473,17 @@ N 1500 2170 1500 1880 {}
 N 1500 1880 1540 1880 {}
 N 1960 1640 2040 1640 {}
 N 2040 1640 2040 1670 {}
-C {sg13g2_pr/cap_cmim.sym} 2040 1700 0 0 {name=C5 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2040 1700 0 0 {name=C5 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
 N 2040 1730 2040 2140 {}
 N 2040 1640 2100 1640 {}
 C {lab_pin.sym} 2100 1640 0 1 {name=l32 lab=vvar}
+N 2100 1640 2120 1640 {}
+N 2120 1640 2120 1850 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1880 0 0 {name=M40 l=1.3u w=10u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2080 1880 0 0 {name=l85 lab=vm}
+C {lab_pin.sym} 2120 1880 0 1 {name=l86 lab=vss}
+N 2120 1910 2120 2140 {}
+T {bleed, six units of M24, 60 uA, so the regulator can also pull vvar down} 2130 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 1700 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 1670 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 1730 1700 0 0 {name=l67 lab=en}

@@ -162,14 +162,14 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
        from the antiphase mode, and the diagnostic run (10 pF on the shared node) first.
      - ``quadrature``: six starts at every corner, each until two 5 ns windows agree within 0.5°;
        ``settle_ns`` at most 20 ns (project row); ``quadrature_mismatch``.
-     - Built: a complementary coupler in each cell from the previous cell's ends through about 60° of lag, split source nodes s02 and s13, and a common-mode damper in ``bank_ring``. The −90°, antiphase, 0/0/180/180 and 30°-late starts settle within 0.2° by 15 ns at every corner, and ``settle_ns`` is about 1.6 ns. The supply-ramp start (bands 0, 8 and 15 at vtune 0.3 and 0.85 V) and the enable start settle by 20 to 35 ns at every corner, after a faster bias start, a separate oscillator enable and 10 kΩ gate resistors in the cells (doc/failures/vco-bias-start.md). Worst start 0.94° at typical, 1.02° at slow and 0.87° at fast (the loads start), and the worst of 16 mismatch samples 2.79°, 2.28° and 2.97° with the coupler at 0.4 of the core devices (quadrature bench, schematic; doc/failures/vco-quadrature-mismatch.md).
+     - Built: a complementary coupler in each cell from the previous cell's ends through about 60° of lag, split source nodes s02 and s13, and a common-mode damper in ``bank_ring``. The −90°, antiphase, 0/0/180/180 and 30°-late starts settle within 0.2° by 15 ns at every corner, and ``settle_ns`` is about 1.6 ns. The supply-ramp start (bands 0, 8 and 15 at vtune 0.3 and 0.85 V) and the enable start settle by 20 to 35 ns at every corner, after a faster bias start, a separate oscillator enable and 10 kΩ gate resistors in the cells (doc/failures/vco-bias-start.md). Worst start 0.94° at typical, 1.02° at slow and 0.87° at fast (the loads start), and the worst of 16 mismatch samples 2.79°, 2.28° and 2.97° with the coupler at 0.4 of the core devices (quadrature bench, schematic; doc/failures/vco-quadrature-mismatch.md). With the amplitude loop the worst sample at typical reads 1.53°.
    * - Q2
      - The constant-gm bias moved each cell's current from 3.5 mA at slow to 6.0 mA at fast, and the
        swing from 0.28 to 0.49 V. The fast corner nears the clipping that gave standing waves.
      - serious
      - Amplitude regulation that holds the swing at 0.35 to 0.45 V on every tank.
      - ``blocks`` prints ``tank_amplitude_min_v`` and ``tank_amplitude_max_v`` (project rows).
-     - Open: 0.377 to 0.457 V at typical, 0.338 to 0.427 V at slow and 0.388 to 0.461 V at fast (blocks bench, schematic). A proportional peak-detector loop met both rows at every corner in a copy of the design, but it widened the loop gain's spread over vtune past the bandwidth rows and was not merged (pending, doc/failures/vco-amplitude.md).
+     - Built: a proportional peak-detector loop (``amp_detector``) takes the tails' excess current from ``vtail``, and ``vvar`` is set again for the flat swing. 0.378 to 0.405 V at typical, 0.372 to 0.423 V at slow and 0.384 to 0.407 V at fast, with the loop bandwidth rows still met (blocks bench, schematic; doc/failures/vco-amplitude.md).
    * - Q3
      - The varactors put 0.9 to 1.06 pF on vtune beside a 0.70 pF C2, which leaves 47° of margin at
        277 MHz/V and gives the 40 % overshoot of the lock transient.
@@ -244,7 +244,7 @@ Findings on the revised plan
      - Antiphase excess gain at most 0.4 of the wanted mode's; a window whose differential amplitude
        is below half the tank swing reads as not settled.
      - ``quadrature``'s antiphase start at every corner; a measurement test with a 1e-4 residue.
-     - Built: the antiphase mode decays (``antiphase_gain_ratio`` −0.19 at typical, −0.30 at slow, −0.13 at fast, blocks bench, schematic), and the quadrature bench's amplitude floor has a test with a 1e-4 residue.
+     - Built: the antiphase mode's excess gain is 0.21 of the wanted mode's at typical, 0.09 at slow and 0.31 at fast with the amplitude loop's start current (``antiphase_gain_ratio``, blocks bench, schematic), and the quadrature bench's amplitude floor has a test with a 1e-4 residue.
    * - P2
      - A coupler into end A alone loses half its current in common mode, so 1 mA gives m of about 0.5
        and the worst of 16 samples uses about 2.5° of the 3°.

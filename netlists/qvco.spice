@@ -19,4 +19,7 @@ xcoil3 tank3 end3 vss coil q={coil_q}
 * Band banks, coupling ring and common-mode damper
 xbank tank0 end0 tank1 end1 tank2 end2 tank3 end3 band0 band1 band2 band3 vring vdd vss bank_ring
 
+* Amplitude detector, which takes current from vtail as the swing grows
+xamp tank0 tank1 tank2 tank3 vtail vbn vdd vss amp_detector
+
 .ends

@@ -76,11 +76,11 @@ The worst quadrature start at every corner is the loads start, in which the 90°
 5 % heavier than the 0° pair's. Every other start settles to within 0.05° of +90°, the kicked ones
 by 15 ns and the supply-ramp and enable starts by 20 to 35 ns.
 
-Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: the
-amplitude loop is not built, so the swing is low at slow and, since the coupler went to 0.4 of the
-core devices for the quadrature mismatch row, high at typical and fast. The model misses the 20 %
-agreement on the phase step at slow, where the transistor loop still rings after the step. Three of
-the ten pump mismatch samples at slow miss the static phase error.
+Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: the model
+misses the 20 % agreement on the phase step at slow, where the transistor loop still rings after
+the step. Three of the ten pump mismatch samples at slow miss the static phase error. The tank
+amplitude rows in the table above were missed in that run, before the amplitude loop went in. The
+blocks bench now meets them at every corner (`doc/failures/vco-amplitude.md`).
 
 ## Getting started
 
@@ -148,15 +148,18 @@ about three times the CPU minutes.
 
 ## Bias
 
-The bias cell (`cells/bias.sch`) is a constant-gm core with a mirror output for every block. Two of
-its outputs do not follow the core. The varactors' gate bias `vvar` is held at 1.83 times a
-reference of two stacked NMOS diodes by an amplifier and a PMOS pass device, which gives 1.10 V at
-typical, 1.11 V at slow and 1.05 V at fast, close to the bias at which each corner's tuning gain is
-flattest over 0.3 to 0.85 V. The pump's reference is the same diode reference across an rppd
+The bias cell (`cells/bias.sch`) is a constant-gm core with a mirror output for every block. Three of
+its outputs do not follow the core. The varactors' gate bias `vvar` is held at 1.76 times a
+reference of two stacked NMOS diodes by an amplifier and a PMOS pass device, which gives 1.05 V at
+typical, 1.07 V at slow and 1.01 V at fast. That keeps each corner's tuning gain inside the loop
+bandwidth window over 0.3 to 0.85 V with the swing held flat by the amplitude loop. A 60 µA bleed keeps
+the pass device conducting, so that the regulator can also pull `vvar` down when the starting ring
+pushes charge into it. The pump's reference is the same diode reference across an rppd
 resistor, forced by a second amplifier, so the pump current times the filter's R1 holds over corners
-and the loop bandwidth with it (`doc/failures/loop-gain-slow.md`). `vring` still comes from a
-divider on the supply, and the tail current is still the constant-gm current, because the amplitude
-loop is not built yet (`doc/failures/vco-amplitude.md`).
+and the loop bandwidth with it (`doc/failures/loop-gain-slow.md`). The oscillator tails get three
+times their running current from the core, and `amp_detector` takes back from `vtail` whatever the
+tanks' swing does not need (`doc/failures/vco-amplitude.md`). `vring` still comes from a divider on
+the supply.
 
 ## How the loop is judged
 
