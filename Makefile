@@ -11,9 +11,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev rtl logic test loop-full quadrature-full plots clean
+.PHONY: all netlists symbols dev rtl logic test loop-full quadrature-full plots layout layout-plot extracted clean
 
-all: netlists dev rtl
+all: netlists dev rtl layout extracted
 
 netlists: $(CELL_NETLISTS)
 
@@ -61,3 +61,24 @@ plots:
 
 clean:
 	rm -rf build
+
+# bank_ring drawn in Magic, with EXTBlock added to the rppd bodies afterwards
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: build/gds/bank_ring.gds
+
+build/gds/bank_ring.gds: layout/bank_ring.tcl layout/extblock.py
+	mkdir -p build/gds build/layout
+	cd build/layout && BANK_RING_GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/bank_ring.tcl > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	$(PYTHON) layout/extblock.py $@
+
+# Magic's extraction of the drawn block, its fingers merged into multi-finger devices
+extracted: build/extracted/bank_ring_merged.spice
+
+build/extracted/bank_ring_merged.spice: build/gds/bank_ring.gds build/xschem/bank_ring.spice layout/merge_fingers.py
+	signoff extract signoff/bank_ring.toml bank_ring
+	$(PYTHON) layout/merge_fingers.py build/extracted/bank_ring.spice $@
+
+# Picture of the drawn block for the documents
+layout-plot: build/gds/bank_ring.gds
+	$(PYTHON) layout/plot.py $< doc/bank_ring_layout.png

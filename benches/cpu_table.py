@@ -19,12 +19,15 @@ def cpu_minutes(log):
 
 
 def collect(folder):
-    """{bench: {run: minutes or None}} from folder/spec/BENCH/RUN/command.log."""
+    """{bench: {run: minutes or None}} from folder/spec/BENCH/RUN/command.log, or the
+    run.log of a plain deck, which prints no figure."""
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise FileNotFoundError(f"no spec folder in {folder}")
     table = {}
-    for log in sorted(spec.glob("*/*/command.log")):
+    logs = list(spec.glob("*/*/command.log"))
+    logs += [log for log in spec.glob("*/*/run.log") if not (log.parent / "command.log").exists()]
+    for log in sorted(logs):
         bench, run = log.parent.parent.name, log.parent.name
         table.setdefault(bench, {})[run] = cpu_minutes(log)
     if not table:

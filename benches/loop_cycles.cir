@@ -52,7 +52,8 @@ ikick3 0 xq.tank3 pwl(0 0 {1p+3*qp} 0 {11p+3*qp} {kick} {41p+3*qp} {kick} {51p+3
 * The kit's RF varactor model stalls trap integration at the default reltol. With the bias's
 * start-up kick the whole deck at the fast corner found no operating point, which a 1 Gohm shunt
 * on every node mends.
-.option method=trap reltol=5e-4 rshunt=1e9
+* KLU, because the extracted bank_ring holds thousands of coupling capacitors
+.option klu method=trap reltol=5e-4 rshunt=1e9
 
 .control
 set num_threads=1

@@ -17,6 +17,9 @@ ipump 0 cp_out dc 0 ac 1
 xlf cp_out vtune 0 lf
 xvco tank0 tank1 tank2 tank3 vtune band0 band1 band2 band3 vvar vring vbn vtail vdd 0 qvco
 
+* KLU, because the extracted bank_ring holds thousands of coupling capacitors
+.option klu
+
 .control
 set num_threads=1
 ac dec 40 1e5 1e9

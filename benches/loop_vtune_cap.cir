@@ -16,6 +16,9 @@ iprobe 0 vtune dc 0 ac 1
 
 xvco tank0 tank1 tank2 tank3 vtune band0 band1 band2 band3 vvar vring vbn vtail vdd 0 qvco
 
+* KLU, because the extracted bank_ring holds thousands of coupling capacitors
+.option klu
+
 .control
 set num_threads=1
 ac lin 1 3e6 3e6

@@ -46,7 +46,8 @@ ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*
 
 * With the tail off the shared source nodes float, so a 1 Gohm shunt on every node lets the
 * operating point converge.
-.option method=trap rshunt=1e9
+* KLU, because the extracted bank_ring holds thousands of coupling capacitors
+.option klu method=trap rshunt=1e9
 
 .control
 set num_threads=1

@@ -51,6 +51,9 @@ iprobe1 0 tank1 dc 0 ac 0
 iprobe2 0 tank2 dc 0 ac 0
 iprobe3 0 tank3 dc 0 ac 0
 
+* KLU, because the extracted bank_ring holds thousands of coupling capacitors
+.option klu
+
 .control
 set num_threads=1
 let omega = 2*pi*6.4e9

@@ -39,7 +39,8 @@ ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 
-.option method=trap
+* KLU, because the extracted bank_ring holds thousands of coupling capacitors
+.option klu method=trap
 
 .control
 set num_threads=1

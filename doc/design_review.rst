@@ -274,3 +274,137 @@ Findings on the revised plan
        runs started near steady state.
      - CI time and the README's CPU table.
      - Built: every start stops at 40 ns in CI, and the temperature points are 5 ns runs started from kicks. CI time and CPU minutes are in the README.
+
+Findings on the drawn bank_ring
+-------------------------------
+
+A reviewer read the first drawing of ``bank_ring`` (``layout/bank_ring.tcl``) with KLayout's Python
+module on its GDS, Magic's extraction through ``signoff extract``, the ``bank`` bench at typical and
+small AC and DC decks of its own. Wire resistance was estimated by hand from the kit's sheet values,
+because the extraction holds capacitance only. The second drawing carries the fixes marked built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - The switches' drains and sources were gathered on 0.25 to 0.3 µm bars into distant via stacks,
+       8 to 11 Ω a unit, more than the bit-3 switch's own 6.2 Ω. Added to the schematic, they took the
+       bank's Q at code 0 from about 26 to 19 and the tank's parallel resistance down by 8 %.
+     - must fix
+     - 1 µm bars on two metals into stacks at the switch ends, drain to CA on Metal5, source to CB on
+       TopMetal1.
+     - Hand estimate from sheet resistance; the amplitude rows with the extracted block.
+     - Built: 0.65 to 1.1 Ω a unit (hand estimate). The extraction is still capacitance only.
+   * - L2
+     - No fill blocking: chip fill on a fixed grid would land differently in each turned quarter and
+       break the symmetry on the tank nodes.
+     - must fix
+     - Block fill over the whole block (NoMetFiller on Metal1 to Metal5 and TopMetal2, nofill on
+       Activ, GatPoly and TopMetal1 kept off the drawn shapes).
+     - ``layout/extblock.py``; DRC in ``signoff/bank_ring.toml``.
+     - Built. The block's own densities stay below the kit's minima, so the chip must make them up
+       outside it.
+   * - L3
+     - Every quarter is the same cell turned, so the gates of cells 1 and 3 run at 90° to those of
+       cells 0 and 2. A systematic difference between orientations appears as quadrature error, which
+       neither the extraction nor the models show.
+     - should fix
+     - A second quarter cell with the devices turned back, or a mirror arrangement.
+     - ``quadrature_mismatch`` cannot see it.
+     - Open: a second quarter cell splits the 54-finger switch into rows whose coupling would differ
+       between the two cells (``doc/failures/layout-bank-ring-gate-orientation.md``).
+   * - L4
+     - End A carried 35.5 fF more than end B at code 0 (extracted), against 11.2 fF in the schematic,
+       and the swing ratio at the fast corner was 0.933 against its 0.9 limit.
+     - should fix
+     - Re-run the blocks bench on the extracted block before resizing the B damper.
+     - ``swing_ratio_low`` and ``swing_ratio_high`` at every corner, extracted.
+     - See the results table of the README for the extracted swing ratio.
+   * - L5
+     - The hub's bus lines at 0.9 µm pitch coupled ma to mb by 47.6 fF, ma to vring by 35.8 fF and mb
+       to a band line by 37.1 fF.
+     - should fix
+     - vss lines between ma, mb, vring and the band group.
+     - Coupling read from the extraction.
+     - Built: 5.8, 0.5 and 0.5 fF. The on and off lines of one bit still couple by about 44 fF.
+   * - L6
+     - No guard ring, one tie strip per switch, the varactor tied at one end, and about 35 Ω of vss
+       return on 0.4 µm lines.
+     - should fix
+     - A p+ ring round each switch, ties at both ends of the varactor, a guard ring round the block,
+       a 2 µm vss line in the bus.
+     - DRC and LVS.
+     - Built. The guard ring shares vss, because the block has no quiet-ground pin.
+   * - L7
+     - Ends A and B of one coil land 54.5 µm apart with B at the block corner, enclosing about 0.1 nH
+       that the coil model does not hold, and coils over about 220 µm run beside the next cell's B
+       trunk.
+     - should fix
+     - CA and CB columns side by side at the coil edge; trunks and coil leads in the coil's EM model.
+     - None in CI; the coil is a pi model outside the block.
+     - Open.
+   * - L8
+     - The band, vdd, vss and vring pins sit in the hub, so every route to them crosses a quarter.
+     - should fix
+     - Pin routes out to the block edge along the bus column on Metal4, shielded.
+     - None in CI.
+     - Open.
+   * - L9
+     - About 2 mA rms at 6.4 GHz ran through the 0.25 µm source lead of bit 3.
+     - should fix
+     - As L1.
+     - Hand estimate.
+     - Built with L1.
+   * - L10
+     - Symmetry and ring wiring: every link, including the one from cell 3 to cell 0, is 71 µm of
+       2 µm TopMetal1, and each varactor sits on the right neighbour.
+     - note
+     - None.
+     - LVS; ``tank_cap_spread``.
+     - Met: spread 0.001 fF at every corner (``bank``, extracted).
+   * - L11
+     - Metal2 gate and bias tracks ran under the CA plates.
+     - note
+     - Move them out from under CA.
+     - Extraction.
+     - Built with L1.
+   * - L12
+     - Each bias resistor is ten rppd bodies in series, which at 6.4 GHz look three times lossier
+       than the schematic's single body.
+     - note
+     - rhigh, if the bias loss must shrink.
+     - The extracted block in every bench.
+     - Open; the extracted netlist carries the ten bodies.
+   * - L13
+     - The band lines shared by the four cells couple the tanks in the in-phase mode.
+     - note
+     - A local decoupling capacitor per cell, if needed.
+     - ``antiphase_gain`` and the quadrature starts, extracted.
+     - Open.
+   * - L14
+     - Drain to source coupling of 20 fF on the 54-finger switch shrinks the bank's step from 128 fF
+       to 105 fF.
+     - note
+     - Refit the band plan on the extracted netlist.
+     - ``band_overlap``, ``range_low`` and ``range_high``, extracted.
+     - See the README's results table.
+   * - L15
+     - The kit's antenna deck passes on the block, but the varactor gates hang on vring with no diode
+       inside the block.
+     - note
+     - Check at chip level.
+     - None in CI.
+     - Open.
+   * - L16
+     - The resistor bodies extract as floating nets.
+     - note
+     - None; they carry only their own capacitance.
+     - LVS.
+     - Noted.

@@ -38,6 +38,14 @@ def test_garbled_figure_reads_as_missing(tmp_path):
     assert "| blocks | fast | no figure |" in lines
 
 
+def test_deck_run_without_figure(tmp_path):
+    folder = tmp_path / "spec" / "bank" / "typ"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("cap_spread_ff = 0.2\n")
+    lines = cpu_table.rows(cpu_table.collect(tmp_path))
+    assert "| bank | typ | no figure |" in lines
+
+
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         cpu_table.collect(tmp_path / "absent")

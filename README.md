@@ -25,8 +25,8 @@ only in a window that the memory controller grants.
 
 The analog blocks are transistor schematics, the controller is RTL with its own testbench, and the
 real-number model `models/quadclock_model.sv` is fitted at each corner from the blocks bench. The
-bring-up code, the controller's flow, the jitter and spur estimates and the layout of `bank_ring`
-are not built yet. `signoff/pending` lists every row of the specification that is not met or not
+bring-up code, the controller's flow and the jitter and spur estimates are not built yet, and the
+drawn `bank_ring` is signed off on its own but not yet simulated in the loop. `signoff/pending` lists every row of the specification that is not met or not
 built, with its reason.
 
 ## Results
@@ -84,7 +84,7 @@ blocks bench now meets them at every corner (`doc/failures/vco-amplitude.md`).
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Icarus
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, xschem, Magic, Icarus
 Verilog, Verilator, GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the
 project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the pending list.
@@ -103,7 +103,8 @@ make test
 ```
 
 `make all` netlists the leaf schematics with xschem into `build/xschem/`, writes the typical
-corner's header for runs outside `signoff` and lints the controller. `.ci/run` installs the tools
+corner's header for runs outside `signoff`, lints the controller and draws `bank_ring` into
+`build/gds/` with Magic and the `klayout` package from `requirements.txt`. `.ci/run` installs the tools
 and Python packages, builds everything, runs the tests and then `signoff run` on each configuration
 in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 
@@ -214,6 +215,58 @@ the slow corner. A PHY load 5 % heavier on one pair still moves that pair by abo
 start), because a pole above the clock moves the phase by about as much as one below it
 (`doc/failures/buffer-load-pole.md`).
 
+## Layout of bank_ring
+
+`bank_ring` is the one drawn block. `layout/bank_ring.tcl` draws one quarter (one cell's switched
+bank, its coupling element and its two damper MIMs) and places it four times, turned by 90° each
+time about the block's centre, around a hub that holds the band drivers, the two damper resistors
+and a square ring of Metal3 for each shared line. Every quarter is therefore the same drawing. Its
+end A trunk (TopMetal1, 6 µm wide) and end B trunk (Metal5 and TopMetal1) run down to the block's
+outer edge, where each coil lands beside its own quarter, and end A also leaves on a 2 µm TopMetal1
+wire that passes between two resistor rows into the next quarter's varactor. The wire from cell 3 to
+cell 0 is the same wire turned.
+
+Each bank unit is a row of CB, switch and CA. The switch is right-aligned so that its drain stack
+sits beside CA, and both sides are collected on 1 µm bars of two metals (drain on Metal2 and Metal3,
+source on Metal1 and Metal2) into stacks at opposite ends. The drain reaches CA on Metal5 and the
+source reaches CB on TopMetal1, so the wiring adds 0.65 to 1.1 Ω to each switch. The gate, drain and
+source bias and vss tracks of a unit run in a channel below its CA, and no other net passes under a
+CA plate. Every switch sits in its own p+ ring, the varactor is tied at both ends, and a p+ guard
+ring runs round the block. The bus to the hub carries a 2 µm vss line and a vss line between each
+pair of ma, mb, vring and the band lines. `layout/extblock.py` adds EXTBlock over the rppd bodies
+and blocks chip fill over the whole block, so that fill cannot land differently in the turned
+quarters. Each 104 kΩ bias resistor is ten straight rppd runs in series, which the schematic gives
+as one straight body of the same length.
+
+![bank_ring](doc/bank_ring_layout.png)
+
+| Port | Where |
+|---|---|
+| `a0`..`a3`, `b0`..`b3` | TopMetal1 at the outer edge: cell 0 on the bottom, 1 on the right, 2 on the top, 3 on the left |
+| `band0`..`band3`, `vdd`, `vss`, `vring` | Metal4 pads in the hub, to be reached from above |
+
+`make layout` writes `build/gds/bank_ring.gds`, and `make layout-plot` draws the picture above.
+`signoff run signoff/bank_ring.toml` runs the kit's KLayout DRC, netgen LVS against
+`cells/bank_ring.sch`, the extraction and the `bank` deck (`benches/bank.cir`), which prints the
+largest spread among the four cells of the capacitance on a coil end over band codes 0, 5, 10 and
+15.
+
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| Spread among the cells (fF) | 0.001 | 0.001 | 0.001 | at most 1 | `bank`, extracted |
+| End A, code 0 / 15 (fF) | 372.8 / 268.1 | 398.5 / 280.9 | 347.7 / 255.7 | | `bank`, extracted |
+| End B, code 0 / 15 (fF) | 337.5 / 240.6 | 364.1 / 254.7 | 311.0 / 226.2 | | `bank`, extracted |
+| Size (µm) | 201.3 × 201.3 | | | | layout |
+
+The extracted bank steps 105 fF from code 0 to code 15 on end A, where the schematic steps 128 fF
+(`doc/failures/layout-bank-ring-switch-coupling.md`), so the band plan must be refitted on the
+extracted netlist. End A carries 35 fF more than end B at code 0, against 11 fF in the schematic.
+
+The gates of cells 1 and 3 still run at 90° to those of cells 0 and 2, because every quarter is the
+same cell turned. A systematic difference between the two orientations appears directly as
+quadrature error, so the error budget must carry an orientation term until the devices are drawn
+alike in every cell.
+
 ## Controller and model
 
 The controller (`rtl/`) runs on `clk_ctl` and holds the start-up sequencer, the binary band search,
@@ -232,7 +285,8 @@ file, generated by `python3 benches/model.py typical`.
 | `models/` | the coil's pi model, the real-number model and its typical parameters |
 | `rtl/`, `tb/` | the controller and its testbenches |
 | `benches/` | ngspice decks, the model's benches and the Python drivers and measurement code behind them |
-| `signoff/` | `quadclock.toml`, the locked limits and `pending` |
+| `layout/` | the Magic script of `bank_ring`, its EXTBlock step and its picture |
+| `signoff/` | `quadclock.toml`, `bank_ring.toml`, the locked limits and `pending` |
 | `doc/` | the registers, the design review table, failure notes and plots |
 | `tests/` | tests of the measurement code, with `tests/cases/` and the fault patches in `tests/faults/` |
 
