@@ -1,0 +1,25 @@
+# Controller on the stock flow
+export DESIGN_NAME = quadclock_ctrl
+export DESIGN_NICKNAME = quadclock_ctrl
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(sort $(wildcard $(QUADCLOCK_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(QUADCLOCK_ROOT)/flow/constraint.sdc
+
+# Repair both timing corners, not only the default one
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Small block, low density for an easy route
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+
+# Fanout limit of 8 in the kit's Liberty binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Tracks on the cells' own grid, which routes in a third of the time
+export MAKE_TRACKS = $(QUADCLOCK_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(QUADCLOCK_ROOT)/flow/fastroute.tcl
