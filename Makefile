@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev rtl logic test loop-full quadrature-full plots layout layout-plot extracted clean
+.PHONY: all netlists symbols dev rtl logic bringup test loop-full quadrature-full plots layout layout-plot extracted clean
 
 all: netlists dev rtl layout extracted
 
@@ -42,6 +42,10 @@ rtl:
 # Controller testbench around the model and the reset test
 logic: rtl
 	$(PYTHON) benches/logic.py
+
+# C bring-up code against the controller and the model in Verilator
+bringup:
+	$(PYTHON) benches/logic.py bringup
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

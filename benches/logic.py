@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Controller testbench and reset test in Icarus"""
+"""Controller testbench and reset test in Icarus, and the C bring-up code in Verilator"""
 
 import os
 import re
@@ -13,7 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL = ROOT / "models" / "quadclock_model.sv"
 PARAMS = ROOT / "models" / "quadclock_typ.params"
-TOOLS = ["iverilog", "vvp", "verilator"]
+BRINGUP_TOP = ROOT / "tb" / "quadclock_bringup_top.sv"
+BRINGUP_HARNESS = ROOT / "tb" / "quadclock_bringup.cpp"
+SOFTWARE = ROOT / "sw"
+BRINGUP_CASES = ["cold start", "drift ramp", "failed search"]
+TOOLS = ["iverilog", "vvp", "verilator", "make", "cc", "c++"]
 ECHOED_ERRORS = 10
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -71,6 +75,20 @@ def reset_unknowns(text):
     return unknowns
 
 
+def bringup_failures(text):
+    """Failed cases of the bring-up run, which must give a verdict on each case it owes."""
+    failures = read_count(text, "bringup_failures")
+    verdicts = [line for line in text.splitlines() if line.startswith(("CASE ", "FAIL "))]
+    listed = sum(1 for line in verdicts if line.startswith("FAIL "))
+    if listed != failures:
+        raise BenchError(f"the bring-up run reports {failures} failed cases but lists {listed}")
+    for name in BRINGUP_CASES:
+        count = sum(1 for line in verdicts if line.split(" ", 1)[1].startswith(name + ":"))
+        if count != 1:
+            raise BenchError(f"the bring-up run gives {count} verdicts on case '{name}'")
+    return failures
+
+
 def run(command, log):
     """Run one tool, echo its check lines, and keep its whole output in LOG."""
     print("running " + " ".join(str(part) for part in command), flush=True)
@@ -96,19 +114,48 @@ def run(command, log):
     return text
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "logic") / "logic"
-    work.mkdir(parents=True, exist_ok=True)
+def bringup(work):
+    """Build the bring-up code with the controller and the model in Verilator, and run it."""
+    build = work / "bringup"
+    build.mkdir(exist_ok=True)
+    code = sorted(SOFTWARE.glob("*.c"))
 
-    # Check the tools and inputs
+    # Compile the code as C first, because the Verilator build compiles it as C++
+    for source in code:
+        run(["cc", "-std=c99", "-pedantic", "-Wall", "-Wextra", "-Werror", "-c", source,
+             "-o", build / (source.stem + "_c99.o")], work / "bringup_c99.log")
+
+    sources = [BRINGUP_TOP] + RTL + [MODEL, BRINGUP_HARNESS] + code
+    run(["verilator", "--cc", "--exe", "--build", "--timing", "-j", "1", "--build-jobs", "1",
+         "-Wno-WIDTHEXPAND", "-Wno-ZERODLY", "--top-module", "quadclock_bringup_top",
+         f'-DQUADCLOCK_PARAMS="{PARAMS}"', "-CFLAGS", f"-I{SOFTWARE}", "-Mdir", build,
+         "-o", "quadclock_bringup"] + sources, work / "bringup_compile.log")
+    text = run([build / "quadclock_bringup"], work / "bringup.log")
+    return bringup_failures(text)
+
+
+def check_inputs():
     for tool in TOOLS:
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    for path in RTL + [MODEL, PARAMS]:
+    for path in RTL + [MODEL, PARAMS, BRINGUP_TOP, BRINGUP_HARNESS]:
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     if not RTL:
         raise BenchError("rtl/ holds no SystemVerilog")
+    if not list(SOFTWARE.glob("*.c")):
+        raise BenchError("sw/ holds no C")
+
+
+def main(only_bringup=False):
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / "logic") / "logic"
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Check the tools and inputs
+    check_inputs()
+    if only_bringup:
+        figure("bringup_failures", bringup(work))
+        return
 
     # Lint the controller
     run(["verilator", "--lint-only", "-Wall", "--top-module", "quadclock_ctrl"] + RTL, work / "lint.log")
@@ -129,15 +176,19 @@ def main():
     text = run(["vvp", "-n", work / "reset.vvp"], work / "reset.log")
     unknowns = reset_unknowns(text)
 
+    # Build and run the bring-up code
+    bringup_count = bringup(work)
+
     figure("failures", failures)
     figure("model_errors", errors)
     figure("reset_unknowns", unknowns)
+    figure("bringup_failures", bringup_count)
     figure("cpu_minutes", child_cpu_minutes())
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(only_bringup=sys.argv[1:] == ["bringup"])
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

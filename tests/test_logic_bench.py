@@ -79,3 +79,46 @@ def test_missing_parameter_file_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logic, "PARAMS", tmp_path / "absent.params")
     with pytest.raises(logic.BenchError, match="missing"):
         logic.main()
+
+
+def test_passing_bringup_has_no_failures():
+    assert logic.bringup_failures(case("logic_bringup_pass.log")) == 0
+
+
+def test_failed_bringup_cases_are_counted():
+    assert logic.bringup_failures(case("logic_bringup_fail.log")) == 3
+
+
+def test_truncated_bringup_fails():
+    with pytest.raises(logic.BenchError, match="no 'bringup_failures"):
+        logic.bringup_failures(case("logic_bringup_truncated.log"))
+
+
+def test_garbled_bringup_count_fails():
+    with pytest.raises(logic.BenchError, match="not a count"):
+        logic.bringup_failures(case("logic_bringup_garbled.log"))
+
+
+def test_bringup_without_a_case_fails():
+    with pytest.raises(logic.BenchError, match="0 verdicts on case 'failed search'"):
+        logic.bringup_failures(case("logic_bringup_missing_case.log"))
+
+
+def test_bringup_count_that_disagrees_with_listed_failures_fails():
+    text = case("logic_bringup_pass.log").replace("CASE drift ramp: pass", "FAIL drift ramp: 1 lock drops over the ramps")
+    with pytest.raises(logic.BenchError, match="lists 1"):
+        logic.bringup_failures(text)
+
+
+def test_missing_bringup_harness_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: "/usr/bin/" + tool)
+    monkeypatch.setattr(logic, "BRINGUP_HARNESS", tmp_path / "absent.cpp")
+    with pytest.raises(logic.BenchError, match="missing"):
+        logic.main()
+
+
+def test_crashed_bringup_run_fails(monkeypatch, tmp_path):
+    log = tmp_path / "bringup.log"
+    with pytest.raises(logic.BenchError, match="exited with"):
+        logic.run([sys.executable, "-c", "import os; print('CASE cold start: pass'); os.abort()"], log)

@@ -25,8 +25,7 @@ only in a window that the memory controller grants.
 
 The analog blocks are transistor schematics, the controller is RTL with its own testbench, and the
 real-number model `models/quadclock_model.sv` is fitted at each corner from the blocks bench. The
-bring-up code, the controller's flow and the jitter and spur estimates are not built yet, and the
-drawn `bank_ring` is signed off on its own but not yet simulated in the loop. `signoff/pending` lists every row of the specification that is not met or not
+jitter and spur estimates are not built yet, and the drawn `bank_ring` is signed off on its own but not yet simulated in the loop. `signoff/pending` lists every row of the specification that is not met or not
 built, with its reason.
 
 ## Results
@@ -287,6 +286,45 @@ the reset pass two-flop synchronisers and carry no timing, and the APB inputs an
 nets, and reports its power with the flow's default activity. You run it with
 `python3 flow/run.py` (about 6 CPU minutes), and it needs `$FLOW_HOME`.
 
+## Bring-up code
+
+`sw/` holds the C bring-up code for the register map. `sw/quadclock_regs.h` gives the offsets, bit
+positions and masks of `doc/registers.md`, and `sw/quadclock.c` starts the part, reports the
+calibration and services drift. Every register access goes through `apb_read` and `apb_write`,
+which your platform supplies together with `qc_delay_us`. Each access returns 0, or nonzero when it
+answered PSLVERR. Every wait is bounded, so a function always returns with one of the results below.
+
+| Function | What it does |
+|---|---|
+| `qc_cold_start` | Clears IRQ, writes `enable`, `track_en` and `start` to CTRL, and polls STATUS every 1 µs until lock or `cal_fail`. The bound is the 10 µs bias wait, six settle times and 20 µs for lock (48 µs at the reset TIMING). |
+| `qc_cal_status` | Reads STATUS and BAND: state, lock, `cal_fail`, `vt_lo`, `vt_hi` and the code in use. |
+| `qc_track` | Grants a pending step request through CTRL.grant and waits up to 20 µs for `step_busy` to end with lock. |
+| `qc_park` | Parks the part. |
+| `qc_set_timing` | Writes TIMING. |
+
+| Result | Value | Meaning |
+|---|---|---|
+| `QC_OK` | 0 | |
+| `QC_ERR_BUS` | −1 | An access answered PSLVERR. |
+| `QC_ERR_LOCK_TIMEOUT` | −2 | Neither lock nor `cal_fail` within the bound of `qc_cold_start`. |
+| `QC_ERR_CAL_FAIL` | −3 | The band search failed, and the part is parked. |
+| `QC_ERR_STEP_TIMEOUT` | −4 | A granted step did not end with lock within 20 µs. |
+| `QC_ERR_LOCK_LOST` | −5 | `qc_track` found `lol` set with no request pending. |
+| `QC_ERR_RANGE_END` | −6 | Drift asks for a code beyond 0 or 15. |
+
+A parked part keeps `enable`, so the bias and the oscillator stay up on the code where the search
+stopped and STATUS still shows which comparator is set. `track_en` is cleared, so no step request
+follows, and the part stays so until you call `qc_cold_start` again. Call `qc_track` at least every
+few microseconds while the part is locked, because lock is lost when a request waits 20 µs for its
+grant. A request that is withdrawn before its grant arrives leaves the code alone, and `qc_track`
+counts no step for it.
+
+`make bringup` builds the code with the controller and the model in Verilator and runs a cold
+start, a drift ramp with grants, a band search that cannot succeed and a refused write. Each case
+prints `CASE name: pass` or `FAIL name: reason`, and the run ends with `bringup_failures = N`. The
+logic bench runs the same build after the testbench, and `doc/logic_bench.md` describes the cases
+and their results.
+
 ## Repository
 
 | Folder | Contents |
@@ -295,6 +333,7 @@ nets, and reports its power with the flow's default activity. You run it with
 | `netlists/` | SPICE levels above the leaves: `qvco`, `divider`, `quadclock` |
 | `models/` | the coil's pi model, the real-number model and its typical parameters |
 | `rtl/`, `tb/` | the controller and its testbenches |
+| `sw/` | the C bring-up code for the register map |
 | `benches/` | ngspice decks, the model's benches and the Python drivers and measurement code behind them |
 | `layout/` | the Magic script of `bank_ring`, its EXTBlock and fill step, the finger merge of its extraction and its picture |
 | `flow/` | the controller's OpenROAD configuration, SDC, run script and timing script |

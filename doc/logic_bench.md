@@ -13,7 +13,8 @@ python3 benches/logic.py
 ```
 
 The script lints the RTL with `verilator --lint-only -Wall`, runs the testbench and the reset test
-in Icarus, and prints `failures`, `model_errors`, `reset_unknowns` and `cpu_minutes`. An assertion
+in Icarus, builds and runs the C bring-up code in Verilator, and prints `failures`, `model_errors`,
+`reset_unknowns`, `bringup_failures` and `cpu_minutes`. An assertion
 error of the model (a line starting `ERROR:` from `quadclock_model`) counts as one failure, and
 `model_errors` gives their number alone. A missing tool, a failed
 compile, a simulator that exits with an error or a missing figure line stops the script with a
@@ -58,12 +59,34 @@ two unrelated clocks of its own (100 MHz and about 94 MHz) rather than the model
 asserts on an unknown `band` or `en`. Every output bit that is X or Z at any `clk_ctl` edge from
 20 ns after reset is counted, and the test prints `reset_unknowns = N`.
 
-## Verilator
+## Bring-up code in Verilator
 
-The controller and the model also compile together under `verilator --binary --timing`. A 40 µs
-cold start from a plain top level (no testbench checks) locked on code 8 with vtune at 0.737 V, as
-in Icarus. The testbench itself runs in Icarus only, because Verilator 5.046 generates C++ for it
-that does not compile.
+The testbench runs in Icarus only, because Verilator 5.046 generates C++ for it that does not
+compile. The C bring-up code (`sw/`) runs in Verilator instead, around a small top
+(`tb/quadclock_bringup_top.sv`) that holds the controller, the model and the model file's grant
+checker, with the `step_grant` pin tied low. The C++ harness `tb/quadclock_bringup.cpp` supplies
+`apb_read` and `apb_write`, which drive the APB port cycle by cycle (one setup and one access
+cycle), and `qc_delay_us`, which runs the simulation for that long. It sets the reference and the
+temperature before each `clk_ctl` edge, so a ramp moves them cycle by cycle. Every case starts a
+fresh part with a falling edge on `rst_n` and a discharged filter. The build uses `--timing`, one
+make job and the default `-Os`, and waives only the model's WIDTHEXPAND and ZERODLY warnings.
+Verilator compiles the code as C++, so the bench first compiles `sw/*.c` as C99 with `-Wall -Wextra
+-pedantic -Werror`.
+
+You can run it alone with `make bringup`, which prints the case lines and `bringup_failures` only.
+
+| Case | What is checked |
+|---|---|
+| cold start | At 200 MHz and 25 °C, `qc_cold_start` returns lock, the code it reports is the one on the `band` pins, vtune lies within 0.35 to 0.80 V, and lock holds for 10 µs more |
+| drift ramp | Cold start at −40 °C, a temperature ramp to 125 °C in 60 µs as in the testbench, then the reference 3 % up in 90 µs and 10 µs more, with `qc_track` called every microsecond: every call returns `QC_OK`, at least two steps are granted, the band moves once for each, lock never drops, vtune stays within 0.3 to 0.85 V and no step is pending at the end |
+| failed search | Reference 3 % above the top of code 15: `qc_cold_start` returns `QC_ERR_CAL_FAIL` on code 15 with `vt_hi` set, and 15 µs later CTRL reads `enable` alone, the state is FAIL on code 15 with `en` high, and lock was never declared |
+| bus error | `qc_set_timing` with a settle time of 99 cycles returns `QC_ERR_BUS`, and TIMING keeps its reset value |
+
+A case also fails on any assertion of the model (counted by the Verilator context rather than
+stopping the run) and on any band move of the grant checker without a matching grant. The drift
+ramp and the failed search set the settle time to 200 cycles, as the testbench does. The bench
+requires one verdict on each of the first three cases and a `bringup_failures` count that agrees
+with the FAIL lines, so a run that stops early cannot read as a pass.
 
 ## Results
 
@@ -89,6 +112,28 @@ each granted band step.
 With `tests/faults/search_decision_swapped.patch` applied to a copy of the tree, the first cold
 start ends in `cal_fail` on code 1 with vtune at 1.1 V, and the bench reports `failures = 20` when
 the testbench stops, after 2.9 CPU minutes.
+
+### Bring-up code
+
+These figures come from `signoff sim signoff/quadclock.toml logic` on the tree that added the
+bring-up code, with the committed typical model file.
+
+| Figure | Value | Limit |
+|---|---|---|
+| bringup_failures | 0 | at most 0 |
+| failures (137 checks) | 0 | at most 0 |
+| reset_unknowns | 0 | at most 0 |
+| cpu_minutes | 3.42 (2.75 in the same command before the bring-up code) | |
+
+The cold start declared lock on code 8 28.9 µs after the restart, with vtune at 0.644 V. In the
+drift ramp the code granted three steps (code 8 to 11) with lock
+held and vtune between 0.498 and 0.809 V. The failed search at 229.0 MHz ended in `cal_fail` on
+code 15 with vtune at 1.100 V, and the part stayed parked. The Verilator build takes about 0.4 CPU
+minutes and the four cases under a second.
+
+With `tests/faults/search_decision_swapped.patch` applied to a copy of the tree, the bring-up run
+reports `bringup_failures = 3`: both cold starts end in `cal_fail`, and the failed search stops on
+code 1 instead of 15. The bus error case still passes.
 
 ## Synthesis
 
