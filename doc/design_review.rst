@@ -326,7 +326,8 @@ because the extraction holds capacitance only. The second drawing carries the fi
      - should fix
      - Re-run the blocks bench on the extracted block before resizing the B damper.
      - ``swing_ratio_low`` and ``swing_ratio_high`` at every corner, extracted.
-     - See the results table of the README for the extracted swing ratio.
+     - Met without resizing: the swing ratio reads 0.962, 1.085 and 0.933 at typical, slow and fast
+       (blocks bench, extracted, sign-off run on 1162c52).
    * - L5
      - The hub's bus lines at 0.9 µm pitch coupled ma to mb by 47.6 fF, ma to vring by 35.8 fF and mb
        to a band line by 37.1 fF.
@@ -394,7 +395,9 @@ because the extraction holds capacitance only. The second drawing carries the fi
      - note
      - Refit the band plan on the extracted netlist.
      - ``band_overlap``, ``range_low`` and ``range_high``, extracted.
-     - See the README's results table.
+     - Met: the top of the range fell to 6.75, 6.62 and 6.84 GHz at typical, slow and fast, 1 %
+       above its row at slow (blocks bench, extracted, sign-off run on 1162c52,
+       ``doc/failures/layout-bank-ring-loop-rows.md``).
    * - L15
      - The kit's antenna deck passes on the block, but the varactor gates hang on vring with no diode
        inside the block.
