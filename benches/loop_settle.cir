@@ -38,10 +38,10 @@ xmf f f vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 .ic v(ph)=0 v(vtune)={vt0} v(cp_out)={vt0}
 .csparam tstop={tstop}
-* A 1 Gohm shunt on every node and the whole deck's reltol, because the typical corner's run stopped
-* on a timestep too small at the supply, once 173 ns after the step and once at a reference edge
-* with the regulated varactor bias.
-.option method=trap rshunt=1e9 reltol=5e-4
+* Gear integration and a 1 Gohm shunt on every node, because trap stopped on a timestep too small
+* at the supply at reference edges with the regulated varactor bias, at typical with the default
+* reltol and at slow with 5e-4.
+.option method=gear rshunt=1e9
 .control
 set num_threads=1
 tran 2p $&tstop 0 20p

@@ -169,7 +169,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - serious
      - Amplitude regulation that holds the swing at 0.35 to 0.45 V on every tank.
      - ``blocks`` prints ``tank_amplitude_min_v`` and ``tank_amplitude_max_v`` (project rows).
-     - Built: a proportional peak-detector loop (``amp_detector``) takes the tails' excess current from ``vtail``, and ``vvar`` is set again for the flat swing. 0.378 to 0.405 V at typical, 0.372 to 0.423 V at slow and 0.384 to 0.407 V at fast, with the loop bandwidth rows still met (blocks bench, schematic; doc/failures/vco-amplitude.md).
+     - Built: a proportional peak-detector loop (``amp_detector``) takes the tails' excess current from ``vtail``, and ``vvar`` is set again for the flat swing. 0.377 to 0.403 V at typical, 0.369 to 0.420 V at slow and 0.383 to 0.405 V at fast, with the loop bandwidth rows still met (blocks bench, extracted ``bank_ring``, sign-off run on e2d0923). These are read 6 to 10 ns after the start; the settled swing runs 30 to 40 mV higher (doc/failures/vco-amplitude.md).
    * - Q3
      - The varactors put 0.9 to 1.06 pF on vtune beside a 0.70 pF C2, which leaves 47° of margin at
        277 MHz/V and gives the 40 % overshoot of the lock transient.
@@ -265,7 +265,7 @@ Findings on the revised plan
      - moderate
      - Scale the replica amplifier and its Miller capacitor with the pump.
      - ``model_agreement``; the phase-margin rows.
-     - Built: the replica amplifier and its 12 pF Miller capacitor are four times the first cut's. The dump follower runs at four times its first current, so that dump holds to the pump node during one-sided pumping. The settling run overshoots by 27 % at typical, and ``model_agreement`` reads 16.5 % at typical, 21.2 % at slow and 16.0 % at fast (loop bench, schematic; pending at slow, doc/failures/model-step-agreement.md).
+     - Built: the replica amplifier and its 12 pF Miller capacitor are four times the first cut's. The dump follower runs at four times its first current, so that dump holds to the pump node during one-sided pumping. The settling run overshoots by 29 % at typical, and ``model_agreement`` reads 16.8 % at typical and 15.4 % at fast (loop bench, sign-off run on e2d0923) and 18.3 % at slow (run on 1162c52, before the settling deck's integration changed; doc/failures/loop-settle-timestep.md).
    * - P5
      - The new quadrature starts and temperature points would take CI from 32 to between 50 and 230
        minutes.

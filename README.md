@@ -30,56 +30,62 @@ built, with its reason.
 
 ## Results
 
-Figures from one `signoff run` of the whole configuration on commit 31072c6 (`.ci/run` in a clean
-clone on 8 cores, with a refit of the typical model file running beside it). The row for phase
-margin was still on the pending list in that run and has been taken off since. "Schematic" means the xschem
-leaf cells with estimated wire loads; no block is drawn yet. "Model" means the real-number model
-fitted by the blocks bench at that corner.
+Figures from one `signoff run` of the whole configuration on commit e2d0923 (`.ci/run` in a clean
+clone on 8 otherwise quiet cores). In that run the slow corner's settling run stopped on a timestep
+too small, so the loop bench's slow column (marked ²) comes from the run on 1162c52, whose settling
+deck used trap integration at the default reltol (`doc/failures/loop-settle-timestep.md`).
+"Extracted" means the deck holds Magic's extraction of the drawn `bank_ring` with the other leaves as
+xschem schematics, "schematic" a deck without `bank_ring`, and "model" the real-number model fitted
+by the blocks bench at that corner.
 
 | Figure | Typical | Slow | Fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.80 | 5.64 | 5.95 | at most 6.24 | `blocks` | schematic |
-| Highest frequency over 0.3 to 0.85 V (GHz) | 7.06 | 6.96 | 7.15 | at least 6.56 | `blocks` | schematic |
-| Least band overlap (steps) | 1.03 | 0.83 | 1.30 | at least 0.333 | `blocks` | schematic |
-| Tank amplitude, least (V) | 0.377 | 0.338 | 0.388 | at least 0.35 (project) | `blocks` | schematic |
-| Tank amplitude, largest (V) | 0.457 | 0.427 | 0.461 | at most 0.45 (project) | `blocks` | schematic |
-| Swing ratio of end A to end B | 0.963 | 1.052 | 0.933 | 0.9 to 1.1 (project) | `blocks` | schematic |
-| Spread of the four tank capacitances (fF) | 0.02 | 0.06 | 0.12 | at most 1 (project) | `blocks` | schematic |
-| Antiphase excess gain over the wanted mode's | -0.10 | -0.22 | 0.005 | at most 0.4 (project) | `blocks` | schematic |
-| Loop bandwidth, least (MHz) | 3.00 | 2.75 | 3.28 | at least 2.2 (project) | `blocks` | schematic |
-| Loop bandwidth, largest (MHz) | 3.64 | 3.53 | 3.76 | at most 4.1 (project) | `blocks` | schematic |
-| Phase margin, least (deg) | 58.2 | 55.3 | 58.5 | at least 55 (project) | `blocks` | schematic |
+| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.72 | 5.56 | 5.87 | at most 6.24 | `blocks` | extracted |
+| Highest frequency over 0.3 to 0.85 V (GHz) | 6.75 | 6.62 | 6.84 | at least 6.56 | `blocks` | extracted |
+| Least band overlap (steps) | 1.53 | 1.09 | 2.03 | at least 0.333 | `blocks` | extracted |
+| Tank amplitude, least (V) | 0.377 | 0.369 | 0.383 | at least 0.35 (project) | `blocks` | extracted |
+| Tank amplitude, largest (V) | 0.403 | 0.420 | 0.405 | at most 0.45 (project) | `blocks` | extracted |
+| Swing ratio of end A to end B | 0.962 to 0.963 | 1.085 to 1.086 | 0.933 to 0.935 | 0.9 to 1.1 (project) | `blocks` | extracted |
+| Spread of the four tank capacitances (fF) | 0.02 | 0.06 | 0.12 | at most 1 (project) | `blocks` | extracted |
+| Antiphase excess gain over the wanted mode's | 0.19 | 0.06 | 0.26 | at most 0.4 (project) | `blocks` | extracted |
+| Loop bandwidth, least (MHz) | 3.04 | 2.86 | 3.33 | at least 2.2 (project) | `blocks` | extracted |
+| Loop bandwidth, largest (MHz) | 3.98 | 3.47 | 3.90 | at most 4.1 (project) | `blocks` | extracted |
+| Phase margin, least (deg) | 57.6 | 55.7 | 58.6 | at least 55 (project) | `blocks` | extracted |
 | Pump current (µA) | 564 | 504 | 619 |  | `blocks` | schematic |
-| Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 or more | 1.103 | 1.216 or more | at least 1 (project) | `blocks` | schematic |
-| Drift run, least vtune (V) | 0.631 | 0.503 | 0.621 | at least 0.3 | `blocks` | model |
-| Drift run, largest vtune (V) | 0.710 | 0.800 | 0.678 | at most 0.85 | `blocks` | model |
+| Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 | 1.158 | 1.216 | at least 1 (project) | `blocks` | extracted |
+| Drift run, least vtune (V) | 0.643 | 0.533 | 0.582 | at least 0.3 | `blocks` | model |
+| Drift run, largest vtune (V) | 0.699 | 0.800 | 0.641 | at most 0.85 | `blocks` | model |
 | Drift run, band steps | 0 | 1 | 0 | at most 1 | `blocks` | model |
-| Relock after a band step (µs) | 3.81 | 3.80 | 3.81 | at most 10 | `blocks` | model |
+| Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
 | Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
-| Quadrature error, worst of the starts (deg) | 0.94 | 1.02 | 0.87 | at most 3 | `quadrature` | schematic |
-| Settling of the 30° late start (ns) | 1.57 | 1.61 | 1.54 | at most 20 (project) | `quadrature` | schematic |
+| Quadrature error, worst of the starts (deg) | 0.93 | 1.00 | 0.86 | at most 3 | `quadrature` | extracted |
+| Settling of the 30° late start (ns) | 1.45 | 1.49 | 1.42 | at most 20 (project) | `quadrature` | extracted |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
-| Detector error, last 20 reference cycles (ps) | 6.1 | 9.7 | 0.4 | at most 50 | `loop` | schematic, settling run |
-| Settling overshoot (%) | 27 | 37 | 20 |  | `loop` | schematic, settling run |
-| Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | schematic, ten cycles |
-| Pump charge has the correcting sign | 1 | 1 | 1 | 1 | `loop` | schematic, ten cycles |
-| Supply power in lock (mW) | 26.5 | 26.2 | 28.5 | at most 48 at typical | `loop` | schematic, ten cycles |
-| Model against transistors on a 500 ps step (%) | 16.5 | 21.2 | 16.0 | at most 20 | `loop` | model and schematic |
+| Detector error, last 20 reference cycles (ps) | 5.2 | 9.9² | 3.5 | at most 50 | `loop` | schematic, settling run |
+| Settling overshoot (%) | 29 | 36² | 22 |  | `loop` | schematic, settling run |
+| Departure from 32 cycles a reference cycle | 0 | 0² | 0 | 0 | `loop` | extracted, ten cycles |
+| Pump charge has the correcting sign | 1 | 1² | 1 | 1 | `loop` | extracted, ten cycles |
+| Supply power in lock (mW) | 27.6 | 28.2² | 29.5 | at most 48 at typical | `loop` | extracted, ten cycles |
+| Model against transistors on a 500 ps step (%) | 16.8 | 18.3² | 15.4 | at most 20 | `loop` | model and schematic |
 | Failed checks of the controller's testbench | 0 | | | 0 | `logic` | RTL and model |
 | Outputs unknown after reset | 0 | | | 0 | `logic` | RTL |
-| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.79 | | | at most 3 | `quadrature` | schematic |
+| Failed cases of the C bring-up code | 0 | | | 0 | `logic` | C, RTL and model in Verilator |
+| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.13 | | | at most 3 | `quadrature` | extracted |
 | Static phase error, 10 mismatch samples at typical (ps) | worst 18.8 | | | at most 30 | `pump` | schematic |
 | Static phase error, 10 mismatch samples at slow (ps) | | worst 41.9 | | at most 30 (project) | `pump` | schematic |
+| Setup slack at the flow's slow / fast corner, 5 % derate (ns) | 1.19 / 2.76 | | | at least 0 | `flow` | routed controller |
+| Hold slack at the flow's slow / fast corner, 5 % derate (ns) | 0.44 / 0.06 | | | at least 0 | `flow` | routed controller |
+| Violations left by the router | 0 | | | 0 | `flow` | routed controller |
+| Controller power, larger of slow and fast (mW) | 3.93 | | | at most 1.2 (project) | `flow` | routed controller |
 
 The worst quadrature start at every corner is the loads start, in which the 90° pair's PHY load is
-5 % heavier than the 0° pair's. Every other start settles to within 0.05° of +90°, the kicked ones
-by 15 ns and the supply-ramp and enable starts by 20 to 35 ns.
+5 % heavier than the 0° pair's.
 
-Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: the model
-misses the 20 % agreement on the phase step at slow, where the transistor loop still rings after
-the step. Three of the ten pump mismatch samples at slow miss the static phase error. The tank
-amplitude rows in the table above were missed in that run, before the amplitude loop went in. The
-blocks bench now meets them at every corner (`doc/failures/vco-amplitude.md`).
+Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: three of
+the ten pump mismatch samples at slow miss the static phase error, the controller's power with the
+flow's default activity is over the plan's 1 mA budget, and the jitter and spur estimates are not
+built yet. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the amplitude
+loop has settled, and the settled swing runs 30 to 40 mV higher (`doc/failures/vco-amplitude.md`).
 
 ## Getting started
 
@@ -124,28 +130,31 @@ swapped (`pump`), the filter's R1 drawn with width and length swapped (the model
 
 ### CPU minutes
 
-Each bench prints its own CPU minutes. The table is from the same run as the results. The whole
-`.ci/run` took 37 minutes on 8 cores: the bench runs 18 minutes and the three faults, which rerun
-the blocks, pump and logic benches at every corner in copies of the project, 19 minutes. On a machine shared with a second sign-off the same benches have taken
-about three times the CPU minutes.
+Each bench prints its own CPU minutes. The table is from the same run as the results (e2d0923). The
+bench runs of `signoff/quadclock.toml` took 41 minutes of wall time on 8 cores, and the whole
+`.ci/run` about 80 minutes with the faults, over the 70 minutes that the layout's step allows. The
+extracted `bank_ring` makes every oscillator deck about 1.7 times slower than the schematic did
+(`doc/failures/layout-bank-ring-simulation-speed.md`), and the blocks bench now takes about 31 CPU
+minutes a corner where it took 10. The slow loop run stopped early and printed no figure.
 
 | Bench | Run | CPU minutes |
 |---|---|---|
-| blocks | fast | 10.1 |
-| blocks | slow | 9.4 |
-| blocks | typ | 10.4 |
-| logic | typ | 1.6 |
-| loop | fast | 7.6 |
-| loop | slow | 7.9 |
-| loop | typ | 7.2 |
-| pump | fast | 0.1 |
-| pump | slow | 0.1 |
-| pump | typ | 0.1 |
-| pump | samples | 20 samples, largest 0.1, sum 2.5 |
-| quadrature | fast | 7.2 |
-| quadrature | slow | 8.9 |
-| quadrature | typ | 8.1 |
-| quadrature | samples | 16 samples, largest 1.3, sum 19.4 |
+| blocks | fast | 31.1 |
+| blocks | slow | 30.1 |
+| blocks | typ | 31.8 |
+| flow | typ | 5.8 |
+| logic | typ | 3.1 |
+| loop | fast | 15.7 |
+| loop | slow | no figure |
+| loop | typ | 17.3 |
+| pump | fast | 0.2 |
+| pump | slow | 0.2 |
+| pump | typ | 0.2 |
+| pump | samples | 20 samples, largest 0.2, sum 4.0 |
+| quadrature | fast | 20.6 |
+| quadrature | slow | 24.2 |
+| quadrature | typ | 21.6 |
+| quadrature | samples | 16 samples, largest 3.7, sum 50.7 |
 
 ## Bias
 
