@@ -132,7 +132,7 @@ swapped (`pump`), the filter's R1 drawn with width and length swapped (the model
 
 Each bench prints its own CPU minutes. The table is from the same run as the results (e2d0923). The
 bench runs of `signoff/quadclock.toml` took 41 minutes of wall time on 8 cores, and the whole
-`.ci/run` about 80 minutes with the faults, over the 70 minutes that the layout's step allows. The
+`.ci/run` over 90 minutes with the faults, over the 70 minutes that the layout's step allows. The
 extracted `bank_ring` makes every oscillator deck about 1.7 times slower than the schematic did
 (`doc/failures/layout-bank-ring-simulation-speed.md`), and the blocks bench now takes about 31 CPU
 minutes a corner where it took 10. The slow loop run stopped early and printed no figure.
