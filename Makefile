@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev rtl logic bringup test loop-full quadrature-full plots layout layout-plot extracted clean
+.PHONY: all netlists symbols dev rtl logic bringup test lock loop-full quadrature-full plots layout layout-plot extracted clean
 
 all: netlists dev rtl layout extracted
 
@@ -32,7 +32,7 @@ symbols: | build/xschem
 	done
 
 # Header and netlist of the typical corner for runs outside signoff
-dev: netlists
+dev: netlists extracted
 	$(PYTHON) benches/spice.py dev-header typ
 
 # Lint the controller
@@ -49,6 +49,10 @@ bringup:
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+
+# The settling run at typical alone, the short form of the loop bench
+lock: dev
+	$(PYTHON) benches/characterise.py settle
 
 loop-full: dev
 	$(PYTHON) benches/characterise.py loop-full

@@ -78,7 +78,7 @@ def fit_preset_band():
     band, vlock = loopgain.preset_band(curves, F_TARGET)
     loopgain.gains(curves[band], FIT_POINTS)
     k2, k1, f0 = loopgain.quadratic(curves[band], FIT_POINTS)
-    return dict(band=band, f0=f0, k1=k1, k2=k2, v0=FIT_POINTS[1], vlock=vlock)
+    return dict(band=band, f0=f0, k1=k1, k2=k2, v0=FIT_POINTS[1], vlock=vlock), curves
 
 
 def vtune_load(fit):
@@ -274,7 +274,7 @@ def blocks():
 def loop():
     vdd = float(spice.corner_value("vdd"))
     print("fitting the preset band", flush=True)
-    fit = fit_preset_band()
+    fit, curves = fit_preset_band()
     fit["cvtune"] = vtune_load(fit)
     print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V, "
           f"gain {fit['k1'] / 1e6:.1f} MHz/V at {fit['v0']} V, "
@@ -293,14 +293,31 @@ def loop():
     figure("power_mw", power * 1e3)
 
     print("model step comparison: the preset band's neighbours, then the model on the same step", flush=True)
-    figure("model_error_pct", model.loop_comparison(fit, band_curve, offsets, PHASE_STEP * 1e12))
+    # the neighbours are usually among the bands that the preset search has run already
+    def neighbour_curve(band):
+        return curves[band] if band in curves else band_curve(band)
+    figure("model_error_pct", model.loop_comparison(fit, neighbour_curve, offsets, PHASE_STEP * 1e12))
+    figure("cpu_minutes", child_cpu_minutes())
+
+
+def settle():
+    """The settling run alone at the dev header's corner, with its preset fitted first."""
+    vdd = float(spice.corner_value("vdd"))
+    fit, _ = fit_preset_band()
+    fit["cvtune"] = vtune_load(fit)
+    print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V", flush=True)
+    data = settling_run(fit)
+    _, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
+    figure("lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
+    figure("settle_start_error_ps", offsets[0])
+    figure("settle_overshoot_pct", overshoot_pct(offsets))
     figure("cpu_minutes", child_cpu_minutes())
 
 
 def loop_full():
     """The whole transistor deck from the 500 ps phase error until it settles."""
     vdd = float(spice.corner_value("vdd"))
-    fit = fit_preset_band()
+    fit, _ = fit_preset_band()
     start_cpu = child_cpu_minutes()
     startup_edge, grid = start_in_lock(fit, vdd, "full")
     cycles = int(SETTLE_STOP / REF_PERIOD)
@@ -313,7 +330,7 @@ def loop_full():
 
 
 if __name__ == "__main__":
-    commands = {"blocks": blocks, "loop": loop, "loop-full": loop_full}
+    commands = {"blocks": blocks, "loop": loop, "settle": settle, "loop-full": loop_full}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         sys.exit(f"usage: characterise.py {{{','.join(commands)}}}")
     try:

@@ -19,7 +19,7 @@ WINDOW = 5e-9
 LIMIT = 100e-9 if FULL else 40e-9
 AGREE_DEG = 0.5
 SETTLE_DEG = 1.0
-STEP = 2e-12
+STEP = 3.125e-12
 WAVES = ["clk0_p", "clk0_n", "clk90_p", "clk90_n", "tank0", "tank1", "tank2", "tank3"]
 
 STARTS = {

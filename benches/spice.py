@@ -81,7 +81,12 @@ def write_dev_header(corner):
         f".param coil_q={settings['coil_q']}",
     ]
     (folder / "header.spice").write_text("\n".join(lines) + "\n")
+    # the drawn block as extracted, as signoff's models configuration runs it
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    extracted = ROOT / "build" / "extracted" / "bank_ring_merged.spice"
+    if not extracted.exists():
+        raise SimulationError(f"no extracted bank_ring: run 'make extracted' ({extracted})")
+    cells = [extracted if cell.name == "bank_ring.spice" else cell for cell in cells]
     (folder / "cells.spice").write_text("".join(f'.include "{c}"\n' for c in cells))
 
 

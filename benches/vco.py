@@ -18,6 +18,8 @@ TUNE_POINTS = (0.3, 0.575, 0.85)
 PERIOD = 1 / 6.4e9
 WAVES = ["tank0", "tank1", "tank2", "tank3", "end0", "end1", "end2", "end3", "s02", "s13", "idd"]
 KICK = 3e-3
+# 50 steps a period at 6.4 GHz; trapezoidal integration reads an LC ring (wh)^2/12 = 0.13 % low
+STEP = 3.125e-12
 
 
 def work_dir(name):
@@ -51,7 +53,7 @@ def kicks(pattern):
 
 
 def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, temp=None, kick=KICK):
-    params = dict(BIAS, vt=vt, tstep=2.5e-12, tstop=tstop, tramp=2e-9, kick=kick,
+    params = dict(BIAS, vt=vt, tstep=STEP, tstop=tstop, tramp=2e-9, kick=kick,
                   supply_ramp=supply_ramp, tail_ramp=tail_ramp)
     params.update(band_bits(band))
     params.update(kicks(pattern))

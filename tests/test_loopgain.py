@@ -134,7 +134,8 @@ def test_fit_preset_band_walks_to_the_nearest_lock_point(monkeypatch):
         return band(locks[number])
 
     monkeypatch.setattr(characterise, "band_curve", curve)
-    fit = characterise.fit_preset_band()
+    fit, curves = characterise.fit_preset_band()
+    assert sorted(curves) == [7, 8]
     assert fit["band"] == 7
     assert fit["vlock"] == pytest.approx(0.63)
     assert fit["k1"] == pytest.approx(277e6)
@@ -144,4 +145,4 @@ def test_fit_preset_band_walks_to_the_nearest_lock_point(monkeypatch):
 def test_fit_preset_band_moves_off_a_band_that_misses(monkeypatch):
     locks = {8: 1.1, 9: 0.80, 10: 0.55, 11: 0.30}
     monkeypatch.setattr(characterise, "band_curve", lambda number: band(locks[number]))
-    assert characterise.fit_preset_band()["band"] == 10
+    assert characterise.fit_preset_band()[0]["band"] == 10

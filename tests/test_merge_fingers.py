@@ -57,3 +57,46 @@ def test_garbled_value_fails():
 def test_netlist_without_transistors_fails():
     with pytest.raises(merge_fingers.NetlistError):
         merge_fingers.merge(".subckt cell a b\nC0 a b 1f\n.ends cell\n")
+
+
+def resistors(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if " rppd " in line}
+
+
+def test_long_chain_keeps_its_end_bodies_and_one_middle_body():
+    text, chains, bodies = merge_fingers.merge_chains((CASES / "extracted_chain.spice").read_text())
+    assert (chains, bodies) == (1, 3)
+    found = resistors(text)
+    assert sorted(found) == ["X0", "X1", "X4", "X5", "X6", "X7"]
+    assert found["X1"][1:5] == ["j1", "j4", "vss", "rppd"]
+    assert merge_fingers.value(found["X1"][5].split("=")[1]) == pytest.approx(61.8e-6)
+
+
+def test_middle_joint_capacitors_move_to_the_nearer_joint():
+    text, _, _ = merge_fingers.merge_chains((CASES / "extracted_chain.spice").read_text())
+    assert "C0 j1 vss 2e-15" in text
+    assert "C1 j1 sw 1e-15" in text
+    assert "C3 j1 vss 4e-15" in text
+    assert "j2" not in text and "j3" not in text
+    assert "C2 j4 j1 3e-15" in text
+    assert "Rfloat1 j1 0 1e15" in text
+
+
+def test_short_chain_and_transistors_stay():
+    text, _, _ = merge_fingers.merge_chains((CASES / "extracted_chain.spice").read_text())
+    assert "X6 k1 k2 vss rppd l=10u w=0.5u" in text
+    assert "C4 k1 vss 5e-15" in text
+    assert "X8 sw off vss vss sg13_lv_nmos" in text
+
+
+def test_chain_through_a_transistor_is_not_merged():
+    case = (CASES / "extracted_chain.spice").read_text().replace("X8 sw off", "X8 j2 off")
+    text, chains, _ = merge_fingers.merge_chains(case)
+    assert chains == 0
+    assert sorted(resistors(text)) == ["X0", "X1", "X2", "X3", "X4", "X5", "X6", "X7"]
+
+
+def test_resistor_with_garbled_length_fails():
+    case = (CASES / "extracted_chain.spice").read_text().replace("X2 j3 j2 vss rppd l=20.6u", "X2 j3 j2 vss rppd l=abc")
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge_chains(case)
