@@ -11,7 +11,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import div
 import loopgain
 import measure
 import model
@@ -266,7 +265,6 @@ def transistor_cycles(fit, vdd):
 def blocks():
     table = vco.main(["tune", "cap"])
     loopgain.main(table)
-    div.range_ratio()
     model.blocks(table, lambda band, vt: vtune_load(dict(band=band, vlock=vt)))
     figure("cpu_minutes", child_cpu_minutes())
 

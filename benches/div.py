@@ -161,5 +161,20 @@ def main():
     print(f"i_div2_ua = {half['i_div2_ua']:.2f}")
 
 
+def range_bench():
+    """The divider bench: the chain's range over the oscillator's top at this corner."""
+    import resource
+    range_ratio()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.6g}", flush=True)
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["range"]:
+        try:
+            range_bench()
+        except spice.SimulationError as error:
+            print(f"failed: {error}", file=sys.stderr)
+            sys.exit(1)
+    else:
+        main()
