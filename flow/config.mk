@@ -20,6 +20,10 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Smallest clock buffer. Each one drives eight sinks at most, and most of the tree sits behind
+# clock gates, so a larger cell only adds the power of its own internal nodes.
+export CTS_BUF_LIST = sg13g2_buf_2
+
 # Tracks on the cells' own grid, which routes in a third of the time
 export MAKE_TRACKS = $(QUADCLOCK_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(QUADCLOCK_ROOT)/flow/fastroute.tcl

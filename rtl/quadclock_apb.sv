@@ -19,8 +19,8 @@ module quadclock_apb (
   output logic        band_force,
   output logic        grant,
   output logic [3:0]  forced_code,
-  output logic [15:0] settle_cycles,
-  output logic [7:0]  debounce_samples,
+  output logic [11:0] settle_cycles,
+  output logic [5:0]  debounce_samples,
   output logic [3:0]  window_log2,
   output logic        irq,
 
@@ -58,6 +58,9 @@ module quadclock_apb (
   logic [7:0]  new_debounce;
   logic [3:0]  new_window;
   logic        band_too_wide;
+  logic        irq_next;
+  logic        config_enable, irq_enable;
+  logic        config_clk, irq_clk;
 
   assign pready = 1'b1;
   assign access = psel && penable;
@@ -84,8 +87,18 @@ module quadclock_apb (
   assign pslverr  = access && (!mapped || refused);
   assign write_ok = access && pwrite && mapped && !refused;
 
-  // Write the registers
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Write the registers. Only the fields' ranges are stored, so settle keeps 12 bits and
+  // debounce 6, and both read back with zeros above.
+  assign config_enable = write_ok || start || grant;
+
+  quadclock_clock_gate u_config_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (config_enable),
+    .gated_clk (config_clk)
+  );
+
+  always_ff @(posedge config_clk or negedge rst_n) begin
     if (!rst_n) begin
       enable           <= 1'b1;
       start            <= 1'b0;
@@ -93,12 +106,10 @@ module quadclock_apb (
       band_force       <= 1'b0;
       grant            <= 1'b0;
       forced_code      <= 4'd8;
-      settle_cycles    <= 16'd300;
-      debounce_samples <= 8'd16;
+      settle_cycles    <= 12'd300;
+      debounce_samples <= 6'd16;
       window_log2      <= 4'd7;
-      irq_flags        <= '0;
       irq_mask         <= 5'h1F;
-      irq              <= 1'b0;
     end else begin
       start <= 1'b0;
       grant <= 1'b0;
@@ -114,21 +125,39 @@ module quadclock_apb (
           BAND:     forced_code <= pwdata[3:0];
           IRQ_MASK: irq_mask    <= pwdata[4:0];
           TIMING: begin
-            settle_cycles    <= new_settle;
-            debounce_samples <= new_debounce;
+            settle_cycles    <= new_settle[11:0];
+            debounce_samples <= new_debounce[5:0];
             window_log2      <= new_window;
           end
           default: ;
         endcase
       end
+    end
+  end
 
+  // Clock the flags on an event or a clear, and the pin when it would change
+  assign irq_next   = |(irq_flags & ~irq_mask);
+  assign irq_enable = (|irq_events) || (write_ok && paddr == IRQ) || (irq != irq_next);
+
+  quadclock_clock_gate u_irq_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (irq_enable),
+    .gated_clk (irq_clk)
+  );
+
+  always_ff @(posedge irq_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      irq_flags <= '0;
+      irq       <= 1'b0;
+    end else begin
       // New events win over a clear in the same cycle
       if (write_ok && paddr == IRQ)
         irq_flags <= (irq_flags & ~pwdata[4:0]) | irq_events;
       else
         irq_flags <= irq_flags | irq_events;
 
-      irq <= |(irq_flags & ~irq_mask);
+      irq <= irq_next;
     end
   end
 
@@ -143,7 +172,7 @@ module quadclock_apb (
         BAND:     prdata = {20'd0, forced_code, 4'd0, band};
         IRQ:      prdata = {27'd0, irq_flags};
         IRQ_MASK: prdata = {27'd0, irq_mask};
-        TIMING:   prdata = {4'd0, window_log2, debounce_samples, settle_cycles};
+        TIMING:   prdata = {4'd0, window_log2, 2'd0, debounce_samples, 4'd0, settle_cycles};
         COUNT:    prdata = {22'd0, last_count};
         default:  prdata = '0;
       endcase

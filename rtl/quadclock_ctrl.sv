@@ -25,18 +25,19 @@ module quadclock_ctrl (
   logic [COUNT_WIDTH-1:0] last_count;
   logic                   vt_lo_sync, vt_mid_sync, vt_hi_sync, lock_smp_sync;
   logic                   grant_pin, grant_pin_last, grant_reg, grant;
+  logic                   fbd_sample, fbd_sample_clk;
 
   logic                   enable, start, track_en, band_force;
   logic [3:0]             forced_code;
-  logic [15:0]            settle_cycles;
-  logic [7:0]             debounce_samples;
+  logic [11:0]            settle_cycles;
+  logic [5:0]             debounce_samples;
   logic [3:0]             window_log2;
 
   logic [2:0]             state;
   logic                   cal_fail, lol, lock_gained, lock_lost, cal_failed;
   logic                   qualified, lost;
   logic                   tracking, step_inc, step_dec, restart, mask;
-  logic                   step_done, range_end, range_reached;
+  logic                   step_done, range_end, range_reached, step_end;
 
   // Reset release in the controller domain
   quadclock_reset_sync u_reset (
@@ -52,8 +53,16 @@ module quadclock_ctrl (
     .count_gray (fbd_gray)
   );
 
+  // Synchronise the count only for the two cycles before a window end
+  quadclock_clock_gate u_fbd_sync_gate (
+    .clk       (clk_ctl),
+    .rst_n     (rst_n_ctl),
+    .enable    (fbd_sample),
+    .gated_clk (fbd_sample_clk)
+  );
+
   quadclock_sync #(.WIDTH(COUNT_WIDTH)) u_fbd_sync (
-    .clk      (clk_ctl),
+    .clk      (fbd_sample_clk),
     .rst_n    (rst_n_ctl),
     .async_in (fbd_gray),
     .sync_out (fbd_gray_sync)
@@ -128,6 +137,9 @@ module quadclock_ctrl (
     .lost          (lost),
     .step_inc      (step_inc),
     .step_dec      (step_dec),
+    .tracking      (tracking),
+    .stepping      (mask),
+    .step_end      (step_end),
     .state         (state),
     .band          (band),
     .bias_en       (bias_en),
@@ -151,6 +163,7 @@ module quadclock_ctrl (
     .lock_smp    (lock_smp_sync),
     .vt_lo       (vt_lo_sync),
     .vt_hi       (vt_hi_sync),
+    .fbd_sample  (fbd_sample),
     .qualified   (qualified),
     .lost        (lost),
     .last_count  (last_count)
@@ -169,13 +182,13 @@ module quadclock_ctrl (
     .vt_hi            (vt_hi_sync),
     .grant            (grant),
     .qualified        (qualified),
+    .step_end         (step_end),
     .step_req         (step_req),
     .step_up          (step_up),
     .step_busy        (step_busy),
     .step_inc         (step_inc),
     .step_dec         (step_dec),
     .restart          (restart),
-    .mask             (mask),
     .step_done        (step_done),
     .range_end        (range_end),
     .range_reached    (range_reached)

@@ -1,37 +1,37 @@
 // Drift tracking and band-step handshake
 `timescale 1ns/1ps
 
-module quadclock_drift #(
-  parameter int STEP_CYCLES = 1000
-) (
+module quadclock_drift (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       active,
   input  logic [3:0] band,
-  input  logic [7:0] debounce_samples,
+  input  logic [5:0] debounce_samples,
   input  logic       vt_lo,
   input  logic       vt_hi,
   input  logic       grant,
   input  logic       qualified,
+  input  logic       step_end,
   output logic       step_req,
   output logic       step_up,
   output logic       step_busy,
   output logic       step_inc,
   output logic       step_dec,
   output logic       restart,
-  output logic       mask,
   output logic       step_done,
   output logic       range_end,
   output logic       range_reached
 );
 
-  logic [7:0]  debounce_count;
+  // 6 bits reach the largest debounce count (63)
+  logic [5:0]  debounce_count;
   logic        debounce_up;
   logic        debounced;
   logic        at_end;
   logic        withdraw;
   logic        take_grant;
-  logic [10:0] step_timer;
+  logic        debouncing;
+  logic        debounce_clk;
 
   assign debounced  = (debounce_count == debounce_samples);
   assign at_end     = debounce_up ? (band == 4'd15) : (band == 4'd0);
@@ -39,7 +39,16 @@ module quadclock_drift #(
   assign take_grant = grant && step_req && !withdraw && !step_busy;
 
   // Debounce a window comparator, held at zero while a step settles
-  always_ff @(posedge clk or negedge rst_n) begin
+  assign debouncing = (debounce_count != '0) || (active && (vt_hi != vt_lo));
+
+  quadclock_clock_gate u_debounce_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (debouncing),
+    .gated_clk (debounce_clk)
+  );
+
+  always_ff @(posedge debounce_clk or negedge rst_n) begin
     if (!rst_n) begin
       debounce_count <= '0;
       debounce_up    <= 1'b0;
@@ -48,13 +57,13 @@ module quadclock_drift #(
     end else if (vt_hi && !vt_lo) begin
       debounce_up    <= 1'b1;
       if (!debounce_up)
-        debounce_count <= 8'd1;
+        debounce_count <= 6'd1;
       else if (!debounced)
         debounce_count <= debounce_count + 1'b1;
     end else if (vt_lo && !vt_hi) begin
       debounce_up    <= 1'b0;
       if (debounce_up)
-        debounce_count <= 8'd1;
+        debounce_count <= 6'd1;
       else if (!debounced)
         debounce_count <= debounce_count + 1'b1;
     end else begin
@@ -69,27 +78,21 @@ module quadclock_drift #(
       step_up       <= 1'b0;
       step_busy     <= 1'b0;
       step_done     <= 1'b0;
-      step_timer    <= '0;
       range_end     <= 1'b0;
       range_reached <= 1'b0;
     end else begin
       step_done     <= 1'b0;
       range_reached <= 1'b0;
 
-      if (step_timer != '0)
-        step_timer <= step_timer - 1'b1;
-
       if (!active) begin
         step_req   <= 1'b0;
         step_busy  <= 1'b0;
-        step_timer <= '0;
         range_end  <= 1'b0;
       end else if (take_grant) begin
         step_req   <= 1'b0;
         step_busy  <= 1'b1;
-        step_timer <= 11'(STEP_CYCLES);
       end else if (step_busy) begin
-        if (qualified || step_timer == 11'd1) begin
+        if (qualified || step_end) begin
           step_busy <= 1'b0;
           step_done <= 1'b1;
         end
@@ -112,10 +115,9 @@ module quadclock_drift #(
   end
 
   // Move the band and restart the windows on the grant edge itself, so a stale qualified
-  // from before the step cannot end step_busy
+  // from before the step cannot end step_busy. The sequencer's timer times the step.
   assign step_inc = take_grant && step_up;
   assign step_dec = take_grant && !step_up;
   assign restart  = take_grant;
-  assign mask     = (step_timer != '0);
 
 endmodule

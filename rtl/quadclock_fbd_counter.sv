@@ -20,17 +20,20 @@ module quadclock_fbd_counter #(
     .rst_n_sync (rst_n_fbd)
   );
 
+  // Count in binary from the Gray register, which is the only state kept
+  always_comb begin
+    count_binary = count_gray;
+    for (int shift = 1; shift < WIDTH; shift = shift * 2)
+      count_binary = count_binary ^ (count_binary >> shift);
+  end
+
   assign next_binary = count_binary + 1'b1;
 
-  // Count every edge, publish only the Gray form
   always_ff @(posedge clk_fbd or negedge rst_n_fbd) begin
-    if (!rst_n_fbd) begin
-      count_binary <= '0;
-      count_gray   <= '0;
-    end else begin
-      count_binary <= next_binary;
-      count_gray   <= next_binary ^ (next_binary >> 1);
-    end
+    if (!rst_n_fbd)
+      count_gray <= '0;
+    else
+      count_gray <= next_binary ^ (next_binary >> 1);
   end
 
 endmodule

@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 
 module quadclock_sequencer #(
-  parameter int BIAS_CYCLES = 1000
+  parameter int BIAS_CYCLES = 1000,
+  parameter int STEP_CYCLES = 1000
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -10,7 +11,7 @@ module quadclock_sequencer #(
   input  logic        start,
   input  logic        band_force,
   input  logic [3:0]  forced_code,
-  input  logic [15:0] settle_cycles,
+  input  logic [11:0] settle_cycles,
   input  logic        vt_lo,
   input  logic        vt_mid,
   input  logic        vt_hi,
@@ -18,6 +19,9 @@ module quadclock_sequencer #(
   input  logic        lost,
   input  logic        step_inc,
   input  logic        step_dec,
+  input  logic        tracking,
+  output logic        stepping,
+  output logic        step_end,
   output logic [2:0]  state,
   output logic [3:0]  band,
   output logic        bias_en,
@@ -38,22 +42,91 @@ module quadclock_sequencer #(
   localparam logic [2:0] LOCKED    = 3'd5;
   localparam logic [2:0] FAIL      = 3'd6;
 
-  logic [15:0] timer;
+  // 12 bits reach the longest settle time (4095 cycles), the bias wait and the step time
+  logic [11:0] timer;
   logic [1:0]  bit_index;
   logic        stepped_up;
   logic        timer_done;
-  logic [15:0] timer_limit;
+  logic [11:0] timer_limit;
+  logic        settling;
+  logic        stepped;
+  logic        timing;
+  logic        decide;
+  logic        timer_clk, decide_clk;
 
-  assign timer_limit = (state == BIAS) ? 16'(BIAS_CYCLES - 1) : settle_cycles - 1'b1;
+  assign timer_limit = (state == BIAS) ? 12'(BIAS_CYCLES - 1) : settle_cycles - 1'b1;
   assign timer_done  = (timer == timer_limit);
+  assign settling    = (state == BIAS) || (state == SEARCH) || (state == CHECK);
+  assign stepped     = step_inc || step_dec;
+  assign step_end    = (state == WAIT_LOCK || state == LOCKED) && (timer == 12'(STEP_CYCLES));
 
+  // The timer counts the search waits and, once the search has handed over, the time from a
+  // granted band step. It is zero in every other state, so it needs a clock only while it counts.
+  assign timing = settling || stepping || stepped;
+
+  quadclock_clock_gate u_timer_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (timing),
+    .gated_clk (timer_clk)
+  );
+
+  always_ff @(posedge timer_clk or negedge rst_n) begin
+    if (!rst_n)
+      timer <= '0;
+    else if (!enable || start || state == IDLE)
+      timer <= '0;
+    else if (settling)
+      timer <= timer_done ? '0 : timer + 1'b1;
+    else if (state == WAIT_LOCK || state == LOCKED) begin
+      if (!tracking)
+        timer <= '0;
+      else if (stepped)
+        timer <= 12'd1;
+      else if (step_end)
+        timer <= '0;
+      else if (timer != '0)
+        timer <= timer + 1'b1;
+    end
+  end
+
+  // Mark a step in progress, exactly while the timer is counting one
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      stepping <= 1'b0;
+    else if (!tracking)
+      stepping <= 1'b0;
+    else if (stepped)
+      stepping <= 1'b1;
+    else if (step_end)
+      stepping <= 1'b0;
+  end
+
+  // Clock the state only on a decision, a band step or the cycle after an event pulse
+  assign decide = !enable || start || (state == IDLE) || timer_done || step_inc || step_dec ||
+                  (state == WAIT_LOCK && qualified) || (state == LOCKED && lost) ||
+                  lock_gained || lock_lost || cal_failed;
+
+  quadclock_clock_gate u_decide_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (decide),
+    .gated_clk (decide_clk)
+  );
+
+  // The bias runs whenever the sequencer does, ahead of the oscillator and pump
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      bias_en <= 1'b0;
+    else
+      bias_en <= enable;
+  end
+
+  always_ff @(posedge decide_clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= IDLE;
       band        <= 4'd8;
-      bias_en     <= 1'b0;
       en          <= 1'b0;
-      timer       <= '0;
       bit_index   <= 2'd3;
       stepped_up  <= 1'b0;
       cal_fail    <= 1'b0;
@@ -66,35 +139,27 @@ module quadclock_sequencer #(
       lock_lost   <= 1'b0;
       cal_failed  <= 1'b0;
 
-      // The bias runs whenever the sequencer does, ahead of the oscillator and pump
-      bias_en <= enable;
-
       if (!enable) begin
         state <= IDLE;
         en    <= 1'b0;
-        timer <= '0;
       end else if (start) begin
         state    <= BIAS;
         en       <= 1'b0;
         band     <= 4'd8;
-        timer    <= '0;
         cal_fail <= 1'b0;
         lol      <= 1'b0;
       end else begin
         case (state)
           IDLE: begin
             state    <= BIAS;
-            timer    <= '0;
             cal_fail <= 1'b0;
             lol      <= 1'b0;
           end
 
           // Wait for the bias, then enable and pick the first code
           BIAS: begin
-            timer <= timer + 1'b1;
             if (timer_done) begin
-              en    <= 1'b1;
-              timer <= '0;
+              en <= 1'b1;
               if (band_force) begin
                 band  <= forced_code;
                 state <= WAIT_LOCK;
@@ -109,9 +174,7 @@ module quadclock_sequencer #(
 
           // Keep the trial bit when vtune sits above mid, since that code is still too slow
           SEARCH: begin
-            timer <= timer + 1'b1;
             if (timer_done) begin
-              timer <= '0;
               if (bit_index == 2'd0) begin
                 band[0] <= vt_mid;
                 state   <= CHECK;
@@ -125,9 +188,7 @@ module quadclock_sequencer #(
 
           // Check the final code, one step up if vtune ended above the window
           CHECK: begin
-            timer <= timer + 1'b1;
             if (timer_done) begin
-              timer <= '0;
               if (vt_hi && !stepped_up && band != 4'd15) begin
                 band       <= band + 1'b1;
                 stepped_up <= 1'b1;
