@@ -57,12 +57,11 @@ def band_curve(band):
     return np.array(values)
 
 
-def fit_preset_band():
-    """Band whose lock point lies nearest mid range, the band search's rule, and its quadratic fit."""
+def walk_bands(curve, band=8, most=6):
+    """Tuning curves from the starting band toward the one whose lock point lies nearest mid range."""
     curves = {}
-    band = 8
-    while len(curves) < 6:
-        curves[band] = band_curve(band)
+    while len(curves) < most:
+        curves[band] = curve(band)
         vlock = loopgain.lock_point(curves[band], F_TARGET, FIT_POINTS)
 
         # step toward the band whose lock point is nearer mid range, until the step returns
@@ -74,6 +73,12 @@ def fit_preset_band():
         if following in curves:
             break
         band = following
+    return curves
+
+
+def fit_preset_band():
+    """Band whose lock point lies nearest mid range, the band search's rule, and its quadratic fit."""
+    curves = walk_bands(band_curve)
     band, vlock = loopgain.preset_band(curves, F_TARGET)
     loopgain.gains(curves[band], FIT_POINTS)
     k2, k1, f0 = loopgain.quadratic(curves[band], FIT_POINTS)

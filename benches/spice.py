@@ -63,12 +63,10 @@ def corner_value(name):
     return CORNERS[corner][name]
 
 
-def write_dev_header(corner):
-    settings = CORNERS[corner]
-    folder = dev_dir(corner)
-    folder.mkdir(parents=True, exist_ok=True)
+def header_text(label, settings):
+    """Corner header from the kit's corner libraries, as signoff writes it."""
     lines = [
-        f"* {corner}",
+        f"* {label}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{settings['process']}",
         f".lib {MODELS}/cornerMOShv.lib mos_{settings['process']}",
         f".lib {MODELS}/cornerRES.lib res_{settings['res']}",
@@ -80,7 +78,13 @@ def write_dev_header(corner):
         f".param vdd={settings['vdd']}",
         f".param coil_q={settings['coil_q']}",
     ]
-    (folder / "header.spice").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def write_dev_header(corner):
+    folder = dev_dir(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text(corner, CORNERS[corner]))
     # the drawn block as extracted, as signoff's models configuration runs it
     cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
     extracted = ROOT / "build" / "extracted" / "bank_ring_merged.spice"
