@@ -156,6 +156,85 @@ minutes a corner where it took 10. The slow loop run stopped early and printed n
 | quadrature | typ | 21.6 |
 | quadrature | samples | 16 samples, largest 3.7, sum 50.7 |
 
+## Crossings
+
+The configured corners pair slow transistors with a hot die and fast transistors with a cold one,
+each with its own passives and supply. The crossings take the other pairings that the
+specification's range of 1.14 to 1.26 V and -40 to 125 °C allows, and `make crossings` runs each
+block's shortest bench once at each of them, outside CI. `benches/crossings.py` writes each
+crossing's header from the kit's corner libraries as `make dev` does, puts the extracted
+`bank_ring` in place of its schematic and sets the variables that `signoff` sets for a bench
+command, so the benches run unchanged. It runs two benches at a time (`CROSSINGS_JOBS`), writes
+each run's log to `build/crossings/CROSSING/BENCH/command.log` and the tables to
+`build/crossings/crossings.md`. A whole run takes about 110 CPU minutes.
+
+| Crossing | Transistors | Supply (V) | Temperature (°C) | res, cap | coil_q | Benches |
+|---|---|---|---|---|---|---|
+| `ss_cold` | ss | 1.14 | -40 | wcs | 10 | all |
+| `ff_hot` | ff | 1.14 | 125 | bcs | 12 | all |
+| `ff_slow_passives` | ff | 1.2 | 25 | wcs | 10 | all |
+| `ss_fast_passives` | ss | 1.2 | 25 | bcs | 12 | all |
+| `ff_slow_passives_q12` | ff | 1.2 | 25 | wcs | 12 | oscillator, divider, quadrature |
+| `ss_fast_passives_q10` | ss | 1.2 | 25 | bcs | 10 | oscillator, divider, quadrature |
+
+The last two crossings put the coil's Q at the other end. The pump and the `misc` decks hold no
+coil, so they are not run again there. The HBT section follows the transistors, and no cell holds
+an HBT.
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| `pump` | the pump bench | `static_phase_error` |
+| `oscillator` | the oscillator deck of the blocks bench from band 8 toward the preset band at vtune 0.3, 0.575 and 0.85 V (at most six bands), bands 0, 1, 14 and 15 at 0.3 and 0.85 V, the two small starts of the antiphase test, and the loop gain of the preset band | `range_low`, `range_high`, `band_overlap` (adjacent bands among those run), the amplitude and swing ratio rows over every run, `antiphase_gain`, the bandwidth and phase margin rows |
+| `divider` | the blocks bench's divider range search | `divider_range` |
+| `quadrature` | the supply-ramp start at band 8 and vtune 0.575 V, band 0 and 0.3 V, band 15 and 0.85 V | `quadrature` |
+| `misc` | the buffer and window decks of `benches/misc.py` | each trip point within 15 mV of 0.35, 0.575 and 0.80 V (the comparators' offset budget), and the buffer's differential output at least 350 mV peak to peak, the quadrature bench's floor of half its 0.35 V input |
+
+The rows are read from `signoff/quadclock.limits.toml` and `signoff/quadclock.toml`, leaving out
+the rows of mismatch samples, stretch goals and a single corner. The window and buffer rows are
+the project's own and are given in `benches/crossings.py`.
+
+The results below are from one `make crossings` on commit bdb2621, 111.8 CPU minutes in all (59
+in the oscillator runs, 41 in the quadrature starts). Every oscillator, divider and quadrature run
+holds the extracted `bank_ring`, and the pump and `misc` decks are schematic. A blank cell was not
+run.
+
+| Figure | ss_cold | ff_hot | ff_slow_passives | ss_fast_passives | ff_slow_passives_q12 | ss_fast_passives_q10 | Limit |
+|---|---|---|---|---|---|---|---|
+| `static_phase_error_ps` | 8.341 | 17.65 | 2.191 | 7.668 |  |  | at most 30 ps |
+| `f_low_ghz` | 5.559 | 5.883 | 5.553 | 5.902 | 5.557 | 5.899 | at most 6.24 GHz |
+| `f_high_ghz` | 6.673 | 6.801 | 6.647 | 6.86 | 6.651 | 6.86 | at least 6.56 GHz |
+| `band_overlap` | 1.456 | 1.575 | 1.252 | 1.629 | 1.259 | 1.672 | at least 0.333 |
+| `swing_ratio_min` | 0.9716 | 1.111 | 0.9547 | 0.978 | 0.9468 | 0.9879 | at least 0.9 |
+| `swing_ratio_max` | 0.9729 | 1.112 (missed) | 0.9555 | 0.9788 | 0.9485 | 0.9888 | at most 1.1 |
+| `tank_amplitude_min_v` | 0.3222 (missed) | 0.453 | 0.3527 | 0.4047 | 0.3643 | 0.3922 | at least 0.35 V |
+| `tank_amplitude_max_v` | 0.3449 | 0.483 (missed) | 0.3796 | 0.431 | 0.3857 | 0.4217 | at most 0.45 V |
+| `antiphase_gain_ratio` | 0.05125 | 0.2361 | 0.1805 | 0.1719 | 0.2406 | 0.1075 | at most 0.4 |
+| `loop_bandwidth_min_mhz` | 3.548 | 2.34 | 2.248 | 2.352 | 2.399 | 2.431 | at least 2.2 MHz |
+| `loop_bandwidth_max_mhz` | 4.93 (missed) | 3.006 | 3.833 | 4.946 (missed) | 3.731 | 4.985 (missed) | at most 4.1 MHz |
+| `phase_margin_min_deg` | 51.42 (missed) | 58.77 | 54.25 (missed) | 56.74 | 54.71 (missed) | 56.63 | at least 55 deg |
+| `divider_range_ratio` | 1.216 | 1.158 | 1.216 | 1.216 | 1.216 | 1.216 | at least 1 |
+| `error_deg` | 0.00826 | 0.003313 | 0.003565 | 0.00649 | 0.003357 | 0.006486 | at most 3 deg |
+| `trip_lo_v` | 0.3514 | 0.3503 | 0.3503 | 0.3503 |  |  | 0.335 to 0.365 V |
+| `trip_mid_v` | 0.5763 | 0.5763 | 0.5753 | 0.5763 |  |  | 0.56 to 0.59 V |
+| `trip_hi_v` | 0.8013 | 0.8013 | 0.8013 | 0.8013 |  |  | 0.785 to 0.815 V |
+| `buf_diff_pp_mv` | 521.4 | 418 | 543.7 | 429.2 |  |  | at least 350 mV |
+
+| Crossing | `pump` | `oscillator` | `divider` | `quadrature` | `misc` | CPU minutes |
+|---|---|---|---|---|---|---|
+| `ss_cold` | 0.3 | 12.0 | 1.3 | 7.0 | 1.0 | 21.6 |
+| `ff_hot` | 0.2 | 7.5 | 1.4 | 7.2 | 1.1 | 17.5 |
+| `ff_slow_passives` | 0.2 | 12.3 | 1.2 | 6.8 | 1.0 | 21.5 |
+| `ss_fast_passives` | 0.3 | 8.3 | 1.2 | 6.2 | 0.9 | 16.9 |
+| `ff_slow_passives_q12` | | 11.1 | 1.1 | 6.8 | | 19.1 |
+| `ss_fast_passives_q10` | | 7.5 | 1.2 | 6.6 | | 15.2 |
+
+Nine rows are missed, and every crossing misses at least one (`doc/failures/crossings.md`). The
+swing leaves its window at low supply and either end of the temperature range, and the bandwidth
+or margin leaves its window where the transistors and the passives sit at opposite corners. The
+circuits are as they were, and `crossings` in `signoff/pending` lists the misses until a fix is
+chosen. The crossings do not run the loop bench, the model's drift and relock runs, the tank
+capacitance, the mismatch samples, the quadrature bench's other starts or the bias deck.
+
 ## Bias
 
 The bias cell (`cells/bias.sch`) is a constant-gm core with a mirror output for every block. Three of
