@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopgain
 import measure
 import model
+import noise
 import spice
 import vco
 
@@ -270,7 +271,8 @@ def transistor_cycles(fit, vdd):
 def blocks():
     table = vco.main(["tune", "cap"])
     loopgain.main(table)
-    model.blocks(table, lambda band, vt: vtune_load(dict(band=band, vlock=vt)))
+    values = model.blocks(table, lambda band, vt: vtune_load(dict(band=band, vlock=vt)))
+    noise.estimate(table, values)
     figure("cpu_minutes", child_cpu_minutes())
 
 

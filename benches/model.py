@@ -596,7 +596,10 @@ def fit(table, vtune_load):
 
 
 def blocks(table, vtune_load):
-    """The blocks bench's part: fit, parameter file and the model's drift, relock and search runs."""
+    """The blocks bench's part: fit, parameter file and the model's drift, relock and search runs.
+
+    Returns the fitted parameters, which the jitter and spur estimate reads for the loop.
+    """
     start = child_cpu_minutes()
     values = fit(table, vtune_load)
     fit_cpu = child_cpu_minutes() - start
@@ -622,6 +625,7 @@ def blocks(table, vtune_load):
     figure("search_final_vtune_v", final)
     figure("model_fit_cpu_minutes", fit_cpu)
     figure("model_cpu_minutes", child_cpu_minutes() - start)
+    return values
 
 
 def child_cpu_minutes():

@@ -25,7 +25,8 @@ only in a window that the memory controller grants.
 
 The analog blocks are transistor schematics, the controller is RTL with its own testbench, and the
 real-number model `models/quadclock_model.sv` is fitted at each corner from the blocks bench. The
-jitter and spur estimates are not built yet, and the drawn `bank_ring` is signed off on its own but not yet simulated in the loop. `signoff/pending` lists every row of the specification that is not met or not
+jitter and the reference spur are estimates from simulated sensitivities and device noise (see Jitter
+and spur), and the drawn `bank_ring` is signed off on its own but not yet simulated in the loop. `signoff/pending` lists every row of the specification that is not met or not
 built, with its reason.
 
 ## Results
@@ -58,6 +59,8 @@ by the blocks bench at that corner.
 | Drift run, band steps | 0 | 1 | 0 | at most 1 | `blocks` | model |
 | Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
 | Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms)³ | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks` | model estimate |
+| Reference spur (dBc)³ | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
 | Quadrature error, worst of the starts (deg) | 0.93 | 1.00 | 0.86 | at most 3 | `quadrature` | extracted |
 | Settling of the 30° late start (ns) | 1.45 | 1.49 | 1.42 | at most 20 (project) | `quadrature` | extracted |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
@@ -78,13 +81,14 @@ by the blocks bench at that corner.
 | Violations left by the router | 0 | | | 0 | `flow` | routed controller |
 | Controller power, larger of slow and fast (mW) | 3.93 | | | at most 1.2 (project) | `flow` | routed controller |
 
+³ From the blocks bench runs named in Jitter and spur, on the commit that added the estimate.
+
 The worst quadrature start at every corner is the loads start, in which the 90° pair's PHY load is
 5 % heavier than the 0° pair's.
 
 Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: three of
 the ten pump mismatch samples at slow miss the static phase error, the controller's power with the
-flow's default activity is over the plan's 1 mA budget, and the jitter and spur estimates are not
-built yet. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the amplitude
+flow's default activity is over the plan's 1 mA budget. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the amplitude
 loop has settled, and the settled swing runs 30 to 40 mV higher (`doc/failures/vco-amplitude.md`).
 
 ## Getting started
@@ -117,7 +121,7 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 
 | Bench | What it runs | Main figures |
 |---|---|---|
-| `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the divider chain's range, and the model's fit and runs | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `divider_range_ratio`, `drift_vtune_min_v`, `relock_us` |
+| `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the divider chain's range, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `divider_range_ratio`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
 | `loop` | the settling run, ten reference cycles on transistors alone, and the model on the same phase step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
 | `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, a +90° start with the 90° pair's PHY load 5 % heavier, and the supply start at bands 0, 8 and 15 with vtune 0.3 and 0.85 V | `error_deg`, `settle_ns` |
 | `pump` | detector, pump and filter with the pump node held at 0.3, 0.575 and 0.85 V | `static_phase_error_ps` |
@@ -135,7 +139,9 @@ bench runs of `signoff/quadclock.toml` took 41 minutes of wall time on 8 cores, 
 `.ci/run` over 90 minutes with the faults, over the 70 minutes that the layout's step allows. The
 extracted `bank_ring` makes every oscillator deck about 1.7 times slower than the schematic did
 (`doc/failures/layout-bank-ring-simulation-speed.md`), and the blocks bench now takes about 31 CPU
-minutes a corner where it took 10. The slow loop run stopped early and printed no figure.
+minutes a corner where it took 10. The slow loop run stopped early and printed no figure. The jitter
+and spur estimate, added since, takes about 2 more CPU minutes a corner (`jitter_cpu_minutes` is
+1.82 at typical, 2.06 at slow and 1.56 at fast).
 
 | Bench | Run | CPU minutes |
 |---|---|---|
@@ -279,6 +285,76 @@ d6692fa took 139 s for 66.6 ns). The settling run lasts 1.2 µs, so the whole de
 40 CPU minutes a corner, five times the loop bench, and CI uses the two-run form. `make loop-full`
 runs the whole deck from the 500 ps error; it was not run to the end here.
 
+## Jitter and spur
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter and
+the reference spur are estimates. `models/jitter.py` forms them with numpy from simulated
+sensitivities and device noise, and every figure it prints is labelled as an estimate. The blocks
+bench runs it at the end of each corner through `benches/noise.py`, in about 2 CPU minutes
+(`jitter_cpu_minutes`).
+
+The oscillator's sensitivity comes from charge kicks into the preset band's ring at its lock point.
+Four runs of the oscillator deck start alike: one is left alone, and each of the others takes 20
+kicks of 20 fC into one node of cell 0 (`tank0`, its end B and the shared source node `s02`). The
+kicks start at 2.5 ns and follow each other by three periods and a twentieth, placed on the
+unkicked run's own crossings, so the 20 kicks cover one period. A kick's phase step is the mean
+shift of all four tanks' rising crossings against the unkicked run, read from 0.28 ns after the kick
+until the next one. Taking the mean over the four tanks removes the part of the kick that only moves
+the ring's relative phases, which the coupling pulls back. The steps give each node's impulse
+sensitivity function (ISF) over the cycle, and the bench prints its Γ_rms and Γ_dc against the
+charge swing of a tank end.
+
+Every transistor of the cell whose channel touches one of those nodes (`XMP`, `XMPC`, `XMN`, `XMNC`
+and the tail `XMT`) is then run alone in `.noise` with its terminals held at each of 20 bias points
+over one period of the unkicked run. A device moves charge from its drain node to its source node,
+so its sensitivity is the difference of the two nodes' ISFs. Its white drain noise enters through
+the cycle's mean of h²S, and its flicker noise through the square of the cycle's mean of h√S
+(Hajimiri and Lee's Γ_dc term). The coil's series loss adds 4kTr/(ωL)² across its two ends. Each
+source counts four times, once for each cell.
+
+The loop shapes the free-running phase noise with its own transfer functions. These use R1, C1, C2
+and R3 from the filter netlist, C3 with the varactors' measured load, the pump current at 0.575 V,
+the oscillator gain at the lock point and N = 32. The other sources are listed below.
+
+| Source | Noise | Reaches the output |
+|---|---|---|
+| Reference | a stated floor of −150 dBc/Hz at 200 MHz | N·G/(1+G) |
+| Divider | the same floor, assumed and not simulated | N·G/(1+G) |
+| Pump | `.noise` of the pump with UP and DN both on into 0.575 V, times the detector pulse's share of the reference period for white noise and its square for flicker | 2π/I_cp · N·G/(1+G) |
+| R1, R3 | thermal noise of each filter resistor at the corner temperature | to vtune through the filter, then K/f · 1/(1+G) |
+| Oscillator | the ISF estimate above | 1/(1+G) |
+
+`jitter_rms_ps` is the total integrated from 10 kHz to 100 MHz, and `jitter_share_*_pct` gives each
+source's share of the variance. Note that the estimate leaves out the noise on the oscillator's bias
+lines (`vtail`, `vbn`, `vvar` and `vring`), the bank switches, the varactor gate resistors, the
+amplitude detector and the divider's own devices. The kicks also come before the amplitude loop has
+settled, as in the tuning sweep.
+
+The spur comes from the pump bench's deck, which the blocks bench already runs for the model. The
+pump current held at each vtune in the early and late cycles is weighted so that the net charge
+cancels, as it does in lock. Its 200 MHz component through the filter's transimpedance gives the
+ripple amplitude A on vtune. Narrowband FM then gives each sideband β/2 with β = K·A/f_ref, and
+`spur_dbc` is the largest of the three vtune points, each with the preset band's gain at that
+point.
+
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks`, model estimate, extracted ring |
+| Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 (stretch −45) | `blocks`, model estimate, schematic pump, extracted ring's gain |
+| Free-running phase noise at 1 MHz (dBc/Hz) | −112.2 | −109.3 | −112.4 | | `blocks`, model estimate, extracted ring |
+| Preset band, lock point (V), gain there (MHz/V) | 11, 0.651, 321 | 13, 0.630, 294 | 9, 0.652, 323 | | `blocks`, extracted ring |
+| Shares of the jitter variance: pump, reference, divider, oscillator, R1, R3 (%) | 36, 24, 24, 8, 5, 3 | 49, 15, 15, 13, 4, 3 | 23, 31, 31, 9, 4, 2 | | `blocks`, model estimate |
+
+The figures come from the blocks bench runs `build/jit_typ`, `build/jit_slow` and `build/jit_fast`
+(`signoff sim`, one corner each). The pump and the stated floors of the reference and divider carry
+most of the jitter, because the loop's 3 to 4 MHz bandwidth holds the oscillator's share near a
+tenth. The pump's share is largest at slow, where its detector pulse is longest.
+
+![phase noise](doc/phase_noise.png)
+
+`python3 benches/phase_noise_plot.py build/jit_typ` draws the picture above from the phase noise
+table that the typical run writes.
+
 ## Quadrature
 
 Each cell takes a complementary coupling current from the cell before it: a PMOS into end A driven
@@ -419,7 +495,7 @@ and their results.
 |---|---|
 | `cells/` | leaf xschem schematics and symbols |
 | `netlists/` | SPICE levels above the leaves: `qvco`, `divider`, `quadclock` |
-| `models/` | the coil's pi model, the real-number model and its typical parameters |
+| `models/` | the coil's pi model, the real-number model and its typical parameters, and the jitter and spur estimate |
 | `rtl/`, `tb/` | the controller and its testbenches |
 | `sw/` | the C bring-up code for the register map |
 | `benches/` | ngspice decks, the model's benches and the Python drivers and measurement code behind them |
