@@ -246,6 +246,18 @@ def zero_charge_offset(first, early, late, early_offset, late_offset, settled):
     return offset
 
 
+def supply_pushing(f_nominal, f_stepped, supply_step):
+    """Frequency change over a supply step, in Hz/V, as a magnitude."""
+    nominal = _number(f_nominal, "nominal frequency")
+    stepped = _number(f_stepped, "stepped frequency")
+    step = _number(supply_step, "supply step")
+    if nominal <= 0 or stepped <= 0:
+        raise MeasurementError(f"frequencies must be positive, not {nominal:g} and {stepped:g} Hz")
+    if step == 0:
+        raise MeasurementError("the supply step is zero")
+    return abs(stepped - nominal) / abs(step)
+
+
 def band_overlap(f_low, f_high):
     """Least overlap of adjacent bands, as a fraction of the step between their centres."""
     low = _array(f_low, "f_low")

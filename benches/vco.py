@@ -20,6 +20,8 @@ WAVES = ["tank0", "tank1", "tank2", "tank3", "end0", "end1", "end2", "end3", "s0
 KICK = 3e-3
 # 50 steps a period at 6.4 GHz; trapezoidal integration reads an LC ring (wh)^2/12 = 0.13 % low
 STEP = 3.125e-12
+# supply step of the pushing run, on the oscillator, its bias and the band drivers alike
+PUSH_STEP = 0.05
 
 
 def work_dir(name):
@@ -52,9 +54,10 @@ def kicks(pattern):
     return params
 
 
-def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, temp=None, kick=KICK):
+def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, temp=None, kick=KICK,
+               supply_step=0):
     params = dict(BIAS, vt=vt, tstep=STEP, tstop=tstop, tramp=2e-9, kick=kick,
-                  supply_ramp=supply_ramp, tail_ramp=tail_ramp)
+                  supply_ramp=supply_ramp, tail_ramp=tail_ramp, supply_step=supply_step)
     params.update(band_bits(band))
     params.update(kicks(pattern))
     body = (spice.ROOT / "benches" / "vco_tran.cir").read_text()
@@ -106,6 +109,15 @@ def tuning():
             waves[(band, vt)] = data
             print(f"band {band:2d} vtune {vt:.3f} V: {table[band][vt] / 1e9:.4f} GHz", flush=True)
     return table, waves
+
+
+def pushing(nominal, stepped, supply_step):
+    """Supply pushing in MHz/V from two runs that differ only in the supply."""
+    low = frequency(nominal, 6e-9, 10e-9)
+    high = frequency(stepped, 6e-9, 10e-9)
+    print(f"pushing run: {low / 1e9:.5f} GHz, {high / 1e9:.5f} GHz with the supply "
+          f"{supply_step * 1e3:+.0f} mV", flush=True)
+    return measure.supply_pushing(low, high, supply_step) / 1e6
 
 
 def tank_amplitudes(data, start, stop):
@@ -204,6 +216,11 @@ def main(parts):
         middle = min(range(16), key=lambda band: abs(table[band][0.575] - 6.4e9))
         figures["mid_band"] = middle
         figures["k_mhz_per_v"] = (table[middle][0.85] - table[middle][0.3]) / 0.55 / 1e6
+
+        # rerun the sweep's mid band run with only the supply raised
+        print(f"supply pushing at band {middle}, vtune 0.575 V, supply {PUSH_STEP * 1e3:.0f} mV up", flush=True)
+        stepped = transient(f"push_b{middle}", middle, 0.575, 10e-9, supply_step=PUSH_STEP)
+        figures["pushing_mhz_per_v"] = pushing(waves[(middle, 0.575)], stepped, PUSH_STEP)
 
         # amplitude of every tank over every run of the sweep
         amplitudes = [value for data in waves.values() for value in tank_amplitudes(data, 6e-9, 10e-9)]

@@ -1,6 +1,7 @@
-* supply with an optional ramp from 0, and the oscillator enable with an optional late rise
-vdd vdd 0 pwl(0 {vdd*(1-supply_ramp)} {tramp} {vdd})
-ven en 0 pwl(0 {vdd*(1-tail_ramp)} {tramp} {vdd})
+* supply, optionally stepped off the corner's, with an optional ramp from 0, and the oscillator enable with an optional late rise
+.param supply={vdd+supply_step}
+vdd vdd 0 pwl(0 {supply*(1-supply_ramp)} {tramp} {supply})
+ven en 0 pwl(0 {supply*(1-tail_ramp)} {tramp} {supply})
 vtune vtune 0 {vt}
 
 * the oscillator's biases from the bias cell, the other blocks' currents into diode loads
@@ -15,10 +16,10 @@ xlb0 iref_b0 iref_b0 0 0 sg13_lv_nmos w=10u l=2u ng=1
 xlb1 iref_b1 iref_b1 0 0 sg13_lv_nmos w=10u l=2u ng=1
 
 * band code as CMOS levels
-vband0 band0 0 {bit0*vdd}
-vband1 band1 0 {bit1*vdd}
-vband2 band2 0 {bit2*vdd}
-vband3 band3 0 {bit3*vdd}
+vband0 band0 0 {bit0*supply}
+vband1 band1 0 {bit1*supply}
+vband2 band2 0 {bit2*supply}
+vband3 band3 0 {bit3*supply}
 
 * the oscillator on its own supply branch, so its current reads alone
 vosc vdd vddo 0

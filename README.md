@@ -88,7 +88,8 @@ The worst quadrature start at every corner is the loads start, in which the 90°
 
 Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: three of
 the ten pump mismatch samples at slow miss the static phase error, the controller's power with the
-flow's default activity is over the plan's 1 mA budget. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the amplitude
+flow's default activity is over the plan's 1 mA budget, and the supply pushing is over its row at
+typical and slow. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the amplitude
 loop has settled, and the settled swing runs 30 to 40 mV higher (`doc/failures/vco-amplitude.md`).
 
 ## Getting started
@@ -121,7 +122,7 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 
 | Bench | What it runs | Main figures |
 |---|---|---|
-| `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the divider chain's range, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `divider_range_ratio`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
+| `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, the mid band again with the supply 50 mV up, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `pushing_mhz_per_v`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
 | `loop` | the settling run, ten reference cycles on transistors alone, and the model on the same phase step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
 | `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, a +90° start with the 90° pair's PHY load 5 % heavier, and the supply start at bands 0, 8 and 15 with vtune 0.3 and 0.85 V | `error_deg`, `settle_ns` |
 | `pump` | detector, pump and filter with the pump node held at 0.3, 0.575 and 0.85 V | `static_phase_error_ps` |
@@ -254,7 +255,9 @@ resistor, forced by a second amplifier, so the pump current times the filter's R
 and the loop bandwidth with it (`doc/failures/loop-gain-slow.md`). The oscillator tails get three
 times their running current from the core, and `amp_detector` takes back from `vtail` whatever the
 tanks' swing does not need (`doc/failures/vco-amplitude.md`). `vring` still comes from a divider on
-the supply.
+the supply. The coupling varactors that it biases sit on the tanks' DC level, which follows the
+supply, so a `vring` held against the supply would add 46 to 50 MHz/V of pushing
+(`doc/failures/supply-pushing.md`).
 
 ## How the loop is judged
 
