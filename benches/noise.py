@@ -130,7 +130,7 @@ def kick_times(reference):
 def kicked_run(name, band, vt, tstop, waves, node=None, kicks=()):
     """The oscillator deck with extra charge kicks into one node, writing the given vectors."""
     params = dict(vco.BIAS, vt=vt, tstep=STEP, tstop=tstop, tramp=2e-9, kick=vco.KICK,
-                  supply_ramp=0, tail_ramp=0)
+                  supply_ramp=0, tail_ramp=0, supply_step=0)
     params.update(vco.band_bits(band))
     params.update(vco.kicks("+90"))
     body = (ROOT / "benches" / "vco_tran.cir").read_text()
