@@ -99,11 +99,16 @@ Verilog, Verilator, GNU make, Python 3 with the packages in `requirements.txt`, 
 project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-Run the closed loop at the typical corner (the main job, about 8 CPU minutes):
+Run the loop's settling run at the typical corner (the main job, about 8 CPU minutes): the preset
+band's tuning curve on transistors, then the settling run from a 500 ps phase error, which prints
+`lock_error_ps`:
 
 ```
-make all && signoff sim signoff/quadclock.toml loop --corner typ
+make all && make lock
 ```
+
+The whole loop bench at one corner (about 14 CPU minutes) is
+`signoff sim signoff/quadclock.toml loop --corner typ`.
 
 Run the controller's testbench around the model, and the tests of the measurement code:
 
@@ -125,6 +130,7 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 | `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, the mid band again with the supply 50 mV up, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `pushing_mhz_per_v`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
 | `loop` | the settling run, ten reference cycles on transistors alone, and the model on the same phase step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
 | `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, a +90° start with the 90° pair's PHY load 5 % heavier, and the supply start at bands 0, 8 and 15 with vtune 0.3 and 0.85 V | `error_deg`, `settle_ns` |
+| `divider` | the oscillator's top (band 15, vtune at vdd) and the divider chain from 1.15 times it upward | `divider_range_ratio` |
 | `pump` | detector, pump and filter with the pump node held at 0.3, 0.575 and 0.85 V | `static_phase_error_ps` |
 | `logic` | the controller's testbench around the model in Icarus, and the reset test | `failures`, `reset_unknowns` |
 | `flow` | the controller through the kit's stock OpenROAD flow, then timing of the routed block at the slow and fast corners with a 5 % derate | `setup_slack_slow_ns`, `hold_slack_fast_ns`, `route_violations`, `logic_power_mw` |
