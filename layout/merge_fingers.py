@@ -38,17 +38,23 @@ def joined_lines(text):
     return lines
 
 
+def parameters(items, line):
+    """The key=value items of one device line, keys in lower case."""
+    params = {}
+    for item in items:
+        if "=" not in item:
+            raise NetlistError(f"unreadable parameter '{item}' in: {line}")
+        key, text = item.split("=", 1)
+        params[key.lower()] = text
+    return params
+
+
 def parse_finger(line):
     """Nets, model and parameters of one extracted transistor line, or None for other lines."""
     parts = line.split()
     if len(parts) < 6 or not parts[0].upper().startswith("X") or parts[5] not in MOS_MODELS:
         return None
-    params = {}
-    for item in parts[6:]:
-        if "=" not in item:
-            raise NetlistError(f"unreadable parameter '{item}' in: {line}")
-        key, text = item.split("=", 1)
-        params[key.lower()] = text
+    params = parameters(parts[6:], line)
     for key in ("w", "l") + SUMMED:
         if key not in params:
             raise NetlistError(f"transistor without {key}: {line}")
@@ -124,12 +130,7 @@ def element_nets(line):
 
 
 def resistor_params(parts):
-    params = {}
-    for item in parts[5:]:
-        if "=" not in item:
-            raise NetlistError(f"unreadable parameter '{item}' in: {' '.join(parts)}")
-        key, text = item.split("=", 1)
-        params[key.lower()] = text
+    params = parameters(parts[5:], " ".join(parts))
     if "l" not in params or "w" not in params:
         raise NetlistError(f"resistor without l or w: {' '.join(parts)}")
     value(params["l"])
