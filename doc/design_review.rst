@@ -207,7 +207,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - moderate
      - A replica bias and a pole above 10 GHz.
      - ``quadrature`` once with the loads 5 % apart.
-     - Built: 83 Ω loads with the pole near 11 GHz and a replica bias that holds the tail's drain at 0.22 V at slow (was 0.115 V). The loads start reads 0.94° at typical and 1.03° at slow, about what the first buffer cost, because a pole above the clock moves the phase by as much as one below it (doc/failures/buffer-load-pole.md).
+     - Partly built: 83 Ω loads and a replica bias. The buffer alone puts the pole at 10.3 GHz at typical and 9.6 GHz at slow, and the tail is 0.087 V out of saturation at ss and 125 °C. The loads start reads 0.93° at typical, 0.99° at slow and 0.86° at fast (sign-off run on 2125856). A two-stage buffer with a 20 GHz pole read 0.45° there but 3.13° in the worst of 16 mismatch samples and cost 15 mW, so it was not kept (pending, doc/failures/buffer-load-pole.md).
    * - Q8
      - ``vvar`` and ``vring`` follow the supply, about 230 MHz/V of pushing.
      - moderate

@@ -26,62 +26,61 @@ only in a window that the memory controller grants.
 The analog blocks are transistor schematics, the controller is RTL with its own testbench, and the
 real-number model `models/quadclock_model.sv` is fitted at each corner from the blocks bench. The
 jitter and the reference spur are estimates from simulated sensitivities and device noise (see Jitter
-and spur), and the drawn `bank_ring` is signed off on its own but not yet simulated in the loop. `signoff/pending` lists every row of the specification that is not met or not
-built, with its reason.
+and spur), and the drawn `bank_ring` is signed off on its own and simulated as its extraction in every bench
+that holds it. `signoff/pending` lists every row of the specification that is not met or not built,
+with its reason.
 
 ## Results
 
-Figures from one `signoff run` of the whole configuration on commit e2d0923 (`.ci/run` in a clean
-clone on 8 otherwise quiet cores). In that run the slow corner's settling run stopped on a timestep
-too small, so the loop bench's slow column (marked ²) comes from the run on 1162c52, whose settling
-deck used trap integration at the default reltol (`doc/failures/loop-settle-timestep.md`).
-"Extracted" means the deck holds Magic's extraction of the drawn `bank_ring` with the other leaves as
-xschem schematics, "schematic" a deck without `bank_ring`, and "model" the real-number model fitted
-by the blocks bench at that corner.
+Figures from one `signoff run` of the whole configuration on commit 2125856 (`.ci/run` in a clean
+clone on 8 cores). "Extracted" means the deck holds Magic's extraction of the drawn `bank_ring`, with
+each transistor's fingers and each bias resistor's middle bodies merged, and the other leaves as
+xschem schematics. "Schematic" means a deck without `bank_ring`, and "model" the real-number model
+fitted by the blocks bench at that corner. The jitter and spur are estimates from simulated
+sensitivities and device noise, not a noise simulation.
 
 | Figure | Typical | Slow | Fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.72 | 5.56 | 5.87 | at most 6.24 | `blocks` | extracted |
+| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.71 | 5.56 | 5.86 | at most 6.24 | `blocks` | extracted |
 | Highest frequency over 0.3 to 0.85 V (GHz) | 6.75 | 6.62 | 6.84 | at least 6.56 | `blocks` | extracted |
-| Least band overlap (steps) | 1.53 | 1.09 | 2.03 | at least 0.333 | `blocks` | extracted |
+| Least band overlap (steps) | 1.52 | 1.08 | 2.02 | at least 0.333 | `blocks` | extracted |
 | Tank amplitude, least (V) | 0.377 | 0.369 | 0.383 | at least 0.35 (project) | `blocks` | extracted |
-| Tank amplitude, largest (V) | 0.403 | 0.420 | 0.405 | at most 0.45 (project) | `blocks` | extracted |
-| Swing ratio of end A to end B | 0.962 to 0.963 | 1.085 to 1.086 | 0.933 to 0.935 | 0.9 to 1.1 (project) | `blocks` | extracted |
-| Spread of the four tank capacitances (fF) | 0.02 | 0.06 | 0.12 | at most 1 (project) | `blocks` | extracted |
+| Tank amplitude, largest (V) | 0.402 | 0.419 | 0.404 | at most 0.45 (project) | `blocks` | extracted |
+| Swing ratio of end A to end B | 0.962 to 0.964 | 1.086 to 1.086 | 0.934 to 0.936 | 0.9 to 1.1 (project) | `blocks` | extracted |
+| Spread of the four tank capacitances (fF) | 0.01 | 0.08 | 0.10 | at most 1 (project) | `blocks` | extracted |
 | Antiphase excess gain over the wanted mode's | 0.19 | 0.06 | 0.26 | at most 0.4 (project) | `blocks` | extracted |
-| Loop bandwidth, least (MHz) | 3.04 | 2.86 | 3.33 | at least 2.2 (project) | `blocks` | extracted |
-| Loop bandwidth, largest (MHz) | 3.98 | 3.47 | 3.90 | at most 4.1 (project) | `blocks` | extracted |
+| Loop bandwidth, least (MHz) | 3.05 | 2.86 | 3.34 | at least 2.2 (project) | `blocks` | extracted |
+| Loop bandwidth, largest (MHz) | 3.97 | 3.47 | 3.90 | at most 4.1 (project) | `blocks` | extracted |
 | Phase margin, least (deg) | 57.6 | 55.7 | 58.6 | at least 55 (project) | `blocks` | extracted |
 | Pump current (µA) | 564 | 504 | 619 |  | `blocks` | schematic |
-| Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 | 1.158 | 1.216 | at least 1 (project) | `blocks` | extracted |
-| Drift run, least vtune (V) | 0.643 | 0.533 | 0.582 | at least 0.3 | `blocks` | model |
-| Drift run, largest vtune (V) | 0.699 | 0.800 | 0.641 | at most 0.85 | `blocks` | model |
-| Drift run, band steps | 0 | 1 | 0 | at most 1 | `blocks` | model |
+| Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 | 1.158 | 1.216 | at least 1 (project) | `divider` | extracted |
+| Supply pushing, mid band at vtune 0.575 V, 50 mV step (MHz/V) | 61.5 | 129.5 | 41.1 | at most 50 (project) | `blocks` | extracted |
+| Drift run, least vtune (V) | 0.648 | 0.562 | 0.590 | at least 0.3 | `blocks` | model |
+| Drift run, largest vtune (V) | 0.704 | 0.630 | 0.649 | at most 0.85 | `blocks` | model |
+| Drift run, band steps | 0 | 0 | 0 | at most 1 | `blocks` | model |
 | Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
 | Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms)³ | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks` | model estimate |
-| Reference spur (dBc)³ | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
-| Quadrature error, worst of the starts (deg) | 0.93 | 1.00 | 0.86 | at most 3 | `quadrature` | extracted |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks` | model estimate |
+| Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
+| Quadrature error, worst of the starts (deg) | 0.93 | 0.99 | 0.86 | at most 3 | `quadrature` | extracted |
 | Settling of the 30° late start (ns) | 1.45 | 1.49 | 1.42 | at most 20 (project) | `quadrature` | extracted |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
-| Detector error, last 20 reference cycles (ps) | 5.2 | 9.9² | 3.5 | at most 50 | `loop` | schematic, settling run |
-| Settling overshoot (%) | 29 | 36² | 22 |  | `loop` | schematic, settling run |
-| Departure from 32 cycles a reference cycle | 0 | 0² | 0 | 0 | `loop` | extracted, ten cycles |
-| Pump charge has the correcting sign | 1 | 1² | 1 | 1 | `loop` | extracted, ten cycles |
-| Supply power in lock (mW) | 27.6 | 28.2² | 29.5 | at most 48 at typical | `loop` | extracted, ten cycles |
-| Model against transistors on a 500 ps step (%) | 16.8 | 18.3² | 15.4 | at most 20 | `loop` | model and schematic |
+| Detector error, last 20 reference cycles (ps) | 5.5 | 9.9 | 4.9 | at most 50 | `loop` | schematic, settling run |
+| Settling overshoot (%) | 29 | 36 | 22 |  | `loop` | schematic, settling run |
+| Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | extracted, ten cycles |
+| Pump charge has the correcting sign | 1 | 1 | 1 | 1 | `loop` | extracted, ten cycles |
+| Supply power in lock (mW) | 27.6 | 28.3 | 29.5 | at most 48 at typical | `loop` | extracted, ten cycles |
+| Model against transistors on a 500 ps step (%) | 17.0 | 18.1 | 16.1 | at most 20 | `loop` | model and schematic |
 | Failed checks of the controller's testbench | 0 | | | 0 | `logic` | RTL and model |
 | Outputs unknown after reset | 0 | | | 0 | `logic` | RTL |
 | Failed cases of the C bring-up code | 0 | | | 0 | `logic` | C, RTL and model in Verilator |
-| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.13 | | | at most 3 | `quadrature` | extracted |
+| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.37 | | | at most 3 | `quadrature` | extracted |
 | Static phase error, 10 mismatch samples at typical (ps) | worst 18.8 | | | at most 30 | `pump` | schematic |
 | Static phase error, 10 mismatch samples at slow (ps) | | worst 41.9 | | at most 30 (project) | `pump` | schematic |
-| Setup slack at the flow's slow / fast corner, 5 % derate (ns) | 1.19 / 2.76 | | | at least 0 | `flow` | routed controller |
-| Hold slack at the flow's slow / fast corner, 5 % derate (ns) | 0.44 / 0.06 | | | at least 0 | `flow` | routed controller |
+| Setup slack at the flow's slow / fast corner, 5 % derate (ns) | 1.17 / 2.70 | | | at least 0 | `flow` | routed controller |
+| Hold slack at the flow's slow / fast corner, 5 % derate (ns) | 0.38 / 0.04 | | | at least 0 | `flow` | routed controller |
 | Violations left by the router | 0 | | | 0 | `flow` | routed controller |
-| Controller power, larger of slow and fast (mW) | 3.93 | | | at most 1.2 (project) | `flow` | routed controller |
-
-³ From the blocks bench runs named in Jitter and spur, on the commit that added the estimate.
+| Controller power, larger of slow and fast (mW) | 1.44 | | | at most 1.2 (project) | `flow` | routed controller |
 
 The worst quadrature start at every corner is the loads start, in which the 90° pair's PHY load is
 5 % heavier than the 0° pair's.
@@ -89,8 +88,11 @@ The worst quadrature start at every corner is the loads start, in which the 90°
 Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: three of
 the ten pump mismatch samples at slow miss the static phase error, the controller's power with the
 flow's default activity is over the plan's 1 mA budget, and the supply pushing is over its row at
-typical and slow. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the amplitude
-loop has settled, and the settled swing runs 30 to 40 mV higher (`doc/failures/vco-amplitude.md`).
+typical and slow. The output buffer's pole is 9.6 GHz at slow, short of the design review's 10 GHz,
+and its tail leaves saturation at ss and 125 °C (`doc/failures/buffer-load-pole.md`). The blocks
+bench reads the tanks 6 to 10 ns after a kicked start, before the amplitude loop has settled, and the
+settled swing runs 30 to 40 mV higher (`doc/failures/vco-amplitude.md`). The user's document, with
+the ports, the start-up sequence and these results, is `doc/datasheet.md`.
 
 ## Getting started
 
@@ -141,33 +143,38 @@ swapped (`pump`), the filter's R1 drawn with width and length swapped (the model
 
 ### CPU minutes
 
-Each bench prints its own CPU minutes. The table is from the same run as the results (e2d0923). The
-bench runs of `signoff/quadclock.toml` took 41 minutes of wall time on 8 cores, and the whole
-`.ci/run` over 90 minutes with the faults, over the 70 minutes that the layout's step allows. The
-extracted `bank_ring` makes every oscillator deck about 1.7 times slower than the schematic did
-(`doc/failures/layout-bank-ring-simulation-speed.md`), and the blocks bench now takes about 31 CPU
-minutes a corner where it took 10. The slow loop run stopped early and printed no figure. The jitter
-and spur estimate, added since, takes about 2 more CPU minutes a corner (`jitter_cpu_minutes` is
-1.82 at typical, 2.06 at slow and 1.56 at fast).
+Each bench prints its own CPU minutes. The table is from the same run as the results (2125856). The
+whole `.ci/run` took 67 minutes in a clean clone on 8 otherwise quiet cores: 2 minutes to build and
+test, under a minute for `signoff/bank_ring.toml`, 30 minutes for the bench runs of
+`signoff/quadclock.toml` and 36 minutes for its three faults. Each fault reruns its bench at every
+corner with 2 of the 8 cores, so the filter fault runs the blocks bench twice in turn. The
+extracted `bank_ring` runs at about the schematic's speed since its fingers and the middle bodies of
+its resistor chains are merged and the oscillator decks step at 3.125 ps
+(`doc/failures/layout-bank-ring-simulation-speed.md`). The divider's range is a bench of its own so
+that the filter fault's reruns of the blocks bench stay short. The blocks bench's jitter and spur
+estimate takes about 1 to 2 CPU minutes a corner (`jitter_cpu_minutes`).
 
 | Bench | Run | CPU minutes |
 |---|---|---|
-| blocks | fast | 31.1 |
-| blocks | slow | 30.1 |
-| blocks | typ | 31.8 |
-| flow | typ | 5.8 |
-| logic | typ | 3.1 |
-| loop | fast | 15.7 |
-| loop | slow | no figure |
-| loop | typ | 17.3 |
+| blocks | fast | 19.6 |
+| blocks | slow | 18.7 |
+| blocks | typ | 19.9 |
+| divider | fast | 1.2 |
+| divider | slow | 1.2 |
+| divider | typ | 1.1 |
+| flow | typ | 7.4 |
+| logic | typ | 3.0 |
+| loop | fast | 13.1 |
+| loop | slow | 15.5 |
+| loop | typ | 13.6 |
 | pump | fast | 0.2 |
 | pump | slow | 0.2 |
 | pump | typ | 0.2 |
-| pump | samples | 20 samples, largest 0.2, sum 4.0 |
-| quadrature | fast | 20.6 |
-| quadrature | slow | 24.2 |
-| quadrature | typ | 21.6 |
-| quadrature | samples | 16 samples, largest 3.7, sum 50.7 |
+| pump | samples | 20 samples, largest 0.3, sum 4.1 |
+| quadrature | fast | 11.8 |
+| quadrature | slow | 13.6 |
+| quadrature | typ | 12.1 |
+| quadrature | samples | 16 samples, largest 2.1, sum 29.7 |
 
 ## Crossings
 

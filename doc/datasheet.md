@@ -1,0 +1,148 @@
+# quadclock: 6.4 GHz quadrature clock for a DRAM PHY
+
+quadclock turns a 200 MHz reference into four 6.4 GHz clock phases (0°, 90°, 180° and 270°) on IHP
+SG13G2 at 1.2 V ± 5 % and -40 to 125 °C. You use the 0°/180° pair to launch write data and the
+90°/270° pair to centre the read strobe. The IP is an integer-N charge-pump PLL (N = 32) whose
+oscillator is a quadrature LC ring of four complementary Colpitts cells, with a SystemVerilog
+controller that searches the band, declares lock and steps the band as the die heats or cools, only
+when your memory controller grants the step.
+
+## Block diagram
+
+```
+ ref_in ─┬─► pfd ─► cp ─► lf ─► vtune ─┬─► qvco: 4 × colpitts_cell, bank_ring, 4 coils
+         │    ▲                         │     tank0/2 ─► cml_div2 ─► cml_div2_half ─► cml2cmos ─► tspc_div8 ─┐
+         │    └──────── fb ◄────────────┼───────────────────────────────────────────────────────────────┘
+         │                              └─► vtune_window ─► vt_lo, vt_mid, vt_hi ─┐
+         └─► tspc_div2 ─► clk_ctl (100 MHz) ─► quadclock_ctrl ◄── lock_smp, clk_fbd ◄┘
+ tank0/2 ─► cml_buffer ─► clk0_p/n     tank1/3 ─► cml_buffer ─► clk90_p/n, and the twin cml_div2
+ bias ─► currents and references for every block
+```
+
+A tri-state phase-frequency detector and a 600 µA charge pump with a replica amplifier drive a
+passive third-order filter of rppd and cap_cmim (about 3 MHz bandwidth). Each oscillator cell has a
+MOS tuning varactor on `vtune` and a four-bit switched MIM bank. The tanks are coupled by a ring of
+MOS varactors at a fixed bias and by a complementary coupling transconductor per cell, which is
+not reciprocal, so the ring starts in +90° and holds it. An amplitude loop holds the tank swing at
+0.35 to 0.45 V. The coils are outside the IP, as pi models with Q of 10 to 12.
+
+## Ports
+
+The analog top is `netlists/quadclock.spice` (subcircuit `quadclock`) and the controller is
+`rtl/quadclock_ctrl.sv`. The two connect by the band, enable, comparator and clock lines below.
+
+| Port | Direction | Description |
+|---|---|---|
+| `ref_in` | in | 200 MHz reference, CMOS levels |
+| `clk0_p`, `clk0_n` | out | CML 0° and 180°, each into 150 fF to vss (the PHY load) |
+| `clk90_p`, `clk90_n` | out | CML 90° and 270°, each into 150 fF to vss |
+| `clk_ctl` | out | Reference divided by two (100 MHz), the controller's clock |
+| `clk_fbd` | out | Feedback divided by two, counted by the lock detector |
+| `band0`..`band3` | in | Band code from the controller; code 0 is the lowest frequency |
+| `bias_en`, `en` | in | Bias enable, then oscillator and pump enable, from the sequencer |
+| `vt_lo`, `vt_mid`, `vt_hi` | out | Tuning-voltage comparators at 0.35, 0.575 and 0.80 V, clocked by `clk_ctl` |
+| `lock_smp` | out | Lock sampler: the detector's UP or DN captured 0.5 ns after each reference edge |
+| `vdd`, `vss` | supply | 1.2 V ± 5 % |
+
+| Controller port | Direction | Description |
+|---|---|---|
+| `clk_ctl`, `rst_n` | in | Controller clock and asynchronous reset, active low |
+| `paddr[4:0]`, `psel`, `penable`, `pwrite`, `pwdata[31:0]` | in | APB3 |
+| `prdata[31:0]`, `pready`, `pslverr` | out | APB3, no wait states |
+| `step_grant` | in | Rising edge grants a pending band step |
+| `step_req`, `step_up`, `step_busy` | out | Step request, its direction, and a granted step that is settling |
+| `lock`, `irq` | out | Lock declared, and the interrupt |
+
+## Operation
+
+After reset the controller starts on its own: it raises `bias_en`, waits 10 µs for the bias,
+raises `en`, searches the band MSB first (each bit decided by `vt_mid` after 3 µs of settling), and
+declares lock when two successive 128-cycle count windows agree within one count, the last 64 lock
+samples were clean and neither `vt_lo` nor `vt_hi` is set. If the search ends with `vt_lo` or
+`vt_hi` set, it sets `cal_fail` and parks on that code.
+
+While the part is locked, drift tracking watches `vt_lo` and `vt_hi`. When one has been set for 16
+samples it raises `step_req` with `step_up`. You grant the step by a rising edge on `step_grant` or by
+CTRL.grant, at a time when the PHY can take a phase hit. The code then moves by one, `step_busy`
+stays high until lock is declared again, and loss of lock is ignored for 10 µs. A request at code 0
+or 15 sets `range_end` instead.
+
+The register map is in `doc/registers.md`, and the C bring-up code in `sw/` (`qc_cold_start`,
+`qc_track`, `qc_cal_status`, `qc_park`, `qc_set_timing`) is described in the README. The bring-up
+code is run in Verilator against the controller and the real-number model on cold start, a drift
+ramp and a band search that cannot succeed.
+
+| Register | Offset | Use |
+|---|---|---|
+| CTRL | 0x00 | enable, start, track_en, band_force, grant |
+| STATUS | 0x04 | state, locked, cal_fail, lol, step_req, step_up, step_busy, range_end, comparators |
+| BAND | 0x08 | present code, forced code |
+| IRQ, IRQ_MASK | 0x0C, 0x10 | lock gained, lock lost, cal_fail, step done, range end |
+| TIMING | 0x14 | search settle time, comparator debounce, count window |
+| COUNT | 0x18 | feedback count of the last window |
+
+## Performance
+
+Every figure below comes from the sign-off run of commit 2125856 (`.ci/run` in a clean clone),
+from the bench named in the table, at the typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and
+fast (ff, 1.26 V, -40 °C) corners. "Extracted" is a deck that holds Magic's extraction of the drawn
+`bank_ring` with the other blocks as xschem schematics, "schematic" a deck without `bank_ring`, and
+"model" the real-number model fitted at that corner. The jitter and spur are estimates from
+simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+
+| Parameter | Typical | Slow | Fast | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Output frequency | 6.4 GHz | | | | | |
+| Lowest and highest frequency over vtune 0.3 to 0.85 V (GHz) | 5.71, 6.75 | 5.56, 6.62 | 5.86, 6.84 | 6.24 to 6.56 covered | `blocks` | extracted |
+| Least band overlap (steps) | 1.52 | 1.08 | 2.02 | at least 0.333 | `blocks` | extracted |
+| Tank swing (V) | 0.377 to 0.402 | 0.369 to 0.419 | 0.383 to 0.404 | 0.35 to 0.45 | `blocks` | extracted |
+| Quadrature error, worst start (deg) | 0.93 | 0.99 | 0.86 | at most 3 | `quadrature` | extracted |
+| Quadrature error, worst of 16 mismatch samples (deg) | 2.37 | | | at most 3 | `quadrature` | extracted |
+| Loop bandwidth (MHz) | 3.05 to 3.97 | 2.86 to 3.47 | 3.34 to 3.90 | 2.2 to 4.1 | `blocks` | extracted |
+| Least phase margin (deg) | 57.6 | 55.7 | 58.6 | at least 55 | `blocks` | extracted |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks` | model estimate |
+| Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
+| Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
+| Static phase error, worst of 10 mismatch samples (ps) | 18.8 | 41.9 | | at most 30 | `pump` | schematic |
+| Detector error in lock, last 20 cycles (ps) | 5.5 | 9.9 | 4.9 | at most 50 | `loop` | schematic, settling run |
+| Count per reference cycle, pump correction sign | 32, correct | 32, correct | 32, correct | | `loop` | extracted, ten cycles |
+| Drift run, -40 to 125 °C: vtune range (V), band steps | 0.648 to 0.704, 0 | 0.562 to 0.630, 0 | 0.590 to 0.649, 0 | 0.3 to 0.85, at most 1 | `blocks` | model |
+| Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
+| Model against transistors on a 500 ps step (%) | 17.0 | 18.1 | 16.1 | at most 20 | `loop` | model and schematic |
+| Supply pushing (MHz/V) | 61.5 | 129.5 | 41.1 | at most 50 | `blocks` | extracted |
+| Supply power in lock (mW) | 27.6 | 28.3 | 29.5 | at most 48 at typical | `loop` | extracted, ten cycles |
+| Controller power, flow's default activity (mW) | 1.44 | | | at most 1.2 | `flow` | routed controller |
+| Controller setup / hold slack, 5 % derate, worst corner (ns) | 1.17 / 0.04 | | | at least 0 | `flow` | routed controller |
+
+The controller's testbench, the reset test and the C bring-up cases pass with no
+failure and no unknown output after reset (`logic` bench, RTL and model).
+
+## Limits not met
+
+These are the rows that the sign-off run above does not meet, with the reason and what was tried.
+Each is listed in `signoff/pending`, and the failure notes in `doc/failures/` give the attempts.
+
+| Row | Figure | Limit | Reason |
+|---|---|---|---|
+| Static phase error, mismatch at slow | 41.9 ps in one of 10 samples | at most 30 ps | The mismatch part follows neither the pump switches nor the dump follower, whose current the model agreement needs (eight recorded attempts, `pump-mismatch-four-times.md`). |
+| Supply pushing | 61.5 MHz/V typical, 129.5 slow | at most 50 MHz/V | At slow the cells' own swing follows the supply, and a `vring` held against the supply adds 46 to 50 MHz/V, because the coupling varactors sit on the tanks' DC level (`supply-pushing.md`). A regulated oscillator supply is the fix that is left. |
+| Controller power | 1.44 mW | at most 1.2 mW | The flow's default activity keeps the clock gates' enables open a third to half of the time (three recorded attempts, `logic-power.md`). |
+| Output buffer pole and headroom (design review Q7) | 9.6 GHz at slow, tail 0.087 V out of saturation at ss and 125 °C | above 10 GHz | A two-stage buffer with a 20 GHz pole read 3.13° in the worst mismatch sample and cost 15 mW, so it was not kept (`buffer-load-pole.md`). |
+
+The crossing runs (`make crossings`, outside CI) miss nine oscillator rows: the swing at ss, 1.14 V
+and -40 °C (0.322 V) and at ff, 1.14 V and 125 °C (0.483 V), the loop bandwidth with ss transistors
+and fast passives (up to 4.99 MHz) and the phase margin at ss and -40 °C (51.4°) (`crossings.md`).
+The gates of the drawn bank's cells 1 and 3 run at 90° to those of cells 0 and 2, which no bench
+can see. The tuning sweep reads the tanks 6 to 10 ns after a kicked start, before the amplitude loop
+has settled, and the settled swing is 30 to 40 mV higher.
+
+## Plots
+
+Each plot is drawn by a committed script from the run named beside it.
+
+| Plot | Script | Run |
+|---|---|---|
+| ![tuning](tuning_typ.png) | `benches/plots.py` | blocks bench at typical, sign-off run of 2125856, extracted bank_ring |
+| ![lock](lock_typ.png) | `benches/plots.py` | loop bench's settling run at typical, same run, schematic detector, pump and filter with a fitted oscillator |
+| ![phase noise](phase_noise.png) | `benches/phase_noise_plot.py` | blocks bench at typical, same run, model estimate |
+| ![layout](bank_ring_layout.png) | `layout/plot.py` | `make layout`, the drawn bank_ring |
