@@ -20,8 +20,6 @@ import vco
 ROOT = spice.ROOT
 F_TARGET = 6.4e9
 REF_PERIOD = 5e-9
-# the oscillator decks' own tmax, 50 steps a period
-STEP = 3.125e-12
 
 # charge kicks, each three periods and a twentieth after the one before
 PHASES = 20
@@ -129,10 +127,7 @@ def kick_times(reference):
 
 def kicked_run(name, band, vt, tstop, waves, node=None, kicks=()):
     """The oscillator deck with extra charge kicks into one node, writing the given vectors."""
-    params = dict(vco.BIAS, vt=vt, tstep=STEP, tstop=tstop, tramp=2e-9, kick=vco.KICK,
-                  supply_ramp=0, tail_ramp=0, supply_step=0)
-    params.update(vco.band_bits(band))
-    params.update(vco.kicks("+90"))
+    params = vco.deck_params(band, vt, tstop)
     body = (ROOT / "benches" / "vco_tran.cir").read_text()
     if node is not None:
         level = KICK_CHARGE / (KICK_WIDTH - KICK_RISE)

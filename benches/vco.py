@@ -54,12 +54,18 @@ def kicks(pattern):
     return params
 
 
-def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, temp=None, kick=KICK,
-               supply_step=0):
+def deck_params(band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, kick=KICK, supply_step=0):
+    """Parameters of the oscillator deck for one band, tuning voltage and start."""
     params = dict(BIAS, vt=vt, tstep=STEP, tstop=tstop, tramp=2e-9, kick=kick,
                   supply_ramp=supply_ramp, tail_ramp=tail_ramp, supply_step=supply_step)
     params.update(band_bits(band))
     params.update(kicks(pattern))
+    return params
+
+
+def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, temp=None, kick=KICK,
+               supply_step=0):
+    params = deck_params(band, vt, tstop, pattern, supply_ramp, tail_ramp, kick, supply_step)
     body = (spice.ROOT / "benches" / "vco_tran.cir").read_text()
 
     # a temperature of its own overrides the corner header's
