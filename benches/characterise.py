@@ -23,6 +23,11 @@ REF_PERIOD = 5e-9
 F_TARGET = 6.4e9
 FIT_POINTS = (0.3, 0.575, 0.85)
 SETTLE_STOP = 1.2e-6
+# the varactor gates relax through 10 kOhm into 1.1 pF and vvar within about 30 ns of a start
+SETTLED_STOP = 40e-9
+SETTLED_FROM = 36e-9
+# the swing is least at the lowest band and tuning point, and largest at the highest
+SWING_ENDS = ((0, 0.3), (15, 0.85))
 PROBE_STOP = 7e-9
 PHASE_STEP = 500e-12
 SMALL_ERROR = 100e-12
@@ -83,7 +88,7 @@ def fit_preset_band():
     band, vlock = loopgain.preset_band(curves, F_TARGET)
     loopgain.gains(curves[band], FIT_POINTS)
     k2, k1, f0 = loopgain.quadratic(curves[band], FIT_POINTS)
-    return dict(band=band, f0=f0, k1=k1, k2=k2, v0=FIT_POINTS[1], vlock=vlock), curves
+    return dict(band=band, f0=f0, k1=k1, k2=k2, v0=FIT_POINTS[1], vlock=vlock, curve=curves[band]), curves
 
 
 def vtune_load(fit):
@@ -276,6 +281,41 @@ def blocks():
     figure("cpu_minutes", child_cpu_minutes())
 
 
+def settled():
+    """The preset band's gain and the loop, and the swing at both ends of the range, once settled."""
+    print("preset band from 10 ns runs, the loop bench's walk", flush=True)
+    fit, _ = fit_preset_band()
+    band = fit["band"]
+
+    print(f"band {band} at {', '.join(str(v) for v in FIT_POINTS)} V and the swing ends, "
+          f"{SETTLED_STOP * 1e9:.0f} ns each, read from {SETTLED_FROM * 1e9:.0f} ns", flush=True)
+    runs = {}
+    for point in [(band, vt) for vt in FIT_POINTS] + list(SWING_ENDS):
+        if point not in runs:
+            runs[point] = vco.transient(f"settled_b{point[0]}_v{point[1]}", *point, SETTLED_STOP)
+    freqs = np.array([vco.frequency(runs[(band, vt)], SETTLED_FROM, SETTLED_STOP) for vt in FIT_POINTS])
+    for vt, settled_f, window_f in zip(FIT_POINTS, freqs, fit["curve"]):
+        print(f"band {band} vtune {vt:.3f} V: {settled_f / 1e9:.4f} GHz settled, "
+              f"{window_f / 1e9:.4f} GHz at 6 to 10 ns", flush=True)
+    slopes = loopgain.gains(freqs)
+    figure("preset_band", band)
+    print("settled gain " + ", ".join(f"{k / 1e6:.0f}" for k in slopes) + " MHz/V", flush=True)
+    loopgain.open_loop(band, slopes)
+
+    amplitudes = []
+    for (run_band, vt), data in runs.items():
+        values = vco.tank_amplitudes(data, SETTLED_FROM, SETTLED_STOP)
+        print(f"band {run_band} vtune {vt:.3f} V: swing " + ", ".join(f"{a:.4f}" for a in values) + " V",
+              flush=True)
+        amplitudes += values
+    figure("tank_amplitude_min_v", min(amplitudes))
+    figure("tank_amplitude_max_v", max(amplitudes))
+    ratios = vco.swing_ratios(runs[(band, FIT_POINTS[1])], SETTLED_FROM, SETTLED_STOP)
+    figure("swing_ratio_min", min(ratios))
+    figure("swing_ratio_max", max(ratios))
+    figure("cpu_minutes", child_cpu_minutes())
+
+
 def loop():
     vdd = float(spice.corner_value("vdd"))
     print("fitting the preset band", flush=True)
@@ -335,7 +375,7 @@ def loop_full():
 
 
 if __name__ == "__main__":
-    commands = {"blocks": blocks, "loop": loop, "settle": settle, "loop-full": loop_full}
+    commands = {"blocks": blocks, "settled": settled, "loop": loop, "settle": settle, "loop-full": loop_full}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         sys.exit(f"usage: characterise.py {{{','.join(commands)}}}")
     try:

@@ -122,16 +122,8 @@ def filter_impedance(band, vt):
     return data["time"], data["real"] + 1j * data["imag"]
 
 
-def main(table):
-    if not table:
-        raise measure.MeasurementError("the oscillator bench returned no tuning table")
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    band, vlock = preset_band(table)
-    slopes = gains(table[band])
-    print(f"preset band {band}, lock point {vlock:.3f} V, gain "
-          + ", ".join(f"{k / 1e6:.0f}" for k in slopes) + " MHz/V at " + ", ".join(f"{v}" for v in POINTS) + " V",
-          flush=True)
-
+def open_loop(band, slopes):
+    """Pump current, bandwidth and phase margin at each fit point of a band with the given gains."""
     print("pump current with the bias block's reference", flush=True)
     currents = pump_current()
     for index, vt in enumerate(POINTS):
@@ -149,6 +141,18 @@ def main(table):
     figure("loop_bandwidth_min_mhz", min(bandwidths) / 1e6)
     figure("loop_bandwidth_max_mhz", max(bandwidths) / 1e6)
     figure("phase_margin_min_deg", min(margins))
+
+
+def main(table):
+    if not table:
+        raise measure.MeasurementError("the oscillator bench returned no tuning table")
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    band, vlock = preset_band(table)
+    slopes = gains(table[band])
+    print(f"preset band {band}, lock point {vlock:.3f} V, gain "
+          + ", ".join(f"{k / 1e6:.0f}" for k in slopes) + " MHz/V at " + ", ".join(f"{v}" for v in POINTS) + " V",
+          flush=True)
+    open_loop(band, slopes)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"loop gain runs: {(usage.ru_utime + usage.ru_stime - start.ru_utime - start.ru_stime) / 60:.2f} "

@@ -130,6 +130,7 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 | Bench | What it runs | Main figures |
 |---|---|---|
 | `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, the mid band again with the supply 50 mV up, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `pushing_mhz_per_v`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
+| `settled` | the preset band at vtune 0.3, 0.575 and 0.85 V and the two ends of the range (band 0 at 0.3 V, band 15 at 0.85 V), 40 ns each and read from 36 ns, once the start has died away, with the loop gain from that gain | `tank_amplitude_max_v`, `swing_ratio_min`, `loop_bandwidth_max_mhz`, `phase_margin_min_deg` |
 | `loop` | the settling run, ten reference cycles on transistors alone, and the model on the same phase step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
 | `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, a +90° start with the 90° pair's PHY load 5 % heavier, and the supply start at bands 0, 8 and 15 with vtune 0.3 and 0.85 V | `error_deg`, `settle_ns` |
 | `divider` | the oscillator's top (band 15, vtune at vdd) and the divider chain from 1.15 times it upward | `divider_range_ratio` |
@@ -151,7 +152,8 @@ corner with 2 of the 8 cores, so the filter fault runs the blocks bench twice in
 extracted `bank_ring` runs at about the schematic's speed since its fingers and the middle bodies of
 its resistor chains are merged and the oscillator decks step at 3.125 ps
 (`doc/failures/layout-bank-ring-simulation-speed.md`). The divider's range is a bench of its own so
-that the filter fault's reruns of the blocks bench stay short. The blocks bench's jitter and spur
+that the filter fault's reruns of the blocks bench stay short, and the settled runs are the
+`settled` bench for the same reason. The blocks bench's jitter and spur
 estimate takes about 1 to 2 CPU minutes a corner (`jitter_cpu_minutes`).
 
 | Bench | Run | CPU minutes |

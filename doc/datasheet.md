@@ -134,7 +134,9 @@ and -40 °C (0.322 V) and at ff, 1.14 V and 125 °C (0.483 V), the loop bandwidt
 and fast passives (up to 4.99 MHz) and the phase margin at ss and -40 °C (51.4°) (`crossings.md`).
 The gates of the drawn bank's cells 1 and 3 run at 90° to those of cells 0 and 2, which no bench
 can see. The tuning sweep reads the tanks 6 to 10 ns after a kicked start, before the amplitude loop
-has settled, and the settled swing is 30 to 40 mV higher.
+has settled. The `settled` bench reads the preset band and both ends of the range 36 to 40 ns after
+the start, where the swing is 25 to 40 mV higher and the gain falls over vtune, and judges the swing
+and loop rows again there.
 
 ## Plots
 

@@ -25,7 +25,7 @@ vtune 0.3 V is 28 mV short. At `ff_hot` every run is over the limit, and the osc
 11.9 mA against 4.5 to 6.6 mA at the other crossings. The amplitude loop can take
 at most about 280 µA from `vtail`, so a likely cause is that the bias core's current at ff and
 125 °C is more than the detector can take back. The settled swing runs 30 to 40 mV above the
-window's (`oscillator_window` in `signoff/pending`), which would bring `ss_cold` near the lower row
+window's (the `settled` bench, `doc/failures/vco-amplitude.md`), which would bring `ss_cold` near the lower row
 and take `ff_hot` further over the upper one.
 
 ## Loop bandwidth and phase margin

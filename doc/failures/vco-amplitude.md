@@ -82,3 +82,28 @@ The quadrature bench (schematic) reads 0.95° worst of the starts at typical (th
 ## The bench's window and the steady state
 
 The blocks bench reads the tanks 6 to 10 ns after a kicked start. With the loop, three things are still moving then. The varactor gate nodes settle through 10 kOhm into about 1.1 pF, and they sit 50 to 90 mV above `vvar` in the window. `vvar` itself carries up to 35 mV of the start. The detector's gb and the cells' `vbn` take the start's kick and relax over about 10 ns, which lifts the regulated swing by 30 to 40 mV after the window (attempt 8, typical, band 15, vtune 0.85 V: 0.405 V at 6 to 10 ns and 0.443 V at 32 to 36 ns, deck). You should therefore expect the locked part to run with a swing 30 to 40 mV above the bench's figures, and with a gain that falls over vtune at every corner, as in the last column of the table above. The swing ratio also moves with the band, and the bench reads it at mid band only. At slow, band 0 and vtune 0.3 V it is 1.099 in the window (attempt 8, deck).
+
+### The settled bench
+
+The `settled` bench reads the part after the start has died away, so that the swing and loop rows are judged on the state in which the locked part runs. It picks the preset band with the loop bench's walk of 10 ns runs, then runs that band at vtune 0.3, 0.575 and 0.85 V and the two ends of the range (band 0 at 0.3 V and band 15 at 0.85 V) for 40 ns each, and reads 36 to 40 ns. A 60 ns run at typical (oscillator deck, extracted `bank_ring`) shows that the swing is settled within 0.1 mV by 30 ns, while the frequency still creeps up by about 0.5 MHz every 5 ns as `vvar` and the varactor gates finish relaxing.
+
+| Band, vtune, typical | 6 to 10 ns | 21 to 25 ns | 36 to 40 ns | 56 to 60 ns |
+|---|---|---|---|---|
+| 15, 0.85 V: swing (V) | 0.402 | 0.438 | 0.438 | 0.438 |
+| 15, 0.85 V: frequency (GHz) | 6.7504 | 6.7535 | 6.7579 | 6.7607 |
+| 0, 0.3 V: swing (V) | 0.377 | 0.402 | 0.403 | 0.404 |
+| 0, 0.3 V: frequency (GHz) | 5.7140 | 5.7225 | 5.7262 | 5.7286 |
+
+The settled rows hold the same limits as the window's rows. Each figure below comes from `signoff sim signoff/quadclock.toml settled` at its corner (extracted `bank_ring`, runs `settled_typ`, `settled_slow` and `settled_fast`).
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Preset band | 11 | 13 | 9 | |
+| Settled gain at 0.3, 0.575, 0.85 V (MHz/V) | 333, 297, 261 | 317, 288, 258 | 354, 304, 255 | |
+| Tank amplitude, least (V) | 0.403 | 0.385 | 0.405 | at least 0.35 |
+| Tank amplitude, largest (V) | 0.438 | 0.440 | 0.428 | at most 0.45 |
+| Swing ratio | 0.958 to 0.959 | 1.073 | 0.928 | 0.9 to 1.1 |
+| Loop bandwidth (MHz) | 3.10 to 3.59 | 2.98 to 3.26 | 3.07 to 3.81 | 2.2 to 4.1 |
+| Phase margin, least (deg) | 56.5 | 55.1 | 57.7 | at least 55 |
+
+Once settled, the gain falls over vtune at every corner, so the least phase margin moves to vtune 0.3 V, where the gain is highest. At slow it has only 0.1° to spare.
