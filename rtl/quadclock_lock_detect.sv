@@ -25,6 +25,9 @@ module quadclock_lock_detect #(
 
   // 8 bits hold the longest window of 2^8 cycles
   logic [7:0]             window_cycle;
+  logic [7:0]             window_next;
+  logic [2:0]             window_low;
+  logic [7:3]             window_high;
   logic [7:0]             window_last;
   logic [COUNT_WIDTH-1:0] fbd_binary;
   logic [COUNT_WIDTH-1:0] fbd_previous;
@@ -41,10 +44,15 @@ module quadclock_lock_detect #(
   logic                   unclean_limit;
   // 11 bits reach the grant timeout of 2000 cycles
   logic [10:0]            vt_held;
+  logic [10:0]            held_next;
+  logic [2:0]             held_low;
+  logic [10:3]            held_high;
   logic                   vt_zero;
   logic                   clear;
   logic                   window_enable, samples_enable, held_enable;
+  logic                   window_high_enable, held_high_enable;
   logic                   window_clk, samples_clk, held_clk;
+  logic                   window_high_clk, held_high_clk;
 
   assign clear = !run || restart;
 
@@ -75,13 +83,30 @@ module quadclock_lock_detect #(
   assign window_good   = (fbd_delta == window_target) || (fbd_delta == window_target + 1'b1) ||
                          (fbd_delta == window_target - 1'b1);
 
+  // Count the window cycles, with the high bits clocked only when they change
+  assign window_cycle       = {window_high, window_low};
+  assign window_next        = (clear || window_end) ? '0 : window_cycle + 1'b1;
+  assign window_high_enable = (window_next[7:3] != window_cycle[7:3]);
+
+  quadclock_clock_gate u_window_high_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (window_high_enable),
+    .gated_clk (window_high_clk)
+  );
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      window_cycle <= '0;
-    else if (clear)
-      window_cycle <= '0;
+      window_low <= '0;
     else
-      window_cycle <= window_end ? '0 : window_cycle + 1'b1;
+      window_low <= window_next[2:0];
+  end
+
+  always_ff @(posedge window_high_clk or negedge rst_n) begin
+    if (!rst_n)
+      window_high <= '0;
+    else
+      window_high <= window_next[7:3];
   end
 
   // Load the window results only at a window end, or to clear them. The baseline is not loaded
@@ -166,6 +191,10 @@ module quadclock_lock_detect #(
   assign vt_zero     = clear || !(vt_lo || vt_hi);
   assign held_enable = vt_zero ? (vt_held != '0) : (vt_held != 11'(GRANT_TIMEOUT));
 
+  assign vt_held   = {held_high, held_low};
+  assign held_next = vt_zero ? '0 :
+                     (vt_held != 11'(GRANT_TIMEOUT)) ? vt_held + 1'b1 : vt_held;
+
   quadclock_clock_gate u_held_gate (
     .clk       (clk),
     .rst_n     (rst_n),
@@ -175,11 +204,26 @@ module quadclock_lock_detect #(
 
   always_ff @(posedge held_clk or negedge rst_n) begin
     if (!rst_n)
-      vt_held <= '0;
-    else if (vt_zero)
-      vt_held <= '0;
-    else if (vt_held != 11'(GRANT_TIMEOUT))
-      vt_held <= vt_held + 1'b1;
+      held_low <= '0;
+    else
+      held_low <= held_next[2:0];
+  end
+
+  // Clock the high bits of the timer only when they change
+  assign held_high_enable = (held_next[10:3] != vt_held[10:3]);
+
+  quadclock_clock_gate u_held_high_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (held_high_enable),
+    .gated_clk (held_high_clk)
+  );
+
+  always_ff @(posedge held_high_clk or negedge rst_n) begin
+    if (!rst_n)
+      held_high <= '0;
+    else
+      held_high <= held_next[10:3];
   end
 
   assign qualified = run && (good_run == 2'd2) && clean_run && !vt_lo && !vt_hi;
