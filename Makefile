@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev rtl logic bringup test lock loop-full quadrature-full crossings plots layout layout-plot extracted clean
+.PHONY: all netlists symbols dev rtl logic bringup test lock loop-full quadrature-full buffer crossings plots layout layout-plot extracted clean
 
 all: netlists dev rtl layout extracted
 
@@ -60,6 +60,10 @@ loop-full: dev
 # The quadrature starts, each run to 100 ns
 quadrature-full: dev
 	QUADRATURE_FULL=1 $(PYTHON) benches/quadrature.py
+
+# The output buffer alone at typ, slow, fast and ss at 1.14 V and -40 C, one run at a time
+buffer: netlists
+	$(PYTHON) benches/misc.py buffer
 
 # Each block's shortest bench at the crossing corners, two runs at a time, into build/crossings/
 CROSSINGS_JOBS ?= 2

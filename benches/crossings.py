@@ -59,7 +59,7 @@ CONTEXT = {
     "oscillator": ["preset_band", "k_mhz_per_v", "pump_current_ua", "current_ma"],
     "divider": [],
     "quadrature": [],
-    "misc": ["buf_current_ma", "buf_swing_mv", "kick_mv"],
+    "misc": ["buf_current_ma", "buf_swing_mv", "buf_pole_ghz", "buf_tail_headroom_mv", "kick_mv"],
 }
 
 TUNE_POINTS = (0.3, 0.575, 0.85)

@@ -13,6 +13,12 @@ import spice
 
 PERIOD = 1 / 6.4e9
 
+# Buffer sweep corners, the sign-off three and ss at 1.14 V and -40 C
+BUFFER_CORNERS = dict(spice.CORNERS, ss_cold=dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.14,
+                                                   temp=-40, coil_q=10))
+BUFFER_FIGURES = ["buf_pole_ghz", "buf_tail_headroom_mv", "buf_pair_headroom_mv", "buf_diff_pp_mv",
+                  "buf_current_ma", "buf_cin_p_ff"]
+
 
 def work_dir(name):
     base = os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "work" / "misc"
@@ -56,6 +62,36 @@ def buffer_bench():
     return figures
 
 
+def buffer_corners():
+    """The buffer deck at every corner of BUFFER_CORNERS, each figure suffixed with its corner."""
+    base = work_dir("buffer_corners")
+    cells = [path for path in sorted((spice.ROOT / "build" / "xschem").glob("*.spice")) if path.stem != "bank_ring"]
+    saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    figures = {}
+    try:
+        for corner, settings in BUFFER_CORNERS.items():
+            # write the corner's header and a schematic cell list into its own folder
+            folder = base / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            header = folder / "header.spice"
+            header.write_text(spice.header_text(corner, settings))
+            netlist = folder / "cells.spice"
+            netlist.write_text("".join(f'.include "{path}"\n' for path in cells))
+            os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
+
+            print(f"buffer at {corner}", flush=True)
+            result = buffer_bench()
+            for name in BUFFER_FIGURES:
+                figures[f"{name}_{corner}"] = result[name]
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+    return figures
+
+
 def vtune_bench():
     folder, figures = run_deck("misc_vtune")
     names = ["v(vtune)", "v(vtsrc)", "v(vt_lo)", "v(vt_mid)", "v(vt_hi)"]
@@ -88,7 +124,8 @@ def bias_bench():
 
 def main():
     failed = False
-    for bench in (buffer_bench, vtune_bench, bias_bench):
+    benches = (buffer_corners,) if sys.argv[1:] == ["buffer"] else (buffer_bench, vtune_bench, bias_bench)
+    for bench in benches:
         try:
             figures = bench()
         except (spice.SimulationError, measure.MeasurementError) as error:

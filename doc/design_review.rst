@@ -207,7 +207,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - moderate
      - A replica bias and a pole above 10 GHz.
      - ``quadrature`` once with the loads 5 % apart.
-     - Partly built: 83 Ω loads and a replica bias. The buffer alone puts the pole at 10.3 GHz at typical and 9.6 GHz at slow, and the tail is 0.087 V out of saturation at ss and 125 °C. The loads start reads 0.93° at typical, 0.99° at slow and 0.86° at fast (sign-off run on 2125856). A two-stage buffer with a 20 GHz pole read 0.45° there but 3.13° in the worst of 16 mismatch samples and cost 15 mW, so it was not kept (pending, doc/failures/buffer-load-pole.md).
+     - Built: one stage with 75 Ω loads, a tail of 80 short units and a replica with a 7 kΩ drop. The buffer alone puts the pole at 12.56, 11.42 and 13.82 GHz at typical, slow and fast and 11.41 GHz at ss, 1.14 V and −40 °C, with the tail's drain 183, 51, 246 and 171 mV above its Vdsat (``make buffer``, schematic). The loads start reads 0.88° at typical and 0.94° at slow, the worst of 16 mismatch samples at typical 2.40°, and the supply power in lock 29.1 mW at typical (``quadrature`` and ``loop``, extracted). A two-stage buffer with a 20 GHz pole read 0.45° in the loads start but 3.13° in the worst mismatch sample and cost 15 mW, so it was not kept (doc/failures/buffer-load-pole.md).
    * - Q8
      - ``vvar`` and ``vring`` follow the supply, about 230 MHz/V of pushing.
      - moderate

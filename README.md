@@ -391,11 +391,13 @@ kick from its enable edge, the cells' gate bias resistors are 10 kΩ, and the ta
 their own, so that the controller can start the bias 10 µs ahead of the ring
 (`doc/failures/vco-bias-start.md`).
 
-Each output buffer loads its outputs with about 83 Ω, so the pole with the 150 fF PHY load sits near
-11 GHz, and a replica of the input pair sets the gates' bias so that the tail keeps its headroom at
-the slow corner. A PHY load 5 % heavier on one pair still moves that pair by about 1° (the loads
-start), because a pole above the clock moves the phase by about as much as one below it
-(`doc/failures/buffer-load-pole.md`).
+Each output buffer loads its outputs with about 75 Ω, so the pole with the 150 fF PHY load sits above
+11 GHz at every corner, and a replica of the input pair sets the gates' bias so that the tail keeps
+its headroom at ss and 1.14 V at both ends of the temperature range. `make buffer` runs the buffer
+alone at typical, slow, fast and ss at 1.14 V and -40 °C and prints the pole, the tail's and the
+input pair's headroom, the output swing and the input capacitance of each. A PHY load 5 % heavier on
+one pair still moves that pair by about 0.9° (the loads start), because a pole above the clock moves
+the phase by about as much as one below it (`doc/failures/buffer-load-pole.md`).
 
 ## Layout of bank_ring
 
