@@ -57,3 +57,4 @@ transistors, and the least margin at 0.3 V with ff transistors and slow passives
 | Attempt | What was tried | Run | Figures |
 |---|---|---|---|
 | 1 | Present cells, no change | `make crossings` on bdb2621, oscillator bench, extracted | the tables above |
+| 2 | Amplitude loop with its swing reference on `vvar` and an integrator for the range at ff and 125 °C (`doc/failures/vco-amplitude.md`, attempt 15), not kept | oscillator deck alone, extracted, bands 0, 15 and the mid band | `ss_cold` 0.374 to 0.407 V, swing ratio 0.977 to 0.978; `ff_hot` 0.359 to 0.371 V, swing ratio 1.012 to 1.016, 7.3 mA; gain of band 13 at `ss_cold` 299, 324, 348 MHz/V and of band 9 at `ff_hot` 360, 306, 252 MHz/V |

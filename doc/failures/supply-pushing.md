@@ -34,11 +34,26 @@ Attempts 1 to 3 were run on the oscillator deck alone (schematic `bank_ring`, ba
 | 2 | As 2, read 36 to 40 ns after the start | deck, 36 to 40 ns | 117.2 | 169.9 | not run |
 | 3 | `vring` stepped one to one with the supply by an ideal source | deck, 6 to 10 ns | 58.6 | 129.4 | 35.4 |
 | 4 | Present design, as 1 | `blocks`, extracted | 61.0 | 130.0 | 40.7 |
+| 5 | Present design, both runs to 40 ns | deck, extracted, 6 to 10 ns | 53.1 | 108.1 | 37.7 |
+| 5 | As 5, read 36 to 40 ns after the start | deck, extracted, 36 to 40 ns | 60.7 | 99.3 | 20.9 |
+| 6 | Amplitude attempt 10: swing reference on `vvar`, integrating loop | deck, extracted, 6 to 10 ns | 82.6 | 125.3 | 24.9 |
+| 6 | As 6, read 36 to 40 ns after the start | deck, extracted, 36 to 40 ns | 76.7 | 146.4 | 37.5 |
+| 7 | Amplitude attempt 13: as 6 with an 80 µA pair tail | deck, extracted, 6 to 10 ns | 22.6 | 93.4 | 5.6 |
+| 7 | As 7, read 36 to 40 ns after the start | deck, extracted, 36 to 40 ns | 62.4 | 110.5 | 34.3 |
+| 8 | Amplitude attempt 14: as 7 with the step at 0.395 of `vvar` | deck, extracted, 6 to 10 ns | 47.0 | 103.6 | 4.5 |
+| 8 | As 8, read 36 to 40 ns after the start | deck, extracted, 36 to 40 ns | 74.7 | 109.1 | 36.0 |
+| 9 | Amplitude attempt 15: as 7 with the step at 0.41 of `vvar` | deck, extracted, 6 to 10 ns | 63.8 | 106.7 | 8.0 |
+| 9 | As 9, read 36 to 40 ns after the start | deck, extracted, 36 to 40 ns | 79.7 | 106.7 | 37.2 |
+| 9 | As 9 | `blocks`, extracted | 74.0 | 129.0 | 13.0 |
 
 A `vring` that is held against the supply (attempt 2) raises the pushing by 46 to 50 MHz/V at every corner, because the coupling varactors then see the whole step on the tanks' DC level. A `vring` that follows the supply one to one (attempt 3) takes about 10 MHz/V off at every corner, which does not reach the row at typical or slow.
 
+Attempts 5 to 9 ran the oscillator deck alone at band 8 (typical), 10 (slow) and 7 (fast), with both runs taken to 40 ns, while the blocks bench reruns the band nearest 6.4 GHz from its 10 ns sweep run. The two differ by up to 22 MHz/V on the same circuit, and attempts 7 to 9, which differ only in the swing reference, move by up to 41 MHz/V in the window. Compare the deck's figures with each other only, and read a change below about 20 MHz/V as noise.
+
+The swing's part has the sign opposite to the one that the cells' split suggested. In attempt 5 the swing of the settled runs rises from 0.423 to 0.436 V at typical and from 0.419 to 0.442 V at slow with the supply step, because the swing reference is a share of vdd. In attempt 6 the swing is held against the supply (0.408 to 0.409 V at typical, 0.395 to 0.406 V at slow), and the settled pushing rises from 60.7 to 76.7 MHz/V at typical and from 99.3 to 146.4 MHz/V at slow. A larger swing lowers the frequency, by about 0.07 MHz for each millivolt at typical, so the reference that follows vdd was taking pushing off, and a swing that ignores the supply cannot bring the row. In the blocks bench the loop of attempt 9 reads 74.0 MHz/V at typical against 61.5 MHz/V for the present design, and 129.0 against 129.5 MHz/V at slow (README results).
+
 ## Fix
 
-No fix is built yet, and `vring` stays on its divider. The slow corner is dominated by the cells themselves, and even a `vring` that follows the supply leaves 129 MHz/V there. The cells' own part is +309 MHz/V there against +138 MHz/V at typical, and the difference comes with the swing, which the missing headroom ties to the supply (the tank swing rises by 4 % for the 50 mV step at slow and by 0.7 % at typical). The row needs the cells to keep their swing at 1.14 V, or the oscillator on a regulated supply, together with a coupling varactor bias that is referred to the tanks' DC level rather than to ground.
+No fix is built yet, and `vring` stays on its divider. The slow corner is dominated by the cells themselves, and even a `vring` that follows the supply leaves 129 MHz/V there. The cells' own part is +309 MHz/V there against +138 MHz/V at typical. The swing rises by 4 % for the 50 mV step at slow and by 0.7 % at typical, but attempts 5 and 6 show that a rising swing lowers the frequency, so the difference lies in the tanks' DC level and the varactors' bias rather than in the swing. The row needs the oscillator on a regulated supply, or varactor and coupling varactor biases that are referred to the tanks' DC level rather than to ground.
 
 `tests/test_pushing.py` checks the figure on waveforms of known frequency, with a step of either sign and with runs that hold no clean oscillation.

@@ -54,6 +54,13 @@ Each figure is the least and largest tank amplitude over the four tanks, from th
 | 6 | As 5 with the reference from a ladder on vdd and matched followers | blocks | 0.382 to 0.409 V | 0.364 to 0.412 V, swing ratio 1.095 | 0.392 to 0.414 V |
 | 7 | Detector of attempt 6, regulator with a 60 µA bleed, C5 at 10 pF, `vvar` at 1.76 times the reference | blocks | 0.387 to 0.414 V | 0.375 to 0.427 V | 0.396 to 0.419 V |
 | 8 | As 7 with the swing reference at 0.26 of vdd (RM 60.3 µm), and the fixed-bias decks at the new `vvar` (1.05 V) | blocks | 0.378 to 0.405 V | 0.372 to 0.423 V | 0.384 to 0.407 V |
+| 9 | Ladder on `vvar` in place of vdd (0.296 of `vvar`), and an integrator: the pair's two diode currents charge nint (0.5 pF), which drives a second sink MSI on `vtail` | deck, extracted, typical, band 15 at 0.85 V only | settled 0.322 V | not run | not run |
+| 10 | As 9 with the step at 0.365 of `vvar` (RM 84.1 µm) | deck, extracted | 0.431 to 0.442 V | 0.398 to 0.447 V, swing ratio 1.121 | 0.420 to 0.426 V |
+| 11 | As 10 with nint at 0.2 pF | deck, extracted, slow, band 15 at 0.85 V only | not run | rings, 0.330 V at 8 ns and 0.410 V at 12 ns | not run |
+| 12 | As 10 with a clamp that holds nint at MSI's 10 µA point, 0.5 and 0.3 pF | deck, extracted, band 15 at 0.85 V only | rings, 0.210 V at 4 ns and 0.479 V at 6 ns (0.5 pF) | 0.304 V at 6 ns (0.5 pF), 0.330 V at 4 ns (0.3 pF) | not run |
+| 13 | As 10 with an 80 µA pair tail (MTL m=8) and nint at 1 pF | deck, extracted | 0.379 to 0.390 V | 0.330 to 0.361 V | 0.401 to 0.409 V |
+| 14 | As 13 with the step at 0.395 of `vvar` (RM 90.8 µm) | deck, extracted | 0.389 to 0.412 V | 0.348 to 0.382 V | 0.404 to 0.413 V |
+| 15 | As 13 with the step at 0.41 of `vvar` (RM 94.3 µm, RT 116.1 µm) | blocks, extracted | 0.402 to 0.427 V | 0.356 to 0.392 V | 0.412 to 0.427 V |
 
 In attempt 2 end B bottomed out 20 mV above the shared node at the slow corner (ss, 1.14 V, 125 °C), where the PMOS needs more gate drive and the tanks' DC level falls to 0.55 V. Attempt 3 mended the swing ratio, and the typical and fast corners met the rows, but the slow corner was 28 mV short at band 0.
 
@@ -78,6 +85,62 @@ Attempt 8 is the present design. It meets every row of the blocks bench that is 
 The loop gives the slow cells more current than the open-loop bias did, so the tail node there falls to 0.12 V and the swing ratio rises to 1.08. The antiphase mode's excess gain rises at every corner with the start current, but it stays under its row. The fast corner's largest bandwidth has 2.4 % left to its row.
 
 The quadrature bench (schematic) reads 0.95° worst of the starts at typical (the loads start), `settle_ns` 1.42 ns and 1.53° worst of 16 mismatch samples, against 2.79° without the loop. At slow and fast the worst start reads 1.01° and 0.88° and `settle_ns` 1.45 and 1.39 ns. The mismatch samples were not run at slow and fast.
+
+## Integrating loop with the reference on `vvar`
+
+Attempts 9 to 15 took the swing reference from `vvar`, so that it follows the bias cell's diode reference and not the supply, and added an integrator. A copy of each diode current of the pair charges or discharges nint, and nint drives a second sink, MSI (14 µm by 0.3 µm), on `vtail`. At zero swing the pair steers its whole tail to the pk side, so nint sits at vss and every start keeps three times the running current. The symbol gained a `vvar` input, and `netlists/qvco.spice` and `benches/vco_cap.cir` passed it.
+
+Each attempt was judged on the oscillator deck alone (`benches/vco_tran.cir` through `vco.transient`, extracted `bank_ring`, each run to 40 ns). Bands 0 at 0.3 V and 15 at 0.85 V give the swing range, and bands 8, 10, 7, 13 and 9 (typical, slow, fast, `ss_cold`, `ff_hot`) at 0.3, 0.575 and 0.85 V give the swing ratio and the gain. The table gives the least and largest tank amplitude over those five runs, read at 6 to 10 ns and settled at 36 to 40 ns.
+
+| Attempt | Typical | Slow | Fast | `ss_cold` (ss, 1.14 V, −40 °C) | `ff_hot` (ff, 1.14 V, 125 °C) |
+|---|---|---|---|---|---|
+| 8 | 0.377 to 0.402, settled 0.403 to 0.438 | 0.369 to 0.419, settled 0.385 to 0.440 | 0.382 to 0.404, settled 0.406 to 0.428 | 0.322 to 0.344, settled 0.317 to 0.359 | 0.453 to 0.482, settled 0.461 to 0.489 |
+| 10 | 0.431 to 0.442, settled 0.405 to 0.408 | 0.398 to 0.447, settled 0.391 to 0.396 | 0.420 to 0.426, settled 0.387 to 0.390 | 0.380 to 0.418, settled 0.386 to 0.437 | 0.317 to 0.352, settled 0.319 to 0.329 |
+| 13 | 0.379 to 0.390, settled 0.376 to 0.397 | 0.330 to 0.361, settled 0.353 to 0.390 | 0.401 to 0.409, settled 0.362 to 0.375 | 0.360 to 0.383, settled 0.360 to 0.398 | 0.321 to 0.329, settled 0.311 to 0.315 |
+| 14 | 0.389 to 0.412, settled 0.402 to 0.424 | 0.348 to 0.382, settled 0.369 to 0.411 | 0.404 to 0.413, settled 0.391 to 0.405 | 0.368 to 0.397, settled 0.377 to 0.421 | 0.346 to 0.357, settled 0.339 to 0.344 |
+| 15 | 0.402 to 0.427, settled 0.415 to 0.438 | 0.356 to 0.392, settled 0.377 to 0.419 | 0.413 to 0.426, settled 0.406 to 0.420 | 0.374 to 0.407, settled 0.385 to 0.430 | 0.359 to 0.371, settled 0.353 to 0.359 |
+
+The deck's window figures for attempt 8 agree with the blocks bench's (README results) within 1 mV, so the two runs can be compared. The swing ratio at the mid band and the oscillator current read as follows (6 to 10 ns, deck).
+
+| Attempt | Typical | Slow | Fast | `ss_cold` | `ff_hot` |
+|---|---|---|---|---|---|
+| 8 | 0.962, 5.9 mA | 1.089, 8.5 mA | 0.937 to 0.941, 5.7 mA | 0.971 to 0.974, 4.5 mA | 1.111 to 1.113, 11.9 mA |
+| 10 | 0.971 to 0.972, 7.2 mA | 1.121, 9.6 mA | 0.934 to 0.935, 6.3 mA | 0.980 to 0.981, 5.9 mA | 1.039 to 1.069, 4.5 mA |
+| 13 | 0.961 to 0.970, 5.6 mA | 1.051, 7.0 mA | 0.936 to 0.937, 5.1 mA | 0.975 to 0.981, 5.1 mA | 0.997 to 0.999, 6.2 mA |
+| 14 | 0.960 to 0.962, 6.2 mA | 1.063 to 1.064, 7.6 mA | 0.935 to 0.937, 5.6 mA | 0.977 to 0.979, 5.5 mA | 1.007 to 1.008, 6.9 mA |
+| 15 | 0.962 to 0.963, 6.5 mA | 1.070 to 1.071, 7.8 mA | 0.933 to 0.935, 5.9 mA | 0.977 to 0.978, 5.7 mA | 1.012 to 1.016, 7.3 mA |
+
+The gain of the same band at 0.3, 0.575 and 0.85 V comes from the quadratic through the three runs, as in the blocks bench (MHz/V, 6 to 10 ns, settled in parentheses).
+
+| Attempt | Typical, band 8 | Slow, band 10 | Fast, band 7 | `ss_cold`, band 13 | `ff_hot`, band 9 |
+|---|---|---|---|---|---|
+| 8 | 254, 286, 317 (308, 274, 240) | 251, 266, 282 (292, 263, 235) | 290, 304, 318 (339, 291, 242) | 294, 352, 410 (403, 349, 296) | 311, 264, 217 (320, 254, 188) |
+| 10 | 256, 267, 279 (311, 281, 252) | 252, 258, 264 (302, 281, 260) | 282, 291, 300 (359, 302, 245) | 299, 318, 337 (348, 314, 281) | 263, 335, 406 (463, 299, 136) |
+| 13 | 251, 293, 335 (330, 287, 245) | 248, 286, 325 (314, 280, 246) | 285, 318, 351 (384, 309, 234) | 297, 339, 380 (374, 333, 292) | 377, 317, 257 (474, 299, 124) |
+| 14 | 260, 283, 307 (311, 278, 244) | 250, 280, 311 (305, 274, 242) | 290, 307, 325 (355, 298, 242) | 299, 329, 358 (358, 322, 287) | 365, 310, 255 (442, 293, 145) |
+| 15 | 262, 278, 295 (302, 272, 242) | 250, 277, 305 (301, 271, 240) | 291, 300, 310 (340, 292, 244) | 299, 324, 348 (351, 317, 284) | 360, 306, 252 (426, 290, 154) |
+
+The integrator drives the pair to balance, where pk equals thr, while the proportional loop of attempt 8 runs with pk about 60 mV above thr. At the same step attempt 9 therefore settled at 0.322 V, and attempt 10 raised the step by 23 %. Attempt 10 settled within 5 mV over the band at each configured corner, but nint needs 4 to 6 ns to reach MSI's threshold from vss. The window still reads the proportional loop at the higher step, which puts the swing ratio at slow over its row. A faster integrator (attempt 11) or one that waits at MSI's threshold (attempt 12) rings after the start's overshoot.
+
+Attempt 13 doubled the pair's tail, so MST alone takes the current at the three configured corners and at `ss_cold`, and the window and the settled swing come within 40 mV of each other. nint then stays low (typical and slow, band 15), and MSI acts only where MST would pass 280 µA, as at `ff_hot`. The loop is proportional again, so the swing rises by 6 to 10 % over the band, and the slow corner reads 20 to 30 mV below typical at the same step which points to a crest error of the followers that grows with temperature. Attempts 14 and 15 raised the step to put the slow corner's window over 0.35 V.
+
+Attempt 15 brings both crossings into the swing rows on the deck, with the current at `ff_hot` down from 11.9 to 7.3 mA and its swing ratio from 1.112 to 1.016. The blocks bench (extracted) reads the following against attempt 8 (README results).
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Tank amplitude (V) | 0.402 to 0.427 | 0.356 to 0.392 | 0.412 to 0.427 | 0.35 to 0.45 |
+| Swing ratio | 0.964 to 0.967 | 1.066 | 0.929 to 0.930 | 0.9 to 1.1 |
+| Preset band, gain at 0.3, 0.575, 0.85 V (MHz/V) | 11: 284, 303, 322 | 13: 271, 305, 339 | 9: 302, 315, 328 | |
+| Loop bandwidth (MHz) | 3.13 to 3.73 | 2.85 to 3.75 | 3.32 to 3.83 | 2.2 to 4.1 |
+| Phase margin, least (deg) | 57.96 | 54.86 (missed, 55.7 before) | 58.58 | at least 55 |
+| Supply pushing (MHz/V) | 74.0 (61.5 before) | 129.0 (129.5 before) | 13.0 (41.1 before) | at most 50 |
+| Antiphase excess gain | 0.196 | 0.054 | 0.260 | at most 0.4 |
+| Drift run, band steps | 0 | 1 (0 before) | 0 | at most 1 |
+| Oscillator current at mid band (mA) | 6.41 | 7.62 | 5.86 | |
+
+Every other row of the bench was met at the three corners, with the tank capacitance spread at 0.015, 0.084 and 0.101 fF. The slow corner's phase margin, which attempt 8 meets, falls 0.14° short, and the pushing at typical rises by 12.5 MHz/V (`doc/failures/supply-pushing.md`). Attempt 15 was therefore not kept, and its quadrature run was stopped before it finished. Its schematic differs from attempt 8 in the ladder (RT 116.1 µm on `vvar`, RM 94.3 µm, RB 19.7 µm), MTL (m=8) and six added devices (MNC, MPC, MPD, MNB, CINT of 25.8 µm square, MSI).
+
+`vvar` is a poor swing reference across the crossings. It moves from 1.054 V at typical to 1.126 V at `ss_cold` and to 0.884 to 0.924 V at `ff_hot` (deck, band 0 at `ss_cold` in attempt 10 and band 15 at `ff_hot` in attempt 14), so the step changes by +7 % and −16 %. A step that holds the swing at both ends of the temperature range needs a term that rises with temperature next to the diode reference, for example the core current through an rppd resistor.
 
 ## The bench's window and the steady state
 
