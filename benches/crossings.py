@@ -22,8 +22,8 @@ ROOT = spice.ROOT
 OUT = ROOT / "build" / "crossings"
 CONFIGS = [ROOT / "signoff" / "quadclock.limits.toml", ROOT / "signoff" / "quadclock.toml"]
 
-FULL = ("pump", "oscillator", "divider", "quadrature", "misc")
-COIL = ("oscillator", "divider", "quadrature")
+FULL = ("pump", "oscillator", "settled", "divider", "quadrature", "misc")
+COIL = ("oscillator", "settled", "divider", "quadrature")
 
 # Process, supply and temperature crossed inside the specification's 1.14 to 1.26 V and -40 to 125 C
 CROSSINGS = {
@@ -42,7 +42,7 @@ CROSSINGS = {
 }
 
 # Rows of the configuration that each bench's figures are judged against
-SOURCE = {"pump": "pump", "oscillator": "blocks", "divider": "blocks", "quadrature": "quadrature", "misc": "misc"}
+SOURCE = {"pump": "pump", "oscillator": "blocks", "settled": "settled", "divider": "blocks", "quadrature": "quadrature", "misc": "misc"}
 
 # The window's trip points carry the comparators' 15 mV offset budget, and the buffer's
 # differential output must clear the quadrature bench's floor of half its 0.35 V input
@@ -57,6 +57,7 @@ OWN_ROWS = [
 CONTEXT = {
     "pump": ["pump_up_ua_0p575", "pump_dn_ua_0p575", "ripple_mv"],
     "oscillator": ["preset_band", "k_mhz_per_v", "pump_current_ua", "current_ma"],
+    "settled": ["preset_band", "pump_current_ua"],
     "divider": [],
     "quadrature": [],
     "misc": ["buf_current_ma", "buf_swing_mv", "buf_pole_ghz", "buf_tail_headroom_mv", "kick_mv"],
@@ -249,6 +250,11 @@ def neighbour_overlap(low, high):
                for band in pairs)
 
 
+def settled():
+    import characterise
+    characterise.settled()
+
+
 def divider():
     import div
     div.range_ratio()
@@ -277,7 +283,7 @@ def misc():
         figure(name, value)
 
 
-BENCHES = {"pump": pump, "oscillator": oscillator, "divider": divider, "quadrature": quadrature, "misc": misc}
+BENCHES = {"pump": pump, "oscillator": oscillator, "settled": settled, "divider": divider, "quadrature": quadrature, "misc": misc}
 
 # Figures each bench must print for its rows
 EXPECTED = {
@@ -285,6 +291,8 @@ EXPECTED = {
     "oscillator": {"f_low_ghz", "f_high_ghz", "band_overlap", "tank_amplitude_min_v", "tank_amplitude_max_v",
                    "swing_ratio_min", "swing_ratio_max", "antiphase_gain_ratio", "loop_bandwidth_min_mhz",
                    "loop_bandwidth_max_mhz", "phase_margin_min_deg"},
+    "settled": {"tank_amplitude_min_v", "tank_amplitude_max_v", "swing_ratio_min", "swing_ratio_max",
+                "loop_bandwidth_min_mhz", "loop_bandwidth_max_mhz", "phase_margin_min_deg"},
     "divider": {"divider_range_ratio"},
     "quadrature": {"error_deg"},
     "misc": {"trip_lo_v", "trip_mid_v", "trip_hi_v", "buf_diff_pp_mv"},
@@ -369,7 +377,7 @@ def driver(names, benches, jobs):
             if not benches or bench in benches]
 
     # Start the long oscillator jobs first so the two workers finish together
-    work.sort(key=lambda item: (item[1] != "oscillator", item[1] != "quadrature"))
+    work.sort(key=lambda item: (item[1] != "oscillator", item[1] != "settled", item[1] != "quadrature"))
     print(f"{len(work)} jobs on {jobs} workers", flush=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda item: run_job(*item, lock), work))
