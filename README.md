@@ -85,14 +85,14 @@ sensitivities and device noise, not a noise simulation.
 The worst quadrature start at every corner is the loads start, in which the 90° pair's PHY load is
 5 % heavier than the 0° pair's.
 
-Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: three of
-the ten pump mismatch samples at slow miss the static phase error, the controller's power with the
-flow's default activity is over the plan's 1 mA budget, and the supply pushing is over its row at
-typical and slow. The output buffer's pole is 9.6 GHz at slow, short of the design review's 10 GHz,
-and its tail leaves saturation at ss and 125 °C (`doc/failures/buffer-load-pole.md`). The blocks
-bench reads the tanks 6 to 10 ns after a kicked start, before the amplitude loop has settled, and the
-settled swing runs 30 to 40 mV higher (`doc/failures/vco-amplitude.md`). The user's document, with
-the ports, the start-up sequence and these results, is `doc/datasheet.md`.
+Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: a pump
+mismatch sample at slow misses the static phase error, and the supply pushing is over its row at
+typical and slow. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the
+amplitude loop has settled, so the `settled` bench judges the swing and loop rows again 36 to 40 ns
+after the start, where the swing is 25 to 40 mV higher and the gain falls over vtune
+(`doc/failures/vco-amplitude.md`). The crossing runs outside CI miss nine rows in the window and
+twelve settled (the Crossings section below), and the gates of `bank_ring`'s cells 1 and 3 run at
+90° to those of cells 0 and 2. The user's document, with the ports, the start-up sequence and these results, is `doc/datasheet.md`.
 
 ## Getting started
 
@@ -188,7 +188,7 @@ crossing's header from the kit's corner libraries as `make dev` does, puts the e
 `bank_ring` in place of its schematic and sets the variables that `signoff` sets for a bench
 command, so the benches run unchanged. It runs two benches at a time (`CROSSINGS_JOBS`), writes
 each run's log to `build/crossings/CROSSING/BENCH/command.log` and the tables to
-`build/crossings/crossings.md`. A whole run takes about 110 CPU minutes.
+`build/crossings/crossings.md`. A whole run takes about 85 CPU minutes.
 
 | Crossing | Transistors | Supply (V) | Temperature (°C) | res, cap | coil_q | Benches |
 |---|---|---|---|---|---|---|
@@ -196,8 +196,8 @@ each run's log to `build/crossings/CROSSING/BENCH/command.log` and the tables to
 | `ff_hot` | ff | 1.14 | 125 | bcs | 12 | all |
 | `ff_slow_passives` | ff | 1.2 | 25 | wcs | 10 | all |
 | `ss_fast_passives` | ss | 1.2 | 25 | bcs | 12 | all |
-| `ff_slow_passives_q12` | ff | 1.2 | 25 | wcs | 12 | oscillator, divider, quadrature |
-| `ss_fast_passives_q10` | ss | 1.2 | 25 | bcs | 10 | oscillator, divider, quadrature |
+| `ff_slow_passives_q12` | ff | 1.2 | 25 | wcs | 12 | oscillator, settled, divider, quadrature |
+| `ss_fast_passives_q10` | ss | 1.2 | 25 | bcs | 10 | oscillator, settled, divider, quadrature |
 
 The last two crossings put the coil's Q at the other end. The pump and the `misc` decks hold no
 coil, so they are not run again there. The HBT section follows the transistors, and no cell holds
@@ -207,6 +207,7 @@ an HBT.
 |---|---|---|
 | `pump` | the pump bench | `static_phase_error` |
 | `oscillator` | the oscillator deck of the blocks bench from band 8 toward the preset band at vtune 0.3, 0.575 and 0.85 V (at most six bands), bands 0, 1, 14 and 15 at 0.3 and 0.85 V, the two small starts of the antiphase test, and the loop gain of the preset band | `range_low`, `range_high`, `band_overlap` (adjacent bands among those run), the amplitude and swing ratio rows over every run, `antiphase_gain`, the bandwidth and phase margin rows |
+| `settled` | the `settled` bench: the preset band at 0.3, 0.575 and 0.85 V and bands 0 and 15 at the ends of the range, read 36 to 40 ns after the start, and the loop gain from that gain | the settled swing, swing ratio, bandwidth and phase margin rows |
 | `divider` | the blocks bench's divider range search | `divider_range` |
 | `quadrature` | the supply-ramp start at band 8 and vtune 0.575 V, band 0 and 0.3 V, band 15 and 0.85 V | `quadrature` |
 | `misc` | the buffer and window decks of `benches/misc.py` | each trip point within 15 mV of 0.35, 0.575 and 0.80 V (the comparators' offset budget), and the buffer's differential output at least 350 mV peak to peak, the quadrature bench's floor of half its 0.35 V input |
@@ -215,47 +216,57 @@ The rows are read from `signoff/quadclock.limits.toml` and `signoff/quadclock.to
 the rows of mismatch samples, stretch goals and a single corner. The window and buffer rows are
 the project's own and are given in `benches/crossings.py`.
 
-The results below are from one `make crossings` on commit bdb2621, 111.8 CPU minutes in all (59
-in the oscillator runs, 41 in the quadrature starts). Every oscillator, divider and quadrature run
-holds the extracted `bank_ring`, and the pump and `misc` decks are schematic. A blank cell was not
-run.
+The results below are from one `make crossings` on commit 5c287dc, 85.2 CPU minutes in all (24 in
+the oscillator runs, 34 in the settled runs, 17 in the quadrature starts). Every oscillator, settled,
+divider and quadrature run holds the extracted `bank_ring`, and the pump and `misc` decks are
+schematic. The rows marked settled are the `settled` bench's, read 36 to 40 ns after the start. A
+blank cell was not run.
 
 | Figure | ss_cold | ff_hot | ff_slow_passives | ss_fast_passives | ff_slow_passives_q12 | ss_fast_passives_q10 | Limit |
 |---|---|---|---|---|---|---|---|
 | `static_phase_error_ps` | 8.341 | 17.65 | 2.191 | 7.668 |  |  | at most 30 ps |
-| `f_low_ghz` | 5.559 | 5.883 | 5.553 | 5.902 | 5.557 | 5.899 | at most 6.24 GHz |
-| `f_high_ghz` | 6.673 | 6.801 | 6.647 | 6.86 | 6.651 | 6.86 | at least 6.56 GHz |
-| `band_overlap` | 1.456 | 1.575 | 1.252 | 1.629 | 1.259 | 1.672 | at least 0.333 |
-| `swing_ratio_min` | 0.9716 | 1.111 | 0.9547 | 0.978 | 0.9468 | 0.9879 | at least 0.9 |
-| `swing_ratio_max` | 0.9729 | 1.112 (missed) | 0.9555 | 0.9788 | 0.9485 | 0.9888 | at most 1.1 |
-| `tank_amplitude_min_v` | 0.3222 (missed) | 0.453 | 0.3527 | 0.4047 | 0.3643 | 0.3922 | at least 0.35 V |
-| `tank_amplitude_max_v` | 0.3449 | 0.483 (missed) | 0.3796 | 0.431 | 0.3857 | 0.4217 | at most 0.45 V |
-| `antiphase_gain_ratio` | 0.05125 | 0.2361 | 0.1805 | 0.1719 | 0.2406 | 0.1075 | at most 0.4 |
-| `loop_bandwidth_min_mhz` | 3.548 | 2.34 | 2.248 | 2.352 | 2.399 | 2.431 | at least 2.2 MHz |
-| `loop_bandwidth_max_mhz` | 4.93 (missed) | 3.006 | 3.833 | 4.946 (missed) | 3.731 | 4.985 (missed) | at most 4.1 MHz |
-| `phase_margin_min_deg` | 51.42 (missed) | 58.77 | 54.25 (missed) | 56.74 | 54.71 (missed) | 56.63 | at least 55 deg |
-| `divider_range_ratio` | 1.216 | 1.158 | 1.216 | 1.216 | 1.216 | 1.216 | at least 1 |
-| `error_deg` | 0.00826 | 0.003313 | 0.003565 | 0.00649 | 0.003357 | 0.006486 | at most 3 deg |
+| `f_low_ghz` | 5.557 | 5.88 | 5.551 | 5.899 | 5.555 | 5.896 | at most 6.24 GHz |
+| `f_high_ghz` | 6.671 | 6.8 | 6.645 | 6.858 | 6.65 | 6.858 | at least 6.56 GHz |
+| `band_overlap` | 1.447 | 1.562 | 1.241 | 1.619 | 1.248 | 1.666 | at least 0.333 |
+| `swing_ratio_min` | 0.9709 | 1.111 | 0.9556 | 0.9787 | 0.9474 | 0.9887 | at least 0.9 |
+| `swing_ratio_max` | 0.9741 | 1.113 (missed) | 0.9568 | 0.9793 | 0.9491 | 0.9893 | at most 1.1 |
+| `tank_amplitude_min_v` | 0.3222 (missed) | 0.4528 | 0.3525 | 0.4048 | 0.3642 | 0.3922 | at least 0.35 V |
+| `tank_amplitude_max_v` | 0.3439 | 0.4816 (missed) | 0.379 | 0.4298 | 0.3852 | 0.4205 | at most 0.45 V |
+| `antiphase_gain_ratio` | 0.04911 | 0.2334 | 0.178 | 0.1697 | 0.2378 | 0.1055 | at most 0.4 |
+| `loop_bandwidth_min_mhz` | 3.556 | 2.337 | 2.236 | 2.353 | 2.388 | 2.433 | at least 2.2 MHz |
+| `loop_bandwidth_max_mhz` | 4.92 (missed) | 3.008 | 3.838 | 4.945 (missed) | 3.735 | 4.983 (missed) | at most 4.1 MHz |
+| `phase_margin_min_deg` | 51.46 (missed) | 58.77 | 54.23 (missed) | 56.74 | 54.69 (missed) | 56.64 | at least 55 deg |
+| `tank_amplitude_min_v`, settled | 0.3174 (missed) | 0.4612 | 0.376 | 0.4323 | 0.3924 | 0.4146 | at least 0.35 V |
+| `tank_amplitude_max_v`, settled | 0.3591 | 0.4893 (missed) | 0.411 | 0.4662 (missed) | 0.4243 | 0.4511 (missed) | at most 0.45 V |
+| `swing_ratio_min`, settled | 0.9602 | 1.105 | 0.9473 | 0.9791 | 0.9398 | 0.9867 | at least 0.9 |
+| `swing_ratio_max`, settled | 0.9603 | 1.105 (missed) | 0.9474 | 0.9791 | 0.9399 | 0.9868 | at most 1.1 |
+| `loop_bandwidth_min_mhz`, settled | 3.767 | 2.06 (missed) | 1.591 (missed) | 3.38 | 1.692 (missed) | 3.425 | at least 2.2 MHz |
+| `loop_bandwidth_max_mhz`, settled | 4.576 (missed) | 3.083 | 3.8 | 4.016 | 3.654 | 4.133 (missed) | at most 4.1 MHz |
+| `phase_margin_min_deg`, settled | 49.54 (missed) | 58.68 | 54.4 (missed) | 57.77 | 55.04 | 57.68 | at least 55 deg |
+| `error_deg` | 0.004796 | 0.008418 | 0.001283 | 0.01075 | 0.001183 | 0.0105 | at most 3 deg |
 | `trip_lo_v` | 0.3514 | 0.3503 | 0.3503 | 0.3503 |  |  | 0.335 to 0.365 V |
 | `trip_mid_v` | 0.5763 | 0.5763 | 0.5753 | 0.5763 |  |  | 0.56 to 0.59 V |
 | `trip_hi_v` | 0.8013 | 0.8013 | 0.8013 | 0.8013 |  |  | 0.785 to 0.815 V |
-| `buf_diff_pp_mv` | 521.4 | 418 | 543.7 | 429.2 |  |  | at least 350 mV |
+| `buf_diff_pp_mv` | 412.1 | 540.5 | 556.2 | 470.2 |  |  | at least 350 mV |
 
-| Crossing | `pump` | `oscillator` | `divider` | `quadrature` | `misc` | CPU minutes |
-|---|---|---|---|---|---|---|
-| `ss_cold` | 0.3 | 12.0 | 1.3 | 7.0 | 1.0 | 21.6 |
-| `ff_hot` | 0.2 | 7.5 | 1.4 | 7.2 | 1.1 | 17.5 |
-| `ff_slow_passives` | 0.2 | 12.3 | 1.2 | 6.8 | 1.0 | 21.5 |
-| `ss_fast_passives` | 0.3 | 8.3 | 1.2 | 6.2 | 0.9 | 16.9 |
-| `ff_slow_passives_q12` | | 11.1 | 1.1 | 6.8 | | 19.1 |
-| `ss_fast_passives_q10` | | 7.5 | 1.2 | 6.6 | | 15.2 |
+| Crossing | `pump` | `oscillator` | `settled` | `divider` | `quadrature` | `misc` | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| `ss_cold` | 0.2 | 4.7 | 6.2 | 1.0 | 2.8 | 1.0 | 15.8 |
+| `ff_hot` | 0.2 | 3.3 | 4.9 | 1.0 | 2.9 | 0.9 | 13.1 |
+| `ff_slow_passives` | 0.2 | 4.8 | 6.4 | 0.9 | 2.9 | 0.9 | 16.1 |
+| `ss_fast_passives` | 0.3 | 3.3 | 4.9 | 1.0 | 2.8 | 0.9 | 13.1 |
+| `ff_slow_passives_q12` |  | 4.8 | 6.5 | 0.9 | 3.0 |  | 15.2 |
+| `ss_fast_passives_q10` |  | 3.1 | 4.9 | 1.0 | 2.8 |  | 11.8 |
 
-Nine rows are missed, and every crossing misses at least one (`doc/failures/crossings.md`). The
-swing leaves its window at low supply and either end of the temperature range, and the bandwidth
-or margin leaves its window where the transistors and the passives sit at opposite corners. The
-circuits are as they were, and `crossings` in `signoff/pending` lists the misses until a fix is
-chosen. The crossings do not run the loop bench, the model's drift and relock runs, the tank
-capacitance, the mismatch samples, the quadrature bench's other starts or the bias deck.
+Nine rows of the oscillator bench and twelve of the settled bench are missed, and every crossing
+misses at least one (`doc/failures/crossings.md`). The swing leaves its window at low supply and
+either end of the temperature range, and with ss transistors and fast passives once settled. The
+bandwidth or margin leaves its window where the transistors and the passives sit at opposite
+corners, and once settled the least bandwidth also falls under its row with ff transistors and slow
+passives and at ff and 125 °C, because the settled gain falls over vtune. The circuits are as they
+were, and `crossings` in `signoff/pending` lists the misses until a fix is chosen. The crossings do
+not run the loop bench, the model's drift and relock runs, the tank capacitance, the mismatch
+samples, the quadrature bench's other starts or the bias deck.
 
 ## Bias
 

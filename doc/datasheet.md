@@ -125,18 +125,18 @@ Each is listed in `signoff/pending`, and the failure notes in `doc/failures/` gi
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
 | Static phase error, mismatch at slow | 41.9 ps in one of 10 samples | at most 30 ps | The mismatch part follows neither the pump switches nor the dump follower, whose current the model agreement needs (eight recorded attempts, `pump-mismatch-four-times.md`). |
-| Supply pushing | 61.5 MHz/V typical, 129.5 slow | at most 50 MHz/V | At slow the cells' own swing follows the supply, and a `vring` held against the supply adds 46 to 50 MHz/V, because the coupling varactors sit on the tanks' DC level (`supply-pushing.md`). A regulated oscillator supply is the fix that is left. |
-| Controller power | 1.44 mW | at most 1.2 mW | The flow's default activity keeps the clock gates' enables open a third to half of the time (three recorded attempts, `logic-power.md`). |
-| Output buffer pole and headroom (design review Q7) | 9.6 GHz at slow, tail 0.087 V out of saturation at ss and 125 °C | above 10 GHz | A two-stage buffer with a 20 GHz pole read 3.13° in the worst mismatch sample and cost 15 mW, so it was not kept (`buffer-load-pole.md`). |
+| Supply pushing | 61.5 MHz/V typical, 129.5 slow | at most 50 MHz/V | The tanks' DC level and the cells' junction capacitances follow the supply. A `vring` held against the supply adds 46 to 50 MHz/V, because the coupling varactors sit on the tanks' DC level, and an amplitude loop that holds the swing against the supply adds pushing, because a larger swing lowers the frequency (nine recorded attempts, `supply-pushing.md`). A regulated oscillator supply is the fix that is left. |
 
-The crossing runs (`make crossings`, outside CI) miss nine oscillator rows: the swing at ss, 1.14 V
-and -40 °C (0.322 V) and at ff, 1.14 V and 125 °C (0.483 V), the loop bandwidth with ss transistors
-and fast passives (up to 4.99 MHz) and the phase margin at ss and -40 °C (51.4°) (`crossings.md`).
-The gates of the drawn bank's cells 1 and 3 run at 90° to those of cells 0 and 2, which no bench
-can see. The tuning sweep reads the tanks 6 to 10 ns after a kicked start, before the amplitude loop
-has settled. The `settled` bench reads the preset band and both ends of the range 36 to 40 ns after
-the start, where the swing is 25 to 40 mV higher and the gain falls over vtune, and judges the swing
-and loop rows again there.
+The crossing runs (`make crossings`, outside CI) miss nine oscillator rows in the 6 to 10 ns window:
+the swing at ss, 1.14 V and -40 °C (0.322 V) and at ff, 1.14 V and 125 °C (0.482 V), the loop
+bandwidth with ss transistors and fast passives (up to 4.98 MHz) and the phase margin at ss and
+-40 °C (51.5°). Read 36 to 40 ns after the start they miss twelve rows, among them a swing of
+0.489 V at ff, 1.14 V and 125 °C and a least bandwidth of 1.59 MHz with ff transistors and slow
+passives (`crossings.md`). The gates of the drawn bank's cells 1 and 3 run at 90° to those of cells
+0 and 2, which no bench can see. The tuning sweep reads the tanks 6 to 10 ns after a kicked start,
+before the amplitude loop has settled. The `settled` bench reads the preset band and both ends of
+the range 36 to 40 ns after the start, where the swing is 25 to 40 mV higher and the gain falls over
+vtune, and judges the swing and loop rows again there.
 
 ## Plots
 

@@ -58,3 +58,17 @@ transistors, and the least margin at 0.3 V with ff transistors and slow passives
 |---|---|---|---|
 | 1 | Present cells, no change | `make crossings` on bdb2621, oscillator bench, extracted | the tables above |
 | 2 | Amplitude loop with its swing reference on `vvar` and an integrator for the range at ff and 125 °C (`doc/failures/vco-amplitude.md`, attempt 15), not kept | oscillator deck alone, extracted, bands 0, 15 and the mid band | `ss_cold` 0.374 to 0.407 V, swing ratio 0.977 to 0.978; `ff_hot` 0.359 to 0.371 V, swing ratio 1.012 to 1.016, 7.3 mA; gain of band 13 at `ss_cold` 299, 324, 348 MHz/V and of band 9 at `ff_hot` 360, 306, 252 MHz/V |
+| 3 | Present cells, with the output buffer at 75 Ω and the `settled` bench added to each crossing | `make crossings` on 5c287dc, extracted | the window's nine misses again, within 2 mV, 0.01 MHz and 0.05°; twelve settled misses, listed below |
+
+## Settled figures
+
+The `settled` bench reads the preset band and bands 0 and 15 at the ends of the range 36 to 40 ns after the start (`make crossings` on 5c287dc, extracted `bank_ring`). Once settled, the swing at the crossings with hot or fast-passive corners rises over its row, and the gain falls over vtune, so the least bandwidth, not only the largest, leaves its row.
+
+| Crossing | Swing (V) | Swing ratio | Bandwidth (MHz) | Least margin |
+|---|---|---|---|---|
+| `ss_cold` | 0.317 to 0.359 | 0.960 | 3.77 to 4.58 | 49.5° |
+| `ff_hot` | 0.461 to 0.489 | 1.105 | 2.06 to 3.08 | 58.7° |
+| `ff_slow_passives` | 0.376 to 0.411 | 0.947 | 1.59 to 3.80 | 54.4° |
+| `ss_fast_passives` | 0.432 to 0.466 | 0.979 | 3.38 to 4.02 | 57.8° |
+| `ff_slow_passives_q12` | 0.392 to 0.424 | 0.940 | 1.69 to 3.65 | 55.0° |
+| `ss_fast_passives_q10` | 0.415 to 0.451 | 0.987 | 3.43 to 4.13 | 57.7° |
