@@ -213,7 +213,7 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - moderate
      - Derive both from a supply-independent reference.
      - ``blocks`` prints the pushing in MHz/V (project row at most 50 MHz/V).
-     - Partly built: ``vvar`` comes from a regulator on a diode reference (1.052 V at typical, 1.069 V at slow, 1.008 V at fast, and a 50 mV supply step moves it by 4.3, 9.3 and 4.5 mV, DC runs of the bias cell). ``vring`` stays on its divider, because the coupling varactors sit on the tanks' DC level and a ``vring`` held against the supply adds 46 to 50 MHz/V (oscillator deck, schematic). ``blocks`` reads 61.0, 130.0 and 40.7 MHz/V at typical, slow and fast (extracted), pending at typical and slow, where the cells' own swing follows the supply (doc/failures/supply-pushing.md).
+     - Partly built: ``vvar`` comes from a regulator on a diode reference (1.052 V at typical, 1.069 V at slow, 1.008 V at fast, and a 50 mV supply step moves it by 4.3, 9.3 and 4.5 mV, DC runs of the bias cell). ``vring`` stays on its divider, because the coupling varactors sit on the tanks' DC level and a ``vring`` held against the supply adds 46 to 50 MHz/V (oscillator deck, schematic). ``blocks`` reads 61.0, 130.0 and 40.7 MHz/V at typical, slow and fast (extracted), pending at typical and slow after nine recorded attempts. An amplitude loop that holds the swing against the supply raised it to 74.0 MHz/V at typical, because a larger swing lowers the frequency, so the rest lies in the tanks' DC level and the cells' junction capacitances, which only a regulated oscillator supply would hold (doc/failures/supply-pushing.md).
    * - Q9
      - rfmode=1 on the 12 varactors forced reltol to 5e-4, and the whole deck ran at 12 CPU s a
        simulated ns; CI took 32 minutes on a quiet machine before the model and the new starts.
