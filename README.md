@@ -32,7 +32,7 @@ with its reason.
 
 ## Results
 
-Figures from one `signoff run` of the whole configuration on commit 2125856 (`.ci/run` in a clean
+Figures from one `signoff run` of the whole configuration on commit 4dcce56 (`.ci/run` in a clean
 clone on 8 cores). "Extracted" means the deck holds Magic's extraction of the drawn `bank_ring`, with
 each transistor's fingers and each bias resistor's middle bodies merged, and the other leaves as
 xschem schematics. "Schematic" means a deck without `bank_ring`, and "model" the real-number model
@@ -53,6 +53,12 @@ sensitivities and device noise, not a noise simulation.
 | Loop bandwidth, largest (MHz) | 3.97 | 3.47 | 3.90 | at most 4.1 (project) | `blocks` | extracted |
 | Phase margin, least (deg) | 57.6 | 55.7 | 58.6 | at least 55 (project) | `blocks` | extracted |
 | Pump current (µA) | 564 | 504 | 619 |  | `blocks` | schematic |
+| Settled tank amplitude, least (V) | 0.403 | 0.385 | 0.405 | at least 0.35 (project) | `settled` | extracted |
+| Settled tank amplitude, largest (V) | 0.438 | 0.440 | 0.428 | at most 0.45 (project) | `settled` | extracted |
+| Settled swing ratio of end A to end B | 0.958 to 0.959 | 1.073 to 1.073 | 0.928 to 0.928 | 0.9 to 1.1 (project) | `settled` | extracted |
+| Settled loop bandwidth, least (MHz) | 3.10 | 2.98 | 3.07 | at least 2.2 (project) | `settled` | extracted |
+| Settled loop bandwidth, largest (MHz) | 3.59 | 3.26 | 3.81 | at most 4.1 (project) | `settled` | extracted |
+| Settled phase margin, least (deg) | 56.5 | 55.1 | 57.7 | at least 55 (project) | `settled` | extracted |
 | Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 | 1.158 | 1.216 | at least 1 (project) | `divider` | extracted |
 | Supply pushing, mid band at vtune 0.575 V, 50 mV step (MHz/V) | 61.5 | 129.5 | 41.1 | at most 50 (project) | `blocks` | extracted |
 | Drift run, least vtune (V) | 0.648 | 0.562 | 0.590 | at least 0.3 | `blocks` | model |
@@ -62,31 +68,31 @@ sensitivities and device noise, not a noise simulation.
 | Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks` | model estimate |
 | Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
-| Quadrature error, worst of the starts (deg) | 0.93 | 0.99 | 0.86 | at most 3 | `quadrature` | extracted |
+| Quadrature error, worst of the starts (deg) | 0.88 | 0.94 | 0.82 | at most 3 | `quadrature` | extracted |
 | Settling of the 30° late start (ns) | 1.45 | 1.49 | 1.42 | at most 20 (project) | `quadrature` | extracted |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
 | Detector error, last 20 reference cycles (ps) | 5.5 | 9.9 | 4.9 | at most 50 | `loop` | schematic, settling run |
 | Settling overshoot (%) | 29 | 36 | 22 |  | `loop` | schematic, settling run |
 | Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | extracted, ten cycles |
 | Pump charge has the correcting sign | 1 | 1 | 1 | 1 | `loop` | extracted, ten cycles |
-| Supply power in lock (mW) | 27.6 | 28.3 | 29.5 | at most 48 at typical | `loop` | extracted, ten cycles |
+| Supply power in lock (mW) | 29.1 | 29.9 | 31.2 | at most 48 at typical | `loop` | extracted, ten cycles |
 | Model against transistors on a 500 ps step (%) | 17.0 | 18.1 | 16.1 | at most 20 | `loop` | model and schematic |
 | Failed checks of the controller's testbench | 0 | | | 0 | `logic` | RTL and model |
 | Outputs unknown after reset | 0 | | | 0 | `logic` | RTL |
 | Failed cases of the C bring-up code | 0 | | | 0 | `logic` | C, RTL and model in Verilator |
-| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.37 | | | at most 3 | `quadrature` | extracted |
+| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.40 | | | at most 3 | `quadrature` | extracted |
 | Static phase error, 10 mismatch samples at typical (ps) | worst 18.8 | | | at most 30 | `pump` | schematic |
 | Static phase error, 10 mismatch samples at slow (ps) | | worst 41.9 | | at most 30 (project) | `pump` | schematic |
-| Setup slack at the flow's slow / fast corner, 5 % derate (ns) | 1.17 / 2.70 | | | at least 0 | `flow` | routed controller |
+| Setup slack at the flow's slow / fast corner, 5 % derate (ns) | 1.81 / 2.99 | | | at least 0 | `flow` | routed controller |
 | Hold slack at the flow's slow / fast corner, 5 % derate (ns) | 0.38 / 0.04 | | | at least 0 | `flow` | routed controller |
 | Violations left by the router | 0 | | | 0 | `flow` | routed controller |
-| Controller power, larger of slow and fast (mW) | 1.44 | | | at most 1.2 (project) | `flow` | routed controller |
+| Controller power, larger of slow and fast (mW) | 0.99 | | | at most 1.2 (project) | `flow` | routed controller |
 
 The worst quadrature start at every corner is the loads start, in which the 90° pair's PHY load is
 5 % heavier than the 0° pair's.
 
-Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: a pump
-mismatch sample at slow misses the static phase error, and the supply pushing is over its row at
+Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: three of
+the ten pump mismatch samples at slow miss the static phase error (worst 41.9 ps), and the supply pushing is over its row at
 typical and slow. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the
 amplitude loop has settled, so the `settled` bench judges the swing and loop rows again 36 to 40 ns
 after the start, where the swing is 25 to 40 mV higher and the gain falls over vtune
@@ -144,10 +150,10 @@ swapped (`pump`), the filter's R1 drawn with width and length swapped (the model
 
 ### CPU minutes
 
-Each bench prints its own CPU minutes. The table is from the same run as the results (2125856). The
-whole `.ci/run` took 67 minutes in a clean clone on 8 otherwise quiet cores: 2 minutes to build and
-test, under a minute for `signoff/bank_ring.toml`, 30 minutes for the bench runs of
-`signoff/quadclock.toml` and 36 minutes for its three faults. Each fault reruns its bench at every
+Each bench prints its own CPU minutes. The table is from the same run as the results (4dcce56). The
+whole `.ci/run` took 62 minutes in a clean clone on 8 otherwise quiet cores: 2 minutes to build and
+test, under a minute for `signoff/bank_ring.toml`, 25 minutes for the bench runs of
+`signoff/quadclock.toml` and 35 minutes for its three faults. Each fault reruns its bench at every
 corner with 2 of the 8 cores, so the filter fault runs the blocks bench twice in turn. The
 extracted `bank_ring` runs at about the schematic's speed since its fingers and the middle bodies of
 its resistor chains are merged and the oscillator decks step at 3.125 ps
@@ -158,25 +164,28 @@ estimate takes about 1 to 2 CPU minutes a corner (`jitter_cpu_minutes`).
 
 | Bench | Run | CPU minutes |
 |---|---|---|
-| blocks | fast | 19.6 |
-| blocks | slow | 18.7 |
-| blocks | typ | 19.9 |
-| divider | fast | 1.2 |
-| divider | slow | 1.2 |
-| divider | typ | 1.1 |
-| flow | typ | 7.4 |
-| logic | typ | 3.0 |
-| loop | fast | 13.1 |
-| loop | slow | 15.5 |
-| loop | typ | 13.6 |
+| blocks | fast | 17.8 |
+| blocks | slow | 16.8 |
+| blocks | typ | 17.8 |
+| divider | fast | 1.1 |
+| divider | slow | 1.1 |
+| divider | typ | 1.0 |
+| flow | typ | 5.7 |
+| logic | typ | 2.9 |
+| loop | fast | 11.0 |
+| loop | slow | 12.9 |
+| loop | typ | 12.6 |
 | pump | fast | 0.2 |
 | pump | slow | 0.2 |
 | pump | typ | 0.2 |
-| pump | samples | 20 samples, largest 0.3, sum 4.1 |
-| quadrature | fast | 11.8 |
-| quadrature | slow | 13.6 |
-| quadrature | typ | 12.1 |
-| quadrature | samples | 16 samples, largest 2.1, sum 29.7 |
+| pump | samples | 20 samples, largest 0.2, sum 3.7 |
+| quadrature | fast | 10.4 |
+| quadrature | slow | 12.1 |
+| quadrature | typ | 10.9 |
+| quadrature | samples | 16 samples, largest 1.9, sum 26.1 |
+| settled | fast | 5.2 |
+| settled | slow | 6.5 |
+| settled | typ | 6.1 |
 
 ## Crossings
 

@@ -83,7 +83,7 @@ ramp and a band search that cannot succeed.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit 2125856 (`.ci/run` in a clean clone),
+Every figure below comes from the sign-off run of commit 4dcce56 (`.ci/run` in a clean clone),
 from the bench named in the table, at the typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and
 fast (ff, 1.26 V, -40 °C) corners. "Extracted" is a deck that holds Magic's extraction of the drawn
 `bank_ring` with the other blocks as xschem schematics, "schematic" a deck without `bank_ring`, and
@@ -95,11 +95,14 @@ simulated sensitivities and device noise, because ngspice has no periodic noise 
 | Output frequency | 6.4 GHz | | | | | |
 | Lowest and highest frequency over vtune 0.3 to 0.85 V (GHz) | 5.71, 6.75 | 5.56, 6.62 | 5.86, 6.84 | 6.24 to 6.56 covered | `blocks` | extracted |
 | Least band overlap (steps) | 1.52 | 1.08 | 2.02 | at least 0.333 | `blocks` | extracted |
-| Tank swing (V) | 0.377 to 0.402 | 0.369 to 0.419 | 0.383 to 0.404 | 0.35 to 0.45 | `blocks` | extracted |
-| Quadrature error, worst start (deg) | 0.93 | 0.99 | 0.86 | at most 3 | `quadrature` | extracted |
-| Quadrature error, worst of 16 mismatch samples (deg) | 2.37 | | | at most 3 | `quadrature` | extracted |
+| Tank swing, 6 to 10 ns after the start (V) | 0.377 to 0.402 | 0.369 to 0.419 | 0.383 to 0.404 | 0.35 to 0.45 | `blocks` | extracted |
+| Tank swing, settled (V) | 0.403 to 0.438 | 0.385 to 0.440 | 0.405 to 0.428 | 0.35 to 0.45 | `settled` | extracted |
+| Quadrature error, worst start (deg) | 0.88 | 0.94 | 0.82 | at most 3 | `quadrature` | extracted |
+| Quadrature error, worst of 16 mismatch samples (deg) | 2.40 | | | at most 3 | `quadrature` | extracted |
 | Loop bandwidth (MHz) | 3.05 to 3.97 | 2.86 to 3.47 | 3.34 to 3.90 | 2.2 to 4.1 | `blocks` | extracted |
 | Least phase margin (deg) | 57.6 | 55.7 | 58.6 | at least 55 | `blocks` | extracted |
+| Loop bandwidth, settled gain (MHz) | 3.10 to 3.59 | 2.98 to 3.26 | 3.07 to 3.81 | 2.2 to 4.1 | `settled` | extracted |
+| Least phase margin, settled gain (deg) | 56.5 | 55.1 | 57.7 | at least 55 | `settled` | extracted |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks` | model estimate |
 | Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
@@ -110,12 +113,16 @@ simulated sensitivities and device noise, because ngspice has no periodic noise 
 | Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
 | Model against transistors on a 500 ps step (%) | 17.0 | 18.1 | 16.1 | at most 20 | `loop` | model and schematic |
 | Supply pushing (MHz/V) | 61.5 | 129.5 | 41.1 | at most 50 | `blocks` | extracted |
-| Supply power in lock (mW) | 27.6 | 28.3 | 29.5 | at most 48 at typical | `loop` | extracted, ten cycles |
-| Controller power, flow's default activity (mW) | 1.44 | | | at most 1.2 | `flow` | routed controller |
-| Controller setup / hold slack, 5 % derate, worst corner (ns) | 1.17 / 0.04 | | | at least 0 | `flow` | routed controller |
+| Supply power in lock (mW) | 29.1 | 29.9 | 31.2 | at most 48 at typical | `loop` | extracted, ten cycles |
+| Controller power, flow's default activity (mW) | 0.99 | | | at most 1.2 | `flow` | routed controller |
+| Controller setup / hold slack, 5 % derate, worst corner (ns) | 1.81 / 0.04 | | | at least 0 | `flow` | routed controller |
 
 The controller's testbench, the reset test and the C bring-up cases pass with no
 failure and no unknown output after reset (`logic` bench, RTL and model).
+
+The output buffer alone (`make buffer` on 0aaaf08, schematic, bias from the bias cell, 150 fF per
+output) has its pole at 12.6, 11.4 and 13.8 GHz at typical, slow and fast and at 11.4 GHz at ss,
+1.14 V and -40 °C, and its tail drain stays at least 50 mV above saturation at all four.
 
 ## Limits not met
 
@@ -124,7 +131,7 @@ Each is listed in `signoff/pending`, and the failure notes in `doc/failures/` gi
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| Static phase error, mismatch at slow | 41.9 ps in one of 10 samples | at most 30 ps | The mismatch part follows neither the pump switches nor the dump follower, whose current the model agreement needs (eight recorded attempts, `pump-mismatch-four-times.md`). |
+| Static phase error, mismatch at slow | 41.9 ps worst of 10 samples, three over 30 ps | at most 30 ps | The mismatch part follows neither the pump switches nor the dump follower, whose current the model agreement needs (eight recorded attempts, `pump-mismatch-four-times.md`). |
 | Supply pushing | 61.5 MHz/V typical, 129.5 slow | at most 50 MHz/V | The tanks' DC level and the cells' junction capacitances follow the supply. A `vring` held against the supply adds 46 to 50 MHz/V, because the coupling varactors sit on the tanks' DC level, and an amplitude loop that holds the swing against the supply adds pushing, because a larger swing lowers the frequency (nine recorded attempts, `supply-pushing.md`). A regulated oscillator supply is the fix that is left. |
 
 The crossing runs (`make crossings`, outside CI) miss nine oscillator rows in the 6 to 10 ns window:
@@ -144,7 +151,7 @@ Each plot is drawn by a committed script from the run named beside it.
 
 | Plot | Script | Run |
 |---|---|---|
-| ![tuning](tuning_typ.png) | `benches/plots.py` | blocks bench at typical, sign-off run of 2125856, extracted bank_ring |
+| ![tuning](tuning_typ.png) | `benches/plots.py` | blocks bench at typical, sign-off run of 4dcce56, extracted bank_ring |
 | ![lock](lock_typ.png) | `benches/plots.py` | loop bench's settling run at typical, same run, schematic detector, pump and filter with a fitted oscillator |
 | ![phase noise](phase_noise.png) | `benches/phase_noise_plot.py` | blocks bench at typical, same run, model estimate |
 | ![layout](bank_ring_layout.png) | `layout/plot.py` | `make layout`, the drawn bank_ring |
