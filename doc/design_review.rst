@@ -319,7 +319,9 @@ because the extraction holds capacitance only. The second drawing carries the fi
      - A second quarter cell with the devices turned back, or a mirror arrangement.
      - ``quadrature_mismatch`` cannot see it.
      - Open: a second quarter cell splits the 54-finger switch into rows whose coupling would differ
-       between the two cells (``doc/failures/layout-bank-ring-gate-orientation.md``).
+       between the two cells. A width difference on tanks 1 and 3 costs about 0.05° to 0.07° of
+       quadrature for each percent (supply start at typical, extracted;
+       ``doc/failures/layout-bank-ring-gate-orientation.md``).
    * - L4
      - End A carried 35.5 fF more than end B at code 0 (extracted), against 11.2 fF in the schematic,
        and the swing ratio at the fast corner was 0.933 against its 0.9 limit.
