@@ -22,7 +22,8 @@ ROOT = spice.ROOT
 REF_PERIOD = 5e-9
 F_TARGET = 6.4e9
 FIT_POINTS = (0.3, 0.575, 0.85)
-SETTLE_STOP = 1.2e-6
+SETTLE_STOP = 0.8e-6
+BAND_STEP_HZ = 80e6
 # the varactor gates relax through 10 kOhm into 1.1 pF and vvar within about 30 ns of a start
 SETTLED_STOP = 40e-9
 SETTLED_FROM = 36e-9
@@ -53,14 +54,33 @@ def child_cpu_minutes():
 
 # Oscillator fit
 
+FIT_RUNS = {}
+
+
+def band_point(band, vt):
+    """Frequency of one band at one tuning voltage, from a 10 ns oscillator run made once."""
+    if (band, vt) not in FIT_RUNS:
+        data = vco.transient(f"fit_b{band}_v{vt}", band, vt, 10e-9)
+        FIT_RUNS[(band, vt)] = vco.frequency(data, 6e-9, 10e-9)
+        print(f"band {band} vtune {vt:.3f} V: {FIT_RUNS[(band, vt)] / 1e9:.4f} GHz", flush=True)
+    return FIT_RUNS[(band, vt)]
+
+
 def band_curve(band):
     """Frequency of one band at the fit points, from the oscillator bench."""
-    values = []
-    for vt in FIT_POINTS:
-        data = vco.transient(f"fit_b{band}_v{vt}", band, vt, 10e-9)
-        values.append(vco.frequency(data, 6e-9, 10e-9))
-        print(f"band {band} vtune {vt:.3f} V: {values[-1] / 1e9:.4f} GHz", flush=True)
-    return np.array(values)
+    return np.array([band_point(band, vt) for vt in FIT_POINTS])
+
+
+def walk_start(middle, band=8):
+    """Band to start the walk from, moved toward the target from the first band's middle frequency.
+
+    A band reaches about 80 MHz either side of its middle, and the bands step 60 to 75 MHz, so the
+    move falls short and the walk ends it.
+    """
+    if abs(F_TARGET - middle) <= BAND_STEP_HZ:
+        return band
+    step = int(abs(F_TARGET - middle) // BAND_STEP_HZ)
+    return min(15, max(0, band + (step if F_TARGET > middle else -step)))
 
 
 def walk_bands(curve, band=8, most=6):
@@ -84,7 +104,7 @@ def walk_bands(curve, band=8, most=6):
 
 def fit_preset_band():
     """Band whose lock point lies nearest mid range, the band search's rule, and its quadratic fit."""
-    curves = walk_bands(band_curve)
+    curves = walk_bands(band_curve, walk_start(band_point(8, FIT_POINTS[1])))
     band, vlock = loopgain.preset_band(curves, F_TARGET)
     loopgain.gains(curves[band], FIT_POINTS)
     k2, k1, f0 = loopgain.quadratic(curves[band], FIT_POINTS)
@@ -165,21 +185,97 @@ def reference_pwl(edges, vdd, stop):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-def cycles_run(name, fit, edges, tstop, vdd):
+CYCLES_NAMES = ["v(ref_in)", "v(xq.fb)", "v(xq.tank0)", "v(xq.tank2)", "i(vdd)", "v(xq.xlf.zero)",
+                "v(xq.cp_out)", "v(xq.vtune)", "v(probe)"]
+# a feedback edge this close to one period after the first stands for the grid it predicts
+GRID_TOLERANCE = 10e-12
+
+
+def cycles_deck(name, fit, edges, tstop, vdd, session=False):
     params = dict(vt0=fit["vlock"], tstop=tstop, tmax=3e-12, kick=3e-3, qp=1 / F_TARGET / 4)
     params.update(vco.band_bits(fit["band"]))
     body = (ROOT / "benches" / "loop_cycles.cir").read_text()
+
+    # a session runs the transient itself, a command at a time
+    if session:
+        body = "\n".join(line for line in body.splitlines() if not line.startswith(("tran ", "wrdata ")))
     body = body.replace("{ref_pwl}", reference_pwl(edges, vdd, tstop))
+    return spice.deck_text("reference cycles on transistors", body, params,
+                           ["netlists/qvco.spice", "netlists/divider.spice", "netlists/quadclock.spice"])
+
+
+def cycles_data(folder):
+    data = spice.read_wrdata(Path(folder) / "cycles.txt", CYCLES_NAMES)
+    return {key: data[column] for key, column in zip(["time"] + CYCLES_WAVES, ["time"] + CYCLES_NAMES)}
+
+
+def cycles_run(name, fit, edges, tstop, vdd):
     folder = work_dir(name)
     start = time.time()
-    spice.run(folder, name, spice.deck_text("reference cycles on transistors", body, params,
-                                            ["netlists/qvco.spice", "netlists/divider.spice",
-                                             "netlists/quadclock.spice"]))
+    spice.run(folder, name, cycles_deck(name, fit, edges, tstop, vdd))
     print(f"# {name}: {time.time() - start:.0f} s, {tstop * 1e9:.1f} ns", flush=True)
-    names = ["v(ref_in)", "v(xq.fb)", "v(xq.tank0)", "v(xq.tank2)", "i(vdd)", "v(xq.xlf.zero)",
-             "v(xq.cp_out)", "v(xq.vtune)", "v(probe)"]
-    data = spice.read_wrdata(folder / "cycles.txt", names)
-    return {key: data[column] for key, column in zip(["time"] + CYCLES_WAVES, ["time"] + names)}
+    return cycles_data(folder)
+
+
+def locked_run(name, fit, vdd, edges_after, tries=3):
+    """A run on transistors whose reference edges meet the feedback edges, then follow edges_after.
+
+    The divider leaves reset with an arbitrary count, so a short probe finds its first edge, which
+    a reference edge meets with no error. The run itself stops after the second feedback edge to
+    check it against the grid that the first predicts, and against the oscillator frequency,
+    because the preset comes from the oscillator bench and not from this deck. It then resumes, or
+    starts again with the grid or the tuning voltage corrected.
+    """
+    for attempt in range(tries):
+        # the divider's first rising edge can come up to one reference period after the ring starts
+        first = cycles_run(f"{name}_probe_a{attempt}", fit, [], PROBE_STOP, vdd)
+        edges = feedback_edges(first, vdd)
+        if len(edges) == 0:
+            raise measure.MeasurementError(f"no feedback edge in the first {PROBE_STOP * 1e9:g} ns")
+        delay = measure.crossings(first["time"], first["probe"], vdd / 2, "rise")[0] - 1e-9
+        startup_edge = edges[0] - delay
+        grid = startup_edge + REF_PERIOD
+        reference = [startup_edge] + list(edges_after(grid))
+        tstop = reference[-1] + 2e-9
+
+        # stop once the second feedback edge is in
+        label = f"{name}_a{attempt}"
+        folder = work_dir(label)
+        begin = time.time()
+        session = spice.Session(folder, label, cycles_deck(label, fit, reference, tstop, vdd, session=True))
+        check = edges[0] + 1.3 * REF_PERIOD
+        session.command(f"stop when time > {check:.4e}")
+        session.command(f"tran 3e-12 {tstop:.4e} 0 3e-12")
+        session.command("wrdata cycles.txt " + " ".join(CYCLES_NAMES))
+        second = cycles_data(folder)
+        later = feedback_edges(second, vdd)
+        later = later[later > edges[0] + 0.5 * REF_PERIOD]
+        if len(later) == 0:
+            session.close()
+            raise measure.MeasurementError("no second feedback edge")
+        osc = measure.frequency(second["time"], second["tank0"] - second["tank2"], 0.0,
+                                later[0] - 2e-9, later[0])
+        print(f"vtune {fit['vlock']:.4f} V: feedback edges {edges[0] * 1e9:.3f} and "
+              f"{later[0] * 1e9:.3f} ns, reference buffer {delay * 1e12:.1f} ps, oscillator "
+              f"{osc / 1e9:.4f} GHz before the count", flush=True)
+        if abs(osc / F_TARGET - 1) < 1.5e-3:
+            if abs(later[0] - edges[0] - REF_PERIOD) < GRID_TOLERANCE:
+                session.command("delete all")
+                session.command("resume")
+                session.command("wrdata cycles.txt " + " ".join(CYCLES_NAMES))
+                session.close()
+                print(f"# {label}: {time.time() - begin:.0f} s, {tstop * 1e9:.1f} ns", flush=True)
+                return cycles_data(folder)
+
+            # a first divider period away from the reference period moves the grid
+            session.close()
+            grid = later[0] - delay
+            reference = [startup_edge] + list(edges_after(grid))
+            return cycles_run(name, fit, reference, reference[-1] + 2e-9, vdd)
+        session.close()
+        slope = fit["k1"] + 2 * fit["k2"] * (fit["vlock"] - fit["v0"])
+        fit["vlock"] = float(np.clip(fit["vlock"] + (F_TARGET - osc) / slope, 0.2, 1.0))
+    raise measure.MeasurementError(f"oscillator not preset within 0.15 % after {tries} tries")
 
 
 def filter_charge(data, caps, before, after, span=0.4e-9):
@@ -202,53 +298,18 @@ def feedback_edges(data, vdd):
     return measure.crossings(data["time"], data["fb"], vdd / 2, "rise")
 
 
-def start_in_lock(fit, vdd, prefix, tries=3):
-    """Reference edges that meet the first two feedback edges of the transistor deck.
-
-    The divider leaves reset with an arbitrary count, so its first edge is met by a reference
-    edge with no error and the count starts at the second. Two short runs find them; each is
-    identical to the main run up to the time it stops. The preset tuning voltage is corrected
-    from the oscillator frequency that the second run reads, because the fit comes from the
-    oscillator bench and not from this deck.
-    """
-    for attempt in range(tries):
-        # the divider leaves its operating point with an arbitrary count, so its first rising
-        # edge can come up to one reference period after the ring starts
-        first = cycles_run(f"{prefix}_probe_a{attempt}", fit, [], PROBE_STOP, vdd)
-        edges = feedback_edges(first, vdd)
-        if len(edges) == 0:
-            raise measure.MeasurementError(f"no feedback edge in the first {PROBE_STOP * 1e9:g} ns")
-        delay = measure.crossings(first["time"], first["probe"], vdd / 2, "rise")[0] - 1e-9
-        startup_edge = edges[0] - delay
-        second = cycles_run(f"{prefix}_probe_b{attempt}", fit, [startup_edge],
-                            edges[0] + 1.3 * REF_PERIOD, vdd)
-        later = feedback_edges(second, vdd)
-        later = later[later > edges[0] + 0.5 * REF_PERIOD]
-        if len(later) == 0:
-            raise measure.MeasurementError("no second feedback edge")
-        osc = measure.frequency(second["time"], second["tank0"] - second["tank2"], 0.0,
-                                later[0] - 2e-9, later[0])
-        print(f"vtune {fit['vlock']:.4f} V: feedback edges {edges[0] * 1e9:.3f} and "
-              f"{later[0] * 1e9:.3f} ns, reference buffer {delay * 1e12:.1f} ps, oscillator "
-              f"{osc / 1e9:.4f} GHz before the count", flush=True)
-        if abs(osc / F_TARGET - 1) < 1.5e-3:
-            return startup_edge, later[0] - delay
-        slope = fit["k1"] + 2 * fit["k2"] * (fit["vlock"] - fit["v0"])
-        fit["vlock"] = float(np.clip(fit["vlock"] + (F_TARGET - osc) / slope, 0.2, 1.0))
-    raise measure.MeasurementError(f"oscillator not preset within 0.15 % after {tries} tries")
-
-
 def transistor_cycles(fit, vdd):
     """Ten reference cycles on transistors, started in lock with a small lead, then a lag."""
-    startup_edge, grid = start_in_lock(fit, vdd, "cycles")
-    edges = [startup_edge] + [grid - SMALL_ERROR + k * REF_PERIOD for k in range(COUNT_CYCLES + 1)]
-    edges.append(grid + (COUNT_CYCLES + 1) * REF_PERIOD + 3 * SMALL_ERROR)
-    data = cycles_run("cycles", fit, edges, edges[-1] + 2e-9, vdd)
+    def edges_after(grid):
+        edges = [grid - SMALL_ERROR + k * REF_PERIOD for k in range(COUNT_CYCLES)]
+        return edges + [grid + COUNT_CYCLES * REF_PERIOD + 3 * SMALL_ERROR]
+    data = locked_run("cycles", fit, vdd, edges_after)
 
+    # the last edge comes late, so its pump pulse answers a lag
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2, "rise")[1:]
-    if len(ref_edges) != COUNT_CYCLES + 2:
-        raise measure.MeasurementError(f"{len(ref_edges)} reference edges, expected {COUNT_CYCLES + 2}")
+    if len(ref_edges) != COUNT_CYCLES + 1:
+        raise measure.MeasurementError(f"{len(ref_edges)} reference edges, expected {COUNT_CYCLES + 1}")
     osc_edges = measure.crossings(t, data["tank0"] - data["tank2"], 0.0, "rise")
     offsets = measure.edge_offsets_ps(ref_edges, feedback_edges(data, vdd))
 
@@ -265,7 +326,7 @@ def transistor_cycles(fit, vdd):
     lag = filter_charge(data, caps, ref_edges[-1] - 0.3e-9, ref_edges[-1] + 1.2e-9)
     print(f"pump charge after the lead {lead * 1e15:.2f} fC, after the lag {lag * 1e15:.2f} fC", flush=True)
 
-    power = measure.mean_power_w(t, data["idd"], vdd, ref_edges[COUNT_CYCLES - 5], ref_edges[COUNT_CYCLES])
+    power = measure.mean_power_w(t, data["idd"], vdd, ref_edges[COUNT_CYCLES - 6], ref_edges[COUNT_CYCLES - 1])
     count_error = int(measure.worst_magnitude(counts - 32))
     correct = int(offsets[0] > 0 > offsets[-1] and lead > 0 > lag)
     return count_error, correct, power, data
@@ -345,6 +406,24 @@ def loop():
     figure("cpu_minutes", child_cpu_minutes())
 
 
+def relock():
+    """The preset band and its neighbours, and the model's relock after a granted band step."""
+    print("preset band and its neighbours from 10 ns runs, the loop bench's walk", flush=True)
+    fit, curves = fit_preset_band()
+    fit["cvtune"] = vtune_load(fit)
+    print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V, "
+          f"varactor load {fit['cvtune'] * 1e15:.0f} fF", flush=True)
+
+    def neighbour_curve(band):
+        return curves[band] if band in curves else band_curve(band)
+    relock_us, distance = model.preset_relock(fit, neighbour_curve)
+    print("figures below come from the real-number model", flush=True)
+    figure("preset_band", fit["band"])
+    figure("relock_us", relock_us)
+    figure("relock_vtune_error_pct", abs(distance))
+    figure("cpu_minutes", child_cpu_minutes())
+
+
 def settle():
     """The settling run alone at the dev header's corner, with its preset fitted first."""
     vdd = float(spice.corner_value("vdd"))
@@ -364,10 +443,9 @@ def loop_full():
     vdd = float(spice.corner_value("vdd"))
     fit, _ = fit_preset_band()
     start_cpu = child_cpu_minutes()
-    startup_edge, grid = start_in_lock(fit, vdd, "full")
     cycles = int(SETTLE_STOP / REF_PERIOD)
-    edges = [startup_edge] + [grid - PHASE_STEP + k * REF_PERIOD for k in range(cycles)]
-    data = cycles_run("full", fit, edges, edges[-1] + 1e-9, vdd)
+    data = locked_run("full", fit, vdd,
+                      lambda grid: [grid - PHASE_STEP + k * REF_PERIOD for k in range(cycles)])
     cpu = child_cpu_minutes() - start_cpu
     ref_edges, offsets = detector_errors(data["time"], data["ref"], data["fb"], vdd)
     figure("full_lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
@@ -375,7 +453,8 @@ def loop_full():
 
 
 if __name__ == "__main__":
-    commands = {"blocks": blocks, "settled": settled, "loop": loop, "settle": settle, "loop-full": loop_full}
+    commands = {"blocks": blocks, "settled": settled, "loop": loop, "relock": relock, "settle": settle,
+                "loop-full": loop_full}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         sys.exit(f"usage: characterise.py {{{','.join(commands)}}}")
     try:

@@ -51,6 +51,8 @@ def rows(table):
             if len(known) < len(samples):
                 text += f", {len(samples) - len(known)} with no figure"
             lines.append(f"| {bench} | samples | {text} |")
+    known = [value for runs in table.values() for value in runs.values() if value is not None]
+    lines.append(f"| all | every run | {sum(known):.1f} |")
     return lines
 
 

@@ -691,6 +691,58 @@ def step_values(fit, neighbours, loop, vdd):
     return values
 
 
+def relock_values(fit, neighbours, loop, vdd):
+    """Parameters for a relock run from the preset band and its neighbours alone.
+
+    The search walks the whole code range from vtune at 0 V, so the curves run from 0 V to vdd and
+    every other band is the nearest measured one moved by the measured step between bands.
+    """
+    values = step_values(fit, neighbours, loop, vdd)
+    measured = sorted(neighbours)
+    if len(measured) < 2:
+        raise measure.MeasurementError("a relock fit needs the preset band and at least one neighbour")
+    knots = sorted({0.0, 0.1, vdd} | set(STEP_KNOTS))
+    for key in [key for key in values if key.startswith(("vtune_knot_", "f_hz_b"))]:
+        del values[key]
+    values["vtune_knots"] = len(knots)
+    for k, vt in enumerate(knots):
+        values[f"vtune_knot_{k}"] = vt
+
+    # each measured band as its quadratic, made rising where it bends over past the fit points
+    curves = {}
+    for band in measured:
+        f0, k1, k2, v0 = neighbours[band]
+        curve = [f0 + k1 * (vt - v0) + k2 * (vt - v0) ** 2 for vt in knots]
+        curves[band] = np.array(monotone(curve, MIN_GAIN_HZ_PER_V * 0.05))
+    step = (curves[measured[-1]] - curves[measured[0]]) / (measured[-1] - measured[0])
+    if np.any(step <= 0):
+        raise measure.MeasurementError(f"bands {measured[0]} to {measured[-1]} do not rise with the code")
+    for band in range(16):
+        nearest = min(measured, key=lambda b: abs(b - band))
+        curve = curves[nearest] + (band - nearest) * step
+        for k, value in enumerate(curve):
+            values[f"f_hz_b{band}_k{k}"] = value
+    values["band_first"] = 0
+    values["band_last"] = 15
+    return values
+
+
+def preset_relock(fit, band_curve):
+    """The relock bench's part: the model's relock with the preset band and its neighbours."""
+    vdd = float(spice.corner_value("vdd"))
+    neighbours = {fit["band"]: (fit["f0"], fit["k1"], fit["k2"], fit["v0"])}
+    for band in (fit["band"] - 1, fit["band"] + 1):
+        if 0 <= band <= 15:
+            k2, k1, f0 = np.polyfit(np.array(TABLE_POINTS) - fit["v0"], band_curve(band), 2)
+            neighbours[band] = (f0, k1, k2, fit["v0"])
+    values = relock_values(fit, neighbours, loop_values(fit["cvtune"]), vdd)
+    folder = work_dir("relock")
+    params = folder / "relock.params"
+    write_params(params, values, corner_name(), source="the relock bench")
+    executable = build(folder / "closed_loop", "model_tb", params, closed_loop_sources())
+    return relock_run(executable, GRANT_LATENCY_US)
+
+
 def step_errors(values, folder, vtune, band, cycles, step_ps):
     """Detector error at each reference edge of a model run started with a phase step."""
     folder = Path(folder)

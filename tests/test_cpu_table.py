@@ -52,3 +52,12 @@ def test_missing_folder_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(FileNotFoundError):
         cpu_table.collect(tmp_path)
+
+
+def test_total_of_every_run(tmp_path):
+    write_log(tmp_path, "pump", "typ", "cpu_minutes = 0.5\n")
+    write_log(tmp_path, "pump", "typ_sample_1", "cpu_minutes = 2.0\n")
+    write_log(tmp_path, "loop", "slow", "cpu_minutes = 10.25\n")
+    write_log(tmp_path, "blocks", "fast", "cpu_minutes = none\n")
+    lines = cpu_table.rows(cpu_table.collect(tmp_path))
+    assert lines[-1] == "| all | every run | 12.8 |"

@@ -134,6 +134,7 @@ def test_fit_preset_band_walks_to_the_nearest_lock_point(monkeypatch):
         return band(locks[number])
 
     monkeypatch.setattr(characterise, "band_curve", curve)
+    monkeypatch.setattr(characterise, "band_point", lambda number, vt: band(locks[number])[1])
     fit, curves = characterise.fit_preset_band()
     assert sorted(curves) == [7, 8]
     assert fit["band"] == 7
@@ -145,4 +146,24 @@ def test_fit_preset_band_walks_to_the_nearest_lock_point(monkeypatch):
 def test_fit_preset_band_moves_off_a_band_that_misses(monkeypatch):
     locks = {8: 1.1, 9: 0.80, 10: 0.55, 11: 0.30}
     monkeypatch.setattr(characterise, "band_curve", lambda number: band(locks[number]))
+    monkeypatch.setattr(characterise, "band_point", lambda number, vt: band(locks[number])[1])
     assert characterise.fit_preset_band()[0]["band"] == 10
+
+
+def test_walk_starts_short_of_a_distant_target(monkeypatch):
+    # 70 MHz a band: band 8 sits 355 MHz low, so the walk starts 4 bands up and steps on to 13
+    middles = {b: 6.045e9 + 70e6 * (b - 8) for b in range(16)}
+    assert characterise.walk_start(middles[8]) == 12
+    assert characterise.walk_start(12.8e9 - middles[8]) == 4
+    assert characterise.walk_start(6.43e9) == 8
+    locks = {b: 0.575 + (6.4e9 - middles[b]) / 277e6 for b in range(16)}
+    asked = []
+
+    def curve(number):
+        asked.append(number)
+        return band(locks[number])
+
+    monkeypatch.setattr(characterise, "band_curve", curve)
+    monkeypatch.setattr(characterise, "band_point", lambda number, vt: middles[number])
+    assert characterise.fit_preset_band()[0]["band"] == 13
+    assert asked == [12, 13, 14]

@@ -243,3 +243,31 @@ def test_doubled_gain_or_pump_fails_the_agreement_limit(tmp_path, monkeypatch):
     assert model.step_difference_pct(nominal, errors(values), 500) == pytest.approx(0.0, abs=0.5)
     assert model.step_difference_pct(errors(doubled), nominal, 500) > 20
     assert model.step_difference_pct(errors(pump), nominal, 500) > 20
+
+
+# Relock fit from the preset band and its neighbours
+
+def neighbour_fits(bands):
+    return {band: (frequency(band, 0.575), 280e6, -100e6, 0.575) for band in bands}
+
+
+def test_relock_values_extend_the_measured_step_to_every_band():
+    fit = dict(band=9, vlock=0.5)
+    values = model.relock_values(fit, neighbour_fits((8, 9, 10)), LOOP, VDD)
+    knots = [values[f"vtune_knot_{k}"] for k in range(int(values["vtune_knots"]))]
+    assert knots[0] == 0.0 and knots[-1] == VDD
+    middle = knots.index(0.6)
+    assert values["band_first"] == 0 and values["band_last"] == 15
+    for band in (0, 8, 9, 15):
+        assert values[f"f_hz_b{band}_k{middle}"] == pytest.approx(frequency(band, 0.6), rel=1e-9)
+    assert values[f"f_hz_b15_k{middle}"] - values[f"f_hz_b14_k{middle}"] == pytest.approx(75e6)
+
+
+def test_relock_values_refuse_a_lone_band_or_a_falling_code():
+    fit = dict(band=9, vlock=0.5)
+    with pytest.raises(measure.MeasurementError):
+        model.relock_values(fit, neighbour_fits((9,)), LOOP, VDD)
+    falling = neighbour_fits((8, 9))
+    falling[8], falling[9] = falling[9], falling[8]
+    with pytest.raises(measure.MeasurementError):
+        model.relock_values(fit, falling, LOOP, VDD)
