@@ -306,24 +306,60 @@ def growth_rate(t, v, period, start, stop):
     return float(slope)
 
 
-def pair_lag_deg(t, i_pair, q_pair, floor):
-    """Lag of the Q pair behind the I pair in degrees, or None when either pair's amplitude is
-    below floor or the two hold no steady phase."""
+def _cycle_lag_deg(first, second):
+    """Circular mean delay of each second edge after the last first edge, in degrees of that
+    first edge's own cycle, or None without a steady phase."""
+    if first.size < 3:
+        return None
+    second = second[(second >= first[0]) & (second < first[-1])]
+    if second.size == 0:
+        return None
+    index = np.searchsorted(first, second, side="right") - 1
+    angles = 2 * np.pi * (second - first[index]) / (first[index + 1] - first[index])
+
+    # average on the circle so lags either side of 0 do not average to 180
+    mean = np.mean(np.exp(1j * angles))
+    if abs(mean) < 0.5:
+        return None
+    lag = float(np.degrees(np.angle(mean)) % 360.0)
+    return 0.0 if lag >= 360.0 else lag
+
+
+def pair_spacings(t, i_pair, q_pair, floor):
+    """Spacings of the four edges (I rising to Q rising, Q rising to I falling, I falling to Q
+    falling, Q falling to I rising) in degrees, and each pair's duty cycle in percent; None when
+    either pair's amplitude is below floor or an edge holds no steady phase to the one before."""
     t, i_pair, q_pair = _waveform(t, i_pair, q_pair)
     floor = _number(floor, "floor")
     if floor <= 0:
         raise MeasurementError(f"floor must be positive, not {floor:g}")
+    for name, pair in (("I", i_pair), ("Q", q_pair)):
+        if np.ptp(pair) == 0:
+            raise MeasurementError(f"the {name} pair is flat at {pair[0]:g} V")
     if amplitude(t, i_pair) < floor or amplitude(t, q_pair) < floor:
         return None
 
     # Read both pairs at zero, where a differential receiver switches. The mean of a window that
     # holds a fraction of a cycle is off by up to 1 % of the swing, which read as 0.6 deg.
+    i_rise, i_fall = crossings(t, i_pair, 0.0, "rise"), crossings(t, i_pair, 0.0, "fall")
+    q_rise, q_fall = crossings(t, q_pair, 0.0, "rise"), crossings(t, q_pair, 0.0, "fall")
+    order = (i_rise, q_rise, i_fall, q_fall, i_rise)
+    spacings = [_cycle_lag_deg(order[k], order[k + 1]) for k in range(4)]
+    duty = [_cycle_lag_deg(i_rise, i_fall), _cycle_lag_deg(q_rise, q_fall)]
+    if any(value is None for value in spacings + duty):
+        return None
+    return dict(spacings=tuple(spacings), duty=tuple(value / 3.6 for value in duty))
+
+
+def spacing_error_deg(spacings):
+    """Largest departure of the four spacings from 90 degrees."""
     try:
-        return phase_lag_deg(t, i_pair, q_pair, 0.0, 0.0)
-    except MeasurementError as error:
-        if "steady phase" in str(error) or "crossing" in str(error):
-            return None
-        raise
+        values = list(spacings)
+    except TypeError:
+        raise MeasurementError(f"spacings are not a sequence: {spacings!r}") from None
+    if len(values) != 4:
+        raise MeasurementError(f"{len(values)} spacings, 4 needed")
+    return max(quadrature_error_deg(value) for value in values)
 
 
 def lag_difference_deg(first, second):
@@ -333,30 +369,34 @@ def lag_difference_deg(first, second):
     return abs((second - first + 180.0) % 360.0 - 180.0)
 
 
-def settled_lag(lags, tolerance):
-    """Index of the first window whose lag agrees with the window before it within tolerance, or
-    None; a window without a lag (None) never agrees."""
+def settled_window(windows, tolerance):
+    """Index of the first window whose spacings each agree with the window before it within
+    tolerance, or None; a window without spacings (None) never agrees."""
     tolerance = _number(tolerance, "tolerance")
     try:
-        lags = list(lags)
+        windows = list(windows)
     except TypeError:
-        raise MeasurementError(f"lags are not a sequence: {lags!r}") from None
-    for index in range(1, len(lags)):
-        before, after = lags[index - 1], lags[index]
+        raise MeasurementError(f"windows are not a sequence: {windows!r}") from None
+    for index in range(1, len(windows)):
+        before, after = windows[index - 1], windows[index]
         if before is None or after is None:
             continue
-        if lag_difference_deg(before, after) <= tolerance:
+        before = _array(before, f"window {index - 1}")
+        after = _array(after, f"window {index}")
+        if before.size != after.size:
+            raise MeasurementError(f"window {index} holds {after.size} spacings, the one before {before.size}")
+        if all(lag_difference_deg(first, second) <= tolerance for first, second in zip(before, after)):
             return index
     return None
 
 
-def start_error_deg(lags, tolerance):
-    """Quadrature error of a start: its settled lag's departure from +90 degrees, or 180 when no
-    two successive windows agree."""
-    index = settled_lag(lags, tolerance)
+def start_error_deg(windows, tolerance):
+    """Quadrature error of a start: the worst spacing of its settled window, or 180 when no two
+    successive windows agree."""
+    index = settled_window(windows, tolerance)
     if index is None:
         return 180.0
-    return quadrature_error_deg(lags[index])
+    return spacing_error_deg(windows[index])
 
 
 def cycle_lags_deg(t, i_pair, q_pair):

@@ -24,7 +24,7 @@ xbias vdd en_osc iref_cp iref_d1 iref_d2 iref_twin iref_cc iref_b0 iref_b1 ref_l
 xcpload iref_cp iref_cp 0 0 sg13_lv_nmos w=10u l=2u ng=1
 xfbload fbl fb vdd 0 sg13g2_buf_1
 
-* PHY load, 5 % heavier on the 90 degree pair in the loads start
+* PHY load, 5 % heavier on one pair in the loads starts
 cl0p clk0_p 0 {load0}
 cl0n clk0_n 0 {load0}
 cl90p clk90_p 0 {load90}

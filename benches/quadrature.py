@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Quadrature at the buffer outputs from six starts"""
+"""Quadrature at the buffer outputs from several starts"""
 
 import os
 import resource
@@ -29,12 +29,17 @@ STARTS = {
     "antiphase": dict(supply_ramp=0, tail_start=0, pattern="antiphase"),
     "pairs": dict(supply_ramp=0, tail_start=0, pattern="pairs"),
     "late30": dict(supply_ramp=0, tail_start=0, pattern="+90late"),
-    "loads": dict(supply_ramp=0, tail_start=0, pattern="+90", load90=1.05),
+    "loads90": dict(supply_ramp=0, tail_start=0, pattern="+90", load90=1.05),
+    "loads0": dict(supply_ramp=0, tail_start=0, pattern="+90", load0=1.05),
 }
 PHY_LOAD = 150e-15
-SAMPLE_STARTS = ("supply", "minus90")
-SPREAD_BANDS = (0, 8, 15)
-SPREAD_TUNE = (0.3, 0.85)
+SPACINGS = ("0", "90", "180", "270")
+
+# Runs as (start, band, vtune): every corner, the mismatch samples, and the spread of band and
+# vtune that only make quadrature-full adds
+CORNER_RUNS = [(name, 8, 0.575) for name in STARTS] + [("supply", 0, 0.3), ("supply", 15, 0.85)]
+SAMPLE_RUNS = [("supply", 8, 0.575), ("loads90", 8, 0.575), ("loads0", 8, 0.575)]
+SPREAD_RUNS = [("supply", 0, 0.85), ("supply", 8, 0.3), ("supply", 8, 0.85), ("supply", 15, 0.3)]
 
 
 def figure(name, value):
@@ -46,26 +51,37 @@ def work_dir(name):
     return Path(base) / os.environ.get("SIGNOFF_CORNER", "typ") / name
 
 
-def child_cpu_minutes():
+def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+    return usage.ru_utime + usage.ru_stime
 
 
-def window_lag(data, start, stop):
-    """Lag of the 90 degree pair behind the 0 degree pair over one window, or None."""
-    keep = (data["time"] >= start) & (data["time"] <= stop)
-    t = data["time"][keep]
-    tanks = [measure.amplitude(t, data[f"v(tank{k})"][keep]) for k in range(4)]
+def column(data, name):
+    if name not in data:
+        raise measure.MeasurementError(f"the run wrote no {name}")
+    return data[name]
+
+
+def pairs(data):
+    """The 0 and 90 degree output pairs as differences, read where a receiver switches."""
+    i_pair = column(data, "v(clk0_p)") - column(data, "v(clk0_n)")
+    q_pair = column(data, "v(clk90_p)") - column(data, "v(clk90_n)")
+    return column(data, "time"), i_pair, q_pair
+
+
+def window_spacings(data, start, stop):
+    """Four edge spacings and two duty cycles over one window, or None below the amplitude floor."""
+    t, i_pair, q_pair = pairs(data)
+    keep = (t >= start) & (t <= stop)
+    tanks = [measure.amplitude(t[keep], column(data, f"v(tank{k})")[keep]) for k in range(4)]
     floor = 0.5 * float(np.mean(tanks))
-    i_pair = data["v(clk0_p)"][keep] - data["v(clk0_n)"][keep]
-    q_pair = data["v(clk90_p)"][keep] - data["v(clk90_n)"][keep]
-    return measure.pair_lag_deg(t, i_pair, q_pair, floor)
+    return measure.pair_spacings(t[keep], i_pair[keep], q_pair[keep], floor)
 
 
 def run_start(name, settings, band, vt, limit):
-    """One start, stopped once two successive windows agree; returns its waveforms and lags."""
+    """One start, stopped once two successive windows agree; returns its waveforms and windows."""
     params = dict(kick=vco.KICK, vt=vt, supply_ramp=settings["supply_ramp"],
-                  tail_start=settings["tail_start"], load0=PHY_LOAD,
+                  tail_start=settings["tail_start"], load0=PHY_LOAD * settings.get("load0", 1.0),
                   load90=PHY_LOAD * settings.get("load90", 1.0))
     params.update(vco.band_bits(band))
     params.update(vco.kicks(settings["pattern"]))
@@ -74,15 +90,15 @@ def run_start(name, settings, band, vt, limit):
                            ["netlists/qvco.spice", "netlists/divider.spice"])
     folder = work_dir(name)
     session = spice.Session(folder, name, text)
-    lags = []
+    windows = []
     stop = WINDOW
     session.command(f"stop when time > {stop:.4e}")
     session.command(f"tran {STEP:.3e} {limit:.4e} 0 {STEP:.3e}")
     while True:
         session.command("wrdata quadrature.txt " + " ".join(f"v({w})" for w in WAVES))
         data = spice.read_wrdata(folder / "quadrature.txt", [f"v({w})" for w in WAVES])
-        lags.append(window_lag(data, stop - WINDOW, stop))
-        settled = measure.settled_lag(lags, AGREE_DEG) is not None
+        windows.append(window_spacings(data, stop - WINDOW, stop))
+        settled = measure.settled_window(spacings(windows), AGREE_DEG) is not None
         if (settled and not FULL) or stop >= limit * (1 - 1e-6):
             break
 
@@ -93,56 +109,74 @@ def run_start(name, settings, band, vt, limit):
             session.command(f"stop when time > {stop:.4e}")
         session.command("resume")
     session.close()
-    return data, lags
+    return data, windows
+
+
+def spacings(windows):
+    return [None if window is None else window["spacings"] for window in windows]
+
+
+def label_of(name, band, vt):
+    return name if (band, vt) == (8, 0.575) else f"{name}_b{band}_v{round(vt * 1000)}"
 
 
 def one_start(name, band=8, vt=0.575, limit=LIMIT):
-    label = name if (band, vt) == (8, 0.575) else f"{name}_b{band}_v{round(vt * 1000)}"
-    data, lags = run_start(label, STARTS[name], band, vt, limit)
-    text = " ".join("-" if lag is None else f"{lag:.1f}" for lag in lags)
-    error = measure.start_error_deg(lags, AGREE_DEG)
-    index = measure.settled_lag(lags, AGREE_DEG)
+    """Run one start and print its error, its settled spacings and duty cycles and its CPU time."""
+    label = label_of(name, band, vt)
+    spent = child_cpu_seconds()
+    data, windows = run_start(label, STARTS[name], band, vt, limit)
+    seconds = child_cpu_seconds() - spent
+
+    # report each window's worst spacing and its largest move from the window before
+    angles = spacings(windows)
+    worst = " ".join("-" if window is None else f"{measure.spacing_error_deg(window):.2f}" for window in angles)
+    moves = " ".join("-" if None in (before, after) else
+                     f"{max(measure.lag_difference_deg(a, b) for a, b in zip(before, after)):.2f}"
+                     for before, after in zip(angles, angles[1:]))
+    error = measure.start_error_deg(angles, AGREE_DEG)
+    index = measure.settled_window(angles, AGREE_DEG)
     state = "not settled" if index is None else f"settled by {(index + 1) * WINDOW * 1e9:.0f} ns"
-    print(f"{label}: lags by window {text}; {state}, error {error:.2f} deg", flush=True)
-    return label, error, data, lags
+    print(f"{label}: worst spacing by window {worst}; moves {moves}; {state}, error {error:.2f} deg, "
+          f"{seconds:.0f} CPU s", flush=True)
+
+    # the settled window, else the last one that read
+    figure(f"error_deg_{label}", error)
+    shown = windows[index] if index is not None else next((w for w in reversed(windows) if w), None)
+    if shown is not None:
+        for phase, value in zip(SPACINGS, shown["spacings"]):
+            figure(f"spacing_{phase}_deg_{label}", value)
+        figure(f"duty_clk0_pct_{label}", shown["duty"][0])
+        figure(f"duty_clk90_pct_{label}", shown["duty"][1])
+    figure(f"cpu_seconds_{label}", seconds)
+    return label, error, data, windows
 
 
-def settle_ns(data, lags):
+def settle_ns(data, windows):
     """Time for the 30 degree late start to come within 1 degree of its final lag."""
-    index = measure.settled_lag(lags, AGREE_DEG)
+    index = measure.settled_window(spacings(windows), AGREE_DEG)
     if index is None:
         raise measure.MeasurementError("the 30 degree late start did not settle")
-    i_pair = data["v(clk0_p)"] - data["v(clk0_n)"]
-    q_pair = data["v(clk90_p)"] - data["v(clk90_n)"]
-    times, cycle_lags = measure.cycle_lags_deg(data["time"], i_pair, q_pair)
-    return measure.settle_time(times, cycle_lags, lags[index], SETTLE_DEG) * 1e9
+    times, cycle_lags = measure.cycle_lags_deg(*pairs(data))
+    return measure.settle_time(times, cycle_lags, windows[index]["spacings"][0], SETTLE_DEG) * 1e9
 
 
 def main():
     sample = os.environ.get("SIGNOFF_SEED", "") not in ("", "0")
-    names = SAMPLE_STARTS if sample else tuple(STARTS)
-    print(f"{len(names)} starts at band 8, vtune 0.575 V, each to two windows of "
-          f"{WINDOW * 1e9:.0f} ns agreeing within {AGREE_DEG} deg, at most {LIMIT * 1e9:.0f} ns", flush=True)
-    errors = {}
-    for name in names:
-        label, error, data, lags = one_start(name)
-        errors[label] = error
+    runs = SAMPLE_RUNS if sample else CORNER_RUNS + (SPREAD_RUNS if FULL else [])
+    print(f"{len(runs)} starts, each to two windows of {WINDOW * 1e9:.0f} ns whose four spacings agree "
+          f"within {AGREE_DEG} deg, at most {LIMIT * 1e9:.0f} ns", flush=True)
+    errors = []
+    for name, band, vt in runs:
+        _, error, data, windows = one_start(name, band, vt)
+        errors.append(error)
         if name == "late30":
-            if measure.settled_lag(lags, AGREE_DEG) is None:
+            if measure.settled_window(spacings(windows), AGREE_DEG) is None:
                 print("late30 start did not settle; settle_ns reads the run length", flush=True)
                 figure("settle_ns", LIMIT * 1e9)
             else:
-                figure("settle_ns", settle_ns(data, lags))
-    if not sample:
-        print("supply-ramp start at bands 0, 8 and 15, vtune 0.3 and 0.85 V", flush=True)
-        for band in SPREAD_BANDS:
-            for vt in SPREAD_TUNE:
-                label, error, _, _ = one_start("supply", band, vt)
-                errors[label] = error
-    for label, error in errors.items():
-        figure(f"error_deg_{label}", error)
-    figure("error_deg", measure.worst_magnitude(list(errors.values())))
-    figure("cpu_minutes", child_cpu_minutes())
+                figure("settle_ns", settle_ns(data, windows))
+    figure("error_deg", measure.worst_magnitude(errors))
+    figure("cpu_minutes", child_cpu_seconds() / 60)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import quadrature  # noqa: E402
 import spice  # noqa: E402
 
 F_VCO = 6.4e9
@@ -23,69 +24,177 @@ def pairs(cycles, lag_deg, i_swing=0.4, q_swing=0.4, steps=200):
     return t, i_pair, q_pair
 
 
-# lag of the output pairs with an amplitude floor
+def edges(cycles=30, i_fall=180.0, q_rise=90.0, q_fall=270.0, swing=0.4, ramp=20.0, steps=200):
+    """I and Q pairs as trapezoids that cross zero at the given phases, I rising at 0 degrees."""
+    t = np.arange(int(cycles * steps) + 1) * (PERIOD / steps)
+    phase = 360.0 * t / PERIOD
 
-@pytest.mark.parametrize("lag", [90.0, 87.0, 270.0])
-def test_pair_lag_reads_the_lag(lag):
-    t, i_pair, q_pair = pairs(30, lag)
-    assert measure.pair_lag_deg(t, i_pair, q_pair, 0.1) == pytest.approx(lag, abs=0.1)
+    def trapezoid(rise, fall):
+        fall = fall if fall > rise else fall + 360.0
+        shape = np.array([rise - ramp / 2, rise + ramp / 2, fall - ramp / 2, fall + ramp / 2])
+        corners = np.concatenate([shape + 360.0 * k for k in range(-2, cycles + 2)])
+        levels = np.tile([-swing, swing, swing, -swing], cycles + 4)
+        return np.interp(phase, corners, levels)
 
-
-def test_pair_lag_of_swapped_pairs_is_the_other_direction():
-    t, i_pair, q_pair = pairs(30, 90.0)
-    assert measure.pair_lag_deg(t, q_pair, i_pair, 0.1) == pytest.approx(270.0, abs=0.1)
-
-
-def test_pair_lag_reads_an_offset_as_a_receiver_would():
-    # an offset of 0.05 V on a 0.4 V swing moves the zero crossing by asin(0.125) = 7.18 deg
-    t, i_pair, q_pair = pairs(30, 90.0)
-    assert measure.pair_lag_deg(t, i_pair + 0.05, q_pair, 0.1) == pytest.approx(97.18, abs=0.1)
-    assert measure.pair_lag_deg(t, i_pair, q_pair + 0.05, 0.1) == pytest.approx(82.82, abs=0.1)
+    return t, trapezoid(0.0, i_fall), trapezoid(q_rise, q_fall)
 
 
-def test_pair_lag_does_not_depend_on_where_a_window_cuts_the_cycle():
-    t, i_pair, q_pair = pairs(31.6, 90.0)
+# four edge spacings and duty cycles with an amplitude floor
+
+def test_spacings_of_ideal_pairs():
+    t, i_pair, q_pair = edges()
+    window = measure.pair_spacings(t, i_pair, q_pair, 0.1)
+    assert window["spacings"] == pytest.approx((90.0, 90.0, 90.0, 90.0), abs=0.05)
+    assert window["duty"] == pytest.approx((50.0, 50.0), abs=0.02)
+    assert measure.spacing_error_deg(window["spacings"]) < 0.05
+
+
+def test_an_error_on_the_falling_edges_alone_reads_in_full():
+    # Q falls 3 degrees late, so only the two spacings around its falling edge move
+    t, i_pair, q_pair = edges(q_fall=273.0)
+    window = measure.pair_spacings(t, i_pair, q_pair, 0.1)
+    assert window["spacings"] == pytest.approx((90.0, 90.0, 93.0, 87.0), abs=0.05)
+    assert measure.spacing_error_deg(window["spacings"]) == pytest.approx(3.0, abs=0.1)
+    assert window["duty"] == pytest.approx((50.0, 50.833), abs=0.02)
+
+
+def test_an_early_falling_edge_of_the_i_pair_reads_in_full():
+    t, i_pair, q_pair = edges(i_fall=177.0)
+    window = measure.pair_spacings(t, i_pair, q_pair, 0.1)
+    assert window["spacings"] == pytest.approx((90.0, 87.0, 93.0, 90.0), abs=0.05)
+    assert measure.spacing_error_deg(window["spacings"]) == pytest.approx(3.0, abs=0.1)
+    assert window["duty"] == pytest.approx((49.167, 50.0), abs=0.02)
+
+
+def test_an_offset_moves_both_edges_of_its_pair():
+    # 0.05 V on a 0.4 V sine moves each crossing by asin(0.125) = 7.18 deg, the rise early and the fall late
+    t = np.arange(30 * 200 + 1) * (PERIOD / 200)
+    i_pair = 0.4 * np.sin(2 * np.pi * F_VCO * t)
+    q_pair = 0.4 * np.sin(2 * np.pi * F_VCO * t - np.pi / 2) + 0.05
+    window = measure.pair_spacings(t, i_pair, q_pair, 0.1)
+    assert window["spacings"] == pytest.approx((82.82, 97.18, 97.18, 82.82), abs=0.05)
+    assert window["duty"][1] == pytest.approx(50.0 + 2 * 7.18 / 3.6, abs=0.03)
+
+
+def test_a_swapped_q_pair_reads_its_true_spacing():
+    # clk90_p and clk90_n exchanged turn Q over, so it rises at 273 and falls at 90 degrees
+    t, i_pair, q_pair = edges(q_fall=273.0)
+    window = measure.pair_spacings(t, i_pair, -q_pair, 0.1)
+    assert window["spacings"] == pytest.approx((273.0, 267.0, 270.0, 270.0), abs=0.05)
+    assert measure.spacing_error_deg(window["spacings"]) == pytest.approx(180.0, abs=0.1)
+
+
+def test_exchanged_i_and_q_read_their_true_spacing():
+    t, i_pair, q_pair = edges(q_fall=273.0)
+    window = measure.pair_spacings(t, q_pair, i_pair, 0.1)
+    assert window["spacings"] == pytest.approx((270.0, 273.0, 267.0, 270.0), abs=0.05)
+    assert measure.spacing_error_deg(window["spacings"]) == pytest.approx(180.0, abs=0.1)
+
+
+@pytest.mark.parametrize("q_rise, q_fall", [(92.0, 272.5), (92.5, 272.0)])
+def test_the_worst_spacing_in_either_order(q_rise, q_fall):
+    t, i_pair, q_pair = edges(q_rise=q_rise, q_fall=q_fall)
+    window = measure.pair_spacings(t, i_pair, q_pair, 0.1)
+    assert measure.spacing_error_deg(window["spacings"]) == pytest.approx(2.5, abs=0.05)
+
+
+def test_spacing_error_picks_the_worst_in_either_order():
+    spacings = [92.0, 88.5, 90.0, 89.5]
+    assert measure.spacing_error_deg(spacings) == pytest.approx(2.0)
+    assert measure.spacing_error_deg(spacings[::-1]) == pytest.approx(2.0)
+    assert measure.spacing_error_deg([90.0, 90.0, 270.0, 90.0]) == pytest.approx(180.0)
+
+
+def test_spacings_do_not_depend_on_where_a_window_cuts_the_cycle():
+    t, i_pair, q_pair = edges(cycles=32, q_fall=273.0)
     for start in np.linspace(0, PERIOD, 7):
         keep = t >= start
-        assert measure.pair_lag_deg(t[keep], i_pair[keep], q_pair[keep], 0.1) == pytest.approx(90.0, abs=0.05)
+        window = measure.pair_spacings(t[keep], i_pair[keep], q_pair[keep], 0.1)
+        assert window["spacings"] == pytest.approx((90.0, 90.0, 93.0, 87.0), abs=0.05)
+
+
+def test_spacings_follow_the_local_period():
+    # the frequency falls 6 % over the window while each edge keeps its phase
+    t = np.arange(30 * 400 + 1) * (PERIOD / 400)
+    cycles = F_VCO * t * (1 - 0.03 * t / t[-1])
+    i_pair = 0.4 * np.sin(2 * np.pi * cycles)
+    q_pair = 0.4 * np.sin(2 * np.pi * cycles - np.pi / 2)
+    window = measure.pair_spacings(t, i_pair, q_pair, 0.1)
+    assert window["spacings"] == pytest.approx((90.0, 90.0, 90.0, 90.0), abs=0.2)
 
 
 def test_a_residue_of_the_antiphase_mode_reads_as_not_settled():
     # the 0/180 pair's difference is a 1e-4 residue whose crossings alone would read about 45 deg
     t, i_pair, q_pair = pairs(30, 45.0, i_swing=1e-4)
     assert measure.phase_lag_deg(t, i_pair, q_pair, 0.0, 0.0) == pytest.approx(45.0, abs=0.5)
-    lag = measure.pair_lag_deg(t, i_pair, q_pair, 0.2)
-    assert lag is None
-    assert measure.start_error_deg([lag, lag, lag], 0.5) == 180.0
+    window = measure.pair_spacings(t, i_pair, q_pair, 0.2)
+    assert window is None
+    assert measure.start_error_deg([window, window, window], 0.5) == 180.0
 
 
 @pytest.mark.parametrize("swing", [(1e-4, 0.4), (0.4, 1e-4)])
-def test_pair_lag_floor_holds_for_either_pair(swing):
+def test_floor_holds_for_either_pair(swing):
     t, i_pair, q_pair = pairs(30, 90.0, *swing)
-    assert measure.pair_lag_deg(t, i_pair, q_pair, 0.2) is None
+    assert measure.pair_spacings(t, i_pair, q_pair, 0.2) is None
 
 
-def test_pair_lag_refuses_an_unlocked_pair():
+def test_an_unlocked_pair_reads_no_spacings():
     t, i_pair, _ = pairs(60, 90.0, steps=100)
     q_pair = 0.4 * np.sin(2 * np.pi * 1.37 * F_VCO * t)
-    assert measure.pair_lag_deg(t, i_pair, q_pair, 0.1) is None
+    assert measure.pair_spacings(t, i_pair, q_pair, 0.1) is None
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_a_flat_output_fails(which):
+    t, i_pair, q_pair = edges()
+    flat = np.full(t.size, 0.3)
+    arguments = [i_pair, q_pair]
+    arguments[which] = flat
+    with pytest.raises(measure.MeasurementError, match="flat"):
+        measure.pair_spacings(t, *arguments, 0.1)
 
 
 @pytest.mark.parametrize("floor", [0.0, -0.1, np.nan, "x"])
-def test_pair_lag_rejects_a_bad_floor(floor):
-    t, i_pair, q_pair = pairs(30, 90.0)
+def test_spacings_reject_a_bad_floor(floor):
+    t, i_pair, q_pair = edges()
     with pytest.raises(ValueError):
-        measure.pair_lag_deg(t, i_pair, q_pair, floor)
+        measure.pair_spacings(t, i_pair, q_pair, floor)
 
 
-def test_pair_lag_rejects_garbled_input():
-    t, i_pair, q_pair = pairs(30, 90.0)
+def test_spacings_reject_a_missing_or_garbled_input():
+    t, i_pair, q_pair = edges()
+    for arguments in ((t, i_pair, None), (None, i_pair, q_pair), (t, i_pair[:-1], q_pair),
+                      (t, np.where(t > t[10], np.nan, i_pair), q_pair), (t, i_pair, ["x"] * t.size),
+                      (t, i_pair, q_pair[:, None] * np.ones(2))):
+        with pytest.raises(ValueError):
+            measure.pair_spacings(*arguments, 0.1)
     with pytest.raises(ValueError):
-        measure.pair_lag_deg(t, i_pair[:-1], q_pair, 0.1)
+        measure.spacing_error_deg([90.0, 90.0, 90.0])
     with pytest.raises(ValueError):
-        measure.pair_lag_deg(t, np.where(t > t[10], np.nan, i_pair), q_pair, 0.1)
+        measure.spacing_error_deg(None)
     with pytest.raises(ValueError):
-        measure.pair_lag_deg(None, i_pair, q_pair, 0.1)
+        measure.spacing_error_deg([90.0, 90.0, "x", 90.0])
+
+
+def bench_waves(q_fall=270.0, missing=None):
+    t, i_pair, q_pair = edges(q_fall=q_fall)
+    data = {"time": t, "v(clk0_p)": 0.8 + i_pair / 2, "v(clk0_n)": 0.8 - i_pair / 2,
+            "v(clk90_p)": 0.8 + q_pair / 2, "v(clk90_n)": 0.8 - q_pair / 2}
+    for k in range(4):
+        data[f"v(tank{k})"] = 0.6 + 0.4 * np.sin(2 * np.pi * F_VCO * t - k * np.pi / 2)
+    data.pop(missing, None)
+    return data
+
+
+def test_the_bench_reads_its_outputs_as_differences():
+    window = quadrature.window_spacings(bench_waves(q_fall=273.0), 0.0, 30 * PERIOD)
+    assert window["spacings"] == pytest.approx((90.0, 90.0, 93.0, 87.0), abs=0.05)
+
+
+@pytest.mark.parametrize("missing", ["v(clk0_n)", "v(clk90_p)", "v(tank3)", "time"])
+def test_the_bench_fails_on_a_missing_output(missing):
+    with pytest.raises(measure.MeasurementError):
+        quadrature.window_spacings(bench_waves(missing=missing), 0.0, 30 * PERIOD)
 
 
 # settling of a start from successive windows
@@ -96,37 +205,52 @@ def test_lag_difference_wraps():
     assert measure.lag_difference_deg(80.0, 100.0) == pytest.approx(20.0)
 
 
-def test_settled_lag_finds_the_first_agreeing_pair():
-    assert measure.settled_lag([60.0, 85.0, 89.8, 90.1, 90.0], 0.5) == 3
-    assert measure.settled_lag([60.0, 85.0, 89.0, 90.0], 0.5) is None
+def test_settled_window_needs_every_spacing_to_agree():
+    windows = [(60.0, 120.0, 60.0, 120.0), (90.0, 90.0, 91.0, 89.0), (90.1, 89.9, 90.2, 89.8), (90.0, 90.0, 90.0, 90.0)]
+    assert measure.settled_window(windows, 0.5) == 3
+    assert measure.settled_window(windows[:3], 0.5) is None
 
 
-def test_settled_lag_skips_windows_without_a_lag():
-    assert measure.settled_lag([None, None, 90.0, None, 90.0, 90.2], 0.5) == 5
+def test_settled_window_wraps_each_spacing():
+    assert measure.settled_window([(359.9, 90.0, 90.0, 90.0), (0.2, 90.0, 90.0, 90.0)], 0.5) == 1
+
+
+def test_settled_window_skips_windows_without_spacings():
+    ideal = (90.0, 90.0, 90.0, 90.0)
+    assert measure.settled_window([None, None, ideal, None, ideal, (90.2, 89.8, 90.0, 90.0)], 0.5) == 5
 
 
 def test_start_error_of_a_settled_start_reads_its_later_window():
-    assert measure.start_error_deg([120.0, 92.0, 92.3], 0.5) == pytest.approx(2.3)
-    assert measure.start_error_deg([120.0, 88.3, 88.0], 0.5) == pytest.approx(2.0)
-    assert measure.start_error_deg([270.0, 270.0], 0.5) == pytest.approx(180.0)
+    assert measure.start_error_deg([(120.0,) * 4, (92.0, 88.0, 90.0, 90.0), (92.3, 87.7, 90.0, 90.0)],
+                                   0.5) == pytest.approx(2.3)
+    assert measure.start_error_deg([(120.0,) * 4, (90.0, 90.0, 88.3, 91.7), (90.0, 90.0, 88.0, 92.0)],
+                                   0.5) == pytest.approx(2.0)
+    assert measure.start_error_deg([(270.0,) * 4, (270.0,) * 4], 0.5) == pytest.approx(180.0)
 
 
 def test_start_error_of_a_drifting_start_is_180():
-    assert measure.start_error_deg([90.0, 91.0, 92.0, 93.0], 0.5) == 180.0
+    windows = [(90.0, 90.0, 90.0 + k, 90.0 - k) for k in range(4)]
+    assert measure.start_error_deg(windows, 0.5) == 180.0
     assert measure.start_error_deg([], 0.5) == 180.0
 
 
 def test_worst_start_in_either_order():
-    errors = [measure.start_error_deg(lags, 0.5) for lags in ([90.0, 91.0, 93.0], [89.0, 89.1])]
-    assert measure.worst_magnitude(errors) == 180.0
-    assert measure.worst_magnitude(errors[::-1]) == 180.0
+    errors = [measure.start_error_deg(windows, 0.5) for windows in
+              ([(91.0, 89.0, 90.0, 90.0)] * 2, [(90.0, 90.0, 92.5, 87.5)] * 2)]
+    assert errors == pytest.approx([1.0, 2.5])
+    assert measure.worst_magnitude(errors) == pytest.approx(2.5)
+    assert measure.worst_magnitude(errors[::-1]) == pytest.approx(2.5)
 
 
-def test_settled_lag_rejects_garbled_lags():
+def test_settled_window_rejects_garbled_windows():
     with pytest.raises(ValueError):
-        measure.settled_lag(None, 0.5)
+        measure.settled_window(None, 0.5)
     with pytest.raises(ValueError):
-        measure.settled_lag([90.0, "x"], 0.5)
+        measure.settled_window([(90.0, 90.0, 90.0, 90.0), (90.0, "x", 90.0, 90.0)], 0.5)
+    with pytest.raises(ValueError):
+        measure.settled_window([(90.0, 90.0, 90.0, 90.0), (90.0, 90.0, 90.0)], 0.5)
+    with pytest.raises(ValueError):
+        measure.settled_window([(90.0, 90.0, 90.0, 90.0), 90.0], 0.5)
 
 
 # settling time from the lag of each cycle
