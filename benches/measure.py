@@ -369,19 +369,21 @@ def lag_difference_deg(first, second):
     return abs((second - first + 180.0) % 360.0 - 180.0)
 
 
-def settled_window(windows, tolerance):
-    """Index of the first window whose spacings each agree with the window before it within
-    tolerance, or None; a window without spacings (None) never agrees."""
+def settled_window(windows, tolerance, apart=1):
+    """Index of the first window whose spacings each agree with those of the window `apart`
+    places before it within tolerance, or None; a window without spacings (None) never agrees."""
     tolerance = _number(tolerance, "tolerance")
+    if not isinstance(apart, int) or apart < 1:
+        raise MeasurementError(f"apart must be a positive whole number, not {apart!r}")
     try:
         windows = list(windows)
     except TypeError:
         raise MeasurementError(f"windows are not a sequence: {windows!r}") from None
-    for index in range(1, len(windows)):
-        before, after = windows[index - 1], windows[index]
+    for index in range(apart, len(windows)):
+        before, after = windows[index - apart], windows[index]
         if before is None or after is None:
             continue
-        before = _array(before, f"window {index - 1}")
+        before = _array(before, f"window {index - apart}")
         after = _array(after, f"window {index}")
         if before.size != after.size:
             raise MeasurementError(f"window {index} holds {after.size} spacings, the one before {before.size}")
@@ -390,10 +392,10 @@ def settled_window(windows, tolerance):
     return None
 
 
-def start_error_deg(windows, tolerance):
+def start_error_deg(windows, tolerance, apart=1):
     """Quadrature error of a start: the worst spacing of its settled window, or 180 when no two
     successive windows agree."""
-    index = settled_window(windows, tolerance)
+    index = settled_window(windows, tolerance, apart)
     if index is None:
         return 180.0
     return spacing_error_deg(windows[index])

@@ -15,7 +15,12 @@ import vco
 
 ROOT = spice.ROOT
 FULL = os.environ.get("QUADRATURE_FULL") == "1"
-WINDOW = 5e-9
+# A window of 4 ns holds 25 cycles, and settled windows agree within about 0.05 deg. Windows end
+# every half window, so a start is judged as soon as the two windows before that point agree,
+# rather than only at whole windows from the start.
+WINDOW = 4e-9
+APART = 2
+CHECK = WINDOW / APART
 LIMIT = 100e-9 if FULL else 40e-9
 AGREE_DEG = 0.5
 SETTLE_DEG = 1.0
@@ -79,7 +84,8 @@ def window_spacings(data, start, stop):
 
 
 def run_start(name, settings, band, vt, limit):
-    """One start, stopped once two successive windows agree; returns its waveforms and windows."""
+    """One start, stopped once two successive windows agree; returns its waveforms and the windows
+    that end every CHECK."""
     params = dict(kick=vco.KICK, vt=vt, supply_ramp=settings["supply_ramp"],
                   tail_start=settings["tail_start"], load0=PHY_LOAD * settings.get("load0", 1.0),
                   load90=PHY_LOAD * settings.get("load90", 1.0))
@@ -98,12 +104,12 @@ def run_start(name, settings, band, vt, limit):
         session.command("wrdata quadrature.txt " + " ".join(f"v({w})" for w in WAVES))
         data = spice.read_wrdata(folder / "quadrature.txt", [f"v({w})" for w in WAVES])
         windows.append(window_spacings(data, stop - WINDOW, stop))
-        settled = measure.settled_window(spacings(windows), AGREE_DEG) is not None
+        settled = measure.settled_window(spacings(windows), AGREE_DEG, APART) is not None
         if (settled and not FULL) or stop >= limit * (1 - 1e-6):
             break
 
-        # step the breakpoint one window on and carry on
-        stop = min(stop + WINDOW, limit)
+        # step the breakpoint on and carry on
+        stop = min(stop + CHECK, limit)
         session.command("delete all")
         if stop < limit * (1 - 1e-6):
             session.command(f"stop when time > {stop:.4e}")
@@ -127,17 +133,22 @@ def one_start(name, band=8, vt=0.575, limit=LIMIT):
     data, windows = run_start(label, STARTS[name], band, vt, limit)
     seconds = child_cpu_seconds() - spent
 
-    # report each window's worst spacing and its largest move from the window before
+    # report each window's worst spacing and its largest move from the window before it
     angles = spacings(windows)
     worst = " ".join("-" if window is None else f"{measure.spacing_error_deg(window):.2f}" for window in angles)
     moves = " ".join("-" if None in (before, after) else
                      f"{max(measure.lag_difference_deg(a, b) for a, b in zip(before, after)):.2f}"
-                     for before, after in zip(angles, angles[1:]))
-    error = measure.start_error_deg(angles, AGREE_DEG)
-    index = measure.settled_window(angles, AGREE_DEG)
-    state = "not settled" if index is None else f"settled by {(index + 1) * WINDOW * 1e9:.0f} ns"
-    print(f"{label}: worst spacing by window {worst}; moves {moves}; {state}, error {error:.2f} deg, "
-          f"{seconds:.0f} CPU s", flush=True)
+                     for before, after in zip(angles, angles[APART:]))
+    error = measure.start_error_deg(angles, AGREE_DEG, APART)
+    index = measure.settled_window(angles, AGREE_DEG, APART)
+    if index is None:
+        state = "not settled"
+    else:
+        departures = [measure.quadrature_error_deg(angle) for angle in angles[index]]
+        state = (f"settled by {(WINDOW + index * CHECK) * 1e9:.1f} ns, "
+                 f"worst spacing {SPACINGS[departures.index(max(departures))]}")
+    print(f"{label}: worst spacing of the windows ending every {CHECK * 1e9:.1f} ns {worst}; moves {moves}; "
+          f"{state}, error {error:.2f} deg, {seconds:.0f} CPU s", flush=True)
 
     # the settled window, else the last one that read
     figure(f"error_deg_{label}", error)
@@ -153,7 +164,7 @@ def one_start(name, band=8, vt=0.575, limit=LIMIT):
 
 def settle_ns(data, windows):
     """Time for the 30 degree late start to come within 1 degree of its final lag."""
-    index = measure.settled_window(spacings(windows), AGREE_DEG)
+    index = measure.settled_window(spacings(windows), AGREE_DEG, APART)
     if index is None:
         raise measure.MeasurementError("the 30 degree late start did not settle")
     times, cycle_lags = measure.cycle_lags_deg(*pairs(data))
@@ -163,14 +174,14 @@ def settle_ns(data, windows):
 def main():
     sample = os.environ.get("SIGNOFF_SEED", "") not in ("", "0")
     runs = SAMPLE_RUNS if sample else CORNER_RUNS + (SPREAD_RUNS if FULL else [])
-    print(f"{len(runs)} starts, each to two windows of {WINDOW * 1e9:.0f} ns whose four spacings agree "
-          f"within {AGREE_DEG} deg, at most {LIMIT * 1e9:.0f} ns", flush=True)
+    print(f"{len(runs)} starts, each to two successive windows of {WINDOW * 1e9:.0f} ns whose four spacings "
+          f"agree within {AGREE_DEG} deg, read every {CHECK * 1e9:.1f} ns, at most {LIMIT * 1e9:.0f} ns", flush=True)
     errors = []
     for name, band, vt in runs:
         _, error, data, windows = one_start(name, band, vt)
         errors.append(error)
         if name == "late30":
-            if measure.settled_window(spacings(windows), AGREE_DEG) is None:
+            if measure.settled_window(spacings(windows), AGREE_DEG, APART) is None:
                 print("late30 start did not settle; settle_ns reads the run length", flush=True)
                 figure("settle_ns", LIMIT * 1e9)
             else:

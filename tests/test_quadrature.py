@@ -220,6 +220,16 @@ def test_settled_window_skips_windows_without_spacings():
     assert measure.settled_window([None, None, ideal, None, ideal, (90.2, 89.8, 90.0, 90.0)], 0.5) == 5
 
 
+def test_settled_window_compares_windows_apart():
+    # windows that end every half window overlap, so each is compared with the one two places back
+    windows = [(80.0,) * 4, (88.0,) * 4, (90.2,) * 4, (89.0,) * 4, (90.0,) * 4]
+    assert measure.settled_window(windows, 0.5, 2) == 4
+    assert measure.settled_window(windows, 0.5, 1) is None
+    assert measure.start_error_deg(windows, 0.5, 2) == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        measure.settled_window(windows, 0.5, 0)
+
+
 def test_start_error_of_a_settled_start_reads_its_later_window():
     assert measure.start_error_deg([(120.0,) * 4, (92.0, 88.0, 90.0, 90.0), (92.3, 87.7, 90.0, 90.0)],
                                    0.5) == pytest.approx(2.3)
