@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev rtl logic bringup test lock loop-full quadrature-full buffer crossings plots layout layout-plot extracted clean
+.PHONY: all netlists symbols dev rtl logic bringup test lock loop-full quadrature-full quadrature-samples buffer crossings plots layout layout-plot extracted clean
 
 all: netlists dev rtl layout extracted
 
@@ -57,9 +57,15 @@ lock: dev
 loop-full: dev
 	$(PYTHON) benches/characterise.py loop-full
 
-# The quadrature starts, each run to 100 ns
+# The quadrature starts and the supply start at the other ends of band and vtune, each run to 100 ns
 quadrature-full: dev
 	QUADRATURE_FULL=1 $(PYTHON) benches/quadrature.py
+
+# The quadrature starts that CI leaves out, on 16 mismatch samples at typ, slow and fast, two samples
+# at a time, into build/quadrature_samples/
+QUADRATURE_SAMPLES_JOBS ?= 2
+quadrature-samples: netlists extracted
+	$(PYTHON) benches/quadrature_samples.py run --jobs $(QUADRATURE_SAMPLES_JOBS)
 
 # The output buffer alone at typ, slow, fast and ss at 1.14 V and -40 C, one run at a time
 buffer: netlists

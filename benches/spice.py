@@ -63,17 +63,19 @@ def corner_value(name):
     return CORNERS[corner][name]
 
 
-def header_text(label, settings):
-    """Corner header from the kit's corner libraries, as signoff writes it."""
+def header_text(label, settings, seed=None):
+    """Corner header from the kit's corner libraries, as signoff writes it; a seed gives the
+    mismatch sections with that seed, as for signoff's mismatch sample of that number."""
+    mismatch = "" if seed is None else "_mismatch"
     lines = [
         f"* {label}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{settings['process']}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{settings['process']}",
-        f".lib {MODELS}/cornerRES.lib res_{settings['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{settings['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{settings['hbt']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{settings['process']}{mismatch}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{settings['process']}{mismatch}",
+        f".lib {MODELS}/cornerRES.lib res_{settings['res']}{mismatch}",
+        f".lib {MODELS}/cornerCAP.lib cap_{settings['cap']}{mismatch}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{settings['hbt']}{mismatch}",
         f".lib {MODELS}/cornerDIO.lib dio_{settings['process']}",
-        ".option seed=1",
+        f".option seed={1 if seed is None else int(seed)}",
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
         f".param coil_q={settings['coil_q']}",
