@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev rtl logic bringup test lock loop-full quadrature-full buffer crossings plots layout layout-plot extracted clean
+.PHONY: all netlists symbols dev rtl logic bringup test lock loop-full quadrature-full buffer crossings pump-samples plots layout layout-plot extracted clean
 
 all: netlists dev rtl layout extracted
 
@@ -69,6 +69,11 @@ buffer: netlists
 CROSSINGS_JOBS ?= 2
 crossings: netlists extracted
 	$(PYTHON) benches/crossings.py run --jobs $(CROSSINGS_JOBS)
+
+# The pump bench on mismatch samples 1 to 30 at typical and slow, two runs at a time, into build/pump_samples/
+PUMP_SAMPLES_JOBS ?= 2
+pump-samples: netlists extracted
+	$(PYTHON) benches/pump_samples.py --jobs $(PUMP_SAMPLES_JOBS)
 
 # Plots from the typical corner's blocks and loop runs of 'signoff sim'
 SIM := build/signoff/quadclock.sim

@@ -81,11 +81,11 @@ def settings(name):
     return {key: crossing[key] for key in ("process", "vdd", "temp", "res", "cap", "hbt", "coil_q")}
 
 
-def write_corner(name, folder):
+def write_corner(name, folder, values=None, seed=0):
     """Header and cell netlist of one crossing, with the extracted bank_ring in place of its schematic."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(spice.header_text(name, settings(name)))
+    header.write_text(spice.header_text(name, values or settings(name), seed))
     extracted = ROOT / "build" / "extracted" / "bank_ring_merged.spice"
     if not extracted.exists():
         raise spice.SimulationError(f"no extracted bank_ring: run 'make extracted' ({extracted})")
@@ -95,11 +95,11 @@ def write_corner(name, folder):
     return header, netlist
 
 
-def environment(name, folder, header, netlist):
+def environment(name, folder, header, netlist, values=None, seed=0):
     """The variables that signoff sets for a command, so the benches read the crossing's corner."""
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER=name,
-               SIGNOFF_DIR=str(folder), SIGNOFF_SEED="0", OMP_NUM_THREADS="1")
-    for key, value in settings(name).items():
+               SIGNOFF_DIR=str(folder), SIGNOFF_SEED=str(seed), OMP_NUM_THREADS="1")
+    for key, value in (values or settings(name)).items():
         env[f"SIGNOFF_{key.upper()}"] = str(value)
     return env
 

@@ -63,17 +63,18 @@ def corner_value(name):
     return CORNERS[corner][name]
 
 
-def header_text(label, settings):
-    """Corner header from the kit's corner libraries, as signoff writes it."""
+def header_text(label, settings, seed=0):
+    """Corner header from the kit's corner libraries, as signoff writes it; a seed selects a mismatch sample."""
+    sample = "_mismatch" if seed else ""
     lines = [
         f"* {label}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{settings['process']}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{settings['process']}",
-        f".lib {MODELS}/cornerRES.lib res_{settings['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{settings['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{settings['hbt']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{settings['process']}{sample}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{settings['process']}{sample}",
+        f".lib {MODELS}/cornerRES.lib res_{settings['res']}{sample}",
+        f".lib {MODELS}/cornerCAP.lib cap_{settings['cap']}{sample}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{settings['hbt']}{sample}",
         f".lib {MODELS}/cornerDIO.lib dio_{settings['process']}",
-        ".option seed=1",
+        f".option seed={seed or 1}",
         f".temp {settings['temp']}",
         f".param vdd={settings['vdd']}",
         f".param coil_q={settings['coil_q']}",
