@@ -50,16 +50,16 @@ shold3 hold3 pump3 release 0 hold
 
 * start every detector idle
 * The flip-flops also have operating points with UP or DN latched on, which mismatch can select.
-* The pump then runs one-sided from the start and needs more than 10 ns to recover. The driver's
-* cross-coupled pair needs its own nodeset, because without it the operating point at typical
-* failed every stepping method and settled the dump follower 13 mV off.
-.nodeset v(xpfd1.up_state)=0 v(xpfd1.dn_state)=0 v(xpfd1.up_y)={vdd} v(xpfd1.dn_y)={vdd}
+* The pump then runs one-sided from the start. A nodeset did not hold them: in 9 of 20 mismatch
+* samples every stepping method failed and the operating point left a y node floating at mid-rail,
+* so the detector's state nodes are set with .ic, which holds them during the operating point only.
+.ic v(xpfd1.up_state)=0 v(xpfd1.dn_state)=0 v(xpfd1.up_y)={vdd} v(xpfd1.dn_y)={vdd}
 + v(xpfd1.up_x)={vdd} v(xpfd1.dn_x)={vdd} v(xpfd1.rst)=0 v(xpfd1.up_stateb)={vdd} v(xpfd1.dn_stateb)={vdd}
 + v(xpfd1.up_pass)=0 v(xpfd1.dn_pass)=0
-.nodeset v(xpfd2.up_state)=0 v(xpfd2.dn_state)=0 v(xpfd2.up_y)={vdd} v(xpfd2.dn_y)={vdd}
+.ic v(xpfd2.up_state)=0 v(xpfd2.dn_state)=0 v(xpfd2.up_y)={vdd} v(xpfd2.dn_y)={vdd}
 + v(xpfd2.up_x)={vdd} v(xpfd2.dn_x)={vdd} v(xpfd2.rst)=0 v(xpfd2.up_stateb)={vdd} v(xpfd2.dn_stateb)={vdd}
 + v(xpfd2.up_pass)=0 v(xpfd2.dn_pass)=0
-.nodeset v(xpfd3.up_state)=0 v(xpfd3.dn_state)=0 v(xpfd3.up_y)={vdd} v(xpfd3.dn_y)={vdd}
+.ic v(xpfd3.up_state)=0 v(xpfd3.dn_state)=0 v(xpfd3.up_y)={vdd} v(xpfd3.dn_y)={vdd}
 + v(xpfd3.up_x)={vdd} v(xpfd3.dn_x)={vdd} v(xpfd3.rst)=0 v(xpfd3.up_stateb)={vdd} v(xpfd3.dn_stateb)={vdd}
 + v(xpfd3.up_pass)=0 v(xpfd3.dn_pass)=0
 * Dump and the pump node start at the held voltage, because some mismatch samples find no operating point otherwise.
