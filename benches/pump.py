@@ -40,7 +40,7 @@ wrdata dc.txt i(vmeterup) i(vmeterdn)
 """
 
 TRAN_SIGNALS = ["i(vhold1)", "i(vhold2)", "i(vhold3)", "v(vtune1)", "v(vtune2)", "v(vtune3)",
-                "v(ref2)", "v(fb2)", "v(up2)", "v(xpfd2.dn_state)", "v(xpfd2.up_state)", "v(xpfd2.rst)", "v(smp1)", "v(smp2)", "v(smp3)",
+                "v(ref2)", "v(fb2)", "v(up2)", "v(xpfd2.dn_state)", "v(xpfd2.up_state)", "v(xpfd2.rst_b)", "v(smp1)", "v(smp2)", "v(smp3)",
                 "v(xpfd2.ref_late)"]
 
 
@@ -170,7 +170,7 @@ def main():
     up_state_rise = first_edge(t, wave["v(xpfd2.up_state)"], half, "rise", start)
     dn_rise = first_edge(t, wave["v(xpfd2.dn_state)"], half, "rise", start)
     up_fall = first_edge(t, wave["v(up2)"], half, "fall", start)
-    reset = first_edge(t, wave["v(xpfd2.rst)"], half, "rise", start)
+    reset = first_edge(t, wave["v(xpfd2.rst_b)"], half, "fall", start)
     figure("reset_delay_ps", (reset - max(up_state_rise, dn_rise)) * 1e12)
     figure("pulse_width_ps", (up_fall - up_rise) * 1e12)
     figure("pulse_end_ps", (up_fall - ref) * 1e12)

@@ -39,4 +39,4 @@ The two flip-flops carry 14 to 20 ps of the 20 to 25 ps due to mismatch, the buf
 
 ## Fix
 
-The detector was drawn in transistors (`cells/pfd.sch`), with its clock-to-Q devices at 8 to 10 times the least area and a receiver inverter pair inside the cell on both inputs. Its figures are in `doc/failures/pfd-transistor-detector.md`.
+A transistor detector with larger clock-to-Q devices and a receiver pair on both inputs was drawn next (`doc/failures/pfd-transistor-detector.md`). It did not meet the mismatch rows either, so the detector of kit cells is still the one in use and this row stays open.

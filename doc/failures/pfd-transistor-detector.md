@@ -1,6 +1,8 @@
 # Transistor detector
 
-The detector (`cells/pfd.sch`) replaces the kit flip-flops with one resettable flip-flop circuit drawn twice, for UP on `ref` and for DN on `fb`. Each input passes a receiver inverter pair inside the cell, so both flip-flops see a clock of the same slew. The flip-flop is a true single-phase clocked stage with an asynchronous clear, and each side drives the pump through an identical driver that gives both polarities at the same time. The lock sampler is still a kit flip-flop (`sg13g2_dfrbp_1`), clocked from the received reference through two `sg13g2_dlygate4sd3_1`.
+A transistor detector was drawn to replace the detector of kit cells, and it is kept as `cells/pfd_tspc.sch` (subcircuit `pfd_tspc`, the same ports as `pfd`). It is not used by the IP. With it in place of `pfd`, the ten mismatch samples at typical read 36.2 ps in their worst sample, which misses the locked 30 ps row that the detector of kit cells meets (18.8 ps), and seven of ten samples at slow missed 30 ps (worst 50.9 ps, against 41.9 ps with kit cells). `cells/pfd.sch` therefore stays the detector of kit cells.
+
+The circuit uses one resettable flip-flop circuit drawn twice, for UP on `ref` and for DN on `fb`. Each input passes a receiver inverter pair inside the cell, so both flip-flops see a clock of the same slew. The flip-flop is a true single-phase clocked stage with an asynchronous clear, and each side drives the pump through an identical driver that gives both polarities at the same time. The lock sampler is still a kit flip-flop (`sg13g2_dfrbp_1`), clocked from the received reference through two `sg13g2_dlygate4sd3_1`.
 
 ## Circuit
 
@@ -20,7 +22,7 @@ The UP main switch is driven from `pass` and the DN main switch from `stateb`. T
 
 ## Figures
 
-The pump testbench (`signoff sim signoff/quadclock.toml pump`, schematic, no mismatch):
+The figures below come from commit 52ea2ea, where this circuit was `cells/pfd.sch`. The pump testbench (`signoff sim signoff/quadclock.toml pump`, schematic, no mismatch):
 
 | Corner | Static phase error at 0.3, 0.575, 0.85 V | `pulse_width_ps` | `ref_edge_shift_ps` | `unclean_samples` | CPU minutes |
 |---|---|---|---|---|---|
@@ -31,6 +33,15 @@ The pump testbench (`signoff sim signoff/quadclock.toml pump`, schematic, no mis
 The CPU minutes were measured on a machine that ran the old pump bench at typical in 0.25 CPU minutes against 0.20 in the README's table, so the bench takes about 0.8 times these figures at the table's speed. Two thirds of it are the two transients with 20 and 150 ps reference edges, which run only without mismatch.
 
 The rows on the pulse (at least 100 ps at fast and at most 250 ps at slow) are met. The static phase error without mismatch misses the 10 ps aimed for at every corner, and the reference edge-rate shift misses its 5 ps row.
+
+Ten mismatch samples (`signoff sim ... pump --samples 10`, schematic, the `.ic` of 52ea2ea):
+
+| Corner | Worst sample | Samples over 30 ps | Range |
+|---|---|---|---|
+| typical | 36.2 ps (sample 2) | 1 of 10 | 18.5 to 36.2 ps |
+| slow | 50.9 ps (sample 2, 0.85 V) | 7 of 10 | 24.0 to 50.9 ps |
+
+At slow the worst vtune is 0.85 V in every sample, where the figure without mismatch is already 27.2 ps, so the pump's part at 0.85 V has to come down before the detector's mismatch matters there.
 
 ## Attempts
 
@@ -51,4 +62,4 @@ The edge-rate shift comes from the receiver. With the source straight at the cel
 
 ## Operating point
 
-The flip-flop stores its state on `y`, which nothing drives while the clock is low and the flip-flop is set. In 9 of 20 mismatch samples the operating point failed every stepping method with a `.nodeset` on the state nodes and left one `y` near mid-supply, which set one side of the pump. The pump testbench and the ten-cycle deck therefore set the detector's nodes with `.ic`, which holds them during the operating point only. The cross-coupled pair also needs its node set, because without it the operating point at typical failed in the same way and moved the dump follower by 13 mV.
+The flip-flop stores its state on `y`, which nothing drives while the clock is low and the flip-flop is set. In 9 of 20 mismatch samples the operating point failed every stepping method with a `.nodeset` on the state nodes and left one `y` near mid-supply, which set one side of the pump. The pump testbench, the ten-cycle deck and the settling deck of 52ea2ea therefore set the detector's nodes with `.ic`, which holds them during the operating point only. Without it the settling run started with DN set and drained vtune to 0.06 V for the first 100 ns. The cross-coupled pair also needs its node set, because without it the operating point at typical failed in the same way and moved the dump follower by 13 mV.
