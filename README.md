@@ -71,6 +71,8 @@ sensitivities and device noise, not a noise simulation.
 | Quadrature error, worst of the starts (deg) | 0.88 | 0.94 | 0.82 | at most 3 | `quadrature` | extracted |
 | Settling of the 30° late start (ns) | 1.45 | 1.49 | 1.42 | at most 20 (project) | `quadrature` | extracted |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
+| Detector UP pulse at zero offset (ps) | 371.5 | 522.6 | 268.7 | 100 to 250 (project) | `pump` | schematic |
+| Static phase error change from 20 to 150 ps reference edges (ps) | 31.6 | 32.2 | 33.5 | at most 5 (project) | `pump` | schematic |
 | Detector error, last 20 reference cycles (ps) | 5.5 | 9.9 | 4.9 | at most 50 | `loop` | schematic, settling run |
 | Settling overshoot (%) | 29 | 36 | 22 |  | `loop` | schematic, settling run |
 | Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | extracted, ten cycles |
@@ -92,7 +94,9 @@ The worst quadrature start at every corner is the loads start, in which the 90°
 5 % heavier than the 0° pair's.
 
 Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: three of
-the ten pump mismatch samples at slow miss the static phase error (worst 41.9 ps), and the supply pushing is over its row at
+the ten pump mismatch samples at slow miss the static phase error (worst 41.9 ps), the detector's pulse is
+longer than 250 ps and its static phase error moves by 32 to 34 ps between 20 and 150 ps reference edges
+(`signoff sim` of the pump bench on c663a75), and the supply pushing is over its row at
 typical and slow. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the
 amplitude loop has settled, so the `settled` bench judges the swing and loop rows again 36 to 40 ns
 after the start, where the swing is 25 to 40 mV higher and the gain falls over vtune
@@ -186,6 +190,13 @@ estimate takes about 1 to 2 CPU minutes a corner (`jitter_cpu_minutes`).
 | settled | fast | 5.2 |
 | settled | slow | 6.5 |
 | settled | typ | 6.1 |
+
+The pump bench now also runs two transients with 20 and 150 ps reference edges at each corner (not in the
+mismatch samples). On a machine that ran the earlier pump bench at typical in 0.25 CPU minutes, it took
+0.79, 0.98 and 0.93 CPU minutes at typical, slow and fast, about 0.63 to 0.79 at this table's speed.
+
+`make pump-samples` runs the pump bench on mismatch samples 1 to 30 at typical and slow, two at a time,
+and writes `build/pump_samples/table.md` with each sample's figures and the CPU minutes.
 
 ## Crossings
 
