@@ -40,3 +40,14 @@ The two flip-flops carry 14 to 20 ps of the 20 to 25 ps due to mismatch, the buf
 ## Fix
 
 A transistor detector with larger clock-to-Q devices and a receiver pair on both inputs was drawn next (`doc/failures/pfd-transistor-detector.md`). It did not meet the mismatch rows either, so the detector of kit cells is still the one in use and this row stays open.
+
+## Thirty samples
+
+`make pump-samples` on c663a75 (detector of kit cells, schematic, seeds 1 to 30, 15.7 CPU minutes for the 60 runs) gave the following. Samples 1 to 10 repeat the sign-off samples exactly.
+
+| Corner | Worst | Mean | Over 30 ps |
+|---|---|---|---|
+| typical | 29.2 ps (sample 21, 0.575 V) | 13.6 ps | 0 of 30 |
+| slow | 45.0 ps (sample 26, 0.3 V) | 24.9 ps | 9 of 30 (samples 1, 2, 4, 11, 14, 25, 26, 27, 28) |
+
+The whole table is written to `build/pump_samples/table.md`.

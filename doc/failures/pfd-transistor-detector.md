@@ -43,6 +43,19 @@ Ten mismatch samples (`signoff sim ... pump --samples 10`, schematic, the `.ic` 
 
 At slow the worst vtune is 0.85 V in every sample, where the figure without mismatch is already 27.2 ps, so the pump's part at 0.85 V has to come down before the detector's mismatch matters there.
 
+The loop bench at typical on 52ea2ea (`signoff sim signoff/quadclock.toml loop --corner typ`, 15.2 CPU minutes) read:
+
+| Figure | Value | Row |
+|---|---|---|
+| `lock_error_ps` | 17.0 | met |
+| `count_error` | 0 | met |
+| `correction_sign` | 0 | missed, the pump charge after the small lead was -15.6 fC |
+| `power_mw` | 29.18 | met |
+| `model_error_pct` | 15.6 | met |
+| `settle_overshoot_pct` | 20.1 | |
+
+The wrong correction sign follows from the 19.5 ps of static phase error at typical, which is larger than the lead that the ten-cycle run applies. This locked row is a second reason that the circuit is not used.
+
 ## Attempts
 
 Each attempt below was run with the pump testbench script alone (`benches/pump.py` with the corner header of `make dev`), on a flat netlist of the same circuit, schematic.
