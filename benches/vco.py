@@ -17,6 +17,10 @@ BIAS = dict(vtail=0.424, vbn=0.731, vvar=1.05, vring=1.0)
 TUNE_POINTS = (0.3, 0.575, 0.85)
 PERIOD = 1 / 6.4e9
 WAVES = ["tank0", "tank1", "tank2", "tank3", "end0", "end1", "end2", "end3", "s02", "s13", "idd"]
+# channel currents of cell 0's coupler, MPC into end A and MNC out of end B
+COUPLER = ["@n.xvco.xcell0.xmpc.nsg13_lv_pmos[ids]", "@n.xvco.xcell0.xmnc.nsg13_lv_nmos[ids]"]
+COIL_L = 2e-9
+COIL_F = 6.4e9
 KICK = 3e-3
 # 50 steps a period at 6.4 GHz; trapezoidal integration reads an LC ring (wh)^2/12 = 0.13 % low
 STEP = 3.125e-12
@@ -76,7 +80,7 @@ def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, 
     spice.run(folder, name, spice.deck_text(f"oscillator {name}", body, params, ["netlists/qvco.spice"]))
     print(f"# {name}: {time.time() - start:.0f} s", flush=True)
     return spice.read_wrdata(folder / "out.txt", [f"v({w})" for w in WAVES[:4]]
-                             + [f"v(xvco.{w})" for w in WAVES[4:10]] + ["i(vosc)"])
+                             + [f"v(xvco.{w})" for w in WAVES[4:10]] + ["i(vosc)"] + COUPLER)
 
 
 def wave(data, name):
@@ -136,6 +140,38 @@ def swing_ratios(data, start, stop):
     t = part["time"]
     return [measure.amplitude(t, wave(part, f"tank{k}")) / measure.amplitude(t, wave(part, f"end{k}"))
             for k in range(4)]
+
+
+def fundamental(t, v, freq):
+    """Amplitude of v's component at freq, over the last whole number of cycles in the record."""
+    t, v = measure._waveform(t, v)
+    freq = measure._number(freq, "frequency")
+    if freq <= 0:
+        raise measure.MeasurementError(f"frequency must be positive, not {freq:g}")
+    cycles = int(np.floor((t[-1] - t[0]) * freq))
+    if cycles < 2:
+        raise measure.MeasurementError(f"{cycles} whole cycles in the record, at least 2 needed")
+    keep = t >= t[-1] - cycles / freq
+    t, v = t[keep], v[keep]
+    phasor = np.trapezoid(v * np.exp(-2j * np.pi * freq * t), t) / (t[-1] - t[0])
+    return float(2 * abs(phasor))
+
+
+def coil_loss_ohm(freq, q):
+    """Parallel loss resistance of the coil model at freq; its series resistance is set at COIL_F."""
+    series = 2 * np.pi * COIL_F * COIL_L / q
+    reactance = 2 * np.pi * freq * COIL_L
+    return series + reactance ** 2 / series
+
+
+def coupling_ratio(t, current_p, current_n, end_a, end_b, freq, q):
+    """Mean fundamental of the coupler's two channel currents over the coil's loss current."""
+    injected = (fundamental(t, current_p, freq) + fundamental(t, current_n, freq)) / 2
+    t, end_a, end_b = measure._waveform(t, end_a, end_b)
+    loss = fundamental(t, end_a - end_b, freq) / coil_loss_ohm(freq, q)
+    if loss <= 0:
+        raise measure.MeasurementError("the coil carries no swing")
+    return injected / loss
 
 
 def tank_caps(band):
@@ -242,6 +278,13 @@ def main(parts):
         figures["tank_amplitude_v"] = measure.amplitude(part["time"], wave(part, "tank0"))
         figures["tail_min_v"] = float(min(np.min(wave(part, "s02")), np.min(wave(part, "s13"))))
         figures["current_ma"] = float(np.mean(wave(part, "idd"))) * 1e3
+
+        # coupler current over the coil's loss current, cell 0 at band 8, vtune 0.575 V
+        part = window(waves[(8, 0.575)], 6e-9, 10e-9)
+        freq = table[8][0.575]
+        figures["coupling_ratio"] = coupling_ratio(part["time"], part[COUPLER[0]], part[COUPLER[1]],
+                                                   wave(part, "tank0"), wave(part, "end0"), freq,
+                                                   float(spice.corner_value("coil_q")))
     if "tune" in parts or "growth" in parts:
         print("growth of small +90 and antiphase starts at band 8", flush=True)
         wanted = mode_growth("+90")
