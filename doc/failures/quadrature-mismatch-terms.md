@@ -96,7 +96,7 @@ A longer PMOS at the same W/L cuts little and costs 200 MHz of tuning range thro
 
 ### Coupler biased on its own
 
-Attempt 6 takes the core PMOS out of the coupler's current. MPC's gate is driven from the previous end B through a 216 fF MIM and the same 700 Ω, as MNC's is, and biased through 10 kΩ from a local `vbp`: a 40/0.5 µm diode-connected PMOS fed by a 4/1 µm NMOS from `vbn`, with 150 fF from `vbp` to vdd. MPC then carries 0.36 mA of DC and 0.405 mA of fundamental, and MNC 0.406 mA (development runs of the blocks bench's oscillator deck at band 8, vtune 0.575 V, typical). The nine added devices in each cell change every later draw, so it was judged on all 16 samples.
+Attempt 6 takes the core PMOS out of the coupler's current. MPC's gate is driven from the previous end B through a 216 fF MIM and the same 700 Ω, as MNC's is, and biased through 10 kΩ from a local `vbp`: a 40/0.5 µm diode-connected PMOS fed by a 4/1 µm NMOS from `vbn`, with 150 fF from `vbp` to vdd. MPC then carries 0.36 mA of DC and 0.405 mA of fundamental, and MNC 0.406 mA (development runs of the blocks bench's oscillator deck at band 8, vtune 0.575 V, typical). The five kit devices added to each cell change every later draw, so it was judged on all 16 samples.
 
 | Figure at typical | Present | Attempt 6 | Run |
 |---|---|---|---|
@@ -125,6 +125,23 @@ The spread of the rising spacing, which the tanks set, falls by a third, and wit
 
 None holds the 0.4 row, so the AC-coupled PMOS coupler needs its lag network designed again before its 16 samples can count.
 
+### Larger buffer input
+
+Attempt 7 grows the buffer's coupling MIMs from 6×6 to 9×9 µm (54 to 122 fF) and its input pair from 24 to 40 µm at 0.13 µm, so the pair's offset falls by about a quarter while its gates keep more of the tank's swing (0.68 of it against 0.61). It adds no device, so the draws are those of the baseline. Each tank carries about 18 fF more, which lowers the deck's frequency by 40 MHz (6.201 to 6.162 GHz at sample 1). Without mismatch the loads starts read 0.82° both ways.
+
+| Figure at typical | Present | Attempt 7 | Run |
+|---|---|---|---|
+| Worst of 16, supply start | 2.18° (sample 11) | 1.99° (sample 11) | quadrature deck, 16 samples |
+| Worst of 16, 90° pair heavier | 3.63° (sample 7) | 3.25° (sample 11) | quadrature deck, 16 samples |
+| Worst of 16, 0° pair heavier | 3.23° (sample 3) | 2.98° (sample 3) | quadrature deck, 16 samples |
+| Mean error, 90° pair heavier | 2.50° | 2.18° | quadrature deck, 16 samples |
+| Runs over 3° of 48 | 6 | 1 | quadrature deck, 16 samples |
+| Runs over 2.4° of 48 | 13 | 9 | quadrature deck, 16 samples |
+| Sample 7, 90° pair heavier | 3.63° | 2.77° | quadrature deck |
+| Sample 14, 90° pair heavier | 3.18° | 2.74° | quadrature deck |
+
+Attempt 7 cuts every sample whose error the buffer pair sets, and leaves sample 11, which the core PMOS sets, at 3.25°. The blocks, quadrature and loop benches were not run with it, so its range, swing, buffer pole and power rows are not checked, and it was not kept.
+
 ## Result
 
-The worst of the 16 samples at typical stays at 3.63° (sample 7, 90° pair heavier, I falling to Q falling), against the 2.4° that was aimed for and the 3° row. Six recorded attempts fell short, so the present design stands. The core PMOS term is removed by biasing the PMOS coupler on its own (attempt 6), which then needs a new lag network to hold the antiphase row. The buffer input pair is then the largest term, and it falls only with a larger coupling MIM and pair together, which loads every tank.
+The worst of the 16 samples at typical stays at 3.63° (sample 7, 90° pair heavier, I falling to Q falling), against the 2.4° that was aimed for and the 3° row. Seven recorded attempts fell short, so the present design stands. The two terms add, and neither attempt that cuts one of them reaches 2.4° alone: biasing the PMOS coupler on its own (attempt 6) removes the core PMOS term but needs a new lag network to hold the antiphase row, and the larger buffer input (attempt 7) cuts the buffer term to a worst of 3.25° but costs 18 fF on every tank, whose range and swing rows must be checked at every corner.
