@@ -15,9 +15,10 @@ import vco
 
 ROOT = spice.ROOT
 FULL = os.environ.get("QUADRATURE_FULL") == "1"
-# A window of 4 ns holds 25 cycles, and settled windows agree within about 0.05 deg. Windows end
-# every half window, so a start is judged as soon as the two windows before that point agree,
-# rather than only at whole windows from the start.
+# A window of 4 ns holds 25 cycles. Windows end every half window, so a start is judged as soon as
+# the two windows before that point agree, rather than only at whole windows from the start. Under
+# mismatch a kicked start's error still falls by about 0.4 deg over the next 30 ns after it is
+# judged (doc/failures/quadrature-loads-mismatch.md).
 WINDOW = 4e-9
 APART = 2
 CHECK = WINDOW / APART
