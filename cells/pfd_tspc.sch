@@ -21,9 +21,9 @@ N -20 -460 -20 -400 {}
 N -20 -400 -20 -340 {}
 T {receiver, 4/8 um on a light load, so a slow input edge adds little delay} -40 -520 0 0 0.15 0.15 {}
 N -200 -400 -20 -400 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -460 0 0 {name=Mup_rx2p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -460 0 0 {name=Mup_rx2p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -460 0 1 {name=l5 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -340 0 0 {name=Mup_rx2n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -340 0 0 {name=Mup_rx2n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -340 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 180 -490 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 180 -310 0 0 {name=l8 lab=vss}
@@ -31,17 +31,17 @@ N 180 -430 180 -400 {}
 N 180 -400 180 -370 {}
 N 140 -460 140 -400 {}
 N 140 -400 140 -340 {}
-T {1/2 um, 7x least area, sets the same clock slew on both flip-flops} 120 -520 0 0 0.15 0.15 {}
+T {3/6 um, 20x least area, drives three times the flip-flop of the first draft} 120 -520 0 0 0.15 0.15 {}
 N 20 -400 140 -400 {}
 C {capa.sym} 220 -370 0 0 {name=cw_up_clk value=3f}
 C {lab_pin.sym} 220 -340 0 0 {name=l9 lab=vss}
 T {3f, to both stages} 230 -355 0 0 0.12 0.12 {}
 N 180 -400 220 -400 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -490 0 0 {name=Mup_arm1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -490 0 0 {name=Mup_arm1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -490 0 1 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -430 0 0 {name=Mup_arm2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -430 0 0 {name=Mup_arm2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l11 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -340 0 0 {name=Mup_clr l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -340 0 0 {name=Mup_clr l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -340 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 420 -520 0 0 {name=l13 lab=vdd}
 N 420 -460 420 -460 {}
@@ -50,18 +50,18 @@ C {lab_pin.sym} 220 -400 0 1 {name=l15 lab=up_clk}
 C {lab_pin.sym} 380 -490 0 0 {name=l16 lab=up_clk}
 C {lab_pin.sym} 380 -430 0 0 {name=l17 lab=rst}
 C {lab_pin.sym} 380 -340 0 0 {name=l18 lab=rst}
-T {arming pull-up, 0.5 um, off the timing path} 470 -540 0 0 0.15 0.15 {}
-T {clear, 1.5 um, 10x least area, ends the pulse} 470 -320 0 0 0.15 0.15 {}
+T {arming pull-up, 1.5 um, 10x least area, its mismatch moves the arming edge} 470 -540 0 0 0.15 0.15 {}
+T {clear, 4.5 um, 30x least area, ends the pulse} 470 -320 0 0 0.15 0.15 {}
 N 420 -400 420 -385 {}
 N 420 -385 420 -370 {}
 C {lab_pin.sym} 420 -385 0 1 {name=l19 lab=up_x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -490 0 0 {name=Mup_set l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -490 0 0 {name=Mup_set l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -490 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -490 0 0 {name=Mup_keep l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 -490 0 0 {name=Mup_keep l=0.5u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -490 0 1 {name=l21 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -370 0 0 {name=Mup_clk l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -370 0 0 {name=Mup_clk l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -370 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -310 0 0 {name=Mup_eval l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -310 0 0 {name=Mup_eval l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -310 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 720 -520 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 880 -520 0 0 {name=l25 lab=vdd}
@@ -78,16 +78,16 @@ N 600 -385 600 -310 {}
 N 600 -310 680 -310 {}
 C {lab_pin.sym} 680 -370 0 0 {name=l27 lab=up_clk}
 C {lab_pin.sym} 840 -490 0 0 {name=l28 lab=up_state}
-T {set and evaluate, 1.5 um, 10x least area, clock-to-Q path} 560 -550 0 0 0.15 0.15 {}
-T {weak keeper, holds y high while the clock is low} 880 -520 0 0 0.15 0.15 {}
+T {set and evaluate, 4.5 um, 30x least area, clock-to-Q path} 560 -550 0 0 0.15 0.15 {}
+T {weak keeper, 0.9/0.5 um, holds y high while the clock is low} 880 -520 0 0 0.15 0.15 {}
 C {capa.sym} 1000 -400 0 0 {name=cw_up_y value=2f}
 C {lab_pin.sym} 1000 -370 0 0 {name=l29 lab=vss}
 T {2f, also runs to the reset gate} 1010 -385 0 0 0.12 0.12 {}
 N 880 -430 1000 -430 {}
 C {lab_pin.sym} 1000 -430 0 0 {name=l30 lab=up_y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -460 0 0 {name=Mup_stp l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -460 0 0 {name=Mup_stp l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -460 0 1 {name=l31 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -340 0 0 {name=Mup_stn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -340 0 0 {name=Mup_stn l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -340 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 1180 -490 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1180 -310 0 0 {name=l34 lab=vss}
@@ -95,7 +95,7 @@ N 1180 -430 1180 -400 {}
 N 1180 -400 1180 -370 {}
 N 1140 -460 1140 -400 {}
 N 1140 -400 1140 -340 {}
-T {state, 1.5/3.0 um, clock-to-Q path} 1120 -520 0 0 0.15 0.15 {}
+T {state, 4.5/9 um, clock-to-Q path} 1120 -520 0 0 0.15 0.15 {}
 N 1000 -430 1100 -430 {}
 N 1100 -430 1100 -400 {}
 N 1100 -400 1140 -400 {}
@@ -162,9 +162,9 @@ C {capa.sym} 1460 -540 0 0 {name=cw_up_stateb value=2f}
 C {lab_pin.sym} 1460 -510 0 0 {name=l60 lab=vss}
 T {2f, local} 1470 -525 0 0 0.12 0.12 {}
 N 1420 -570 1460 -570 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -630 0 0 {name=Mup_lop l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -630 0 0 {name=Mup_lop l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -630 0 1 {name=l61 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -510 0 0 {name=Mup_lon l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -510 0 0 {name=Mup_lon l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -510 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1920 -660 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1920 -480 0 0 {name=l64 lab=vss}
@@ -172,10 +172,10 @@ N 1920 -600 1920 -570 {}
 N 1920 -570 1920 -540 {}
 N 1880 -630 1880 -570 {}
 N 1880 -570 1880 -510 {}
-T {active-low driver, 3/6 um for 40 fF of switch gates} 1860 -690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -290 0 0 {name=Mup_hip l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {active-low driver, 9/3.6 um, fast fall turns the UP main switch on early to balance the pump at typical} 1860 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -290 0 0 {name=Mup_hip l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -290 0 1 {name=l65 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -170 0 0 {name=Mup_hin l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -170 0 0 {name=Mup_hin l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -170 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1920 -320 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1920 -140 0 0 {name=l68 lab=vss}
@@ -183,7 +183,7 @@ N 1920 -260 1920 -230 {}
 N 1920 -230 1920 -200 {}
 N 1880 -290 1880 -230 {}
 N 1880 -230 1880 -170 {}
-T {active-high driver, 6/3 um, slow rise and fast fall trim the pulse edges of dn} 1860 -350 0 0 0.15 0.15 {}
+T {active-high driver, 9/3 um, slow rise and fast fall trim the pulse edges of dn} 1860 -350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1880 -570 0 0 {name=l69 lab=up_pass}
 C {lab_pin.sym} 1880 -230 0 0 {name=l70 lab=up_stateb}
 N 1920 -570 2100 -570 {}
@@ -209,9 +209,9 @@ N -20 340 -20 400 {}
 N -20 400 -20 460 {}
 T {receiver, 4/8 um on a light load, so a slow input edge adds little delay} -40 280 0 0 0.15 0.15 {}
 N -200 400 -20 400 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 340 0 0 {name=Mdn_rx2p l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 340 0 0 {name=Mdn_rx2p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 340 0 1 {name=l77 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 460 0 0 {name=Mdn_rx2n l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 460 0 0 {name=Mdn_rx2n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 460 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 180 310 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 180 490 0 0 {name=l80 lab=vss}
@@ -219,17 +219,17 @@ N 180 370 180 400 {}
 N 180 400 180 430 {}
 N 140 340 140 400 {}
 N 140 400 140 460 {}
-T {1/2 um, 7x least area, sets the same clock slew on both flip-flops} 120 280 0 0 0.15 0.15 {}
+T {3/6 um, 20x least area, drives three times the flip-flop of the first draft} 120 280 0 0 0.15 0.15 {}
 N 20 400 140 400 {}
 C {capa.sym} 220 430 0 0 {name=cw_dn_clk value=3f}
 C {lab_pin.sym} 220 460 0 0 {name=l81 lab=vss}
 T {3f, to both stages} 230 445 0 0 0.12 0.12 {}
 N 180 400 220 400 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 310 0 0 {name=Mdn_arm1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 310 0 0 {name=Mdn_arm1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 310 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 370 0 0 {name=Mdn_arm2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 370 0 0 {name=Mdn_arm2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l83 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=Mdn_clr l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 460 0 0 {name=Mdn_clr l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 460 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 420 280 0 0 {name=l85 lab=vdd}
 N 420 340 420 340 {}
@@ -238,18 +238,18 @@ C {lab_pin.sym} 220 400 0 1 {name=l87 lab=dn_clk}
 C {lab_pin.sym} 380 310 0 0 {name=l88 lab=dn_clk}
 C {lab_pin.sym} 380 370 0 0 {name=l89 lab=rst}
 C {lab_pin.sym} 380 460 0 0 {name=l90 lab=rst}
-T {arming pull-up, 0.5 um, off the timing path} 470 260 0 0 0.15 0.15 {}
-T {clear, 1.5 um, 10x least area, ends the pulse} 470 480 0 0 0.15 0.15 {}
+T {arming pull-up, 1.5 um, 10x least area, its mismatch moves the arming edge} 470 260 0 0 0.15 0.15 {}
+T {clear, 4.5 um, 30x least area, ends the pulse} 470 480 0 0 0.15 0.15 {}
 N 420 400 420 415 {}
 N 420 415 420 430 {}
 C {lab_pin.sym} 420 415 0 1 {name=l91 lab=dn_x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 310 0 0 {name=Mdn_set l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 310 0 0 {name=Mdn_set l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 310 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 310 0 0 {name=Mdn_keep l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 310 0 0 {name=Mdn_keep l=0.5u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 310 0 1 {name=l93 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 430 0 0 {name=Mdn_clk l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 430 0 0 {name=Mdn_clk l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 430 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 490 0 0 {name=Mdn_eval l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 490 0 0 {name=Mdn_eval l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 490 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 720 280 0 0 {name=l96 lab=vdd}
 C {lab_pin.sym} 880 280 0 0 {name=l97 lab=vdd}
@@ -266,16 +266,16 @@ N 600 415 600 490 {}
 N 600 490 680 490 {}
 C {lab_pin.sym} 680 430 0 0 {name=l99 lab=dn_clk}
 C {lab_pin.sym} 840 310 0 0 {name=l100 lab=dn_state}
-T {set and evaluate, 1.5 um, 10x least area, clock-to-Q path} 560 250 0 0 0.15 0.15 {}
-T {weak keeper, holds y high while the clock is low} 880 280 0 0 0.15 0.15 {}
+T {set and evaluate, 4.5 um, 30x least area, clock-to-Q path} 560 250 0 0 0.15 0.15 {}
+T {weak keeper, 0.9/0.5 um, holds y high while the clock is low} 880 280 0 0 0.15 0.15 {}
 C {capa.sym} 1000 400 0 0 {name=cw_dn_y value=2f}
 C {lab_pin.sym} 1000 430 0 0 {name=l101 lab=vss}
 T {2f, also runs to the reset gate} 1010 415 0 0 0.12 0.12 {}
 N 880 370 1000 370 {}
 C {lab_pin.sym} 1000 370 0 0 {name=l102 lab=dn_y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 340 0 0 {name=Mdn_stp l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 340 0 0 {name=Mdn_stp l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 340 0 1 {name=l103 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 460 0 0 {name=Mdn_stn l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 460 0 0 {name=Mdn_stn l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 460 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 1180 310 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1180 490 0 0 {name=l106 lab=vss}
@@ -283,7 +283,7 @@ N 1180 370 1180 400 {}
 N 1180 400 1180 430 {}
 N 1140 340 1140 400 {}
 N 1140 400 1140 460 {}
-T {state, 1.5/3.0 um, clock-to-Q path} 1120 280 0 0 0.15 0.15 {}
+T {state, 4.5/9 um, clock-to-Q path} 1120 280 0 0 0.15 0.15 {}
 N 1000 370 1100 370 {}
 N 1100 370 1100 400 {}
 N 1100 400 1140 400 {}
@@ -350,9 +350,9 @@ C {capa.sym} 1460 260 0 0 {name=cw_dn_stateb value=2f}
 C {lab_pin.sym} 1460 290 0 0 {name=l132 lab=vss}
 T {2f, local} 1470 275 0 0 0.12 0.12 {}
 N 1420 230 1460 230 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 170 0 0 {name=Mdn_lop l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 170 0 0 {name=Mdn_lop l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 170 0 1 {name=l133 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 290 0 0 {name=Mdn_lon l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 290 0 0 {name=Mdn_lon l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 290 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 1920 140 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 1920 320 0 0 {name=l136 lab=vss}
@@ -360,10 +360,10 @@ N 1920 200 1920 230 {}
 N 1920 230 1920 260 {}
 N 1880 170 1880 230 {}
 N 1880 230 1880 290 {}
-T {active-low driver, 3/6 um for 40 fF of switch gates} 1860 110 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 510 0 0 {name=Mdn_hip l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {active-low driver, 9/3.6 um, fast fall turns the UP main switch on early to balance the pump at typical} 1860 110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 510 0 0 {name=Mdn_hip l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 510 0 1 {name=l137 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 630 0 0 {name=Mdn_hin l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 630 0 0 {name=Mdn_hin l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 630 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 1920 480 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 1920 660 0 0 {name=l140 lab=vss}
@@ -371,7 +371,7 @@ N 1920 540 1920 570 {}
 N 1920 570 1920 600 {}
 N 1880 510 1880 570 {}
 N 1880 570 1880 630 {}
-T {active-high driver, 6/3 um, slow rise and fast fall trim the pulse edges of dn} 1860 450 0 0 0.15 0.15 {}
+T {active-high driver, 9/3 um, slow rise and fast fall trim the pulse edges of dn} 1860 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1880 230 0 0 {name=l141 lab=dn_pass}
 C {lab_pin.sym} 1880 570 0 0 {name=l142 lab=dn_stateb}
 N 1920 230 2100 230 {}
@@ -384,13 +384,13 @@ T {6f, to the pump} 2050 275 0 0 0.12 0.12 {}
 C {capa.sym} 2040 600 0 0 {name=cw_dn value=6f}
 C {lab_pin.sym} 2040 630 0 0 {name=l144 lab=vss}
 T {6f, to the pump} 2050 615 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mnor_p1 l=0.2u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mnor_p1 l=0.2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 0 0 1 {name=l145 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 60 0 0 {name=Mnor_p2 l=0.2u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 60 0 0 {name=Mnor_p2 l=0.2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 60 0 1 {name=l146 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=Mnor_n1 l=0.2u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 180 0 0 {name=Mnor_n1 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 180 0 1 {name=l147 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 180 0 0 {name=Mnor_n2 l=0.2u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 180 0 0 {name=Mnor_n2 l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 180 0 1 {name=l148 lab=vss}
 C {lab_pin.sym} 1020 -30 0 0 {name=l149 lab=vdd}
 N 1020 30 1020 30 {}
@@ -409,7 +409,7 @@ C {capa.sym} 1260 150 0 0 {name=cw_rst value=4f}
 C {lab_pin.sym} 1260 180 0 0 {name=l157 lab=vss}
 T {4f, runs to both flip-flops} 1270 165 0 0 0.12 0.12 {}
 N 1180 120 1260 120 {}
-T {reset NOR of both y nodes, 0.2 um long so that both states settle before the clear, 156 ps of pulse at typical} 900 -60 0 0 0.15 0.15 {}
+T {reset NOR of both y nodes, 3/9 um for three times the clear load, 0.2 um long so that both states settle before the clear, 101 ps of pulse at fast} 900 -60 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 900 0 0 {name=xsd1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 500 900 0 0 {name=xsd2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 260 900 0 0 {name=l158 lab=up_clk}

@@ -39,4 +39,4 @@ The two flip-flops carry 14 to 20 ps of the 20 to 25 ps due to mismatch, the buf
 
 ## Fix
 
-A transistor detector with larger clock-to-Q devices and a receiver pair on both inputs was drawn next (`doc/failures/pfd-transistor-detector.md`). It did not meet the mismatch rows either, so the detector of kit cells is still the one in use and this row stays open.
+A transistor detector with every flip-flop device at 10 to 60 times the least area was drawn next (`doc/failures/pfd-transistor-detector.md`, attempt 2). In place of `pfd` its ten samples at slow read 35.1 ps in the worst sample, against 41.9 ps with the kit cells, and five of ten still miss 30 ps. It also gives the loop's ten-cycle run a pump charge of the wrong sign at typical, so the detector of kit cells is still the one in use and this row stays open.

@@ -1,6 +1,6 @@
 # Transistor detector
 
-A transistor detector was drawn to replace the detector of kit cells, and it is kept as `cells/pfd_tspc.sch` (subcircuit `pfd_tspc`, the same ports as `pfd`). It is not used by the IP. With it in place of `pfd`, the ten mismatch samples at typical read 36.2 ps in their worst sample, which misses the locked 30 ps row that the detector of kit cells meets (18.8 ps), and seven of ten samples at slow missed 30 ps (worst 50.9 ps, against 41.9 ps with kit cells). `cells/pfd.sch` therefore stays the detector of kit cells.
+A transistor detector is kept as `cells/pfd_tspc.sch` (subcircuit `pfd_tspc`, the same ports as `pfd`). It is not used by the IP, which still uses the detector of kit cells in `cells/pfd.sch`. Its first form (attempt 1 below, commit 52ea2ea) missed the locked mismatch row at typical with a worst sample of 36.2 ps. The second form (attempt 2), now in `cells/pfd_tspc.sch`, scales every flip-flop device to three times its first width and retimes the drivers. With it in place of `pfd` the pump testbench meets the 30 ps static phase error at every corner and on all ten mismatch samples at typical (worst 21.2 ps), and its worst sample at slow is 35.1 ps against 41.9 ps with the kit cells. The loop bench at typical, however, read a pump charge of the wrong sign after the lead of the ten-cycle run (`correction_sign` 0), so the IP was not switched to it.
 
 The circuit uses one resettable flip-flop circuit drawn twice, for UP on `ref` and for DN on `fb`. Each input passes a receiver inverter pair inside the cell, so both flip-flops see a clock of the same slew. The flip-flop is a true single-phase clocked stage with an asynchronous clear, and each side drives the pump through an identical driver that gives both polarities at the same time. The lock sampler is still a kit flip-flop (`sg13g2_dfrbp_1`), clocked from the received reference through two `sg13g2_dlygate4sd3_1`.
 
@@ -8,21 +8,21 @@ The circuit uses one resettable flip-flop circuit drawn twice, for UP on `ref` a
 
 | Stage | Devices (W/L in µm) | Function |
 |---|---|---|
-| Receiver | 4/0.13 N, 8/0.13 P, then 1/0.13 N, 2/0.13 P | Restores the input edge; the large first stage on a light load keeps a slow input edge from adding much delay |
-| Arming | two 0.5/0.13 P in series (clock, reset), 1.5/0.13 N clear | `x` rises while the clock and `rst` are low, `rst` pulls it low |
-| Evaluate | 1.5/0.13 P set, 1.5/0.13 N clock, 1.5/0.13 N evaluate, 0.3/0.5 P keeper | `y` falls on the rising clock while `x` is high and rises again when `x` is cleared |
-| State | 1.5/0.13 N, 3/0.13 P | `state` is the flip-flop output, active high |
+| Receiver | 4/0.13 N, 8/0.13 P, then 3/0.13 N, 6/0.13 P | Restores the input edge; the large first stage on a light load keeps a slow input edge from adding much delay |
+| Arming | two 1.5/0.13 P in series (clock, reset), 4.5/0.13 N clear | `x` rises while the clock and `rst` are low, `rst` pulls it low |
+| Evaluate | 4.5/0.13 P set, 4.5/0.13 N clock, 4.5/0.13 N evaluate, 0.9/0.5 P keeper | `y` falls on the rising clock while `x` is high and rises again when `x` is cleared |
+| State | 4.5/0.13 N, 9/0.13 P | `state` is the flip-flop output, active high |
 | Polarity split | pass gate 1.5 N and 3 P, inverter 1.5 N and 3 P, cross-coupled 0.3/0.6 pair | `pass` and `stateb` switch together, so the main and dump switches of each pump side change at the same time |
-| Drivers | active low 3 N, 6 P; active high 6 N, 3 P | `upb` and `dnb` from `pass`, `up` and `dn` from `stateb` |
-| Reset | NOR of `up_y` and `dn_y`, 3/0.2 P in series, 1/0.2 N | `rst` rises when both flip-flops are set |
+| Drivers | active low 9 N, 3.6 P; active high 9 N, 3 P | `upb` and `dnb` from `pass`, `up` and `dn` from `stateb` |
+| Reset | NOR of `up_y` and `dn_y`, 9/0.2 P in series, 3/0.2 N | `rst` rises when both flip-flops are set |
 
-The devices on the clock-to-output path (receiver, clock, evaluate, set and state devices) are 6.7 to 20 times the least device area (0.15 by 0.13 µm) and the receiver's first stage more. The reset gate is 0.2 µm long, so that both `state` nodes have settled before the clear starts. With a shorter gate the clear caught the later flip-flop while its `y` was still falling, and the detector's gain near zero offset rose three to four times (see the attempts below).
+Every flip-flop device is at least 10 times the least device area (0.15 by 0.13 µm): the arming devices 10 times, the keeper 23 times, the clear, set, clock, evaluate and state devices 30 to 60 times. The reset gate is 0.2 µm long, so that both `state` nodes have settled before the clear starts. With a shorter gate the clear caught the later flip-flop while its `y` was still falling, and the detector's gain near zero offset rose three to four times (see attempt 1). The reset gate is three times its first width, because it drives three times the arming and clear gates.
 
-The UP main switch is driven from `pass` and the DN main switch from `stateb`. The active-high drivers have a weak PMOS and a strong NMOS, which took about 25 ps off the static phase error at every corner against equal drivers.
+The UP main switch is driven from `pass` and the DN main switch from `stateb`. The drivers set the balance of the pump. Both have a strong NMOS, which turns the UP main switch on early (`upb` falls) and the DN main switch off early (`dn` falls), and a weak PMOS. Note that this balance depends on the corner: the same change of the drivers moves the static phase error at slow two to three times as far as at typical.
 
-## Figures
+## Attempt 1
 
-The figures below come from commit 52ea2ea, where this circuit was `cells/pfd.sch`. The pump testbench (`signoff sim signoff/quadclock.toml pump`, schematic, no mismatch):
+The first form had a third of the flip-flop widths in the table above (arming 0.5 µm, clear, set, clock and evaluate 1.5 µm, keeper 0.3/0.5 µm, state 1.5 N and 3 P), a receiver second stage of 1 N and 2 P, a reset gate of 3 P and 1 N, an active-low driver of 3 N and 6 P and an active-high driver of 6 N and 3 P. The figures below come from commit 52ea2ea, where it was `cells/pfd.sch`. The pump testbench (`signoff sim signoff/quadclock.toml pump`, schematic, no mismatch):
 
 | Corner | Static phase error at 0.3, 0.575, 0.85 V | `pulse_width_ps` | `ref_edge_shift_ps` | `unclean_samples` | CPU minutes |
 |---|---|---|---|---|---|
@@ -43,11 +43,11 @@ Ten mismatch samples (`signoff sim ... pump --samples 10`, schematic, the `.ic` 
 
 At slow the worst vtune is 0.85 V in every sample, where the figure without mismatch is already 27.2 ps, so the pump's part at 0.85 V has to come down before the detector's mismatch matters there.
 
-## Attempts
+### Steps of attempt 1
 
-Each attempt below was run with the pump testbench script alone (`benches/pump.py` with the corner header of `make dev`), on a flat netlist of the same circuit, schematic.
+Each step below was run with the pump testbench script alone (`benches/pump.py` with the corner header of `make dev`), on a flat netlist of the same circuit, schematic.
 
-| Attempt | Static phase error, typical / slow / fast | Pulse, typical / slow / fast | Finding |
+| Step | Static phase error, typical / slow / fast | Pulse, typical / slow / fast | Finding |
 |---|---|---|---|
 | Reset NOR of `y` and two inverters, drivers of two and three inverters | 76.2 / 102.3 / 47.7 ps | 237 / 330 / 170 ps | the UP main switch turned on 45 ps before the DN main switch, because the active-high path had one inverter more, and the DN dump opened before its main switch closed |
 | Pass gate and cross-coupled pair in the active-low path, reset NOR of `y` at 0.13 µm | 10.4 / 10.0 / 5.9 ps | 112 / 146 / 76 ps | the fast pulse is short, and the net charge over ±20 ps of offset was 100 to 120 fC instead of about 30 fC, so the detector's gain near lock was three to four times too high and the ripple rose to 9.8 mV at typical (2.7 mV before) |
@@ -58,8 +58,79 @@ Each attempt below was run with the pump testbench script alone (`benches/pump.p
 
 The static phase error at slow rises with vtune (0.5 ps at 0.3 V, 27.2 ps at 0.85 V), and that slope grows with the pulse. At 0.85 V and slow the pump's UP source has the least headroom, and the slope follows the time that both pump sides are on. The attempt with the shortest pulse held the error under 10 ps at every vtune, but only by clearing the later flip-flop early, which is not a working detector.
 
-The edge-rate shift comes from the receiver. With the source straight at the cell's input, the receiver's delay at typical was 51 ps with 20 ps edges and 84 ps with 150 ps edges (the pair at 1/1.5 µm). A plain inverter pair cannot bring that under 5 ps. A receiver that compares the input with a mid-supply reference would be the next attempt.
+The edge-rate shift comes from the receiver. With the source straight at the cell's input, the receiver's delay at typical was 51 ps with 20 ps edges and 84 ps with 150 ps edges (the pair at 1/1.5 µm). A plain inverter pair cannot bring that under 5 ps. A receiver that compares the input with a mid-supply reference is still to be tried.
+
+## Attempt 2
+
+Each step was run on the pump testbench (`signoff sim signoff/quadclock.toml pump --samples 0`, schematic) with the step's detector in place of `pfd`, at slow first. The widths are given as factors of attempt 1, and every flip-flop device of both sides is scaled together, which keeps the ratios. The error at 0.3, 0.575 and 0.85 V is in ps. The driver steps keep the reset gate at 0.15 µm until the step that sets it back to 0.2 µm.
+
+| Step | Corner | Static phase error at 0.3, 0.575, 0.85 V | Reset delay, pulse (ps) | Finding |
+|---|---|---|---|---|
+| Attempt 1 again | slow | 0.5, 11.0, 27.2 | 48, 209 | reproduces 52ea2ea |
+| Flip-flop and receiver second stage ×2 | slow | -0.3, 14.8, 41.1 | 111, 251 | the reset gate is slowed by the larger clear and arming gates |
+| The same ×3 | slow | -3.6, 13.4, 40.9 | 151, 289 | |
+| Flip-flop ×2, reset gate ×2 | slow | 1.8, 15.6, 38.6 | 71, 209 | at the same pulse, 11 ps more at 0.85 V than attempt 1 |
+| Flip-flop ×3, reset gate ×3 | slow | 0.9, 14.8, 38.0 | 78, 205 | |
+| The same, reset gate 0.15 µm long | slow | -1.6, 8.3, 25.8 | 47, 156 | the slope over vtune falls with the pulse |
+| | typical | 13.7, 21.1, 23.3 | 36, 119 | ten samples: 21.1 to 32.1 ps, two over 30 ps |
+| Active-high driver at 2 P, 8 N | slow | -31.4, -27.9, -17.1 | 47, 94 | the active-high driver moves the balance strongly at slow |
+| Active-high driver at 1.5 P, 6 N | slow | -53.2, -51.9, -39.8 | 47, 69 | |
+| Active-high driver at 3 P, 9 N | slow | -7.8, -0.6, 11.9 | 47, 132 | |
+| | typical | 11.3, 18.7, 20.8 | 36, 102 | but little at typical |
+| | fast | 16.0, 19.3, 18.6 | 29, 71 | the pulse at fast is under 100 ps |
+| Active-high 3 P, 10.2 N | slow | -11.2, -5.2, 5.5 | 47, 122 | |
+| Active-high 3 P, 9 N, active-low NMOS 4.5 | typical | 7.5, 12.6, 15.8 | 36, 99 | the active-low NMOS moves typical too |
+| | slow | -13.7, -6.1, 5.1 | 47, 129 | |
+| | fast | 11.7, 14.4, 14.4 | 29, 70 | |
+| Active-low 4.5 N, 4.5 P, as attempt 1 otherwise | typical | 7.5, 14.6, 18.5 | 36, 120 | |
+| Reset gate back at 0.2 µm, active-high 3 P 9 N, active-low 4.5 N | slow | -6.0, 8.6, 27.7 | 77, 182 | the pulse at fast is 101.7 ps again |
+| | typical | 13.8, 21.7, 25.4 | 58, 138 | ten samples: 24.2 to 33.7 ps, four over 30 ps |
+| The same, active-low 7.5 N | typical | 4.9, 13.8, 19.0 | 58, 136 | |
+| | slow | -14.6, 0.0, 17.0 | 77, 179 | |
+| The same, active-low 7.5 N, 4 P | typical | 4.7, 12.4, 15.0 | 59, 139 | the bench did not settle at fast |
+| The same, active-low 10.5 N, 3 P | typical | -7.2, 2.2, 5.4 | 58, 138 | |
+| | slow | -31.9, -16.7, -3.4 | 77, 179 | |
+| | fast | -3.3, 7.4, 9.0 | 47, 101 | |
+| **Active-low 9 N, 3.6 P (`cells/pfd_tspc.sch`)** | typical | -0.6, 8.0, 10.7 | 59, 138 | |
+| | slow | -24.5, -9.5, 5.3 | 77, 180 | |
+| | fast | 1.0, 11.7, 12.7 | 47, 101 | |
+
+The last step was then run with `signoff sim signoff/quadclock.toml pump --corner CORNER --samples 0 --out build/signoff/pfd2_pump_CORNER` with it as `pfd` in the worktree (the netlist of `cells/pfd_tspc.sch` today), schematic:
+
+| Corner | Static phase error at 0.3, 0.575, 0.85 V | `pulse_width_ps` | `ref_edge_shift_ps` | `unclean_samples` | `ripple_mv` | CPU minutes |
+|---|---|---|---|---|---|---|
+| typical | -0.6, 8.0, 10.7 ps | 138.3 | 29.0 | 0 | 1.04 | 0.62 |
+| slow | -24.5, -9.5, 5.3 ps | 180.0 | 31.7 | 0 | 2.88 | 0.55 |
+| fast | 1.0, 11.7, 12.7 ps | 101.2 | 27.0 | 0 | 0.95 | 0.57 |
+
+Ten mismatch samples (`pump --samples 10 -j 3`, schematic):
+
+| Corner | Worst sample | Samples over 30 ps | Range | CPU minutes a sample |
+|---|---|---|---|---|
+| typical | 21.2 ps (sample 2) | 0 of 10 | 10.6 to 21.2 ps | 0.17 to 0.25 |
+| slow | 35.1 ps (sample 8) | 5 of 10 | 20.7 to 35.1 ps | 0.16 to 0.26 |
+
+The CPU minutes were read with two other runs of this work and other jobs on the machine, so they read about 25 % high against a quiet machine.
+
+At fast, nine of ten samples (`pump --corner fast --samples 10`) read 11.9 to 21.1 ps and a pulse of 93 to 113 ps. Sample 6 stopped on the bench's own settling check at 0.3 V, where the charges of the two early cycles differed by as much as the offset itself (5.6 ps).
+
+The loop bench at typical (`signoff sim signoff/quadclock.toml loop --corner typ --samples 0 -j 1 --out build/signoff/pfd2_loop`, 14.3 CPU minutes) with this detector as `pfd` and the `.ic` of 52ea2ea in the loop decks read:
+
+| Figure | Value | Row |
+|---|---|---|
+| `lock_error_ps` | 9.26 | met (at most 50) |
+| `count_error` | 0 | met |
+| `correction_sign` | 0 | missed (at least 1) |
+| `model_error_pct` | 11.7 | met (at most 20) |
+| `settle_overshoot_pct` | 22.5 | |
+| `power_mw` | 29.25 | met |
+
+In the ten-cycle run the oscillator drifts the feedback edge from a lead of 17.8 ps to a lag of 96.8 ps over ten cycles, and the pump charge read after the lead was -9.0 fC (-256.1 fC after the lag). The lead of 17.8 ps is only about 9 ps over this detector's static phase error near 0.65 V at typical, and the cycles that follow (-0.6 and -0.4 ps) add DN charge, so the net is negative. The detector of kit cells has about 5 ps of static phase error there. This detector therefore needs its systematic part at typical brought nearer zero before the IP can use it.
+
+With three times the flip-flop area the spread of the ten samples at typical fell from 17.7 ps (attempt 1) to 10.6 ps. The rows on the pulse are met at every corner, and the lock sampler never reads the detector busy (`unclean_samples` 0), so it still samples after the end of the pulse at every corner.
+
+The following are not met. The static phase error without mismatch is under 10 ps at no corner (10.7, 24.5 and 12.7 ps). At slow it runs from -24.5 ps at 0.3 V to 5.3 ps at 0.85 V, so its slope over vtune (30 ps) is larger than the 20 ps that a centred error under 10 ps allows. That slope follows the pulse, and the pulse cannot be shortened at slow without going under 100 ps at fast, because the pulse at slow is 1.78 times the pulse at fast. The drivers move the balance two to three times as far at slow as at typical, so they cannot centre all three corners at once. At slow the worst samples now fall at 0.3 V (-34.5 ps), where the error without mismatch is -24.5 ps. The edge-rate shift (27 to 32 ps) is unchanged, because the receiver is still an inverter pair. A differential receiver against a mid-supply reference was not drawn in this attempt, nor the resettable NAND-latch detector.
 
 ## Operating point
 
-The flip-flop stores its state on `y`, which nothing drives while the clock is low and the flip-flop is set. In 9 of 20 mismatch samples the operating point failed every stepping method with a `.nodeset` on the state nodes and left one `y` near mid-supply, which set one side of the pump. The pump testbench, the ten-cycle deck and the settling deck of 52ea2ea therefore set the detector's nodes with `.ic`, which holds them during the operating point only. Without it the settling run started with DN set and drained vtune to 0.06 V for the first 100 ns. The cross-coupled pair also needs its node set, because without it the operating point at typical failed in the same way and moved the dump follower by 13 mV.
+The flip-flop stores its state on `y`, which nothing drives while the clock is low and the flip-flop is set. In 9 of 20 mismatch samples the operating point failed every stepping method with a `.nodeset` on the state nodes and left one `y` near mid-supply, which set one side of the pump. The pump testbench, the ten-cycle deck and the settling deck of 52ea2ea therefore set the detector's nodes with `.ic`, and they must be restored with this detector in place of `pfd`, which holds them during the operating point only. Without it the settling run started with DN set and drained vtune to 0.06 V for the first 100 ns. The cross-coupled pair also needs its node set, because without it the operating point at typical failed in the same way and moved the dump follower by 13 mV.
