@@ -142,15 +142,16 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 | `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, the mid band again with the supply 50 mV up, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `pushing_mhz_per_v`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
 | `settled` | the preset band at vtune 0.3, 0.575 and 0.85 V and the two ends of the range (band 0 at 0.3 V, band 15 at 0.85 V), 40 ns each and read from 36 ns, once the start has died away, with the loop gain from that gain | `tank_amplitude_max_v`, `swing_ratio_min`, `loop_bandwidth_max_mhz`, `phase_margin_min_deg` |
 | `loop` | the settling run, ten reference cycles on transistors alone, and the model on the same phase step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
-| `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, a +90° start with the 90° pair's PHY load 5 % heavier, and the supply start at bands 0, 8 and 15 with vtune 0.3 and 0.85 V | `error_deg`, `settle_ns` |
+| `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, two +90° starts with one pair's PHY load 5 % heavier, and the supply start at band 0 with vtune 0.3 V and band 15 with 0.85 V; the four spacings on both edges and each pair's duty cycle | `error_deg`, `settle_ns` |
+| `relock` | the preset band and its neighbours from 10 ns runs, the filter and pump as simulated, and the model's relock after a granted band step, with every other band moved from them by the measured step | `relock_us` |
 | `divider` | the oscillator's top (band 15, vtune at vdd) and the divider chain from 1.15 times it upward | `divider_range_ratio` |
 | `pump` | detector, pump and filter with the pump node held at 0.3, 0.575 and 0.85 V | `static_phase_error_ps` |
 | `logic` | the controller's testbench around the model in Icarus, and the reset test | `failures`, `reset_unknowns` |
 | `flow` | the controller through the kit's stock OpenROAD flow, then timing of the routed block at the slow and fast corners with a 5 % derate | `setup_slack_slow_ns`, `hold_slack_fast_ns`, `route_violations`, `logic_power_mw` |
 
 Three faults are planted by `signoff` in a copy of the project: the replica amplifier's inputs
-swapped (`pump`), the filter's R1 drawn with width and length swapped (the model's `relock` row in
-`blocks`), and the band search's decision inverted (`logic`).
+swapped (`pump`), the filter's R1 drawn with width and length swapped (the model's `relock_preset`
+row in `relock`), and the band search's decision inverted (`logic`).
 
 ### CPU minutes
 
@@ -312,7 +313,8 @@ band search. The settling run starts the loop in that band with the tuning volta
 point and a 500 ps reference phase error. The detector, pump, filter and bias are transistors. The
 oscillator and divider are behavioural: a phase integrator driven by a quadratic fit of the band's
 tuning curve, measured by the oscillator bench at the same corner, with the measured varactor load on
-vtune, and a 200 MHz output through a kit buffer. The run lasts 1.2 µs and `lock_error_ps` is the
+vtune, and a 200 MHz output through a kit buffer. The run lasts 0.8 µs, having settled by 0.6 to
+0.7 µs at every corner, and `lock_error_ps` is the
 largest detector error over its last 20 reference cycles (`doc/lock_typ.png`, drawn by
 `benches/plots.py` from the loop bench's settling run at typical in the run of the results above;
 `doc/tuning_typ.png` is the blocks bench's tuning sweep at typical in the same run). The model runs the same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
@@ -320,18 +322,21 @@ step. The dump follower must hold the dump node to the pump node while one-sided
 it, because the current sources' drain nodes carry any difference into the filter at each switching
 edge. It runs with 320 µA tails for that reason (`doc/failures/model-step-agreement.md`).
 
-The ten reference cycles run the whole transistor deck (`netlists/quadclock.spice`). Two short runs of
-the same deck find the divider's first two output edges and correct the preset tuning voltage from the
-ring's measured frequency. A reference edge meets the first feedback edge with no error, and the ten
-counted cycles start 100 ps ahead of the second. The count is taken between the feedback edges that
-meet the reference edges. A last reference edge arrives 300 ps late, so the pump's charge on the filter
-is read once after a lead and once after a lag, and `correction_sign` is 1 only when the two have
-opposite, correcting signs. Power is the mean supply power over the last five counted cycles.
+The ten reference cycles run the whole transistor deck (`netlists/quadclock.spice`). A short run of
+the same deck finds the divider's first output edge, which a reference edge then meets with no error.
+The run itself stops after the second feedback edge, checks it against the grid that the first
+predicts and the ring's frequency against the preset, and resumes in the same ngspice session, or
+starts again with the tuning voltage corrected. The ten counted cycles start 100 ps ahead of the
+grid, and the count is taken between the feedback edges that meet the reference edges. The eleventh
+reference edge arrives 300 ps late, so the pump's charge on the filter is read once after a lead and
+once after a lag, and `correction_sign` is 1 only when the two have opposite, correcting signs. Power
+is the mean supply power over the five counted cycles before the late edge.
 
 The whole transistor deck runs at about 2.1 CPU seconds a simulated nanosecond at typical with the
 varactors at rfmode=0 (`doc/failures/vco-rfmode.md`; the ten-cycle run of the loop bench on commit
-d6692fa took 139 s for 66.6 ns). The settling run lasts 1.2 µs, so the whole deck would take about
-40 CPU minutes a corner, five times the loop bench, and CI uses the two-run form. `make loop-full`
+d6692fa took 139 s for 66.6 ns, and about 4.8 s a nanosecond on a fully loaded machine). A settling
+run of 0.8 µs on the whole deck would take about 30 CPU minutes a corner, three times the loop bench,
+and CI uses the two-run form. `make loop-full`
 runs the whole deck from the 500 ps error; it was not run to the end here.
 
 ## Jitter and spur
@@ -413,11 +418,26 @@ sources of cells 0 and 2 share one node and those of cells 1 and 3 another, so e
 ground for its own pair only, and a common-mode damper in `bank_ring` takes the gain from the in-phase
 mode. The antiphase mode decays (`antiphase_gain_ratio` is negative at every corner).
 
-The quadrature bench runs each start until two successive 5 ns windows agree within 0.5°, for at most
-40 ns. A start that has not settled reads 180°, and so does a window in which either output pair's
-differential amplitude is below half the tank swing, because the zero crossings of an antiphase residue
-can read near 45°. `make quadrature-full` runs the same starts to 100 ns; it was not run on the
-present cells. The supply-ramp and enable starts settle within the 40 ns because the bias core gets a
+The quadrature bench reads four spacings from the zero crossings of the differential outputs, I
+rising to Q rising (clk0_p to clk90_p), Q rising to I falling, I falling to Q falling and Q falling
+to I rising, and the duty cycle of each pair. `error_deg` is the largest departure of any spacing
+from 90° over every start. A start is judged when two successive 4 ns windows, checked every 2 ns,
+agree within 0.5° on every spacing, for at most 40 ns. A start that has not settled reads 180°, and
+so does a window in which either output pair's differential amplitude is below half the tank swing,
+because the zero crossings of an antiphase residue can read near 45°. Each corner runs the supply,
+enable, −90°, antiphase, 0/0/180/180°, 30°-late and two loads starts (each pair's PHY load 5 %
+heavier in turn), and the supply start at band 0 with vtune 0.3 V and at band 15 with 0.85 V. The
+mismatch samples run the supply start at band 8 and both loads starts. `make quadrature-full` adds
+the other band and vtune ends and runs every start to 100 ns, and `make quadrature-samples` runs the
+other starts on the 16 samples at typical and every start at slow and fast, into
+`build/quadrature_samples/quadrature_samples.md`. Neither was run whole on the present cells.
+
+The 4 ns windows hold 25 cycles, and the windows of a settled start agree within about 0.05°. Under
+mismatch a loads start's error peaks near 8 ns and falls with a time constant of about 6 ns, so the
+0.5° rule reads it a few tenths of a degree off its final value (sample 7 at typical reads 3.57° when
+judged and 3.16° at 100 ns, `doc/failures/quadrature-loads-mismatch.md`).
+
+The supply-ramp and enable starts settle within the 40 ns because the bias core gets a
 kick from its enable edge, the cells' gate bias resistors are 10 kΩ, and the tails have an enable of
 their own, so that the controller can start the bias 10 µs ahead of the ring
 (`doc/failures/vco-bias-start.md`).
