@@ -186,7 +186,10 @@ oscillator analysis worked the ring's mode equations with a small numpy model. N
      - Each start runs until two 5 ns windows agree within 0.5°, or reads 180°; bands 0, 8 and 15 at
        0.3 and 0.85 V.
      - ``quadrature`` itself and ``settle_ns``; ``make quadrature-full`` runs the starts to 100 ns.
-     - Built. ``make quadrature-full`` needs about 70 CPU minutes and was not run to the end on the final design.
+     - Built, with 4 ns windows checked every 2 ns in place of 5 ns windows, so that the bench fits its CPU
+       budget; each start compares two windows that do not overlap. The corners run band 0 at 0.3 V and band
+       15 at 0.85 V, and ``make quadrature-full`` the other ends. ``make quadrature-full`` was not run to the
+       end on the final design.
    * - Q5
      - UP and DN overlapped by about 450 ps, and the worst of 10 mismatch samples used 20.9 of the
        30 ps static phase error, with no samples at the slow corner.
@@ -413,3 +416,159 @@ because the extraction holds capacitance only. The second drawing carries the fi
      - None; they carry only their own capacitance.
      - LVS.
      - Noted.
+
+Findings on the landed loop
+---------------------------
+
+A reviewer read the landed netlists, benches, failure notes, model and results of the loop as
+signed off at three corners, and ran the bias cell's ``.noise``, one quadrature start with one
+mismatch sample, and short checks outside the benches (random start patterns, a 0.2 % error on one
+tank, a −90° start with tank mismatch for 150 ns, reference edges of 20 and 150 ps, the model
+against the settling run, and controller sequences). The ring took +90° from every pattern and the
+controller passed every sequence. A second reviewer then read the plan's repairs (V1 to V7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The quadrature bench read rising crossings only, and its mismatch samples never ran the loads
+       start or the ends of the range. Sample 11 read 2.40° with the supply start and 3.44° with the
+       loads start, and its 90° pair's 2.57 mV offset made the falling spacing 92.60° against
+       93.44° rising.
+     - serious
+     - Read all four spacings on both edges with each pair's duty, run the loads start both ways
+       in the samples, state the PHY load match, cut the largest mismatch term.
+     - ``quadrature_mismatch`` with the enlarged start set; ``make quadrature-samples``.
+     - Built and not met. The bench reads the four spacings on both edges and each pair's duty cycle
+       (tests with a 3° error on the falling edges alone, swapped pairs, flat and missing outputs), and the
+       samples run the supply start at band 8 and the loads start both ways. The worst of 16 samples at
+       typical reads 3.57° (sample 7, the 90° pair 5 % heavier; 2.14° with equal loads), so ``quadrature_mismatch`` is pending. The largest terms are the core PMOS's
+       length draw, which sets the next cell's PMOS coupler current, and the buffer input pair's offset;
+       seven attempts fell short (``doc/failures/quadrature-mismatch-terms.md``). ``make
+       quadrature-samples`` was run on samples 3, 6, 7 and 11 only (worst 3.64° at slow, 3.55° at fast).
+   * - T2
+     - The static phase error missed 30 ps at slow in 3 of 10 samples (worst 41.9 ps). ``ref_in``
+       clocked a minimum-size kit flip-flop directly, so 150 ps reference edges moved the static
+       phase error by +27 to +30 ps at typical.
+     - serious
+     - A transistor detector sized for matching, a ``ref_in`` receiver matched to the feedback
+       edge's driver, the systematic part at slow under 10 ps.
+     - ``static_phase_error_mismatch_slow``; ``ref_edge_shift`` (at most 5 ps); the pulse rows;
+       ``make pump-samples``.
+     - Partly built. The mismatch part at slow comes from the kit flip-flops (14 to 20 ps) and the clock
+       buffers (up to 7 ps), not the pump (``doc/failures/pfd-mismatch-source.md``). Two transistor
+       detectors were drawn (``cells/pfd_tspc.sch``). The second meets ``static_phase_error`` at every
+       corner, the ten typical samples (21.2 ps) and the pulse rows, but reads 35.1 ps at slow and gives
+       the ten-cycle run a pump charge of the wrong sign, so the kit-cell detector stays in use and
+       ``static_phase_error_mismatch_slow``, ``detector_pulse_most`` and ``ref_edge_shift`` are pending
+       (``doc/failures/pfd-transistor-detector.md``).
+   * - T3
+     - The jitter estimate left out ``vvar`` (about −330 MHz/V, 115 nV/√Hz at 1 MHz, 0.49 ps
+       locked on its own) and the other bias lines, and assumed floors carried 48 % of the variance.
+     - serious
+     - Filter ``vvar`` to at most 100 kHz, add every bias line and the simulated divider and
+       detector noise to the estimate with each source's share.
+     - ``jitter_rms_ps`` with its shares; a test with a known bias-line density.
+     - Open. The estimate still holds the oscillator, pump, filter, divider and reference only.
+   * - T4
+     - The model was fitted from rings read before the varactor gates settle: its K was 32 % high at
+       0.85 V and 18 % low at 0.3 V at typical, and the varactor load on vtune was one constant.
+     - moderate
+     - Fit every point from a settled ring, and the load over vtune and temperature.
+     - A project row on the model's K against settled runs (at most 10 %).
+     - Open.
+   * - T5
+     - The phase margin left out the detector's sampling delay, and the settling run overshot 29,
+       36 and 22 % where the linear loop gives 17 %.
+     - moderate
+     - The delay in the margin, a dump follower that does not slew, the pump's response in the
+       model if a lag remains.
+     - An overshoot row (at most 25 %) at every corner; the model's overshoot beside the settling
+       run's.
+     - Open. The loop bench prints ``settle_overshoot_pct`` with no row.
+   * - T6
+     - The model's grant checker counted every band move after a restart from lock as ungranted,
+       the register map claimed PSLVERR for addresses that alias, and ``doc/logic_bench.md`` gave
+       figures from an older run.
+     - moderate
+     - The checker forgets lock on a start, the register map states the 32-byte decode, the figures
+       come from the run.
+     - A restart-after-lock case in the logic bench.
+     - Open.
+   * - T7
+     - On an 8-core machine 2.9 times slower per CPU second, a fresh-clone CI took 160 minutes and
+       failed: the flow, the slow quadrature bench and the filter fault overran their time-outs.
+     - serious
+     - CI within 35 minutes and 200 CPU minutes at the table's speed, the filter fault on a short
+       bench, time-outs at four times each bench's CPU minutes, a measured reference speed.
+     - CI's wall time and CPU minutes and the reference run in the README.
+     - Built. The filter fault runs the ``relock`` bench (2.2 to 2.4 CPU minutes a corner), and every time-out
+       is at least four times its bench's budget. The sign-off run on bb93021 took 35 minutes wall and
+       about 231 CPU minutes on this machine, where the unchanged logic and flow benches ran 1.24 times
+       their earlier table figures, about 28 minutes and 186 CPU minutes at the earlier table's speed. The
+       blocks, loop, quadrature and settled benches read over their budgets on this machine (README).
+   * - V1
+     - A regulated 1.05 V supply for the cells does not fit at ss and 125 °C, where tail, end B
+       swing, NMOS, end A swing and PMOS already need about 1.05 V.
+     - serious
+     - Refer the tanks' DC level to vss: AC-couple the PMOS gates and bias them from a common-mode
+       loop.
+     - The oscillator deck at slow and at ss cold prints the tail's least voltage and end B's
+       trough.
+     - Open.
+   * - V2
+     - Regulating only the cells and ``vring`` leaves −120 to −140 MHz/V at slow from ``vtail``,
+       ``vbn``, ``vvar``'s reference, the band drivers and the detector.
+     - serious
+     - Every bias line on a reference that does not follow vdd, and a pushing budget for each part.
+     - ``supply_pushing`` at every corner and crossing, with the split in
+       ``doc/failures/supply-pushing.md``.
+     - Open (``supply_pushing`` is pending).
+   * - V3
+     - A settled fit read naively takes the blocks bench to 42 or 91 CPU minutes a corner, and six
+       starts a sample add 7 to 20 minutes.
+     - serious
+     - Settle once a vtune and temperature point, a short bench for the filter fault, a CPU budget
+       for each bench, the supply start at band 8 and the loads start both ways in the samples.
+     - Each bench's ``cpu_minutes``, the README's table and CI's time.
+     - Partly built. The filter fault has its own short bench, each bench prints its CPU minutes against a
+       budget, and the samples run the supply start at band 8 and the loads start both ways. The settled
+       fit of the model is open.
+   * - V4
+     - With the detector's delay the margin falls to 54.9° at typical and 53.1° at slow, and the
+       25 % overshoot row fails at 29 and 36 %.
+     - serious
+     - Re-centre the filter, narrow the gain's spread over vtune, a dump follower that sources and
+       sinks 600 µA without slewing.
+     - ``phase_margin*`` with the delay; the overshoot row on 500 and 50 ps steps.
+     - Open.
+   * - V5
+     - The detector's pulse is 1.95 times longer at slow than at fast, so a 100 to 150 ps window at
+       every corner cannot hold.
+     - moderate
+     - At least 100 ps at fast and at most 250 ps at slow.
+     - The pump bench prints the pulse at every corner.
+     - Printed at every corner with rows of 100 and 250 ps. The kit-cell detector in use gives 371, 523
+       and 269 ps (pending); the second transistor detector gave 138, 180 and 101 ps.
+   * - V6
+     - Four times the flip-flop area halves the mismatch part to 10 to 12 ps, but slow already read
+       21.9 ps without mismatch.
+     - moderate
+     - Six to ten times the area, and the systematic part at slow under 10 ps.
+     - The pump samples at slow.
+     - Tried and not used. The second transistor detector, every flip-flop device at 10 to 60 times the
+       least area, read 35.1 ps worst of 10 samples at slow and 24.5 ps at slow without mismatch.
+   * - V7
+     - With a regulator in the path the ripple error rises above its bandwidth, so an estimate from
+       DC pushing reads up to six times low at 10 and 50 MHz.
+     - moderate
+     - Each part's ``.ac`` transfer from vdd, checked by one run with a 50 MHz sine on vdd.
+     - ``ripple_ps`` at 1, 10 and 50 MHz.
+     - Open.

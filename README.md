@@ -32,7 +32,7 @@ with its reason.
 
 ## Results
 
-Figures from one `signoff run` of the whole configuration on commit 4dcce56 (`.ci/run` in a clean
+Figures from one `signoff run` of the whole configuration on commit bb93021 (`.ci/run` in a clean
 clone on 8 cores). "Extracted" means the deck holds Magic's extraction of the drawn `bank_ring`, with
 each transistor's fingers and each bias resistor's middle bodies merged, and the other leaves as
 xschem schematics. "Schematic" means a deck without `bank_ring`, and "model" the real-number model
@@ -49,6 +49,7 @@ sensitivities and device noise, not a noise simulation.
 | Swing ratio of end A to end B | 0.962 to 0.964 | 1.086 to 1.086 | 0.934 to 0.936 | 0.9 to 1.1 (project) | `blocks` | extracted |
 | Spread of the four tank capacitances (fF) | 0.01 | 0.08 | 0.10 | at most 1 (project) | `blocks` | extracted |
 | Antiphase excess gain over the wanted mode's | 0.19 | 0.06 | 0.26 | at most 0.4 (project) | `blocks` | extracted |
+| Coupler current over the coil's loss current, band 8 at 0.575 V | 0.409 | 0.347 | 0.495 |  | `blocks` | extracted |
 | Loop bandwidth, least (MHz) | 3.05 | 2.86 | 3.34 | at least 2.2 (project) | `blocks` | extracted |
 | Loop bandwidth, largest (MHz) | 3.97 | 3.47 | 3.90 | at most 4.1 (project) | `blocks` | extracted |
 | Phase margin, least (deg) | 57.6 | 55.7 | 58.6 | at least 55 (project) | `blocks` | extracted |
@@ -65,15 +66,16 @@ sensitivities and device noise, not a noise simulation.
 | Drift run, largest vtune (V) | 0.704 | 0.630 | 0.649 | at most 0.85 | `blocks` | model |
 | Drift run, band steps | 0 | 0 | 0 | at most 1 | `blocks` | model |
 | Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
+| Relock, model fitted from the preset band and its neighbours (µs) | 3.80 | 3.80 | 3.80 | at most 10 (project) | `relock` | model |
 | Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks` | model estimate |
 | Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
-| Quadrature error, worst of the starts (deg) | 0.88 | 0.94 | 0.82 | at most 3 | `quadrature` | extracted |
+| Quadrature error, worst spacing on both edges over the starts (deg) | 0.91 | 0.95 | 0.86 | at most 3 | `quadrature` | extracted |
 | Settling of the 30° late start (ns) | 1.45 | 1.49 | 1.42 | at most 20 (project) | `quadrature` | extracted |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
 | Detector UP pulse at zero offset (ps) | 371.5 | 522.6 | 268.7 | 100 to 250 (project) | `pump` | schematic |
 | Static phase error change from 20 to 150 ps reference edges (ps) | 31.6 | 32.2 | 33.5 | at most 5 (project) | `pump` | schematic |
-| Detector error, last 20 reference cycles (ps) | 5.5 | 9.9 | 4.9 | at most 50 | `loop` | schematic, settling run |
+| Detector error, last 20 reference cycles (ps) | 8.6 | 18.2 | 7.4 | at most 50 | `loop` | schematic, settling run |
 | Settling overshoot (%) | 29 | 36 | 22 |  | `loop` | schematic, settling run |
 | Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | extracted, ten cycles |
 | Pump charge has the correcting sign | 1 | 1 | 1 | 1 | `loop` | extracted, ten cycles |
@@ -82,7 +84,8 @@ sensitivities and device noise, not a noise simulation.
 | Failed checks of the controller's testbench | 0 | | | 0 | `logic` | RTL and model |
 | Outputs unknown after reset | 0 | | | 0 | `logic` | RTL |
 | Failed cases of the C bring-up code | 0 | | | 0 | `logic` | C, RTL and model in Verilator |
-| Quadrature error, 16 mismatch samples at typical (deg) | worst 2.40 | | | at most 3 | `quadrature` | extracted |
+| Quadrature error, 16 mismatch samples at typical, equal loads and each pair 5 % heavier (deg) | worst 3.57 | | | at most 3 | `quadrature` | extracted |
+| Quadrature error, the same samples with equal loads (deg) | worst 2.14 | | | | `quadrature` | extracted |
 | Static phase error, 10 mismatch samples at typical (ps) | worst 18.8 | | | at most 30 | `pump` | schematic |
 | Static phase error, 10 mismatch samples at slow (ps) | | worst 41.9 | | at most 30 (project) | `pump` | schematic |
 | Setup slack at the flow's slow / fast corner, 5 % derate (ns) | 1.81 / 2.99 | | | at least 0 | `flow` | routed controller |
@@ -90,13 +93,15 @@ sensitivities and device noise, not a noise simulation.
 | Violations left by the router | 0 | | | 0 | `flow` | routed controller |
 | Controller power, larger of slow and fast (mW) | 0.99 | | | at most 1.2 (project) | `flow` | routed controller |
 
-The worst quadrature start at every corner is the loads start, in which the 90° pair's PHY load is
-5 % heavier than the 0° pair's.
+The worst quadrature start at every corner is one of the two loads starts, in which one pair's PHY
+load is 5 % heavier than the other's. The detector error in lock at slow is read 0.7 to 0.8 µs after
+the step, since the settling run is now 0.8 µs long, and the settling run is still converging there.
 
-Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: three of
-the ten pump mismatch samples at slow miss the static phase error (worst 41.9 ps), the detector's pulse is
-longer than 250 ps and its static phase error moves by 32 to 34 ps between 20 and 150 ps reference edges
-(`signoff sim` of the pump bench on c663a75), and the supply pushing is over its row at
+Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: read on
+both edges with the loads starts, six of the 16 quadrature mismatch samples at typical miss 3° (worst
+3.57°), three of the ten pump mismatch samples at slow miss the static phase error (worst 41.9 ps),
+the kit-cell detector's pulse is longer than 250 ps and its static phase error moves by 32 to 34 ps
+between 20 and 150 ps reference edges, and the supply pushing is over its row at
 typical and slow. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the
 amplitude loop has settled, so the `settled` bench judges the swing and loop rows again 36 to 40 ns
 after the start, where the swing is 25 to 40 mV higher and the gain falls over vtune
@@ -111,7 +116,8 @@ Verilog, Verilator, GNU make, Python 3 with the packages in `requirements.txt`, 
 project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-Run the loop's settling run at the typical corner (the main job, about 8 CPU minutes): the preset
+Run the loop's settling run at the typical corner (the main job; it was not timed alone after the
+settling run was shortened to 0.8 µs, and its two parts are the first steps of the loop bench): the preset
 band's tuning curve on transistors, then the settling run from a 500 ps phase error, which prints
 `lock_error_ps`:
 
@@ -119,7 +125,7 @@ band's tuning curve on transistors, then the settling run from a 500 ps phase er
 make all && make lock
 ```
 
-The whole loop bench at one corner (about 14 CPU minutes) is
+The whole loop bench at one corner (12.7 CPU minutes at typical in the run above) is
 `signoff sim signoff/quadclock.toml loop --corner typ`.
 
 Run the controller's testbench around the model, and the tests of the measurement code:
@@ -155,49 +161,65 @@ row in `relock`), and the band search's decision inverted (`logic`).
 
 ### CPU minutes
 
-Each bench prints its own CPU minutes. The table is from the same run as the results (4dcce56). The
-whole `.ci/run` took 62 minutes in a clean clone on 8 otherwise quiet cores: 2 minutes to build and
-test, under a minute for `signoff/bank_ring.toml`, 25 minutes for the bench runs of
-`signoff/quadclock.toml` and 35 minutes for its three faults. Each fault reruns its bench at every
-corner with 2 of the 8 cores, so the filter fault runs the blocks bench twice in turn. The
-extracted `bank_ring` runs at about the schematic's speed since its fingers and the middle bodies of
-its resistor chains are merged and the oscillator decks step at 3.125 ps
-(`doc/failures/layout-bank-ring-simulation-speed.md`). The divider's range is a bench of its own so
-that the filter fault's reruns of the blocks bench stay short, and the settled runs are the
-`settled` bench for the same reason. The blocks bench's jitter and spur
-estimate takes about 1 to 2 CPU minutes a corner (`jitter_cpu_minutes`).
+Each bench prints its own CPU minutes, and `.ci/run` prints the table below, the whole run's wall
+time and a reference run: the pump bench at typical alone before the sign-off, one ngspice on an
+otherwise quiet machine. Compare that run on your machine with the one here to scale the table.
 
-| Bench | Run | CPU minutes |
-|---|---|---|
-| blocks | fast | 17.8 |
-| blocks | slow | 16.8 |
-| blocks | typ | 17.8 |
-| divider | fast | 1.1 |
-| divider | slow | 1.1 |
-| divider | typ | 1.0 |
-| flow | typ | 5.7 |
-| logic | typ | 2.9 |
-| loop | fast | 11.0 |
-| loop | slow | 12.9 |
-| loop | typ | 12.6 |
-| pump | fast | 0.2 |
-| pump | slow | 0.2 |
-| pump | typ | 0.2 |
-| pump | samples | 20 samples, largest 0.2, sum 3.7 |
-| quadrature | fast | 10.4 |
-| quadrature | slow | 12.1 |
-| quadrature | typ | 10.9 |
-| quadrature | samples | 16 samples, largest 1.9, sum 26.1 |
-| settled | fast | 5.2 |
-| settled | slow | 6.5 |
-| settled | typ | 6.1 |
+The table is from the sign-off run on bb93021 (`.ci/run` in a clean clone with an empty HOME, on 8
+otherwise quiet cores). The whole run took 35 minutes wall: about 3 minutes to install, build and
+test, under a minute for `signoff/bank_ring.toml`, and 33 minutes for `signoff/quadclock.toml`, of
+which the three faults took 5. The reference run read 0.6 CPU minutes (the pump bench now holds the
+two reference-edge transients). The bench runs add up to 217.4 CPU minutes and the faults to 10.7, so
+with the build, the tests and `bank_ring` the run used about 231 CPU minutes. This machine is slower
+under load than the one of the earlier table: the logic and flow benches, which did not change, read
+3.6 and 7.2 CPU minutes against 2.9 and 5.7 there, 1.24 times as much. At the earlier table's speed the
+run therefore takes about 28 minutes and 186 CPU minutes.
 
-The pump bench now also runs two transients with 20 and 150 ps reference edges at each corner (not in the
-mismatch samples). On a machine that ran the earlier pump bench at typical in 0.25 CPU minutes, it took
-0.79, 0.98 and 0.93 CPU minutes at typical, slow and fast, about 0.63 to 0.79 at this table's speed.
+| Bench | Run | CPU minutes | Budget a corner |
+|---|---|---|---|
+| blocks | fast | 23.7 | 18 |
+| blocks | slow | 22.2 | 18 |
+| blocks | typ | 23.5 | 18 |
+| divider | fast | 1.3 | 1 |
+| divider | slow | 1.2 | 1 |
+| divider | typ | 1.2 | 1 |
+| flow | typ | 7.2 | 6 |
+| logic | typ | 3.6 | 3 |
+| loop | fast | 11.2 | 10 |
+| loop | slow | 11.4 | 10 |
+| loop | typ | 12.7 | 10 |
+| pump | fast | 0.7 | 1 |
+| pump | slow | 0.7 | 1 |
+| pump | typ | 0.8 | 1 |
+| pump | samples | 20 samples, largest 0.3, sum 4.6 | 4 in all |
+| quadrature | fast | 8.1 | 8 |
+| quadrature | slow | 9.2 | 8 |
+| quadrature | typ | 8.5 | 8 |
+| quadrature | samples | 16 samples, largest 2.9, sum 40.6 | 40 in all |
+| relock | fast | 2.2 | 3 |
+| relock | slow | 2.4 | 3 |
+| relock | typ | 2.4 | 3 |
+| settled | fast | 5.5 | 6 |
+| settled | slow | 6.0 | 6 |
+| settled | typ | 6.4 | 6 |
+| faults | three, each bench at every corner | 10.7 | 15 in all |
 
-`make pump-samples` runs the pump bench on mismatch samples 1 to 30 at typical and slow, two at a time,
-and writes `build/pump_samples/table.md` with each sample's figures and the CPU minutes.
+On this machine the blocks, loop, quadrature, divider, flow and logic benches read over their budgets,
+by 1.24 times for the benches that did not change. Scaled to the earlier table's speed, every bench
+is within its budget except blocks (19.1 against 18) and the loop at typical (10.2 against 10), whose
+ten-cycle run starts again once because the oscillator bench's preset reads 0.16 % fast on the whole
+deck. The loop bench is shorter than before because the preset walk starts from one run of band 8,
+the settling run lasts 0.8 µs, and the ten-cycle run stops after the second feedback edge and resumes
+in the same session (`doc/failures/ci-slower-machine.md`). The filter fault runs the `relock` bench,
+which fits only the preset band and its neighbours. Every time-out is at least four times its
+bench's budget.
+
+`make pump-samples` runs the pump bench on mismatch samples 1 to 30 at typical and slow, two at a
+time, into `build/pump_samples/table.md`. On c663a75 (the kit-cell detector, schematic) the worst of
+30 was 29.2 ps at typical and 45.0 ps at slow, nine of 30 over 30 ps at slow, in 15.7 CPU minutes.
+`make quadrature-samples` was run on samples 3, 6, 7 and 11 only (64.1 CPU minutes): the worst was
+2.72° at typical with the other starts, 3.64° at slow and 3.55° at fast
+(`doc/failures/quadrature-loads-mismatch.md`).
 
 ## Crossings
 

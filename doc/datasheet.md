@@ -83,7 +83,7 @@ ramp and a band search that cannot succeed.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit 4dcce56 (`.ci/run` in a clean clone),
+Every figure below comes from the sign-off run of commit bb93021 (`.ci/run` in a clean clone),
 from the bench named in the table, at the typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and
 fast (ff, 1.26 V, -40 °C) corners. "Extracted" is a deck that holds Magic's extraction of the drawn
 `bank_ring` with the other blocks as xschem schematics, "schematic" a deck without `bank_ring`, and
@@ -97,8 +97,9 @@ simulated sensitivities and device noise, because ngspice has no periodic noise 
 | Least band overlap (steps) | 1.52 | 1.08 | 2.02 | at least 0.333 | `blocks` | extracted |
 | Tank swing, 6 to 10 ns after the start (V) | 0.377 to 0.402 | 0.369 to 0.419 | 0.383 to 0.404 | 0.35 to 0.45 | `blocks` | extracted |
 | Tank swing, settled (V) | 0.403 to 0.438 | 0.385 to 0.440 | 0.405 to 0.428 | 0.35 to 0.45 | `settled` | extracted |
-| Quadrature error, worst start (deg) | 0.88 | 0.94 | 0.82 | at most 3 | `quadrature` | extracted |
-| Quadrature error, worst of 16 mismatch samples (deg) | 2.40 | | | at most 3 | `quadrature` | extracted |
+| Quadrature error, worst spacing on both edges over the starts (deg) | 0.91 | 0.95 | 0.86 | at most 3 | `quadrature` | extracted |
+| Quadrature error, worst of 16 mismatch samples, equal loads (deg) | 2.14 | | | at most 3 | `quadrature` | extracted |
+| Quadrature error, worst of 16 mismatch samples, one pair's load 5 % heavier (deg) | 3.57 | | | at most 3 | `quadrature` | extracted |
 | Loop bandwidth (MHz) | 3.05 to 3.97 | 2.86 to 3.47 | 3.34 to 3.90 | 2.2 to 4.1 | `blocks` | extracted |
 | Least phase margin (deg) | 57.6 | 55.7 | 58.6 | at least 55 | `blocks` | extracted |
 | Loop bandwidth, settled gain (MHz) | 3.10 to 3.59 | 2.98 to 3.26 | 3.07 to 3.81 | 2.2 to 4.1 | `settled` | extracted |
@@ -107,7 +108,9 @@ simulated sensitivities and device noise, because ngspice has no periodic noise 
 | Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
 | Static phase error, worst of 10 mismatch samples (ps) | 18.8 | 41.9 | | at most 30 | `pump` | schematic |
-| Detector error in lock, last 20 cycles (ps) | 5.5 | 9.9 | 4.9 | at most 50 | `loop` | schematic, settling run |
+| Detector error in lock, last 20 cycles (ps) | 8.6 | 18.2 | 7.4 | at most 50 | `loop` | schematic, settling run |
+| Detector UP pulse at zero offset (ps) | 371.5 | 522.6 | 268.7 | 100 to 250 | `pump` | schematic |
+| Static phase error change from 20 to 150 ps reference edges (ps) | 31.6 | 32.2 | 33.5 | at most 5 | `pump` | schematic |
 | Count per reference cycle, pump correction sign | 32, correct | 32, correct | 32, correct | | `loop` | extracted, ten cycles |
 | Drift run, -40 to 125 °C: vtune range (V), band steps | 0.648 to 0.704, 0 | 0.562 to 0.630, 0 | 0.590 to 0.649, 0 | 0.3 to 0.85, at most 1 | `blocks` | model |
 | Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
@@ -120,6 +123,15 @@ simulated sensitivities and device noise, because ngspice has no periodic noise 
 The controller's testbench, the reset test and the C bring-up cases pass with no
 failure and no unknown output after reset (`logic` bench, RTL and model).
 
+## PHY load
+
+Each output is specified into 150 fF to vss. Keep the loads of clk0 and clk90 matched within 2 %,
+the match for which the quadrature rows are expected to hold (an estimate, below). Without mismatch a PHY load 5 % heavier on one pair costs 0.84 to 0.95° of
+quadrature at the three corners, about 0.18° a percent. Under mismatch at typical the worst of 16
+samples reads 2.14° with equal loads and 3.57° with one pair's load 5 % heavier, about 0.3° a percent
+in the worst sample, which misses the 3° row (`quadrature` bench, extracted, the run above). The 2 %
+match is an estimate from these two runs and was not run itself.
+
 The output buffer alone (`make buffer` on 0aaaf08, schematic, bias from the bias cell, 150 fF per
 output) has its pole at 12.6, 11.4 and 13.8 GHz at typical, slow and fast and at 11.4 GHz at ss,
 1.14 V and -40 °C, and its tail drain stays at least 50 mV above saturation at all four.
@@ -131,7 +143,9 @@ Each is listed in `signoff/pending`, and the failure notes in `doc/failures/` gi
 
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
-| Static phase error, mismatch at slow | 41.9 ps worst of 10 samples, three over 30 ps | at most 30 ps | The mismatch part follows neither the pump switches nor the dump follower, whose current the model agreement needs (eight recorded attempts, `pump-mismatch-four-times.md`). |
+| Quadrature under mismatch | 3.57° worst of 16 samples at typical with one pair's load 5 % heavier, six samples over 3° | at most 3° | The core PMOS's length draw sets the next cell's coupler current and the buffer input pair's offset moves the falling crossings. Seven recorded attempts fell short (`quadrature-mismatch-terms.md`). |
+| Static phase error, mismatch at slow | 41.9 ps worst of 10 samples, three over 30 ps | at most 30 ps | The mismatch part comes from the detector's kit flip-flops and clock buffers, not the pump (`pfd-mismatch-source.md`). Two transistor detectors were drawn and not used: the second reads 35.1 ps at slow and gives the ten-cycle run a correction of the wrong sign (`pfd-transistor-detector.md`). |
+| Detector pulse and reference edge rate | 522.6 ps pulse at slow, 31.6 to 33.5 ps change between 20 and 150 ps reference edges | at most 250 ps, at most 5 ps | The kit flip-flops and their delayed reset set the pulse, and an inverter receiver's delay follows the input slew (`pfd-transistor-detector.md`). |
 | Supply pushing | 61.5 MHz/V typical, 129.5 slow | at most 50 MHz/V | The tanks' DC level and the cells' junction capacitances follow the supply. A `vring` held against the supply adds 46 to 50 MHz/V, because the coupling varactors sit on the tanks' DC level, and an amplitude loop that holds the swing against the supply adds pushing, because a larger swing lowers the frequency (nine recorded attempts, `supply-pushing.md`). A regulated oscillator supply is the fix that is left. |
 
 The crossing runs (`make crossings`, outside CI) miss nine oscillator rows in the 6 to 10 ns window:
@@ -151,7 +165,7 @@ Each plot is drawn by a committed script from the run named beside it.
 
 | Plot | Script | Run |
 |---|---|---|
-| ![tuning](tuning_typ.png) | `benches/plots.py` | blocks bench at typical, sign-off run of 4dcce56, extracted bank_ring |
+| ![tuning](tuning_typ.png) | `benches/plots.py` | blocks bench at typical, sign-off run of bb93021 (redrawn byte-identical to the plot of 4dcce56), extracted bank_ring |
 | ![lock](lock_typ.png) | `benches/plots.py` | loop bench's settling run at typical, same run, schematic detector, pump and filter with a fitted oscillator |
-| ![phase noise](phase_noise.png) | `benches/phase_noise_plot.py` | blocks bench at typical, same run, model estimate |
+| ![phase noise](phase_noise.png) | `benches/phase_noise_plot.py` | blocks bench at typical, sign-off run of 4dcce56, model estimate; the run on bb93021 gave the same jitter figures and was not redrawn |
 | ![layout](bank_ring_layout.png) | `layout/plot.py` | `make layout`, the drawn bank_ring |
