@@ -691,6 +691,16 @@ def step_values(fit, neighbours, loop, vdd):
     return values
 
 
+def neighbour_fits(fit, band_curve):
+    """Quadratic fits of the preset band and the bands either side of it, about the same point."""
+    neighbours = {fit["band"]: (fit["f0"], fit["k1"], fit["k2"], fit["v0"])}
+    for band in (fit["band"] - 1, fit["band"] + 1):
+        if 0 <= band <= 15:
+            k2, k1, f0 = np.polyfit(np.array(TABLE_POINTS) - fit["v0"], band_curve(band), 2)
+            neighbours[band] = (f0, k1, k2, fit["v0"])
+    return neighbours
+
+
 def relock_values(fit, neighbours, loop, vdd):
     """Parameters for a relock run from the preset band and its neighbours alone.
 
@@ -730,11 +740,7 @@ def relock_values(fit, neighbours, loop, vdd):
 def preset_relock(fit, band_curve):
     """The relock bench's part: the model's relock with the preset band and its neighbours."""
     vdd = float(spice.corner_value("vdd"))
-    neighbours = {fit["band"]: (fit["f0"], fit["k1"], fit["k2"], fit["v0"])}
-    for band in (fit["band"] - 1, fit["band"] + 1):
-        if 0 <= band <= 15:
-            k2, k1, f0 = np.polyfit(np.array(TABLE_POINTS) - fit["v0"], band_curve(band), 2)
-            neighbours[band] = (f0, k1, k2, fit["v0"])
+    neighbours = neighbour_fits(fit, band_curve)
     values = relock_values(fit, neighbours, loop_values(fit["cvtune"]), vdd)
     folder = work_dir("relock")
     params = folder / "relock.params"
@@ -772,11 +778,7 @@ def step_difference_pct(model_ps, transistor_ps, step_ps):
 def loop_comparison(fit, band_curve, transistor_ps, step_ps):
     """The loop bench's part: the model's answer to the settling run's phase step."""
     vdd = float(spice.corner_value("vdd"))
-    neighbours = {fit["band"]: (fit["f0"], fit["k1"], fit["k2"], fit["v0"])}
-    for band in (fit["band"] - 1, fit["band"] + 1):
-        if 0 <= band <= 15:
-            k2, k1, f0 = np.polyfit(np.array(TABLE_POINTS) - fit["v0"], band_curve(band), 2)
-            neighbours[band] = (f0, k1, k2, fit["v0"])
+    neighbours = neighbour_fits(fit, band_curve)
     values = step_values(fit, neighbours, loop_values(fit["cvtune"]), vdd)
     transistor_ps = np.asarray(transistor_ps, dtype=float)
     errors = step_errors(values, work_dir("step"), fit["vlock"], fit["band"], transistor_ps.size, step_ps)

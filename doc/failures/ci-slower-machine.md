@@ -12,7 +12,7 @@ The cause was a CI sized for the developers' own machine, with time-outs near th
 | The preset walk starts from one 10 ns run of band 8 at 0.575 V and moves toward the target by the bands that the distance allows at 80 MHz a band, short of the estimate | the slow corner runs 10 oscillator runs instead of 21 (bands 12, 13 and 14 instead of 8 to 14) in the `loop`, `settled` and `relock` benches |
 | The settling run lasts 0.8 µs instead of 1.2 µs | it has settled by 0.6 to 0.7 µs at every corner, and the run takes a third less |
 | The ten-cycle run stops after the second feedback edge, checks it against the grid that the first edge predicts and the oscillator against its preset, and resumes in the same ngspice session, and the lag is the last of the eleven reference edges | one 11 ns run and one 5 ns cycle less a corner |
-| Every bench's time-out is at least four times its CPU budget (the flow's is 30 minutes) | a machine three times slower still finishes each job |
+| Every bench's time-out is at least four times its CPU budget and its CPU minutes on a loaded machine (blocks 100 minutes, the flow 40) | a machine three times slower still finishes each job |
 | `.ci/run` times the machine with the pump bench at typical alone before the sign-off, and prints the whole run's wall time and CPU minutes | the README's CPU table states the speed it was made at |
 
 The CPU figures after the change are in the README's CPU table, from the sign-off run that it names.
