@@ -25,10 +25,7 @@ FIT_POINTS = (0.3, 0.575, 0.85)
 SETTLE_STOP = 0.8e-6
 BAND_STEP_HZ = 80e6
 # the varactor gates relax through 10 kOhm into 1.1 pF and vvar within about 30 ns of a start
-SETTLED_STOP = 40e-9
-SETTLED_FROM = 36e-9
 # the swing is least at the lowest band and tuning point, and largest at the highest
-SWING_ENDS = ((0, 0.3), (15, 0.85))
 PROBE_STOP = 7e-9
 PHASE_STEP = 500e-12
 SMALL_ERROR = 100e-12
@@ -58,10 +55,11 @@ FIT_RUNS = {}
 
 
 def band_point(band, vt):
-    """Frequency of one band at one tuning voltage, from a 10 ns oscillator run made once."""
+    """Frequency of one band at one tuning voltage, from a short run off the nearest settled run."""
     if (band, vt) not in FIT_RUNS:
-        data = vco.transient(f"fit_b{band}_v{vt}", band, vt, 10e-9)
-        FIT_RUNS[(band, vt)] = vco.frequency(data, 6e-9, 10e-9)
+        if not vco.STARTS:
+            vco.settle_at(vco.SETTLE_BAND, FIT_POINTS[1])
+        FIT_RUNS[(band, vt)] = vco.point(f"fit_b{band}_v{vt}", band, vt)
         print(f"band {band} vtune {vt:.3f} V: {FIT_RUNS[(band, vt)] / 1e9:.4f} GHz", flush=True)
     return FIT_RUNS[(band, vt)]
 
@@ -191,10 +189,20 @@ CYCLES_NAMES = ["v(ref_in)", "v(xq.fb)", "v(xq.tank0)", "v(xq.tank2)", "i(vdd)",
 GRID_TOLERANCE = 10e-12
 
 
+def ip_node(node):
+    """A node of the oscillator bench by its name inside the IP."""
+    return f"xq.{node}"
+
+
 def cycles_deck(name, fit, edges, tstop, vdd, session=False):
     params = dict(vt0=fit["vlock"], tstop=tstop, tmax=3e-12, kick=3e-3, qp=1 / F_TARGET / 4)
     params.update(vco.band_bits(fit["band"]))
     body = (ROOT / "benches" / "loop_cycles.cir").read_text()
+
+    # start the ring from the settled run nearest the lock point, as the fit's points were
+    if vco.STARTS:
+        state = vco.nearest_start(fit["vlock"])["state"]
+        body = "".join(f".ic v({ip_node(node)})={value:.9g}\n" for node, value in sorted(state.items())) + body
 
     # a session runs the transient itself, a command at a time
     if session:
@@ -343,35 +351,32 @@ def blocks():
 
 
 def settled():
-    """The preset band's gain and the loop, and the swing at both ends of the range, once settled."""
-    print("preset band from 10 ns runs, the loop bench's walk", flush=True)
+    """The preset band's gain and the loop, and the swing at both ends of the range, from settled runs."""
+    print("preset band by the loop bench's walk, short runs from a settled run of band 8", flush=True)
     fit, _ = fit_preset_band()
     band = fit["band"]
 
-    print(f"band {band} at {', '.join(str(v) for v in FIT_POINTS)} V and the swing ends, "
-          f"{SETTLED_STOP * 1e9:.0f} ns each, read from {SETTLED_FROM * 1e9:.0f} ns", flush=True)
-    runs = {}
-    for point in [(band, vt) for vt in FIT_POINTS] + list(SWING_ENDS):
-        if point not in runs:
-            runs[point] = vco.transient(f"settled_b{point[0]}_v{point[1]}", *point, SETTLED_STOP)
-    freqs = np.array([vco.frequency(runs[(band, vt)], SETTLED_FROM, SETTLED_STOP) for vt in FIT_POINTS])
-    for vt, settled_f, window_f in zip(FIT_POINTS, freqs, fit["curve"]):
-        print(f"band {band} vtune {vt:.3f} V: {settled_f / 1e9:.4f} GHz settled, "
-              f"{window_f / 1e9:.4f} GHz at 6 to 10 ns", flush=True)
+    print(f"band {band} at {', '.join(str(v) for v in FIT_POINTS)} V and the range's ends, "
+          f"{vco.SETTLE_STOP * 1e9:.0f} ns each, read from {vco.SETTLE_FROM * 1e9:.0f} ns", flush=True)
+    runs = [vco.settle_at(band, vt) for vt in FIT_POINTS] + [vco.settle_at(0, 0.3), vco.settle_at(15, 0.85)]
+    freqs = np.array([run["freq"] for run in runs[:3]])
+    for vt, settled_f, short_f in zip(FIT_POINTS, freqs, fit["curve"]):
+        print(f"band {band} vtune {vt:.3f} V: {settled_f / 1e9:.4f} GHz settled, {short_f / 1e9:.4f} GHz "
+              f"from the walk", flush=True)
     slopes = loopgain.gains(freqs)
     figure("preset_band", band)
     print("settled gain " + ", ".join(f"{k / 1e6:.0f}" for k in slopes) + " MHz/V", flush=True)
     loopgain.open_loop(band, slopes)
 
     amplitudes = []
-    for (run_band, vt), data in runs.items():
-        values = vco.tank_amplitudes(data, SETTLED_FROM, SETTLED_STOP)
-        print(f"band {run_band} vtune {vt:.3f} V: swing " + ", ".join(f"{a:.4f}" for a in values) + " V",
-              flush=True)
+    for run in runs:
+        values = vco.tank_amplitudes(run["data"], vco.SETTLE_FROM, vco.SETTLE_STOP)
+        print(f"band {run['band']} vtune {run['vt']:.3f} V: swing " + ", ".join(f"{a:.4f}" for a in values)
+              + " V", flush=True)
         amplitudes += values
     figure("tank_amplitude_min_v", min(amplitudes))
     figure("tank_amplitude_max_v", max(amplitudes))
-    ratios = vco.swing_ratios(runs[(band, FIT_POINTS[1])], SETTLED_FROM, SETTLED_STOP)
+    ratios = vco.swing_ratios(runs[1]["data"], vco.SETTLE_FROM, vco.SETTLE_STOP)
     figure("swing_ratio_min", min(ratios))
     figure("swing_ratio_max", max(ratios))
     figure("cpu_minutes", child_cpu_minutes())

@@ -23,14 +23,14 @@ TABLE_POINTS = (0.3, 0.575, 0.85)
 SHAPE_BANDS = (0, 5, 10, 15)
 SHAPE_POINTS = (0.0, 0.15, 0.45, 0.6)
 TEMP_BANDS = (0, 8, 15)
-TEMPERATURES = (-40.0, 0.0, 42.0, 85.0, 125.0)
+TEMPERATURES = (-40.0, 125.0)
+# the corner's own temperature stands in for the nearest of them within this
+NEAR_CORNER_C = 20.0
 # Temperature points at the tuning table's points only, to keep the bench within its CPU budget
 TEMP_POINTS = TABLE_POINTS
 REFERENCE_BAND = 8
 
 # Short oscillator runs: the kicks start the ring at full swing, so 2 ns settles it
-RUN_STOP = 5e-9
-RUN_START = 2e-9
 
 DIVIDE_RATIO = 32
 WINDOW_V = (0.35, 0.575, 0.80)
@@ -67,49 +67,46 @@ def run_temperature(name):
     return float(found[-1])
 
 
-def oscillator_point(band, vt, temp=None):
-    """Frequency of one short run, and the temperature the simulator used."""
+def oscillator_point(band, vt, temp=None, start=None):
+    """Frequency of one short run from a settled run at temp, checked against the temperature used."""
     label = f"model_b{band}_v{vt:.3f}" + ("" if temp is None else f"_t{temp:g}")
-    data = vco.transient(label, band, vt, RUN_STOP, temp=temp)
-    value = vco.frequency(data, RUN_START, RUN_STOP)
-    used = run_temperature(label)
-    if temp is not None and abs(used - temp) > 1e-6:
-        raise measure.MeasurementError(f"{label} ran at {used} C, not {temp} C")
-    print(f"band {band:2d} vtune {vt:.3f} V {used:6.1f} C: {value / 1e9:.5f} GHz", flush=True)
+    start = start or vco.nearest_start(vt, temp, band)
+    value = vco.point(label, band, vt, temp, start)
+    if temp is not None:
+        used = run_temperature(label if (band, vt) != (start["band"], start["vt"]) else start["name"])
+        if abs(used - temp) > 1e-6:
+            raise measure.MeasurementError(f"{label} ran at {used} C, not {temp} C")
+    print(f"band {band:2d} vtune {vt:.3f} V {'corner' if temp is None else f'{temp:6.1f} C'}: "
+          f"{value / 1e9:.5f} GHz", flush=True)
     return value
 
 
+def temperature_knots(corner):
+    """The corner's temperature and those of TEMPERATURES not within NEAR_CORNER_C of it."""
+    nearest = min(TEMPERATURES, key=lambda temp: abs(temp - corner))
+    others = [temp for temp in TEMPERATURES if not (temp == nearest and abs(temp - corner) < NEAR_CORNER_C)]
+    return sorted(set(others) | {corner})
 
 
 def measure_points(table, vdd):
     """Shape and temperature points that the fit needs beyond the tuning table."""
     corner = corner_temperature()
 
-    # short runs read slightly apart from the table's longer ones, so scale them by one shared ratio
-    short = oscillator_point(REFERENCE_BAND, TABLE_POINTS[1])
-    scale = table[REFERENCE_BAND][TABLE_POINTS[1]] / short
-    print(f"short-run scale {scale:.6f} from band {REFERENCE_BAND} at {TABLE_POINTS[1]} V", flush=True)
-
+    # the tuning table's settled runs are the starts at the corner temperature
     runs = {}
     for band in SHAPE_BANDS:
         for vt in SHAPE_POINTS + (vdd,):
             runs[(band, vt, corner)] = oscillator_point(band, vt)
-    shapes = {band: {vt: scale * runs[(band, vt, corner)] for vt in SHAPE_POINTS + (vdd,)}
-              for band in SHAPE_BANDS}
+    shapes = {band: {vt: runs[(band, vt, corner)] for vt in SHAPE_POINTS + (vdd,)} for band in SHAPE_BANDS}
 
-    # temperature shifts are ratios of short runs, so the scale drops out
-    temps = {}
-    for band in TEMP_BANDS:
-        temps[band] = {}
-        for temp in (corner,) + TEMPERATURES:
-            if temp != corner and abs(temp - corner) < 0.5:
-                continue
-            row = {}
-            for vt in TEMP_POINTS:
-                if (band, vt, corner) not in runs or temp != corner:
-                    runs[(band, vt, temp)] = oscillator_point(band, vt, None if temp == corner else temp)
-                row[vt] = runs[(band, vt, temp)]
-            temps[band][temp] = row
+    # temperature shifts are ratios of short runs from the settled run at mid range, at every
+    # temperature alike, the corner's included
+    temps = {band: {} for band in TEMP_BANDS}
+    for temp in temperature_knots(corner):
+        run_temp = None if temp == corner else temp
+        start = vco.settle_at(REFERENCE_BAND, TABLE_POINTS[1], run_temp)
+        for band in TEMP_BANDS:
+            temps[band][temp] = {vt: oscillator_point(band, vt, run_temp, start) for vt in TEMP_POINTS}
     return shapes, temps
 
 
@@ -188,8 +185,7 @@ def fit_curves(table, shapes, vdd):
 def fit_drift(temps, vdd):
     """Relative frequency shift of each temperature band from the corner, at each temperature and point."""
     corner = corner_temperature()
-    knots = sorted(set(TEMPERATURES) | {corner})
-    knots = [t for t in knots if t == corner or abs(t - corner) >= 0.5]
+    knots = temperature_knots(corner)
     points = TEMP_POINTS
     drift = {}
     for band in TEMP_BANDS:

@@ -154,6 +154,32 @@ def read_wrdata(path, names):
     return columns
 
 
+def read_raw(path):
+    """Real vectors of an ngspice binary raw file, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing raw file {path}")
+    raw = path.read_bytes()
+    head, mark, body = raw.partition(b"Binary:\n")
+    if not mark:
+        raise SimulationError(f"{path} is not a binary raw file")
+    lines = head.decode("latin-1").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+    except (KeyError, ValueError, IndexError) as exc:
+        raise SimulationError(f"{path} has an unreadable header: {exc}") from exc
+    if "complex" in fields.get("Flags", ""):
+        raise SimulationError(f"{path} holds complex data")
+    if len(body) < 8 * count * points or points < 2:
+        raise SimulationError(f"{path} holds {len(body)} bytes, {8 * count * points} expected")
+    data = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    return {name: data[:, k].copy() for k, name in enumerate(names)}
+
+
 class Session:
     """One ngspice process in pipe mode, driven a command at a time so a bench can stop a run early."""
 

@@ -2,6 +2,7 @@
 """Oscillator testbenches"""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -26,6 +27,22 @@ KICK = 3e-3
 STEP = 3.125e-12
 # supply step of the pushing run, on the oscillator, its bias and the band drivers alike
 PUSH_STEP = 0.05
+
+# A cold start leaves the amplitude loop, the varactor bias and the coupling nodes moving for about
+# 40 ns, so one long run a tuning voltage and temperature gives the mean node voltages that every
+# other band's short run then starts from.
+SETTLE_STOP = 40e-9
+SETTLE_FROM = 36e-9
+SHORT_STOP = 4.5e-9
+SHORT_FROM = 3e-9
+# band of the settled runs, mid range, because a short run reads further from a long run of its own
+# band the further its band lies from the start's (about 0.006 % a band)
+SETTLE_BAND = 8
+# Supplies and band lines are driven. The bank's nodes belong to another band, and the bias cell's
+# internal nodes are left to its own operating point. End B is left free because holding both ends
+# of a coil drives the difference of two means through its DC path.
+DRIVEN = {"vdd", "vddo", "en", "vtune", "band0", "band1", "band2", "band3"}
+FREE = re.compile(r"^(xvco\.xbank\.|xbias\.|iref|ref_)|\.xcoil|\.end\d|\.(\d+|dt)$|#")
 
 
 def work_dir(name):
@@ -60,7 +77,7 @@ def kicks(pattern):
 
 def deck_params(band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, kick=KICK, supply_step=0):
     """Parameters of the oscillator deck for one band, tuning voltage and start."""
-    params = dict(BIAS, vt=vt, tstep=STEP, tstop=tstop, tramp=2e-9, kick=kick,
+    params = dict(BIAS, vt=vt, tstep=STEP, tstop=tstop, tstore=0, tramp=2e-9, kick=kick,
                   supply_ramp=supply_ramp, tail_ramp=tail_ramp, supply_step=supply_step)
     params.update(band_bits(band))
     params.update(kicks(pattern))
@@ -68,19 +85,106 @@ def deck_params(band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, kick
 
 
 def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, temp=None, kick=KICK,
-               supply_step=0):
+               supply_step=0, state=None, keep_from=None):
+    """One oscillator run. A state holds its nodes at those voltages for the operating point; keep_from
+    stores only the time after it and writes every node to state.raw as well."""
     params = deck_params(band, vt, tstop, pattern, supply_ramp, tail_ramp, kick, supply_step)
+    if keep_from is not None:
+        params["tstore"] = keep_from
     body = (spice.ROOT / "benches" / "vco_tran.cir").read_text()
+    if keep_from is not None:
+        body = body.replace("wrdata out.txt", "write state.raw\nwrdata out.txt")
 
     # a temperature of its own overrides the corner header's
     if temp is not None:
         body = f".temp {temp}\n" + body
+    if state:
+        body = "".join(f".ic v({node})={value:.9g}\n" for node, value in sorted(state.items())) + body
     folder = work_dir(name)
     start = time.time()
     spice.run(folder, name, spice.deck_text(f"oscillator {name}", body, params, ["netlists/qvco.spice"]))
     print(f"# {name}: {time.time() - start:.0f} s", flush=True)
     return spice.read_wrdata(folder / "out.txt", [f"v({w})" for w in WAVES[:4]]
                              + [f"v(xvco.{w})" for w in WAVES[4:10]] + ["i(vosc)"] + COUPLER)
+
+
+def held(node):
+    """Whether a short run starts with this node held at its settled mean."""
+    return node not in DRIVEN and not FREE.search(node)
+
+
+def node_means(t, nodes, freq):
+    """Mean of every held node over the last whole periods of the record."""
+    t = np.asarray(t, dtype=float)
+    freq = measure._number(freq, "frequency")
+    if freq <= 0 or t.size < 2:
+        raise measure.MeasurementError("node means need a positive frequency and at least 2 samples")
+    periods = int(np.floor((t[-1] - t[0]) * freq))
+    if periods < 4:
+        raise measure.MeasurementError(f"{periods} whole periods in the record, at least 4 needed")
+    keep = t >= t[-1] - periods / freq
+    span = t[keep][-1] - t[keep][0]
+    means = {}
+    for name, values in nodes.items():
+        if not (name.startswith("v(") and name.endswith(")")) or not held(name[2:-1]):
+            continue
+        values = np.asarray(values, dtype=float)
+        if values.shape != t.shape or not np.all(np.isfinite(values)):
+            raise measure.MeasurementError(f"{name} does not match the time axis")
+        means[name[2:-1]] = float(np.trapezoid(values[keep], t[keep]) / span)
+    if not means:
+        raise measure.MeasurementError("the record holds no node to start from")
+    return means
+
+
+def settled(name, band, vt, temp=None):
+    """A cold run to SETTLE_STOP: its waves from SETTLE_FROM, frequency and the node means."""
+    data = transient(name, band, vt, SETTLE_STOP, temp=temp, keep_from=SETTLE_FROM)
+    freq = frequency(data, SETTLE_FROM, SETTLE_STOP)
+    nodes = spice.read_raw(work_dir(name) / "state.raw")
+    return dict(data=data, freq=freq, state=node_means(nodes["time"], nodes, freq), band=band, vt=vt,
+                temp=temp, name=name)
+
+
+STARTS = {}
+
+
+def settle_at(band, vt, temp=None):
+    """The settled run of one band, tuning voltage and temperature, made once."""
+    key = (band, vt, temp)
+    if key not in STARTS:
+        label = f"settle_b{band}_v{vt}" + ("" if temp is None else f"_t{temp:g}")
+        STARTS[key] = settled(label, band, vt, temp)
+        print(f"band {band:2d} vtune {vt:.3f} V settled: {STARTS[key]['freq'] / 1e9:.5f} GHz", flush=True)
+    return STARTS[key]
+
+
+def nearest_start(vt, temp=None, band=SETTLE_BAND):
+    """The settled run at temp whose tuning voltage, then band, lies nearest."""
+    here = [start for (b, v, t), start in STARTS.items() if t == temp]
+    if not here:
+        raise measure.MeasurementError(f"no settled run at {'the corner' if temp is None else temp} C")
+    return min(here, key=lambda start: (abs(start["vt"] - vt), abs(start["band"] - band)))
+
+
+def short(name, band, vt, start, temp=None):
+    """Frequency of a short run started from a settled state, read from SHORT_FROM."""
+    data = transient(name, band, vt, SHORT_STOP, temp=temp, state=start["state"])
+    return frequency(data, SHORT_FROM, SHORT_STOP)
+
+
+def point(name, band, vt, temp=None, start=None):
+    """Frequency of one band from a settled run at its temperature, the nearest in vtune unless given,
+    scaled by that run's own short run, so the little that a short run reads apart from a long one
+    drops out."""
+    start = start or nearest_start(vt, temp, band)
+    if (band, vt) == (start["band"], start["vt"]):
+        return start["freq"]
+    if "scale" not in start:
+        own = short(f"{start['name']}_short", start["band"], start["vt"], start, temp)
+        start["scale"] = start["freq"] / own
+        print(f"short-run scale {start['scale']:.6f} at band {start['band']}, {start['vt']:.3f} V", flush=True)
+    return start["scale"] * short(name, band, vt, start, temp)
 
 
 def wave(data, name):
@@ -108,17 +212,14 @@ def lags(data):
 
 
 def tuning():
-    """Every band at the three tuning points; returns f[band][point] in Hz and the waveforms."""
-    tstop = 10e-9
+    """Every band at the three tuning points, from band SETTLE_BAND settled at each; returns f[band][point]."""
     table = {band: {} for band in range(16)}
-    waves = {}
-    for band in range(16):
-        for vt in TUNE_POINTS:
-            data = transient(f"tune_b{band}_v{vt}", band, vt, tstop)
-            table[band][vt] = frequency(data, 6e-9, tstop)
-            waves[(band, vt)] = data
+    for vt in TUNE_POINTS:
+        settle_at(SETTLE_BAND, vt)
+        for band in range(16):
+            table[band][vt] = point(f"tune_b{band}_v{vt}", band, vt)
             print(f"band {band:2d} vtune {vt:.3f} V: {table[band][vt] / 1e9:.4f} GHz", flush=True)
-    return table, waves
+    return table
 
 
 def pushing(nominal, stepped, supply_step):
@@ -247,8 +348,8 @@ def main(parts):
     figures = {}
     result = None
     if "tune" in parts:
-        print("tuning sweep, 16 bands at 3 points", flush=True)
-        table, waves = tuning()
+        print("tuning sweep, 16 bands at 3 points, each from a settled run at its tuning voltage", flush=True)
+        table = tuning()
         result = {band: np.array([table[band][vt] for vt in TUNE_POINTS]) for band in range(16)}
         low = [table[band][0.3] for band in range(16)]
         high = [table[band][0.85] for band in range(16)]
@@ -259,31 +360,32 @@ def main(parts):
         figures["mid_band"] = middle
         figures["k_mhz_per_v"] = (table[middle][0.85] - table[middle][0.3]) / 0.55 / 1e6
 
-        # rerun the sweep's mid band run with only the supply raised
+        # two cold runs, because a supply step moves the bias lines that a settled state holds
         print(f"supply pushing at band {middle}, vtune 0.575 V, supply {PUSH_STEP * 1e3:.0f} mV up", flush=True)
+        nominal = transient(f"push_b{middle}_nominal", middle, 0.575, 10e-9)
         stepped = transient(f"push_b{middle}", middle, 0.575, 10e-9, supply_step=PUSH_STEP)
-        figures["pushing_mhz_per_v"] = pushing(waves[(middle, 0.575)], stepped, PUSH_STEP)
+        figures["pushing_mhz_per_v"] = pushing(nominal, stepped, PUSH_STEP)
 
-        # amplitude of every tank over every run of the sweep
-        amplitudes = [value for data in waves.values() for value in tank_amplitudes(data, 6e-9, 10e-9)]
+        # swing of every tank in the settled runs
+        settles = [STARTS[(SETTLE_BAND, vt, None)] for vt in TUNE_POINTS]
+        amplitudes = [value for start in settles
+                      for value in tank_amplitudes(start["data"], SETTLE_FROM, SETTLE_STOP)]
         figures["tank_amplitude_min_v"] = min(amplitudes)
         figures["tank_amplitude_max_v"] = max(amplitudes)
 
-        print("swing ratio at mid band", flush=True)
-        data = waves[(middle, 0.575)]
-        ratios = swing_ratios(data, 6e-9, 10e-9)
+        print(f"swing ratio, tail and current at band {SETTLE_BAND}, vtune 0.575 V, settled", flush=True)
+        data = STARTS[(SETTLE_BAND, 0.575, None)]["data"]
+        ratios = swing_ratios(data, SETTLE_FROM, SETTLE_STOP)
         figures["swing_ratio_min"] = min(ratios)
         figures["swing_ratio_max"] = max(ratios)
-        part = window(data, 6e-9, 10e-9)
+        part = window(data, SETTLE_FROM, SETTLE_STOP)
         figures["tank_amplitude_v"] = measure.amplitude(part["time"], wave(part, "tank0"))
         figures["tail_min_v"] = float(min(np.min(wave(part, "s02")), np.min(wave(part, "s13"))))
         figures["current_ma"] = float(np.mean(wave(part, "idd"))) * 1e3
 
         # coupler current over the coil's loss current, cell 0 at band 8, vtune 0.575 V
-        part = window(waves[(8, 0.575)], 6e-9, 10e-9)
-        freq = table[8][0.575]
         figures["coupling_ratio"] = coupling_ratio(part["time"], part[COUPLER[0]], part[COUPLER[1]],
-                                                   wave(part, "tank0"), wave(part, "end0"), freq,
+                                                   wave(part, "tank0"), wave(part, "end0"), table[8][0.575],
                                                    float(spice.corner_value("coil_q")))
     if "tune" in parts or "growth" in parts:
         print("growth of small +90 and antiphase starts at band 8", flush=True)

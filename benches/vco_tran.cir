@@ -39,6 +39,7 @@ ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*
 
 .csparam tstep={tstep}
 .csparam tstop={tstop}
+.csparam tstore={tstore}
 
 * KLU, because the extracted bank_ring holds thousands of coupling capacitors
 .option klu method=trap
@@ -46,6 +47,6 @@ ikick3 0 tank3 pwl(0 0 {delay3} 0 {delay3+10p} {sign3*kick} {delay3+40p} {sign3*
 .control
 set num_threads=1
 save all @n.xvco.xcell0.xmpc.nsg13_lv_pmos[ids] @n.xvco.xcell0.xmnc.nsg13_lv_nmos[ids]
-tran $&tstep $&tstop 0 $&tstep
+tran $&tstep $&tstop $&tstore $&tstep
 wrdata out.txt v(tank0) v(tank1) v(tank2) v(tank3) v(xvco.end0) v(xvco.end1) v(xvco.end2) v(xvco.end3) v(xvco.s02) v(xvco.s13) i(vosc) @n.xvco.xcell0.xmpc.nsg13_lv_pmos[ids] @n.xvco.xcell0.xmnc.nsg13_lv_nmos[ids]
 .endc

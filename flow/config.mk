@@ -12,9 +12,10 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# Small block, low density for an easy route
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.6
+# Small block, low density for an easy route. At 35 % and 0.6 the detailed route started from
+# 726 violations and took 6.6 CPU minutes; at 25 % and 0.5 it starts from 556 and takes 3.8.
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.5
 
 # Fanout limit of 8 in the kit's Liberty binds the clock tree too
 export CTS_CLUSTER_SIZE = 8

@@ -77,7 +77,7 @@ def test_fit_curves_refuse_a_missing_shape_point():
 def test_drift_is_the_ratio_to_the_corner():
     _, _, temps = measured()
     knots, points, drift = model.fit_drift(temps, VDD)
-    assert knots == [-40.0, 0.0, 25.0, 42.0, 85.0, 125.0]
+    assert knots == [-40.0, 25.0, 125.0]
     assert list(points) == [0.3, 0.575, 0.85]
     for band in model.TEMP_BANDS:
         for i, temp in enumerate(knots):
@@ -86,9 +86,17 @@ def test_drift_is_the_ratio_to_the_corner():
 
 def test_drift_refuses_a_missing_temperature():
     _, _, temps = measured()
-    del temps[8][85.0]
-    with pytest.raises(measure.MeasurementError, match="85"):
+    del temps[8][125.0]
+    with pytest.raises(measure.MeasurementError, match="125"):
         model.fit_drift(temps, VDD)
+
+
+def test_corner_temperature_stands_in_for_the_nearest_knot():
+    assert model.temperature_knots(25.0) == [-40.0, 25.0, 125.0]
+    assert model.temperature_knots(125.0) == [-40.0, 125.0]
+    assert model.temperature_knots(-40.0) == [-40.0, 125.0]
+    assert model.temperature_knots(110.0) == [-40.0, 110.0]
+    assert model.temperature_knots(100.0) == [-40.0, 100.0, 125.0]
 
 
 # Parameter file
