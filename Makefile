@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev rtl logic bringup test lock loop-full quadrature-full quadrature-samples buffer crossings pump-samples plots layout layout-plot extracted clean
+.PHONY: all netlists symbols dev rtl logic bringup test model-params lock loop-full quadrature-full quadrature-samples buffer crossings pump-samples plots layout layout-plot extracted clean
 
 all: netlists dev rtl layout extracted
 
@@ -49,6 +49,10 @@ bringup:
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
+
+# The model's committed typical parameter file, which the logic bench reads, from a fresh fit
+model-params: dev
+	$(PYTHON) benches/model.py typical
 
 # The settling run at typical alone, the short form of the loop bench
 lock: dev

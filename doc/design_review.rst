@@ -483,7 +483,11 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - moderate
      - Fit every point from a settled ring, and the load over vtune and temperature.
      - A project row on the model's K against settled runs (at most 10 %).
-     - Open.
+     - Partly built. Every oscillator point of the ``blocks``, ``loop``, ``relock`` and ``settled``
+       benches now comes from a 40 ns run of band 8 at its tuning voltage and temperature, or from a
+       short run started from that run's node means, and the ten-cycle run starts its ring from the
+       same state (``doc/failures/vco-unsettled-fit.md``). The row on the model's K and the varactor
+       load over vtune and temperature are not built yet.
    * - T5
      - The phase margin left out the detector's sampling delay, and the settling run overshot 29,
        36 and 22 % where the linear loop gives 17 %.

@@ -145,11 +145,11 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 
 | Bench | What it runs | Main figures |
 |---|---|---|
-| `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, the mid band again with the supply 50 mV up, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `pushing_mhz_per_v`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
+| `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, each a short run from a 40 ns run of band 8 at that voltage, the mid band in two cold runs with the supply 50 mV up in one, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `pushing_mhz_per_v`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
 | `settled` | the preset band at vtune 0.3, 0.575 and 0.85 V and the two ends of the range (band 0 at 0.3 V, band 15 at 0.85 V), 40 ns each and read from 36 ns, once the start has died away, with the loop gain from that gain | `tank_amplitude_max_v`, `swing_ratio_min`, `loop_bandwidth_max_mhz`, `phase_margin_min_deg` |
 | `loop` | the settling run, ten reference cycles on transistors alone, and the model on the same phase step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
 | `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, two +90° starts with one pair's PHY load 5 % heavier, and the supply start at band 0 with vtune 0.3 V and band 15 with 0.85 V; the four spacings on both edges and each pair's duty cycle | `error_deg`, `settle_ns` |
-| `relock` | the preset band and its neighbours from 10 ns runs, the filter and pump as simulated, and the model's relock after a granted band step, with every other band moved from them by the measured step | `relock_us` |
+| `relock` | the preset band and its neighbours from short runs off a 40 ns run of band 8, the filter and pump as simulated, and the model's relock after a granted band step, with every other band moved from them by the measured step | `relock_us` |
 | `divider` | the oscillator's top (band 15, vtune at vdd) and the divider chain from 1.15 times it upward | `divider_range_ratio` |
 | `pump` | detector, pump and filter with the pump node held at 0.3, 0.575 and 0.85 V | `static_phase_error_ps` |
 | `logic` | the controller's testbench around the model in Icarus, and the reset test | `failures`, `reset_unknowns` |
@@ -335,7 +335,9 @@ band search. The settling run starts the loop in that band with the tuning volta
 point and a 500 ps reference phase error. The detector, pump, filter and bias are transistors. The
 oscillator and divider are behavioural: a phase integrator driven by a quadratic fit of the band's
 tuning curve, measured by the oscillator bench at the same corner, with the measured varactor load on
-vtune, and a 200 MHz output through a kit buffer. The run lasts 0.8 µs, having settled by 0.6 to
+vtune, and a 200 MHz output through a kit buffer. The curve's points are short runs started from the
+node means of a 40 ns run of band 8 at 0.575 V, because a ring read within 10 ns of a cold start is
+still 0.3 % slow and tilts the gain the wrong way over vtune (`doc/failures/vco-unsettled-fit.md`). The run lasts 0.8 µs, having settled by 0.6 to
 0.7 µs at every corner, and `lock_error_ps` is the
 largest detector error over its last 20 reference cycles (`doc/lock_typ.png`, drawn by
 `benches/plots.py` from the loop bench's settling run at typical in the run of the results above;
@@ -344,8 +346,8 @@ step. The dump follower must hold the dump node to the pump node while one-sided
 it, because the current sources' drain nodes carry any difference into the filter at each switching
 edge. It runs with 320 µA tails for that reason (`doc/failures/model-step-agreement.md`).
 
-The ten reference cycles run the whole transistor deck (`netlists/quadclock.spice`). A short run of
-the same deck finds the divider's first output edge, which a reference edge then meets with no error.
+The ten reference cycles run the whole transistor deck (`netlists/quadclock.spice`), its ring started
+from the same node means. A short run of the same deck finds the divider's first output edge, which a reference edge then meets with no error.
 The run itself stops after the second feedback edge, checks it against the grid that the first
 predicts and the ring's frequency against the preset, and resumes in the same ngspice session, or
 starts again with the tuning voltage corrected. The ten counted cycles start 100 ps ahead of the
