@@ -2,6 +2,8 @@
 
 A transistor detector is kept as `cells/pfd_tspc.sch` (subcircuit `pfd_tspc`, the same ports as `pfd`). It is not used by the IP, which still uses the detector of kit cells in `cells/pfd.sch`. Its first form (attempt 1 below, commit 52ea2ea) missed the locked mismatch row at typical with a worst sample of 36.2 ps. The second form (attempt 2), now in `cells/pfd_tspc.sch`, scales every flip-flop device to three times its first width and retimes the drivers. With it in place of `pfd` the pump testbench meets the 30 ps static phase error at every corner and on all ten mismatch samples at typical (worst 21.2 ps), and its worst sample at slow is 35.1 ps against 41.9 ps with the kit cells. The loop bench at typical, however, read a pump charge of the wrong sign after the lead of the ten-cycle run (`correction_sign` 0), so the IP was not switched to it.
 
+A third form (attempt 3) is kept as `cells/pfd_differential.sch` (subcircuit `pfd_differential`, the ports of `pfd_tspc`). It keeps the flip-flops, reset gate and polarity split of attempt 2 and puts a differential receiver against mid-supply on each input. Its change of static phase error between 20 and 150 ps reference edges is 1.2 to 4.6 ps against 27 to 32 ps, but its receivers widen the detector's spread under mismatch, and one of ten samples at typical (32.5 ps) and three at slow (worst 42.2 ps) miss 30 ps. The IP was therefore not switched to it either.
+
 The circuit uses one resettable flip-flop circuit drawn twice, for UP on `ref` and for DN on `fb`. Each input passes a receiver inverter pair inside the cell, so both flip-flops see a clock of the same slew. The flip-flop is a true single-phase clocked stage with an asynchronous clear, and each side drives the pump through an identical driver that gives both polarities at the same time. The lock sampler is still a kit flip-flop (`sg13g2_dfrbp_1`), clocked from the received reference through two `sg13g2_dlygate4sd3_1`.
 
 ## Circuit
@@ -143,6 +145,118 @@ In the ten-cycle run the oscillator drifts the feedback edge from a lead of 17.8
 With three times the flip-flop area the spread of the ten samples at typical fell from 17.7 ps (attempt 1) to 10.6 ps. The rows on the pulse are met at every corner, and the lock sampler never reads the detector busy (`unclean_samples` 0), so it still samples after the end of the pulse at every corner.
 
 The following are not met. The static phase error without mismatch is under 10 ps at no corner (10.7, 24.5 and 12.7 ps). At slow it runs from -24.5 ps at 0.3 V to 5.3 ps at 0.85 V, so its slope over vtune (30 ps) is larger than the 20 ps that a centred error under 10 ps allows. That slope follows the pulse, and the pulse cannot be shortened at slow without going under 100 ps at fast, because the pulse at slow is 1.78 times the pulse at fast. The drivers move the balance two to three times as far at slow as at typical, so they cannot centre all three corners at once. At slow the worst samples now fall at 0.3 V (-34.5 ps), where the error without mismatch is -24.5 ps. The edge-rate shift (27 to 32 ps) is unchanged, because the receiver is still an inverter pair. A differential receiver against a mid-supply reference was not drawn in this attempt, nor the resettable NAND-latch detector.
+
+## Attempt 3
+
+The third form replaces each receiver inverter pair of attempt 2 by a differential receiver, drawn once on `ref` and once on `fb` in the same form. The flip-flops, the reset gate and the polarity split are those of attempt 2. The drivers were retimed (table of driver steps below).
+
+### Receiver
+
+| Stage | Devices (W/L in µm) | Function |
+|---|---|---|
+| Reference | two rppd 1/40 in series from vdd to vss, 30 by 30 µm MIM, one set a receiver | Mid-supply threshold (vdd/2) |
+| Bias | rppd 1/20 into a 3.2/0.4 N diode, 10 by 10 µm MIM, shared by both receivers | About 110 µA at typical, three times that in each tail (9.6/0.4 N) |
+| First stage | N pair 32/0.13, rppd loads of 3 squares | Compares the input with the reference |
+| Second stage | N pair 24/0.13, rppd loads of 6 squares | Gain |
+| Third stage | N pair 12/0.13 with a 12/0.13 P mirror | To one side |
+| Restoring inverter | 2 N, 4 P | Drives `up_clk` or `dn_clk` |
+
+An inverter's delay follows its input slew, because its output starts to move only when the input is well past the threshold. The first stage of this receiver switches at the crossing of the input and the reference, and only the time constant of its loads and the capacitance of its tail node make the output crossing depend on the edge rate. The loads are therefore short (3 squares, about 0.8 kΩ) and the input pair is wide, so its overdrive and its linear range are small. The tail node follows the input above mid-supply, and the charge that it takes makes fast edges cross early. The tail length sets that charge: tails of 0.3 µm gave -1.6 ps and tails of 0.5 µm +2.3 ps of change at typical (receiver alone, below), so 0.4 µm is used. Each receiver has its own reference, because a reference shared by both receivers carries the kick of the `ref` receiver's tail into the threshold of the `fb` receiver. With a shared reference the edge-rate figure at fast was 6.3 ps on the pump testbench, against 4.0 ps with a reference each.
+
+The detector draws 2.36 mA at typical with both inputs low (2.25 mA with both high), 1.77 mA at slow and 3.09 mA at fast (operating point of the cell alone with the corner headers of `make dev`, schematic), about 2.8 mW at typical. The detectors of kit cells and of attempt 2 draw almost no static current. The loop read 29.25 mW with attempt 2, so with this detector it would read about 32 mW, under the 48 mW limit. The loop bench was not run with this detector.
+
+The receiver steps below were run on a deck of one receiver alone, outside the project's benches: a 50 Ω source with 20 and 150 ps edges, 15 fF of load and the corner headers of `make dev`, schematic. The figure is the change of the delay from the input's mid-crossing to the output's rising mid-crossing between 150 and 20 ps edges.
+
+| Receiver | Change, typical / slow / fast (ps) | Delay at typical (ps) | Finding |
+|---|---|---|---|
+| One N pair 4/0.13 with a P mirror load, about 60 µA tail, two inverters | 8.2 / 10.4 / 7.0 | 230 | the mirror output swings from the rail, so a slow input still arrives late |
+| The same, six times the tail current | 24.3 / 25.9 / 21.7 | 116 | more overdrive widens the pair's linear range |
+| Self-biased complementary pair, one inverter | 20.0 at typical | 82 | |
+| Two resistor-loaded stages (16/0.13 input) and the mirror stage | 2.2 / 3.0 / 2.3 | 241 | |
+| The same with twice the current in the second and third stages | 7.0 at typical | 147 | the faster stages pass on more of the first stage's change |
+| Input pair 32/0.13, 3-square loads, 350 µA | -0.1 / 0.9 / 0.0 | 241 | |
+| Second and third stages at three times the bias, tails 0.5 µm | 2.3 / 2.4 at typical and slow | 204 | needed for matching (next table) |
+| Tails 0.3 µm | -1.6 / -2.3 / -0.9 | 227 | |
+| Tails 0.4 µm (drawn) | 0.6 / 0.3 / 0.9 | 213 | |
+
+The spread between two receivers was read with both on the same buffered edge, on mismatch seeds 1 to 12 at typical, as the standard deviation of the difference of their delays.
+
+| Receiver pair | Standard deviation (ps) |
+|---|---|
+| 32/0.13 input, second and third stages at one bias unit, each with its own bias and reference | 10.0 |
+| The same with every tail and the bias at 16/2 µm | 6.3 (with faster later stages, tails this large moved the edge-rate change to 16 ps) |
+| Second and third stages at three times the bias, bias and reference shared | 3.0 |
+| The drawn sizes, bias and reference shared | 3.1 |
+| The drawn sizes, bias shared, a reference each (drawn) | 5.0 |
+| Larger third stage, 0.26 µm long mirror, wider loads or a larger inverter | 4.6 to 8.7 |
+
+A long receiver turns a small difference of current into a large difference of delay, so the bias and the later stages had to be fast. Every larger device made the chain slower and did not reduce the spread.
+
+### Drivers
+
+The steps below were run with the pump testbench script (`benches/pump.py`) and the corner headers of `make dev`, with the first resistor-loaded receiver (16/0.13 input) and the flip-flops of attempt 2, schematic. Each change is made on both sides. The error is given at 0.3, 0.575 and 0.85 V in ps.
+
+| Drivers (active low N/P, active high N/P, µm) | Slow | Typical | Fast | Pulse, slow / typical / fast (ps) |
+|---|---|---|---|---|
+| 9/3.6, 9/3 (attempt 2) | -23.3, -9.5, 5.4 | 0.5, 9.0, 11.6 | 7.6, 11.6, 9.2 | 179 / 137 / 102 |
+| 12/3.6, 9/3 | -30.2, -17.0, -3.4 | -4.6, 1.8, 6.0 | 2.1, 4.7, 4.7 | 177 / 135 / 99 |
+| 9/3.6, 12/3 | -27.3, -15.3, -3.2 | -0.5, 8.2, 10.3 | 7.7, 11.4, 8.3 | 157 / 122 / 90 |
+| 9/5, 9/3 | -19.3, -5.5, 10.5 | 2.9, 10.7, 15.6 | 7.1, 13.5, 12.1 | 178 / 134 / 100 |
+| 9/3.6, 9/4 | -13.5, 0.2, 14.7 | 3.7, 12.2, 13.8 | 7.1, 12.7, 10.1 | 201 / 153 / 111 |
+| 9/12, 9/12 | 14.2, 22.6, 35.7 | 19.0, 24.8, 25.4 | 16.6, 17.3, 15.3 | 237 / 181 / 130 |
+| 15/3.6, 9/5 | -23.4, -11.4, 0.4 | -4.5, 0.4, 3.4 | -2.3, 4.8, 4.9 | 208 / 157 / 115 |
+| 15/3.6, 6/5 | -24.4, -13.8, -0.9 | -6.3, -3.7, -0.1 | -3.7, 1.2, 1.2 | 229 / 172 / 126 |
+| 17/3.6, 9/6 | -23.9, -12.9, -2.1 | -5.2, -0.8, 1.5 | not settled at 0.3 V | 214 / 162 / - |
+
+The active-low NMOS moves every corner by about the same amount, and the active-high PMOS moves slow three times as far as typical, but the two do not add linearly. The slope over vtune at slow stayed between 21.5 and 30 ps in every step, and the two smallest came with pulses 35 to 58 ps longer. With the slope at slow near 24 ps, no centring of the drivers gives less than about 12 ps at slow.
+
+Part of that slope comes from the pump's dump follower and not from the detector. In the slow transient with the pump idle, `dump` sits 9 mV above the pump node at 0.3 V and 20 mV below it at 0.85 V. At every switching edge the nodes above the UP switches and below the DN switches carry the dump voltage over to the pump node, and a 5 mV shift of the follower's input moves the error at slow and 0.85 V by 2.5 ps (`pump-dump-tracking.md`). The 29 mV change over the range therefore accounts for about 14 ps of the slope. The drivers cannot remove it.
+
+### Pump testbench
+
+The drawn cell was run with `signoff sim signoff/quadclock.toml pump --corner CORNER --samples 0 -j 1 --out build/signoff/pfd3_pump_CORNER`, its netlist in place of `pfd` (subcircuit renamed, ports in the order of `pfd`) and the pump testbench's `.ic` of 52ea2ea on the flip-flop nodes, schematic. The same cell with the drivers of attempt 2 was run into `build/signoff/pfd3_a2drv_CORNER`.
+
+| Drivers | Corner | Static phase error at 0.3, 0.575, 0.85 V | `pulse_width_ps` | `ref_edge_shift_ps` | `unclean_samples` | `ripple_mv` | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| 13/3.6, 9/4.5 (drawn) | typical | -4.1, 3.6, 6.7 ps | 155.7 | 4.61 | 0 | 0.87 | 0.57 |
+| | slow | -21.9, -9.3, 3.9 ps | 205.5 | 1.24 | 0 | 2.64 | 0.52 |
+| | fast | stopped at 0.3 V | | | | | |
+| 9/3.6, 9/3 | typical | -1.7, 8.5, 12.2 ps | 138.0 | 1.79 | 0 | 1.08 | 0.61 |
+| | slow | -24.3, -10.2, 5.1 ps | 181.0 | 2.70 | 0 | 3.00 | 0.59 |
+| | fast | 8.1, 11.5, 8.9 ps | 102.6 | 4.10 | 0 | 1.13 | 0.62 |
+
+The drawn cell's run at fast stopped on the testbench's settling check at 0.3 V: the two early cycles gave -11.5 and -15.2 fC, which moves the offset by 5.0 ps where 4.0 ps is allowed. The same drivers passed at fast with the receiver before its wire loads (4.5, 7.0, 4.6 ps, pump testbench script with the `make dev` header) and with a receiver of one bias unit in the second and third stages (-0.6, 7.0, 7.6 ps, `build/signoff/pfd3_dx_fast`). Drivers of 11/3.6 and 9/4 stopped the same way at 0.575 V (`pfd3_c11_fast`). In that run the `ref` receiver was 1.5 ps and the `fb` receiver 0.4 ps slower in the first cycle than in the second, as their references settle from the kick of the pair (time constant about 7 ns), and the pump gives the rest of the difference. A 50 by 50 µm capacitor on each reference did not change the result (`pfd3_c50_fast`, 4.5 ps).
+
+The receiver alone changes by under 1 ps between 20 and 150 ps edges, while the testbench reads 1.2 to 4.6 ps. Most of it is at 0.3 V: at typical the edge runs read -9.1 and -13.7 ps there, against -5.2 and -6.0 ps at 0.575 V and -2.6 and -3.2 ps at 0.85 V. At 0.3 V the charge of one cycle depends on the cycles before it by a few fC, the same drift that stops the fast run, so the figure carries a few ps of the pump's history.
+
+Ten mismatch samples (`signoff sim signoff/quadclock.toml pump --corner CORNER --samples 10 -j 3`, schematic):
+
+| Detector | Corner | Worst sample | Samples over 30 ps | Range | Run |
+|---|---|---|---|---|---|
+| Drawn | typical | 32.5 ps (sample 4, 0.575 V) | 1 of 10 | 3.8 to 32.5 ps | `pfd3_pump_typ10` |
+| Drawn | slow | 42.2 ps (sample 9, 0.3 V) | 3 of 10 | 13.0 to 42.2 ps | `pfd3_pump_slow10` |
+| Drivers of attempt 2 | typical | 37.1 ps (sample 4) | 1 of 10 | 2.7 to 37.1 ps | `pfd3_a2drv_typ10` |
+| Drivers of attempt 2 | slow | 43.6 ps (sample 9) | 3 of 10 | 16.3 to 43.6 ps | `pfd3_a2drv_slow10` |
+| Drawn, without the receivers' mismatch | typical | 16.9 ps | 0 of 10 | 3.1 to 16.9 ps | `pfd3_mmC` |
+| Before the wire loads of the receiver nets | typical | 26.6 ps | 0 of 10 | 6.8 to 26.6 ps | `pfd3_t2_typ10` |
+| Before the wire loads of the receiver nets | slow | 50.7 ps | 2 of 10 | 10.0 to 50.7 ps | `pfd3_t2_slow10` |
+
+A sample took 0.18 to 0.24 CPU minutes, read while up to five other simulations shared the machine, so some samples read over the 0.2 CPU minutes budgeted for one. For the run without the receivers' mismatch every receiver device had `mm_ok=0`. That skips their draws, so the devices after them take other draws, and the run compares spreads, not samples. The standard deviation of the error over the ten samples was 8.0, 10.7 and 7.3 ps at 0.3, 0.575 and 0.85 V at typical with the receivers' mismatch and 8.3, 6.6 and 6.9 ps without it. The receivers therefore add about 5 ps to each detector's spread, more than the deck of two receivers (about 3 to 5 ps for their difference) suggested. The three detectors of a sample (one at each held vtune) draw separately, so the row takes the worst of 30 detectors.
+
+Adding or moving devices changes every later draw, so the samples of the drawn cell are not the samples of the earlier steps. The run before the wire loads also placed the receivers first in the netlist, so its change from 26.6 to 32.5 ps at typical and from 50.7 to 42.2 ps at slow says little about the 2 fF loads. A reference of a quarter of the resistance left the typical samples where they were (3.4 to 32.9 ps, `pfd3_mmB`).
+
+### Outcome
+
+| Aim | Result |
+|---|---|
+| Change between 20 and 150 ps reference edges at most 5 ps | Met at typical (4.61 ps) and slow (1.24 ps) with the drawn cell, not read at fast. Met at every corner with the drivers of attempt 2 (1.79, 2.70, 4.10 ps). The receiver alone changes by 0.3 to 0.9 ps |
+| Pulse of at least 100 ps at fast and at most 250 ps at slow | Met, 205.5 ps at slow with the drawn drivers and 102.6 ps at fast with those of attempt 2 |
+| Static phase error without mismatch under 10 ps | Met at typical (-4.1 to 6.7 ps), missed at slow (-21.9 ps). With the drivers of attempt 2 fast reads 8.1 to 11.5 ps |
+| Every one of 10 samples within 30 ps at typical and slow | Missed, 32.5 ps at typical and 42.2 ps at slow |
+| Lock sampler after the end of the pulse | Met, `unclean_samples` 0 at every corner that ran |
+| Static current | 2.36 mA at typical |
+
+The IP was not switched, because one sample at typical misses 30 ps and the worst sample at slow (42.2 ps) is no better than the kit cells' 41.9 ps. The loop bench and `make pump-samples` were not run with this detector. The receiver meets its own aim, and the detector's spread under mismatch (with or without the receivers) and the dump follower's offset over vtune are what keep the rows on the static phase error open.
 
 ## Operating point
 
