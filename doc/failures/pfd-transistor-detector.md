@@ -192,6 +192,8 @@ The spread between two receivers was read with both on the same buffered edge, o
 
 A long receiver turns a small difference of current into a large difference of delay, so the bias and the later stages had to be fast. Every larger device made the chain slower and did not reduce the spread.
 
+The same deck on seeds 1 to 24 gives 4.8 ps for the drawn sizes. With the mismatch of one group taken out of both receivers (`mm_ok=0`, which also moves the later draws) it gives 3.1 ps without the first stage, 3.5 ps without the second and 3.8 ps without the third, while the tails, the reference and the inverter change nothing that the 24 seeds can resolve. Each stage therefore carries about 3 ps. Twice the width and twice the current in the second and third stages left it at 4.8 ps (and moved the edge-rate change to -7.4 ps). Note that the kit draws the length of every device with an absolute deviation (2 nm), which is 1.5 % of a 0.13 µm gate whatever its width, so only a longer gate reduces that part, and a longer gate at the same current makes the stage slower.
+
 ### Drivers
 
 The steps below were run with the pump testbench script (`benches/pump.py`) and the corner headers of `make dev`, with the first resistor-loaded receiver (16/0.13 input) and the flip-flops of attempt 2, schematic. Each change is made on both sides. The error is given at 0.3, 0.575 and 0.85 V in ps.
