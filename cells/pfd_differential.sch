@@ -615,10 +615,10 @@ C {lab_pin.sym} -2200 30 0 1 {name=l1082 lab=vss}
 C {lab_pin.sym} -2200 60 0 0 {name=l1083 lab=vss}
 N -2240 -15 -2320 -15 {}
 N -2320 -15 -2320 30 {}
-C {sg13g2_pr/cap_cmim.sym} -2320 60 0 0 {name=Cbias model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -2320 60 0 0 {name=Cbias model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -2320 90 0 0 {name=l1084 lab=vss}
 C {lab_pin.sym} -2320 -15 0 0 {name=l1085 lab=rx_bias}
-T {tail bias of both receivers, about 110 uA at typical, 10x10 um MIM takes the tails' kick} -2360 -160 0 0 0.12 0.12 {}
+T {tail bias of both receivers, about 110 uA at typical, 30x30 um MIM takes the tails' kick} -2360 -160 0 0 0.12 0.12 {}
 T {tails 0.4 um long: the first tail's capacitance sets how far the edge rate moves the delay} -2360 -135 0 0 0.12 0.12 {}
 C {capa.sym} -1900 -120 0 0 {name=cw_up_p1 value=2f}
 C {lab_pin.sym} -1900 -150 0 0 {name=l1086 lab=up_p1}

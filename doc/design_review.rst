@@ -467,8 +467,8 @@ controller passed every sequence. A second reviewer then read the plan's repairs
        detectors were drawn (``cells/pfd_tspc.sch``, ``cells/pfd_differential.sch``). The second meets ``static_phase_error`` at every
        corner, the ten typical samples (21.2 ps) and the pulse rows, but reads 35.1 ps at slow and gives
        the ten-cycle run a pump charge of the wrong sign. The third (``cells/pfd_differential.sch``)
-       puts differential receivers against mid-supply on both inputs and meets ``ref_edge_shift`` (1.8 to
-       4.1 ps), but its worst samples read 32.5 ps at typical and 42.2 ps at slow, so the kit-cell
+       puts differential receivers against mid-supply on both inputs and meets ``ref_edge_shift`` at typical
+       and slow (1.9 and 1.6 ps), but its worst samples read 32.7 ps at typical and 41.6 ps at slow, so the kit-cell
        detector stays in use and
        ``static_phase_error_mismatch_slow``, ``detector_pulse_most`` and ``ref_edge_shift`` are pending
        (``doc/failures/pfd-transistor-detector.md``).
@@ -559,8 +559,8 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - At least 100 ps at fast and at most 250 ps at slow.
      - The pump bench prints the pulse at every corner.
      - Printed at every corner with rows of 100 and 250 ps. The kit-cell detector in use gives 371, 523
-       and 269 ps (pending); the second transistor detector gave 138, 180 and 101 ps, the third 138, 181
-       and 103 ps.
+       and 269 ps (pending); the second transistor detector gave 138, 180 and 101 ps, the third 156 and 205 ps at
+       typical and slow.
    * - V6
      - Four times the flip-flop area halves the mismatch part to 10 to 12 ps, but slow already read
        21.9 ps without mismatch.
@@ -569,7 +569,7 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - The pump samples at slow.
      - Tried and not used. The second transistor detector, every flip-flop device at 10 to 60 times the
        least area, read 35.1 ps worst of 10 samples at slow and 24.5 ps at slow without mismatch. The
-       third, with differential receivers, read 42.2 ps worst of 10 samples and 21.9 ps without
+       third, with differential receivers, read 41.6 ps worst of 10 samples and 22.5 ps without
        mismatch at slow. About 14 ps of the slope over vtune
        at slow follows the dump follower's offset, which the detector's drivers cannot remove.
    * - V7

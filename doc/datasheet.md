@@ -144,8 +144,8 @@ Each is listed in `signoff/pending`, and the failure notes in `doc/failures/` gi
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
 | Quadrature under mismatch | 3.57° worst of 16 samples at typical with one pair's load 5 % heavier, six samples over 3° | at most 3° | The core PMOS's length draw sets the next cell's coupler current and the buffer input pair's offset moves the falling crossings. Seven recorded attempts fell short (`quadrature-mismatch-terms.md`). |
-| Static phase error, mismatch at slow | 41.9 ps worst of 10 samples, three over 30 ps | at most 30 ps | The mismatch part comes from the detector's kit flip-flops and clock buffers, not the pump (`pfd-mismatch-source.md`). Three transistor detectors were drawn and not used. The second reads 35.1 ps at slow and gives the ten-cycle run a correction of the wrong sign, and the third, with differential receivers, reads 42.2 ps at slow and 32.5 ps at typical (`pfd-transistor-detector.md`). |
-| Detector pulse and reference edge rate | 522.6 ps pulse at slow, 31.6 to 33.5 ps change between 20 and 150 ps reference edges | at most 250 ps, at most 5 ps | The kit flip-flops and their delayed reset set the pulse, and an inverter receiver's delay follows the input slew. The third transistor detector gives 181.0 ps and 1.8 to 4.1 ps but misses the mismatch rows (`pfd-transistor-detector.md`). |
+| Static phase error, mismatch at slow | 41.9 ps worst of 10 samples, three over 30 ps | at most 30 ps | The mismatch part comes from the detector's kit flip-flops and clock buffers, not the pump (`pfd-mismatch-source.md`). Three transistor detectors were drawn and not used. The second reads 35.1 ps at slow and gives the ten-cycle run a correction of the wrong sign, and the third, with differential receivers, reads 41.6 ps at slow and 32.7 ps at typical (`pfd-transistor-detector.md`). |
+| Detector pulse and reference edge rate | 522.6 ps pulse at slow, 31.6 to 33.5 ps change between 20 and 150 ps reference edges | at most 250 ps, at most 5 ps | The kit flip-flops and their delayed reset set the pulse, and an inverter receiver's delay follows the input slew. The third transistor detector gives 205.4 ps and 1.6 to 1.9 ps but misses the mismatch rows (`pfd-transistor-detector.md`). |
 | Supply pushing | 61.5 MHz/V typical, 129.5 slow | at most 50 MHz/V | The tanks' DC level and the cells' junction capacitances follow the supply. A `vring` held against the supply adds 46 to 50 MHz/V, because the coupling varactors sit on the tanks' DC level, and an amplitude loop that holds the swing against the supply adds pushing, because a larger swing lowers the frequency (nine recorded attempts, `supply-pushing.md`). A regulated oscillator supply is the fix that is left. |
 
 The crossing runs (`make crossings`, outside CI) miss nine oscillator rows in the 6 to 10 ns window:

@@ -2,7 +2,7 @@
 
 A transistor detector is kept as `cells/pfd_tspc.sch` (subcircuit `pfd_tspc`, the same ports as `pfd`). It is not used by the IP, which still uses the detector of kit cells in `cells/pfd.sch`. Its first form (attempt 1 below, commit 52ea2ea) missed the locked mismatch row at typical with a worst sample of 36.2 ps. The second form (attempt 2), now in `cells/pfd_tspc.sch`, scales every flip-flop device to three times its first width and retimes the drivers. With it in place of `pfd` the pump testbench meets the 30 ps static phase error at every corner and on all ten mismatch samples at typical (worst 21.2 ps), and its worst sample at slow is 35.1 ps against 41.9 ps with the kit cells. The loop bench at typical, however, read a pump charge of the wrong sign after the lead of the ten-cycle run (`correction_sign` 0), so the IP was not switched to it.
 
-A third form (attempt 3) is kept as `cells/pfd_differential.sch` (subcircuit `pfd_differential`, the ports of `pfd_tspc`). It keeps the flip-flops, reset gate and polarity split of attempt 2 and puts a differential receiver against mid-supply on each input. Its change of static phase error between 20 and 150 ps reference edges is 1.2 to 4.6 ps against 27 to 32 ps, but its receivers widen the detector's spread under mismatch, and one of ten samples at typical (32.5 ps) and three at slow (worst 42.2 ps) miss 30 ps. The IP was therefore not switched to it either.
+A third form (attempt 3) is kept as `cells/pfd_differential.sch` (subcircuit `pfd_differential`, the ports of `pfd_tspc`). It keeps the flip-flops, reset gate and polarity split of attempt 2 and puts a differential receiver against mid-supply on each input. Its change of static phase error between 20 and 150 ps reference edges is 1.6 to 1.9 ps against 27 to 32 ps, but its receivers widen the detector's spread under mismatch, and one of ten samples at typical (32.7 ps) and three at slow (worst 41.6 ps) miss 30 ps. The IP was therefore not switched to it either.
 
 The circuit uses one resettable flip-flop circuit drawn twice, for UP on `ref` and for DN on `fb`. Each input passes a receiver inverter pair inside the cell, so both flip-flops see a clock of the same slew. The flip-flop is a true single-phase clocked stage with an asynchronous clear, and each side drives the pump through an identical driver that gives both polarities at the same time. The lock sampler is still a kit flip-flop (`sg13g2_dfrbp_1`), clocked from the received reference through two `sg13g2_dlygate4sd3_1`.
 
@@ -155,15 +155,15 @@ The third form replaces each receiver inverter pair of attempt 2 by a differenti
 | Stage | Devices (W/L in µm) | Function |
 |---|---|---|
 | Reference | two rppd 1/40 in series from vdd to vss, 30 by 30 µm MIM, one set a receiver | Mid-supply threshold (vdd/2) |
-| Bias | rppd 1/20 into a 3.2/0.4 N diode, 10 by 10 µm MIM, shared by both receivers | About 110 µA at typical, three times that in each tail (9.6/0.4 N) |
+| Bias | rppd 1/20 into a 3.2/0.4 N diode, 30 by 30 µm MIM, shared by both receivers | About 110 µA at typical, three times that in each tail (9.6/0.4 N) |
 | First stage | N pair 32/0.13, rppd loads of 3 squares | Compares the input with the reference |
 | Second stage | N pair 24/0.13, rppd loads of 6 squares | Gain |
 | Third stage | N pair 12/0.13 with a 12/0.13 P mirror | To one side |
 | Restoring inverter | 2 N, 4 P | Drives `up_clk` or `dn_clk` |
 
-An inverter's delay follows its input slew, because its output starts to move only when the input is well past the threshold. The first stage of this receiver switches at the crossing of the input and the reference, and only the time constant of its loads and the capacitance of its tail node make the output crossing depend on the edge rate. The loads are therefore short (3 squares, about 0.8 kΩ) and the input pair is wide, so its overdrive and its linear range are small. The tail node follows the input above mid-supply, and the charge that it takes makes fast edges cross early. The tail length sets that charge: tails of 0.3 µm gave -1.6 ps and tails of 0.5 µm +2.3 ps of change at typical (receiver alone, below), so 0.4 µm is used. Each receiver has its own reference, because a reference shared by both receivers carries the kick of the `ref` receiver's tail into the threshold of the `fb` receiver. With a shared reference the edge-rate figure at fast was 6.3 ps on the pump testbench, against 4.0 ps with a reference each.
+An inverter's delay follows its input slew, because its output starts to move only when the input is well past the threshold. The first stage of this receiver switches at the crossing of the input and the reference, and only the time constant of its loads and the capacitance of its tail node make the output crossing depend on the edge rate. The loads are therefore short (3 squares, about 0.8 kΩ) and the input pair is wide, so its overdrive and its linear range are small. The tail node follows the input above mid-supply, and the charge that it takes makes fast edges cross early. The tail length sets that charge: tails of 0.3 µm gave -1.6 ps and tails of 0.5 µm +2.3 ps of change at typical (receiver alone, below), so 0.4 µm is used. Each receiver has its own reference, because a reference shared by both receivers carries the kick of the `ref` receiver's tail into the threshold of the `fb` receiver. With a shared reference the edge-rate figure at fast was 6.3 ps on the pump testbench, against 4.0 ps with a reference each. The bias capacitor was first 10 by 10 µm, and 30 by 30 µm brought the edge-rate figure at typical from 4.61 to 1.88 ps (pump testbench, below).
 
-The detector draws 2.36 mA at typical with both inputs low (2.25 mA with both high), 1.77 mA at slow and 3.09 mA at fast (operating point of the cell alone with the corner headers of `make dev`, schematic), about 2.8 mW at typical. The detectors of kit cells and of attempt 2 draw almost no static current. The loop read 29.25 mW with attempt 2, so with this detector it would read about 32 mW, under the 48 mW limit. The loop bench was not run with this detector.
+The detector draws 2.36 mA at typical with both inputs low (2.25 mA with both high), 1.77 mA at slow and 3.09 mA at fast (operating point of the cell alone with the corner headers of `make dev`, schematic), about 2.8 mW at typical. The detectors of kit cells and of attempt 2 draw almost no static current. The loop bench at typical read 32.04 mW with this detector (below), against 29.25 mW with attempt 2, under the 48 mW limit.
 
 The receiver steps below were run on a deck of one receiver alone, outside the project's benches: a 50 Ω source with 20 and 150 ps edges, 15 fF of load and the corner headers of `make dev`, schematic. The figure is the change of the delay from the input's mid-crossing to the output's rising mid-crossing between 150 and 20 ps edges.
 
@@ -216,49 +216,68 @@ Part of that slope comes from the pump's dump follower and not from the detector
 
 ### Pump testbench
 
-The drawn cell was run with `signoff sim signoff/quadclock.toml pump --corner CORNER --samples 0 -j 1 --out build/signoff/pfd3_pump_CORNER`, its netlist in place of `pfd` (subcircuit renamed, ports in the order of `pfd`) and the pump testbench's `.ic` of 52ea2ea on the flip-flop nodes, schematic. The same cell with the drivers of attempt 2 was run into `build/signoff/pfd3_a2drv_CORNER`.
+The drawn cell was run with `signoff sim signoff/quadclock.toml pump --corner CORNER --samples 0 -j 1 --out build/signoff/pfd3_cb30_CORNER`, its netlist in place of `pfd` (subcircuit renamed, ports in the order of `pfd`) and the pump testbench's `.ic` of 52ea2ea on the flip-flop nodes, schematic. The cell with the first bias capacitor (10 by 10 µm) was run into `pfd3_pump_CORNER`, and the same with the drivers of attempt 2 into `pfd3_a2drv_CORNER`.
 
-| Drivers | Corner | Static phase error at 0.3, 0.575, 0.85 V | `pulse_width_ps` | `ref_edge_shift_ps` | `unclean_samples` | `ripple_mv` | CPU minutes |
+| Cell | Corner | Static phase error at 0.3, 0.575, 0.85 V | `pulse_width_ps` | `ref_edge_shift_ps` | `unclean_samples` | `ripple_mv` | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| 13/3.6, 9/4.5 (drawn) | typical | -4.1, 3.6, 6.7 ps | 155.7 | 4.61 | 0 | 0.87 | 0.57 |
+| Drawn | typical | -1.9, 3.8, 7.0 ps | 155.9 | 1.88 | 0 | 0.89 | 0.65 |
+| | slow | -22.5, -9.1, 3.9 ps | 205.4 | 1.61 | 0 | 2.59 | 0.57 |
+| | fast | stopped at 0.3 V | | | | | |
+| 10 by 10 µm bias capacitor | typical | -4.1, 3.6, 6.7 ps | 155.7 | 4.61 | 0 | 0.87 | 0.57 |
 | | slow | -21.9, -9.3, 3.9 ps | 205.5 | 1.24 | 0 | 2.64 | 0.52 |
 | | fast | stopped at 0.3 V | | | | | |
-| 9/3.6, 9/3 | typical | -1.7, 8.5, 12.2 ps | 138.0 | 1.79 | 0 | 1.08 | 0.61 |
+| The same, drivers 9/3.6, 9/3 | typical | -1.7, 8.5, 12.2 ps | 138.0 | 1.79 | 0 | 1.08 | 0.61 |
 | | slow | -24.3, -10.2, 5.1 ps | 181.0 | 2.70 | 0 | 3.00 | 0.59 |
 | | fast | 8.1, 11.5, 8.9 ps | 102.6 | 4.10 | 0 | 1.13 | 0.62 |
 
-The drawn cell's run at fast stopped on the testbench's settling check at 0.3 V: the two early cycles gave -11.5 and -15.2 fC, which moves the offset by 5.0 ps where 4.0 ps is allowed. The same drivers passed at fast with the receiver before its wire loads (4.5, 7.0, 4.6 ps, pump testbench script with the `make dev` header) and with a receiver of one bias unit in the second and third stages (-0.6, 7.0, 7.6 ps, `build/signoff/pfd3_dx_fast`). Drivers of 11/3.6 and 9/4 stopped the same way at 0.575 V (`pfd3_c11_fast`). In that run the `ref` receiver was 1.5 ps and the `fb` receiver 0.4 ps slower in the first cycle than in the second, as their references settle from the kick of the pair (time constant about 7 ns), and the pump gives the rest of the difference. A 50 by 50 µm capacitor on each reference did not change the result (`pfd3_c50_fast`, 4.5 ps).
+The drawn cell's run at fast stopped on the testbench's settling check at 0.3 V: the two early cycles gave -14.8 and -12.0 fC, which moves the offset by 4.4 ps where 4.0 ps is allowed. With the 10 by 10 µm capacitor it stopped the same way (-11.5 and -15.2 fC, 5.0 ps), and so did the drawn cell with the drivers of attempt 2 (4.5 ps, pump testbench script). The same drivers passed at fast with the receiver before its wire loads (4.5, 7.0, 4.6 ps, pump testbench script with the `make dev` header) and with a receiver of one bias unit in the second and third stages (-0.6, 7.0, 7.6 ps, `build/signoff/pfd3_dx_fast`). Drivers of 11/3.6 and 9/4 stopped the same way at 0.575 V (`pfd3_c11_fast`). In that run the `ref` receiver was 1.5 ps and the `fb` receiver 0.4 ps slower in the first cycle than in the second, as their references settle from the kick of the pair (time constant about 7 ns), and the pump gives the rest of the difference. A 50 by 50 µm capacitor on each reference did not change the result (`pfd3_c50_fast`, 4.5 ps).
 
-The receiver alone changes by under 1 ps between 20 and 150 ps edges, while the testbench reads 1.2 to 4.6 ps. Most of it is at 0.3 V: at typical the edge runs read -9.1 and -13.7 ps there, against -5.2 and -6.0 ps at 0.575 V and -2.6 and -3.2 ps at 0.85 V. At 0.3 V the charge of one cycle depends on the cycles before it by a few fC, the same drift that stops the fast run, so the figure carries a few ps of the pump's history.
+The receiver alone changes by under 1 ps between 20 and 150 ps edges, while the testbench reads 1.2 to 4.6 ps. Most of it is at 0.3 V: with the 10 by 10 µm capacitor at typical the edge runs read -9.1 and -13.7 ps there, against -5.2 and -6.0 ps at 0.575 V and -2.6 and -3.2 ps at 0.85 V. At 0.3 V the charge of one cycle depends on the cycles before it by a few fC, the same drift that stops the fast run, so the figure carries a few ps of the pump's history.
 
 Ten mismatch samples (`signoff sim signoff/quadclock.toml pump --corner CORNER --samples 10 -j 3`, schematic):
 
 | Detector | Corner | Worst sample | Samples over 30 ps | Range | Run |
 |---|---|---|---|---|---|
-| Drawn | typical | 32.5 ps (sample 4, 0.575 V) | 1 of 10 | 3.8 to 32.5 ps | `pfd3_pump_typ10` |
-| Drawn | slow | 42.2 ps (sample 9, 0.3 V) | 3 of 10 | 13.0 to 42.2 ps | `pfd3_pump_slow10` |
-| Drivers of attempt 2 | typical | 37.1 ps (sample 4) | 1 of 10 | 2.7 to 37.1 ps | `pfd3_a2drv_typ10` |
-| Drivers of attempt 2 | slow | 43.6 ps (sample 9) | 3 of 10 | 16.3 to 43.6 ps | `pfd3_a2drv_slow10` |
-| Drawn, without the receivers' mismatch | typical | 16.9 ps | 0 of 10 | 3.1 to 16.9 ps | `pfd3_mmC` |
+| Drawn | typical | 32.7 ps (sample 4, 0.575 V) | 1 of 10 | 4.1 to 32.7 ps | `pfd3_cb30_typ10` |
+| Drawn | slow | 41.6 ps (sample 9, 0.3 V) | 3 of 10 | 13.3 to 41.6 ps | `pfd3_cb30_slow10` |
+| 10 by 10 µm bias capacitor | typical | 32.5 ps (sample 4, 0.575 V) | 1 of 10 | 3.8 to 32.5 ps | `pfd3_pump_typ10` |
+| 10 by 10 µm bias capacitor | slow | 42.2 ps (sample 9, 0.3 V) | 3 of 10 | 13.0 to 42.2 ps | `pfd3_pump_slow10` |
+| 10 by 10 µm, drivers of attempt 2 | typical | 37.1 ps (sample 4) | 1 of 10 | 2.7 to 37.1 ps | `pfd3_a2drv_typ10` |
+| 10 by 10 µm, drivers of attempt 2 | slow | 43.6 ps (sample 9) | 3 of 10 | 16.3 to 43.6 ps | `pfd3_a2drv_slow10` |
+| 10 by 10 µm, without the receivers' mismatch | typical | 16.9 ps | 0 of 10 | 3.1 to 16.9 ps | `pfd3_mmC` |
 | Before the wire loads of the receiver nets | typical | 26.6 ps | 0 of 10 | 6.8 to 26.6 ps | `pfd3_t2_typ10` |
 | Before the wire loads of the receiver nets | slow | 50.7 ps | 2 of 10 | 10.0 to 50.7 ps | `pfd3_t2_slow10` |
 
-A sample took 0.18 to 0.24 CPU minutes, read while up to five other simulations shared the machine, so some samples read over the 0.2 CPU minutes budgeted for one. For the run without the receivers' mismatch every receiver device had `mm_ok=0`. That skips their draws, so the devices after them take other draws, and the run compares spreads, not samples. The standard deviation of the error over the ten samples was 8.0, 10.7 and 7.3 ps at 0.3, 0.575 and 0.85 V at typical with the receivers' mismatch and 8.3, 6.6 and 6.9 ps without it. The receivers therefore add about 5 ps to each detector's spread, more than the deck of two receivers (about 3 to 5 ps for their difference) suggested. The three detectors of a sample (one at each held vtune) draw separately, so the row takes the worst of 30 detectors.
+A sample took 0.18 to 0.24 CPU minutes, read while up to five other simulations shared the machine, so some samples read over the 0.2 CPU minutes budgeted for one. For the run without the receivers' mismatch every receiver device had `mm_ok=0`. That skips their draws, so the devices after them take other draws, and the run compares spreads, not samples. The standard deviation of the error over the ten samples was 8.0, 10.7 and 7.3 ps at 0.3, 0.575 and 0.85 V at typical with the receivers' mismatch and 8.3, 6.6 and 6.9 ps without it (10 by 10 µm capacitor). The drawn cell reads 8.7, 10.9 and 7.5 ps. The receivers therefore add about 5 ps to each detector's spread, more than the deck of two receivers (about 3 to 5 ps for their difference) suggested. The three detectors of a sample (one at each held vtune) draw separately, so the row takes the worst of 30 detectors.
 
-Adding or moving devices changes every later draw, so the samples of the drawn cell are not the samples of the earlier steps. The run before the wire loads also placed the receivers first in the netlist, so its change from 26.6 to 32.5 ps at typical and from 50.7 to 42.2 ps at slow says little about the 2 fF loads. A reference of a quarter of the resistance left the typical samples where they were (3.4 to 32.9 ps, `pfd3_mmB`).
+Adding or moving devices changes every later draw, so the samples of the drawn cell are not the samples of the earlier steps. The run before the wire loads also placed the receivers first in the netlist, so its change from 26.6 to 32.5 ps at typical and from 50.7 to 42.2 ps at slow says little about the 2 fF loads. The bias capacitor adds no device, so its samples are the same draws. A reference of a quarter of the resistance left the typical samples where they were (3.4 to 32.9 ps, `pfd3_mmB`).
+
+### Loop bench
+
+For the power row, the loop bench was run once at typical with the cell of the 10 by 10 µm bias capacitor as `pfd` and the `.ic` of 52ea2ea in the loop decks (`signoff sim signoff/quadclock.toml loop --corner typ --samples 0 -j 1 --out build/signoff/pfd3_loop`, schematic).
+
+| Figure | Value |
+|---|---|
+| `power_mw` | 32.04 |
+| `count_error` | 0 |
+| `correction_sign` | 0 |
+| `lock_error_ps` | 1.62 |
+| `settle_overshoot_pct` | 25.19 |
+
+The ten-cycle run read detector errors from -35.8 ps to -123.1 ps, so its first edge came as a lag, where the same run with attempt 2 read a lead of 17.8 ps. The correction sign is judged on that first edge, so this run does not show whether the detector's balance at typical is right. The model comparison stopped, because it reads the reset node of the kit-cell detector from the pump testbench, and `model_error_pct` was not read. The run printed about 6.5 CPU minutes for its fits, its probe and the ten cycles before it stopped.
 
 ### Outcome
 
 | Aim | Result |
 |---|---|
-| Change between 20 and 150 ps reference edges at most 5 ps | Met at typical (4.61 ps) and slow (1.24 ps) with the drawn cell, not read at fast. Met at every corner with the drivers of attempt 2 (1.79, 2.70, 4.10 ps). The receiver alone changes by 0.3 to 0.9 ps |
-| Pulse of at least 100 ps at fast and at most 250 ps at slow | Met, 205.5 ps at slow with the drawn drivers and 102.6 ps at fast with those of attempt 2 |
-| Static phase error without mismatch under 10 ps | Met at typical (-4.1 to 6.7 ps), missed at slow (-21.9 ps). With the drivers of attempt 2 fast reads 8.1 to 11.5 ps |
-| Every one of 10 samples within 30 ps at typical and slow | Missed, 32.5 ps at typical and 42.2 ps at slow |
+| Change between 20 and 150 ps reference edges at most 5 ps | Met at typical (1.88 ps) and slow (1.61 ps), not read at fast, where the run stopped on the settling check. The drivers of attempt 2 with the 10 by 10 µm capacitor gave 1.79, 2.70 and 4.10 ps. The receiver alone changes by 0.3 to 0.9 ps |
+| Pulse of at least 100 ps at fast and at most 250 ps at slow | Met at slow (205.4 ps). At fast 102.6 ps with the drivers of attempt 2, not read with the drawn drivers |
+| Static phase error without mismatch under 10 ps | Met at typical (-1.9 to 7.0 ps), missed at slow (-22.5 ps), not read at fast (8.1 to 11.5 ps with the drivers of attempt 2) |
+| Every one of 10 samples within 30 ps at typical and slow | Missed, 32.7 ps at typical and 41.6 ps at slow |
 | Lock sampler after the end of the pulse | Met, `unclean_samples` 0 at every corner that ran |
-| Static current | 2.36 mA at typical |
+| Static current | 2.36 mA at typical, 32.04 mW for the loop |
 
-The IP was not switched, because one sample at typical misses 30 ps and the worst sample at slow (42.2 ps) is no better than the kit cells' 41.9 ps. The loop bench and `make pump-samples` were not run with this detector. The receiver meets its own aim, and the detector's spread under mismatch (with or without the receivers) and the dump follower's offset over vtune are what keep the rows on the static phase error open.
+The IP was not switched, because one sample at typical misses 30 ps, and the loop's correction sign could not be read. `make pump-samples` was not run with this detector. The receiver meets its own aim, and the detector's spread under mismatch (with or without the receivers), the dump follower's offset over vtune and the testbench's settling check at fast are what keep the rows on the static phase error open.
 
 ## Operating point
 
