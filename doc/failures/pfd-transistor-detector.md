@@ -264,7 +264,7 @@ For the power row, the loop bench was run once at typical with the cell of the 1
 | `lock_error_ps` | 1.62 |
 | `settle_overshoot_pct` | 25.19 |
 
-The ten-cycle run read detector errors from -35.8 ps to -123.1 ps, so its first edge came as a lag, where the same run with attempt 2 read a lead of 17.8 ps. The correction sign is judged on that first edge, so this run does not show whether the detector's balance at typical is right. The model comparison stopped, because it reads the reset node of the kit-cell detector from the pump testbench, and `model_error_pct` was not read. The run printed about 6.5 CPU minutes for its fits, its probe and the ten cycles before it stopped.
+The ten-cycle run read detector errors from -35.8 ps to -123.1 ps, so its first edge came as a lag, where the same run with attempt 2 read a lead of 17.8 ps. The run places its reference edges from the delay of a second, unloaded `sg13g2_buf_1` (71.1 ps), but the buffer on `ref_in` drives this detector's 32 µm input pair, and `ref_in` crossed 144 ps after the first feedback edge instead of with it. The correction sign is judged on the first edge, so this run does not show whether the detector's balance at typical is right. A run that reads the delay on a buffer with the same load, or a smaller input pair, is needed before the sign can be judged. The model comparison stopped, because it reads the reset node of the kit-cell detector from the pump testbench, and `model_error_pct` was not read. The run printed about 6.5 CPU minutes for its fits, its probe and the ten cycles before it stopped.
 
 ### Outcome
 
