@@ -163,7 +163,7 @@ The third form replaces each receiver inverter pair of attempt 2 by a differenti
 
 An inverter's delay follows its input slew, because its output starts to move only when the input is well past the threshold. The first stage of this receiver switches at the crossing of the input and the reference, and only the time constant of its loads and the capacitance of its tail node make the output crossing depend on the edge rate. The loads are therefore short (3 squares, about 0.8 kΩ) and the input pair is wide, so its overdrive and its linear range are small. The tail node follows the input above mid-supply, and the charge that it takes makes fast edges cross early. The tail length sets that charge: tails of 0.3 µm gave -1.6 ps and tails of 0.5 µm +2.3 ps of change at typical (receiver alone, below), so 0.4 µm is used. Each receiver has its own reference, because a reference shared by both receivers carries the kick of the `ref` receiver's tail into the threshold of the `fb` receiver. With a shared reference the edge-rate figure at fast was 6.3 ps on the pump testbench, against 4.0 ps with a reference each. The bias capacitor was first 10 by 10 µm, and 30 by 30 µm brought the edge-rate figure at typical from 4.61 to 1.88 ps (pump testbench, below).
 
-The detector draws 2.36 mA at typical with both inputs low (2.25 mA with both high), 1.77 mA at slow and 3.09 mA at fast (operating point of the cell alone with the corner headers of `make dev`, schematic), about 2.8 mW at typical. The detectors of kit cells and of attempt 2 draw almost no static current. The loop bench at typical read 32.04 mW with this detector (below), against 29.25 mW with attempt 2, under the 48 mW limit.
+The detector draws 2.36 mA at typical with both inputs low (2.25 mA with both high), 1.77 mA at slow and 3.09 mA at fast (operating point of the cell alone with the corner headers of `make dev`, schematic), about 2.8 mW at typical. The detectors of kit cells and of attempt 2 draw almost no static current. The loop bench at typical read 32.02 mW with this detector (below), against 29.25 mW with attempt 2, under the 48 mW limit.
 
 The receiver steps below were run on a deck of one receiver alone, outside the project's benches: a 50 Ω source with 20 and 150 ps edges, 15 fF of load and the corner headers of `make dev`, schematic. The figure is the change of the delay from the input's mid-crossing to the output's rising mid-crossing between 150 and 20 ps edges.
 
@@ -264,7 +264,18 @@ For the power row, the loop bench was run once at typical with the cell of the 1
 | `lock_error_ps` | 1.62 |
 | `settle_overshoot_pct` | 25.19 |
 
-The ten-cycle run read detector errors from -35.8 ps to -123.1 ps, so its first edge came as a lag, where the same run with attempt 2 read a lead of 17.8 ps. The run places its reference edges from the delay of a second, unloaded `sg13g2_buf_1` (71.1 ps), but the buffer on `ref_in` drives this detector's 32 µm input pair, and `ref_in` crossed 144 ps after the first feedback edge instead of with it. The correction sign is judged on the first edge, so this run does not show whether the detector's balance at typical is right. A run that reads the delay on a buffer with the same load, or a smaller input pair, is needed before the sign can be judged. The model comparison stopped, because it reads the reset node of the kit-cell detector from the pump testbench, and `model_error_pct` was not read. The run printed about 6.5 CPU minutes for its fits, its probe and the ten cycles before it stopped.
+The ten-cycle run read detector errors from -35.8 ps to -123.1 ps, so its first edge came as a lag, where the same run with attempt 2 read a lead of 17.8 ps. The run places its reference edges from the delay of a second, unloaded `sg13g2_buf_1` (71.1 ps), but the buffer on `ref_in` drives this detector's 32 µm input pair, and `ref_in` crossed 144 ps after the first feedback edge instead of with it. The correction sign is judged on the first edge, so this run does not show whether the detector's balance at typical is right. The loop bench was therefore run again at typical with the drawn cell, with the probe buffer loaded by a second detector and a `tspc_div2` as `ref_in` is, and with the reset node of this cell in the pump testbench (`signoff sim signoff/quadclock.toml loop --corner typ --samples 0 -j 1 --out build/signoff/pfd3_loop2`, schematic, 13.3 CPU minutes). These bench changes were made for this run only and are not kept.
+
+| Figure | Value | Row |
+|---|---|---|
+| `lock_error_ps` | 0.77 | met (at most 50) |
+| `count_error` | 0 | met |
+| `correction_sign` | 1 | met |
+| `model_error_pct` | 13.38 | met (at most 20) |
+| `settle_overshoot_pct` | 25.08 | |
+| `power_mw` | 32.02 | met (at most 48) |
+
+The probe read 214.8 ps for the loaded buffer. The ten cycles started with a lead of 116.1 ps and ended with a lag of 25.8 ps before the late edge, and the pump charge was 47.26 fC after the lead and -198.45 fC after the lag. A lead of 116 ps is far larger than the detector's error, so this run shows the sign of the correction but is a weaker test of the balance than the 17.8 ps lead of attempt 2. The model comparison stopped, because it reads the reset node of the kit-cell detector from the pump testbench, and `model_error_pct` was not read. The run printed about 6.5 CPU minutes for its fits, its probe and the ten cycles before it stopped.
 
 ### Outcome
 
@@ -275,9 +286,9 @@ The ten-cycle run read detector errors from -35.8 ps to -123.1 ps, so its first 
 | Static phase error without mismatch under 10 ps | Met at typical (-1.9 to 7.0 ps), missed at slow (-22.5 ps), not read at fast (8.1 to 11.5 ps with the drivers of attempt 2) |
 | Every one of 10 samples within 30 ps at typical and slow | Missed, 32.7 ps at typical and 41.6 ps at slow |
 | Lock sampler after the end of the pulse | Met, `unclean_samples` 0 at every corner that ran |
-| Static current | 2.36 mA at typical, 32.04 mW for the loop |
+| Static current | 2.36 mA at typical, 32.02 mW for the loop at typical |
 
-The IP was not switched, because one sample at typical misses 30 ps, and the loop's correction sign could not be read. `make pump-samples` was not run with this detector. The receiver meets its own aim, and the detector's spread under mismatch (with or without the receivers), the dump follower's offset over vtune and the testbench's settling check at fast are what keep the rows on the static phase error open.
+The IP was not switched, because one sample at typical misses 30 ps, and the loop's correction sign was read only with a changed testbench. The loop bench was not run at slow and fast. `make pump-samples` was not run with this detector. The receiver meets its own aim, and the detector's spread under mismatch (with or without the receivers), the dump follower's offset over vtune and the testbench's settling check at fast are what keep the rows on the static phase error open.
 
 ## Operating point
 
