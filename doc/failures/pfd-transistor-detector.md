@@ -250,6 +250,15 @@ Ten mismatch samples (`signoff sim signoff/quadclock.toml pump --corner CORNER -
 
 A sample took 0.18 to 0.24 CPU minutes, read while up to five other simulations shared the machine, so some samples read over the 0.2 CPU minutes budgeted for one. For the run without the receivers' mismatch every receiver device had `mm_ok=0`. That skips their draws, so the devices after them take other draws, and the run compares spreads, not samples. The standard deviation of the error over the ten samples was 8.0, 10.7 and 7.3 ps at 0.3, 0.575 and 0.85 V at typical with the receivers' mismatch and 8.3, 6.6 and 6.9 ps without it (10 by 10 µm capacitor). The drawn cell reads 8.7, 10.9 and 7.5 ps. The receivers therefore add about 5 ps to each detector's spread, more than the deck of two receivers (about 3 to 5 ps for their difference) suggested. The three detectors of a sample (one at each held vtune) draw separately, so the row takes the worst of 30 detectors.
 
+The pump testbench over samples 1 to 30 (`benches/pump_samples.py --jobs 3`, the target of `make pump-samples`, with the drawn cell in place of `pfd`, schematic, 13.3 CPU minutes for the 60 runs) gave the following, beside the same run with the detector of kit cells (`pfd-mismatch-source.md`).
+
+| Detector | Corner | Worst | Mean | Over 30 ps |
+|---|---|---|---|---|
+| Drawn | typical | 32.7 ps (sample 4) | 12.8 ps | 1 of 30 |
+| Drawn | slow | 42.0 ps (sample 26) | 23.7 ps | 7 of 30 (samples 5, 9, 10, 14, 25, 26, 28) |
+| Kit cells | typical | 29.2 ps | 13.6 ps | 0 of 30 |
+| Kit cells | slow | 45.0 ps | 24.9 ps | 9 of 30 |
+
 Adding or moving devices changes every later draw, so the samples of the drawn cell are not the samples of the earlier steps. The run before the wire loads also placed the receivers first in the netlist, so its change from 26.6 to 32.5 ps at typical and from 50.7 to 42.2 ps at slow says little about the 2 fF loads. The bias capacitor adds no device, so its samples are the same draws. A reference of a quarter of the resistance left the typical samples where they were (3.4 to 32.9 ps, `pfd3_mmB`).
 
 ### Loop bench
@@ -284,11 +293,11 @@ The probe read 214.8 ps for the loaded buffer. The ten cycles started with a lea
 | Change between 20 and 150 ps reference edges at most 5 ps | Met at typical (1.88 ps) and slow (1.61 ps), not read at fast, where the run stopped on the settling check. The drivers of attempt 2 with the 10 by 10 µm capacitor gave 1.79, 2.70 and 4.10 ps. The receiver alone changes by 0.3 to 0.9 ps |
 | Pulse of at least 100 ps at fast and at most 250 ps at slow | Met at slow (205.4 ps). At fast 102.6 ps with the drivers of attempt 2, not read with the drawn drivers |
 | Static phase error without mismatch under 10 ps | Met at typical (-1.9 to 7.0 ps), missed at slow (-22.5 ps), not read at fast (8.1 to 11.5 ps with the drivers of attempt 2) |
-| Every one of 10 samples within 30 ps at typical and slow | Missed, 32.7 ps at typical and 41.6 ps at slow |
+| Every one of 10 samples within 30 ps at typical and slow | Missed, 32.7 ps at typical and 41.6 ps at slow. Over 30 samples 1 of 30 at typical and 7 of 30 at slow miss 30 ps |
 | Lock sampler after the end of the pulse | Met, `unclean_samples` 0 at every corner that ran |
 | Static current | 2.36 mA at typical, 32.02 mW for the loop at typical |
 
-The IP was not switched, because one sample at typical misses 30 ps, and the loop's correction sign was read only with a changed testbench. The loop bench was not run at slow and fast. `make pump-samples` was not run with this detector. The receiver meets its own aim, and the detector's spread under mismatch (with or without the receivers), the dump follower's offset over vtune and the testbench's settling check at fast are what keep the rows on the static phase error open.
+The IP was not switched, because one sample at typical misses 30 ps, and the loop's correction sign was read only with a changed testbench. The loop bench was not run at slow and fast. The receiver meets its own aim, and the detector's spread under mismatch (with or without the receivers), the dump follower's offset over vtune and the testbench's settling check at fast are what keep the rows on the static phase error open.
 
 ## Operating point
 
