@@ -614,15 +614,32 @@ module quadclock_tb;
     check(band == code && lock === 1'b0, $sformatf("code %0d: code kept and no lock", code));
   endtask
 
-  // Place the lock point of code 7 above vt_hi, so the search keeps 7 and must step up to 8
+  // Place the lock point of the search's last code above vt_hi. The fitted bands overlap, so only a
+  // reference between a code's value 10 mV over the high threshold and the next code's middle does
+  // it; take the code where that gap is widest.
   task automatic case_search_step_up();
     bit  locked;
-    real mhz;
+    int  code;
+    real gap, best, upper, next_mid, mhz;
     $display("CASE  search ending above the window, one code up");
-    mhz = model.oscillator(7, 0.83, 25.0) / 32e6;
+    best = -1.0e12;
+    code = 0;
+    mhz = 0.0;
+    for (int c = 0; c < 15; c++) begin
+      upper = model.oscillator(c, model.th_hi_v + model.off_hi_v + 0.01, 25.0);
+      next_mid = model.oscillator(c + 1, 0.575, 25.0);
+      gap = next_mid - upper;
+      if (gap > best) begin
+        best = gap;
+        code = c;
+        mhz = 0.5 * (upper + next_mid) / 32e6;
+      end
+    end
+    check(best > 1.0e6, $sformatf("code %0d leaves %.2f MHz between its top and code %0d's middle",
+                                  code, best / 1e6, code + 1));
     cold_start($sformatf("step up %.3f MHz", mhz), 25.0, mhz, TIMING_DEFAULT, locked);
-    check(search_step_ups == 1 && band == 4'd8,
-          $sformatf("search kept code 7 at vt_hi and stepped up to code %0d", band));
+    check(search_step_ups == 1 && band == 4'(code + 1),
+          $sformatf("search kept code %0d at vt_hi and stepped up to code %0d", code, band));
   endtask
 
   task automatic case_search_sweep(input real step_ratio);

@@ -37,7 +37,7 @@ minutes instead of running every case at the rails.
 | Reset during the search | Outputs return to reset values at once, and the next search locks |
 | Search that cannot succeed | Reference 3 % above the top of code 15 and 3 % below the bottom of code 0: `cal_fail`, parked code, no lock |
 | Codes 15 and 0 | Forced code at the end of the range with the comparator set: `range_end` and no request |
-| Search one code up | Reference placed so that code 7 locks at 0.83 V: the search keeps code 7, steps up to 8 and locks |
+| Search one code up | Reference between a code's value 10 mV over the high threshold and the next code's middle, at the code where that gap is widest: the search keeps that code, steps up one and locks |
 | Sweep over one band step | Six cold starts 0.24 % apart in reference frequency, each must lock |
 
 The reference is the stimulus for the handshake cases. It is raised in 0.1 MHz steps until a request
