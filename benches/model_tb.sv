@@ -32,7 +32,7 @@ module model_tb;
   );
 
   quadclock_grant_check u_grant_check (
-    .clk_ctl, .rst_n, .lock, .step_req, .step_up, .step_grant, .band
+    .clk_ctl, .rst_n, .en, .lock, .step_req, .step_up, .step_grant, .band
   );
 
   // Run settings from plusargs

@@ -508,7 +508,9 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - The checker forgets lock on a start, the register map states the 32-byte decode, the figures
        come from the run.
      - A restart-after-lock case in the logic bench.
-     - Open.
+     - Built. The grant checker waits for the next lock while ``en`` is low, the logic bench restarts
+       from CTRL after lock onto another code with no violation (146 checks pass), ``doc/registers.md``
+       states the 32-byte decode, and ``doc/logic_bench.md`` takes its figures from the run it names.
    * - T7
      - On an 8-core machine 2.9 times slower per CPU second, a fresh-clone CI took 160 minutes and
        failed: the flow, the slow quadrature bench and the filter fault overran their time-outs.

@@ -508,10 +508,11 @@ module quadclock_model #(parameter string PARAMS = "") (
 endmodule
 
 // Grant rule: after the first lock the band moves only after a grant of a pending request,
-// by one code in the requested direction
+// by one code in the requested direction. A start from CTRL drops en and searches again, so the
+// rule waits for the next lock once en is low.
 module quadclock_grant_check (
   input logic       clk_ctl, rst_n,
-  input logic       lock, step_req, step_up, step_grant,
+  input logic       en, lock, step_req, step_up, step_grant,
   input logic [3:0] band
 );
   bit tracking = 0;
@@ -525,7 +526,7 @@ module quadclock_grant_check (
       tracking <= 0;
       granted <= 0;
     end else begin
-      if (tracking && band != band_last) begin
+      if (tracking && en === 1'b1 && band != band_last) begin
         assert (granted && band == (direction ? band_last + 4'd1 : band_last - 4'd1))
           else begin
             violations++;
@@ -539,6 +540,10 @@ module quadclock_grant_check (
         direction <= step_up;
       end
       if (lock) tracking <= 1;
+      if (en !== 1'b1) begin
+        tracking <= 0;
+        granted <= 0;
+      end
       band_last <= band;
     end
   end

@@ -42,7 +42,7 @@ module quadclock_bringup_top (
   );
 
   quadclock_grant_check grant_check (
-    .clk_ctl, .rst_n, .lock, .step_req, .step_up, .step_grant(dut.grant), .band
+    .clk_ctl, .rst_n, .en, .lock, .step_req, .step_up, .step_grant(dut.grant), .band
   );
 
   assign grant_violations = grant_check.violations;

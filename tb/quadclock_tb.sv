@@ -60,7 +60,7 @@ module quadclock_tb;
 
   // The APB grant bit counts as a grant too, so the rule checker watches the internal grant
   quadclock_grant_check grant_check (
-    .clk_ctl, .rst_n, .lock, .step_req, .step_up, .step_grant(dut.grant), .band
+    .clk_ctl, .rst_n, .en, .lock, .step_req, .step_up, .step_grant(dut.grant), .band
   );
 
   // Checks
@@ -642,6 +642,29 @@ module quadclock_tb;
           $sformatf("search kept code %0d at vt_hi and stepped up to code %0d", code, band));
   endtask
 
+  // Restart from CTRL after lock with the reference moved, so the new search ends on another code
+  task automatic case_restart_after_lock();
+    bit          locked, seen;
+    int          earlier;
+    logic [3:0]  first_code;
+    logic [31:0] data;
+    logic        err;
+    $display("CASE  restart from CTRL after lock");
+    cold_start("restart", 25.0, 200.0, TIMING_DEFAULT, locked);
+    first_code = band;
+    earlier = grant_check.violations;
+    set_reference(203.0);
+    apb_read(CTRL, data, err);
+    apb_write(CTRL, data | 32'h2, err);
+    wait_until_state(WAIT_LOCK, 20000, seen);
+    wait_until_lock(2000, locked);
+    check(seen && locked && band != first_code,
+          $sformatf("restart: lock again on code %0d after code %0d", band, first_code));
+    check(grant_check.violations == earlier,
+          $sformatf("restart: the new search's band moves raise no grant violation (%0d)",
+                    grant_check.violations - earlier));
+  endtask
+
   task automatic case_search_sweep(input real step_ratio);
     bit  locked;
     int  stepped = 0;
@@ -682,6 +705,7 @@ module quadclock_tb;
     case_range_end(4'd15, high_mhz);
     case_range_end(4'd0, low_mhz);
     case_search_step_up();
+    case_restart_after_lock();
     case_search_sweep(0.012);
 
     check(grant_check.violations == 0,

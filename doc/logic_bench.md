@@ -38,6 +38,7 @@ minutes instead of running every case at the rails.
 | Search that cannot succeed | Reference 3 % above the top of code 15 and 3 % below the bottom of code 0: `cal_fail`, parked code, no lock |
 | Codes 15 and 0 | Forced code at the end of the range with the comparator set: `range_end` and no request |
 | Search one code up | Reference between a code's value 10 mV over the high threshold and the next code's middle, at the code where that gap is widest: the search keeps that code, steps up one and locks |
+| Restart after lock | Lock, move the reference 1.5 % up and write `start` in CTRL: the new search locks on another code, and the grant checker, which waits for the next lock while `en` is low, counts no violation |
 | Sweep over one band step | Six cold starts 0.24 % apart in reference frequency, each must lock |
 
 The reference is the stimulus for the handshake cases. It is raised in 0.1 MHz steps until a request
@@ -90,50 +91,35 @@ with the FAIL lines, so a run that stops early cannot read as a pass.
 
 ## Results
 
-These figures come from `python3 benches/logic.py`, which runs the RTL against the model with
-`models/quadclock_typ.params` as committed, on a machine shared with other runs (load about 6 on
-8 cores), so the CPU time is on the high side.
+These figures come from one run of `signoff sim signoff/quadclock.toml logic` on the tree that added
+the restart case (the commit after 5d8b597), with `models/quadclock_typ.params` as committed, which
+the blocks bench fitted from settled oscillator runs. Other simulations shared the machine, so the
+CPU time is on the high side.
 
 | Figure | Value | Limit |
 |---|---|---|
-| failures | 0 | at most 0 |
+| failures (146 checks) | 0 | at most 0 |
 | model_errors (included in failures) | 0 | |
 | reset_unknowns | 0 | at most 0 |
-| cpu_minutes | 5.3 | |
-
-All 127 checks of the testbench passed. The model as first committed fired 622 assertions on vtune
-below 0 V during railed search trials (`doc/failures/logic-model-vtune-rail.md`). The run above used
-the model with its pump held at the compliance limit, which fired none. In the drift ramp the model
-moved vtune only from 0.723 to 0.741 V between −40 and 125 °C, so no request was raised and the ramp
-exercised no grant. The reference ramp took three granted steps (code 8 to 11) with lock held and
-vtune between 0.505 and 0.817 V. Lock was declared 3.8 to 3.9 µs after each search ended and after
-each granted band step.
-
-With `tests/faults/search_decision_swapped.patch` applied to a copy of the tree, the first cold
-start ends in `cal_fail` on code 1 with vtune at 1.1 V, and the bench reports `failures = 20` when
-the testbench stops, after 2.9 CPU minutes.
-
-### Bring-up code
-
-These figures come from `signoff sim signoff/quadclock.toml logic` on the tree that added the
-bring-up code, with the committed typical model file.
-
-| Figure | Value | Limit |
-|---|---|---|
 | bringup_failures | 0 | at most 0 |
-| failures (137 checks) | 0 | at most 0 |
-| reset_unknowns | 0 | at most 0 |
-| cpu_minutes | 3.42 (2.75 in the same command before the bring-up code) | |
+| cpu_minutes | 3.20 | |
 
-The cold start declared lock on code 8 28.9 µs after the restart, with vtune at 0.644 V. In the
-drift ramp the code granted three steps (code 8 to 11) with lock
-held and vtune between 0.498 and 0.809 V. The failed search at 229.0 MHz ended in `cal_fail` on
-code 15 with vtune at 1.100 V, and the part stayed parked. The Verilator build takes about 0.4 CPU
-minutes and the four cases under a second.
+In the drift ramp the model moved vtune from 0.581 to 0.648 V between −40 and 125 °C on code 11, so
+no request was raised and the ramp exercised no grant. The reference ramp took three granted steps
+(code 11 to 14) with lock held and vtune between 0.515 and 0.821 V. The restart from CTRL after lock
+searched again to another code with no grant violation. The six sweep starts ended on codes 11 and 12
+without a step up, and the one-code-up case stepped up once.
 
-With `tests/faults/search_decision_swapped.patch` applied to a copy of the tree, the bring-up run
-reports `bringup_failures = 3`: both cold starts end in `cal_fail`, and the failed search stops on
-code 1 instead of 15. The bus error case still passes.
+The bring-up code's cold start declared lock on code 11 28.9 µs after the restart, with vtune at
+0.581 V. In its drift ramp it granted three steps (code 11 to 14) with lock held and vtune between
+0.507 and 0.810 V. The failed search at 218.4 MHz ended in `cal_fail` on code 15 with vtune at
+1.097 V, and the part stayed parked. The Verilator build takes about 0.4 CPU minutes and the four
+cases under a second.
+
+The model as first committed fired 622 assertions on vtune below 0 V during railed search trials
+(`doc/failures/logic-model-vtune-rail.md`). With `tests/faults/search_decision_swapped.patch` applied
+to a copy of the tree, the first cold start ends in `cal_fail` (testbench) and the bring-up run
+reports `bringup_failures = 3`; those two runs were made on earlier trees and not repeated here.
 
 ## Synthesis
 

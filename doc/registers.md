@@ -1,8 +1,10 @@
 # Controller registers
 
 The controller `quadclock_ctrl` runs on `clk_ctl` (100 MHz) and is reached through a 32-bit APB3
-port with no wait states. `pready` is always high. An access to an address that is not in the map
-below, or that is not a multiple of four, answers PSLVERR and reads as zero. A write that would put a
+port with no wait states. `pready` is always high. The port decodes 32 bytes (`paddr` has five
+bits), so the registers repeat every 0x20 bytes in the system's address map, and 0x20 to 0x3F reach
+0x00 to 0x1F. An access to an offset that is not in the map below, or that is not a multiple of four,
+answers PSLVERR and reads as zero. A write that would put a
 field outside its range is refused: the register keeps its old value and the access answers PSLVERR.
 Writes to the read-only registers (STATUS, COUNT) are ignored without an error.
 
