@@ -91,8 +91,7 @@ with the FAIL lines, so a run that stops early cannot read as a pass.
 
 ## Results
 
-These figures come from one run of `signoff sim signoff/quadclock.toml logic` on the tree that added
-the restart case (the commit after 5d8b597), with `models/quadclock_typ.params` as committed, which
+These figures come from one run of `signoff sim signoff/quadclock.toml logic` on fd8c7e7, with `models/quadclock_typ.params` as committed, which
 the blocks bench fitted from settled oscillator runs. Other simulations shared the machine, so the
 CPU time is on the high side.
 
