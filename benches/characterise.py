@@ -28,6 +28,8 @@ BAND_STEP_HZ = 80e6
 # the swing is least at the lowest band and tuning point, and largest at the highest
 PROBE_STOP = 7e-9
 PHASE_STEP = 500e-12
+SMALL_STEP = 50e-12
+SMALL_STOP = 0.5e-6
 SMALL_ERROR = 100e-12
 LOCK_CYCLES = 20
 COUNT_CYCLES = 10
@@ -151,13 +153,28 @@ def settling_run(fit, phase_error=PHASE_STEP, tstop=SETTLE_STOP, name="settle"):
     return spice.read_wrdata(folder / "settle.txt", [f"v({w})" for w in SETTLE_WAVES])
 
 
-def overshoot_pct(offsets):
-    """Largest swing past zero after a phase step, as a share of the starting error."""
-    offsets = np.asarray(offsets, dtype=float)
+def overshoot_pct(offsets, settled=0.0):
+    """Largest swing past the settled error after a phase step, as a share of the starting error."""
+    offsets = np.asarray(offsets, dtype=float) - settled
     if offsets.size < 2 or offsets[0] == 0 or not np.all(np.isfinite(offsets)):
         raise measure.MeasurementError("settling run gave no starting error to compare with")
     beyond = -np.sign(offsets[0]) * offsets[1:]
     return max(0.0, float(np.max(beyond))) / abs(offsets[0]) * 100
+
+
+def small_step_overshoot(fit, vdd, large_start_ps):
+    """Overshoot after a 50 ps step as the detector sees it, read against the error the run settles to.
+
+    The imposed step is raised by the large run's difference between imposed and measured error,
+    because the reference and feedback buffers see different edges and the detector has its own offset.
+    """
+    imposed = SMALL_STEP + PHASE_STEP - large_start_ps * 1e-12
+    data = settling_run(fit, phase_error=imposed, tstop=SMALL_STOP, name="settle_small")
+    _, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
+    settled = float(np.mean(offsets[-LOCK_CYCLES:]))
+    print(f"50 ps step: detector error {offsets[0]:.1f} ps at the first edge, {settled:.1f} ps over the "
+          f"last {LOCK_CYCLES} edges", flush=True)
+    return overshoot_pct(offsets, settled)
 
 
 def detector_errors(t, ref, fb, vdd):
@@ -399,6 +416,10 @@ def loop():
     figure("lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
     figure("settle_start_error_ps", offsets[0])
     figure("settle_overshoot_pct", overshoot_pct(offsets))
+    settled = float(np.mean(offsets[-LOCK_CYCLES:]))
+    print(f"500 ps step against the error over its last {LOCK_CYCLES} edges ({settled:.1f} ps): "
+          f"overshoot {overshoot_pct(offsets, settled):.1f} %", flush=True)
+    figure("settle_overshoot_small_pct", small_step_overshoot(fit, vdd, offsets[0]))
     figure("count_error", count_error)
     figure("correction_sign", correct)
     figure("power_mw", power * 1e3)
@@ -440,6 +461,7 @@ def settle():
     figure("lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
     figure("settle_start_error_ps", offsets[0])
     figure("settle_overshoot_pct", overshoot_pct(offsets))
+    figure("settle_overshoot_small_pct", small_step_overshoot(fit, vdd, offsets[0]))
     figure("cpu_minutes", child_cpu_minutes())
 
 

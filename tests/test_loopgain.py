@@ -117,11 +117,23 @@ def test_overshoot_of_a_ringing_step():
     assert characterise.overshoot_pct(500 * np.exp(-np.arange(40) / 8.0)) == 0
 
 
+def test_overshoot_against_a_settled_error():
+    ringing = 50 * np.exp(-np.arange(40) / 8.0) * np.cos(np.arange(40) / 4.0)
+    expected = -np.min(ringing) / 50 * 100
+    print(f"overshoot about -15 ps, expected {expected:.1f} %")
+    assert characterise.overshoot_pct(ringing - 15, -15) == pytest.approx(expected)
+    assert characterise.overshoot_pct(15 - ringing, 15) == pytest.approx(expected)
+    # read against zero, the offset shrinks the start and the swing
+    assert characterise.overshoot_pct(ringing - 15) != pytest.approx(expected, rel=0.1)
+
+
 def test_overshoot_rejects_missing_start():
     with pytest.raises(measure.MeasurementError):
         characterise.overshoot_pct([0.0, 10.0, -3.0])
     with pytest.raises(measure.MeasurementError):
         characterise.overshoot_pct([500.0])
+    with pytest.raises(measure.MeasurementError):
+        characterise.overshoot_pct([-15.0, 10.0, -3.0], -15.0)
 
 
 def test_fit_preset_band_walks_to_the_nearest_lock_point(monkeypatch):

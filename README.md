@@ -147,7 +147,7 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 |---|---|---|
 | `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, the mid band again with the supply 50 mV up, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `pushing_mhz_per_v`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
 | `settled` | the preset band at vtune 0.3, 0.575 and 0.85 V and the two ends of the range (band 0 at 0.3 V, band 15 at 0.85 V), 40 ns each and read from 36 ns, once the start has died away, with the loop gain from that gain | `tank_amplitude_max_v`, `swing_ratio_min`, `loop_bandwidth_max_mhz`, `phase_margin_min_deg` |
-| `loop` | the settling run, ten reference cycles on transistors alone, and the model on the same phase step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
+| `loop` | the settling run, a second settling run of 0.5 µs from a 50 ps step (its overshoot read against the error it settles to, printed and not a row), ten reference cycles on transistors alone, and the model on the 500 ps step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
 | `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, two +90° starts with one pair's PHY load 5 % heavier, and the supply start at band 0 with vtune 0.3 V and band 15 with 0.85 V; the four spacings on both edges and each pair's duty cycle | `error_deg`, `settle_ns` |
 | `relock` | the preset band and its neighbours from 10 ns runs, the filter and pump as simulated, and the model's relock after a granted band step, with every other band moved from them by the measured step | `relock_us` |
 | `divider` | the oscillator's top (band 15, vtune at vdd) and the divider chain from 1.15 times it upward | `divider_range_ratio` |
