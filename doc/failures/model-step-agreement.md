@@ -42,3 +42,17 @@ The follower is a unity-gain amplifier whose output can source or sink only its 
 | Replica amplifier at four times its current instead | 96, the replica loop rings | | |
 
 The typical figures for 32 and 64 units come from the loop bench's settling deck run alone with the same step and model run (schematic). The slow and fast figures come from the loop bench at each corner. The follower was kept at 32 units. It adds 0.6 mA, and it raises the static phase error without mismatch at slow from 12.3 to 21.9 ps (pump bench).
+
+## Agreement with the settled fit
+
+Since the oscillator is fitted from settled runs (f26a01f), the loop bench reads 18.1 % at typical, 21.6 % at slow and 15.4 % at fast (`signoff sim ... loop`, schematic settling run), so the slow corner misses the 20 % limit. On the loop bench's settling deck run alone at slow the transistors and the model read as follows, every fifth reference edge, in ps.
+
+| Edge | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 35 | 40 | 45 | 50 | 55 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Model | 500 | 388 | 206 | 53 | -42 | -84 | -92 | -84 | -70 | -58 | -49 | -42 |
+| Transistors, present follower | 471 | 372 | 169 | -31 | -149 | -166 | -107 | -27 | 23 | 17 | -22 | -66 |
+| Transistors, perfect follower | 471 | 367 | 161 | -26 | -127 | -134 | -86 | -22 | 4 | -4 | -35 | -62 |
+
+The largest difference now lies near the 40th edge, where the transistor loop swings back past zero while the model is still at -70 ps, so the transistor loop rings with less damping than the model. With a behavioural follower of 1 S in the pump the difference falls to 17.5 %, and the followers of 64 and 128 units in `pump-dump-tracking.md` give 19.6 to 20.2 %, but every follower strong enough to bring slow under 20 % raised the static phase error at slow and 0.85 V to 28.7 ps or more. The pump and the model were left as they are.
+
+The model was not given the pump's measured response. Its pump capacitance on the pump node (0.34 pF at slow) was tried in C2 and moved the figure by less than 0.1 point. The remaining difference follows the dump follower's lag, which depends on the pump node's rise within each pulse, so a charge per cycle that depends on the detector error alone would not describe it. A model of the follower (its measured transconductance and slew into the dump capacitor, and the switch nodes' capacitance) is the next step for this row, and slow stays over the limit until then.
