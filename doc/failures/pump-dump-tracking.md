@@ -69,3 +69,13 @@ The static phase error without mismatch reads as follows (pump bench script run 
 The larger follower misses the static phase error at slow and 0.85 V, and even the plain scaling with the present current densities raises that point by 6.9 ps, so the offset of the present follower is not kept at the top of the range. The mismatch samples were not run for either. The pump therefore keeps its follower of 32 units.
 
 No follower of this kind reaches the 25 % overshoot at slow, because a perfect follower still gives 30.1 %. A 50 ps step gives nearly the same overshoot at slow as the 500 ps step (31.1 % against 32.2 %, both read against the error that the run settles to), so the excess at slow is not slewing but a loop with less margin than its linear design. At typical and fast the small step gives 15.0 % and 13.7 % against 22.7 % and 17.7 % for the large one, so there the large step does add a nonlinear part. These figures come from the settling deck run alone with the present follower.
+
+The loop bench on 12a9fbe prints both overshoots with the present follower (`signoff sim signoff/quadclock.toml loop --corner C --samples 0 -j 1`, schematic settling runs). The 50 ps run lasts 0.5 µs and its step is raised by the large run's difference between imposed and measured error, so the detector sees about 50 ps at its first edge.
+
+| Corner | `settle_overshoot_pct` | 500 ps step against its settled error | `settle_overshoot_small_pct` | `model_error_pct` | `lock_error_ps` | `power_mw` | `cpu_minutes` |
+|---|---|---|---|---|---|---|---|
+| Typical | 24.7 | 22.7 % | 15.0 | 18.0 | 8.6 | 28.9 | 11.7 |
+| Slow | 36.0 | 32.2 % | 31.1 | 21.6, over the limit | 18.0 | 29.8 | 11.8 |
+| Fast | 18.7 | 17.7 % | 13.7 | 15.4 | 4.8 | 31.0 | 12.2 |
+
+The three runs shared the machine, so their CPU minutes are over the loop bench's budget of 10. The 50 ps run took 1.5 to 1.7 CPU minutes of that when run alone.
