@@ -78,4 +78,4 @@ The loop bench on 12a9fbe prints both overshoots with the present follower (`sig
 | Slow | 36.0 | 32.2 % | 31.1 | 21.6, over the limit | 18.0 | 29.8 | 11.8 |
 | Fast | 18.7 | 17.7 % | 13.7 | 15.4 | 4.8 | 31.0 | 12.2 |
 
-The three runs shared the machine, so their CPU minutes are over the loop bench's budget of 10. The 50 ps run took 1.5 to 1.7 CPU minutes of that when run alone.
+The three runs shared the machine, so their CPU minutes are over the loop bench's budget of 10. The 50 ps run takes 1.5 to 1.7 CPU minutes of that (its settling deck run on its own at each corner).
