@@ -184,7 +184,12 @@ def point(name, band, vt, temp=None, start=None):
         own = short(f"{start['name']}_short", start["band"], start["vt"], start, temp)
         start["scale"] = start["freq"] / own
         print(f"short-run scale {start['scale']:.6f} at band {start['band']}, {start['vt']:.3f} V", flush=True)
-    return start["scale"] * short(name, band, vt, start, temp)
+
+    # the tuning table and the model's corner row ask for some of the same points
+    done = start.setdefault("points", {})
+    if (band, vt) not in done:
+        done[(band, vt)] = start["scale"] * short(name, band, vt, start, temp)
+    return done[(band, vt)]
 
 
 def wave(data, name):

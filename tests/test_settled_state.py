@@ -95,10 +95,17 @@ def test_point_scales_short_runs_by_the_start_s_own(monkeypatch):
     start = dict(band=8, vt=0.575, temp=None, name="settle_b8_v0.575", freq=6.2e9, state={"tank0": 0.9})
     monkeypatch.setattr(vco, "STARTS", {(8, 0.575, None): start})
     reads = {8: 6.21e9, 11: 6.41e9}
-    monkeypatch.setattr(vco, "short", lambda name, band, vt, start, temp=None: reads[band])
+    runs = []
+
+    def short(name, band, vt, start, temp=None):
+        runs.append(name)
+        return reads[band]
+    monkeypatch.setattr(vco, "short", short)
     assert vco.point("own", 8, 0.575) == 6.2e9
     assert vco.point("other", 11, 0.575) == pytest.approx(6.41e9 * 6.2e9 / 6.21e9)
     assert start["scale"] == pytest.approx(6.2 / 6.21)
+    assert vco.point("again", 11, 0.575) == pytest.approx(6.41e9 * 6.2e9 / 6.21e9)
+    assert runs == ["settle_b8_v0.575_short", "other"]
 
 
 def test_nearest_start_picks_by_vtune_then_band_at_its_temperature(monkeypatch):
