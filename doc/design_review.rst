@@ -518,11 +518,14 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - CI within 35 minutes and 200 CPU minutes at the table's speed, the filter fault on a short
        bench, time-outs at four times each bench's CPU minutes, a measured reference speed.
      - CI's wall time and CPU minutes and the reference run in the README.
-     - Built. The filter fault runs the ``relock`` bench (2.2 to 2.4 CPU minutes a corner), and every time-out
-       is at least four times its bench's budget. The sign-off run on bb93021 took 35 minutes wall and
-       about 231 CPU minutes on this machine, where the unchanged logic and flow benches ran 1.24 times
-       their earlier table figures, about 28 minutes and 186 CPU minutes at the earlier table's speed. The
-       blocks, loop, quadrature and settled benches read over their budgets on this machine (README).
+     - Partly met. The filter fault runs the ``relock`` bench (2.2 to 2.5 CPU minutes a corner), every
+       time-out is at least four times its bench's CPU minutes, and the oscillator points are short runs
+       from settled runs (``doc/failures/vco-unsettled-fit.md``). Two quiet sign-off runs in clean clones
+       took 32 minutes and 201.1 CPU minutes (3f42371) and 33 minutes and 214.0 CPU minutes (7db9ca1) at
+       the table's speed (reference run 0.6 CPU minutes), so the wall time is met and the 200 CPU minutes
+       are not. The loop bench (11.6 to 12.2, with the 50 ps step), the logic bench (3.1 to 3.5) and, in
+       the second run, the blocks bench at typical and fast and the quadrature bench read over their
+       budgets (README, CPU minutes).
    * - V1
      - A regulated 1.05 V supply for the cells does not fit at ss and 125 °C, where tail, end B
        swing, NMOS, end A swing and PMOS already need about 1.05 V.

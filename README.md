@@ -32,80 +32,85 @@ with its reason.
 
 ## Results
 
-Figures from one `signoff run` of the whole configuration on commit bb93021 (`.ci/run` in a clean
+Figures from one `signoff run` of the whole configuration on commit 7db9ca1 (`.ci/run` in a clean
 clone on 8 cores). "Extracted" means the deck holds Magic's extraction of the drawn `bank_ring`, with
 each transistor's fingers and each bias resistor's middle bodies merged, and the other leaves as
 xschem schematics. "Schematic" means a deck without `bank_ring`, and "model" the real-number model
-fitted by the blocks bench at that corner. The jitter and spur are estimates from simulated
+fitted by the blocks bench at that corner. Every oscillator point comes from a 40 ns run of band 8 at
+its tuning voltage and temperature, or from a short run started from that run's node means
+(`doc/failures/vco-unsettled-fit.md`). The jitter and spur are estimates from simulated
 sensitivities and device noise, not a noise simulation.
 
 | Figure | Typical | Slow | Fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.71 | 5.56 | 5.86 | at most 6.24 | `blocks` | extracted |
-| Highest frequency over 0.3 to 0.85 V (GHz) | 6.75 | 6.62 | 6.84 | at least 6.56 | `blocks` | extracted |
-| Least band overlap (steps) | 1.52 | 1.08 | 2.02 | at least 0.333 | `blocks` | extracted |
-| Tank amplitude, least (V) | 0.377 | 0.369 | 0.383 | at least 0.35 (project) | `blocks` | extracted |
-| Tank amplitude, largest (V) | 0.402 | 0.419 | 0.404 | at most 0.45 (project) | `blocks` | extracted |
-| Swing ratio of end A to end B | 0.962 to 0.964 | 1.086 to 1.086 | 0.934 to 0.936 | 0.9 to 1.1 (project) | `blocks` | extracted |
-| Spread of the four tank capacitances (fF) | 0.01 | 0.08 | 0.10 | at most 1 (project) | `blocks` | extracted |
+| Lowest frequency over 0.3 to 0.85 V (GHz) | 5.73 | 5.57 | 5.88 | at most 6.24 | `blocks` | extracted |
+| Highest frequency over 0.3 to 0.85 V (GHz) | 6.76 | 6.64 | 6.85 | at least 6.56 | `blocks` | extracted |
+| Least band overlap (steps) | 1.41 | 1.05 | 1.87 | at least 0.333 | `blocks` | extracted |
+| Tank amplitude of band 8, least (V) | 0.414 | 0.403 | 0.412 | at least 0.35 (project) | `blocks` | extracted |
+| Tank amplitude of band 8, largest (V) | 0.428 | 0.422 | 0.422 | at most 0.45 (project) | `blocks` | extracted |
+| Swing ratio of end A to end B | 0.956 | 1.076 | 0.927 | 0.9 to 1.1 (project) | `blocks` | extracted |
+| Spread of the four tank capacitances (fF) | 0.02 | 0.08 | 0.10 | at most 1 (project) | `blocks` | extracted |
 | Antiphase excess gain over the wanted mode's | 0.19 | 0.06 | 0.26 | at most 0.4 (project) | `blocks` | extracted |
-| Coupler current over the coil's loss current, band 8 at 0.575 V | 0.409 | 0.347 | 0.495 |  | `blocks` | extracted |
-| Loop bandwidth, least (MHz) | 3.05 | 2.86 | 3.34 | at least 2.2 (project) | `blocks` | extracted |
-| Loop bandwidth, largest (MHz) | 3.97 | 3.47 | 3.90 | at most 4.1 (project) | `blocks` | extracted |
-| Phase margin, least (deg) | 57.6 | 55.7 | 58.6 | at least 55 (project) | `blocks` | extracted |
+| Coupler current over the coil's loss current, band 8 at 0.575 V | 0.419 | 0.354 | 0.499 |  | `blocks` | extracted |
+| Loop bandwidth, least (MHz) | 3.11 | 2.99 | 3.00 | at least 2.2 (project) | `blocks` | extracted |
+| Loop bandwidth, largest (MHz) | 3.62 | 3.25 | 3.90 | at most 4.1 (project) | `blocks` | extracted |
+| Phase margin, least (deg) | 56.4 | 55.1 | 57.5 | at least 55 (project) | `blocks` | extracted |
 | Pump current (µA) | 564 | 504 | 619 |  | `blocks` | schematic |
 | Settled tank amplitude, least (V) | 0.403 | 0.385 | 0.405 | at least 0.35 (project) | `settled` | extracted |
 | Settled tank amplitude, largest (V) | 0.438 | 0.440 | 0.428 | at most 0.45 (project) | `settled` | extracted |
-| Settled swing ratio of end A to end B | 0.958 to 0.959 | 1.073 to 1.073 | 0.928 to 0.928 | 0.9 to 1.1 (project) | `settled` | extracted |
+| Settled swing ratio of end A to end B | 0.958 to 0.959 | 1.073 | 0.928 | 0.9 to 1.1 (project) | `settled` | extracted |
 | Settled loop bandwidth, least (MHz) | 3.10 | 2.98 | 3.07 | at least 2.2 (project) | `settled` | extracted |
 | Settled loop bandwidth, largest (MHz) | 3.59 | 3.26 | 3.81 | at most 4.1 (project) | `settled` | extracted |
 | Settled phase margin, least (deg) | 56.5 | 55.1 | 57.7 | at least 55 (project) | `settled` | extracted |
 | Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 | 1.158 | 1.216 | at least 1 (project) | `divider` | extracted |
 | Supply pushing, mid band at vtune 0.575 V, 50 mV step (MHz/V) | 61.5 | 129.5 | 41.1 | at most 50 (project) | `blocks` | extracted |
-| Drift run, least vtune (V) | 0.648 | 0.562 | 0.590 | at least 0.3 | `blocks` | model |
-| Drift run, largest vtune (V) | 0.704 | 0.630 | 0.649 | at most 0.85 | `blocks` | model |
-| Drift run, band steps | 0 | 0 | 0 | at most 1 | `blocks` | model |
+| Drift run, least vtune (V) | 0.581 | 0.497 | 0.582 | at least 0.3 | `blocks` | model |
+| Drift run, largest vtune (V) | 0.648 | 0.800 | 0.599 | at most 0.85 | `blocks` | model |
+| Drift run, band steps | 0 | 1 | 0 | at most 1 | `blocks` | model |
 | Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
 | Relock, model fitted from the preset band and its neighbours (µs) | 3.80 | 3.80 | 3.80 | at most 10 (project) | `relock` | model |
 | Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks` | model estimate |
-| Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.194 | 0.237 | 0.176 | at most 1.5 | `blocks` | model estimate |
+| Reference spur (dBc) | −65.8 | −65.6 | −69.1 | at most −40 | `blocks` | model estimate |
 | Quadrature error, worst spacing on both edges over the starts (deg) | 0.91 | 0.95 | 0.86 | at most 3 | `quadrature` | extracted |
 | Settling of the 30° late start (ns) | 1.45 | 1.49 | 1.42 | at most 20 (project) | `quadrature` | extracted |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
 | Detector UP pulse at zero offset (ps) | 371.5 | 522.6 | 268.7 | 100 to 250 (project) | `pump` | schematic |
 | Static phase error change from 20 to 150 ps reference edges (ps) | 31.6 | 32.2 | 33.5 | at most 5 (project) | `pump` | schematic |
-| Detector error, last 20 reference cycles (ps) | 8.6 | 18.2 | 7.4 | at most 50 | `loop` | schematic, settling run |
-| Settling overshoot (%) | 29 | 36 | 22 |  | `loop` | schematic, settling run |
+| Detector error, last 20 reference cycles (ps) | 8.6 | 18.0 | 4.8 | at most 50 | `loop` | schematic, settling run |
+| Settling overshoot, 500 ps step (%) | 24.7 | 36.0 | 18.7 |  | `loop` | schematic, settling run |
+| Settling overshoot, 50 ps step, against its settled error (%) | 15.0 | 31.1 | 13.7 |  | `loop` | schematic, settling run |
 | Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | extracted, ten cycles |
 | Pump charge has the correcting sign | 1 | 1 | 1 | 1 | `loop` | extracted, ten cycles |
-| Supply power in lock (mW) | 29.1 | 29.9 | 31.2 | at most 48 at typical | `loop` | extracted, ten cycles |
-| Model against transistors on a 500 ps step (%) | 17.0 | 18.1 | 16.1 | at most 20 | `loop` | model and schematic |
-| Failed checks of the controller's testbench | 0 | | | 0 | `logic` | RTL and model |
+| Supply power in lock (mW) | 28.9 | 29.8 | 31.0 | at most 48 at typical | `loop` | extracted, ten cycles |
+| Model against transistors on a 500 ps step (%) | 18.0 | 21.6 | 15.4 | at most 20 | `loop` | model and schematic |
+| Failed checks of the controller's testbench (146 checks) | 0 | | | 0 | `logic` | RTL and model |
 | Outputs unknown after reset | 0 | | | 0 | `logic` | RTL |
 | Failed cases of the C bring-up code | 0 | | | 0 | `logic` | C, RTL and model in Verilator |
 | Quadrature error, 16 mismatch samples at typical, equal loads and each pair 5 % heavier (deg) | worst 3.57 | | | at most 3 | `quadrature` | extracted |
 | Quadrature error, the same samples with equal loads (deg) | worst 2.14 | | | | `quadrature` | extracted |
 | Static phase error, 10 mismatch samples at typical (ps) | worst 18.8 | | | at most 30 | `pump` | schematic |
 | Static phase error, 10 mismatch samples at slow (ps) | | worst 41.9 | | at most 30 (project) | `pump` | schematic |
-| Setup slack at the flow's slow / fast corner, 5 % derate (ns) | 1.81 / 2.99 | | | at least 0 | `flow` | routed controller |
-| Hold slack at the flow's slow / fast corner, 5 % derate (ns) | 0.38 / 0.04 | | | at least 0 | `flow` | routed controller |
+| Setup slack at the flow's slow / fast corner, 5 % derate (ns) | 1.83 / 3.00 | | | at least 0 | `flow` | routed controller |
+| Hold slack at the flow's slow / fast corner, 5 % derate (ns) | 0.37 / 0.03 | | | at least 0 | `flow` | routed controller |
 | Violations left by the router | 0 | | | 0 | `flow` | routed controller |
-| Controller power, larger of slow and fast (mW) | 0.99 | | | at most 1.2 (project) | `flow` | routed controller |
+| Controller power, larger of slow and fast (mW) | 1.01 | | | at most 1.2 (project) | `flow` | routed controller |
 
 The worst quadrature start at every corner is one of the two loads starts, in which one pair's PHY
-load is 5 % heavier than the other's. The detector error in lock at slow is read 0.7 to 0.8 µs after
-the step, since the settling run is now 0.8 µs long, and the settling run is still converging there.
+load is 5 % heavier than the other's. The blocks bench's amplitude rows read the three settled runs
+of band 8, and the `settled` bench reads the preset band at its three points and the range's ends
+(band 0 at 0.3 V, band 15 at 0.85 V), each from its own 40 ns run. The settling run at slow
+overshoots about as much on the 50 ps step as on the 500 ps step, so the excess there is a loop with
+less margin than its linear design, not slewing (`doc/failures/pump-dump-tracking.md`).
 
 Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: read on
 both edges with the loads starts, six of the 16 quadrature mismatch samples at typical miss 3° (worst
 3.57°), three of the ten pump mismatch samples at slow miss the static phase error (worst 41.9 ps),
 the kit-cell detector's pulse is longer than 250 ps and its static phase error moves by 32 to 34 ps
-between 20 and 150 ps reference edges, and the supply pushing is over its row at
-typical and slow. The blocks bench reads the tanks 6 to 10 ns after a kicked start, before the
-amplitude loop has settled, so the `settled` bench judges the swing and loop rows again 36 to 40 ns
-after the start, where the swing is 25 to 40 mV higher and the gain falls over vtune
-(`doc/failures/vco-amplitude.md`). The crossing runs outside CI miss nine rows in the window and
+between 20 and 150 ps reference edges, the model misses the transistors' step by 21.6 % at slow
+since the oscillator is fitted from settled runs, and the supply pushing is over its row at typical
+and slow. Three transistor detectors were drawn and are kept beside the one in use
+(`doc/failures/pfd-transistor-detector.md`). The crossing runs outside CI miss nine rows in the window and
 twelve settled (the Crossings section below), and the gates of `bank_ring`'s cells 1 and 3 run at
 90° to those of cells 0 and 2. The user's document, with the ports, the start-up sequence and these results, is `doc/datasheet.md`.
 
@@ -125,7 +130,7 @@ band's tuning curve on transistors, then the settling run from a 500 ps phase er
 make all && make lock
 ```
 
-The whole loop bench at one corner (12.7 CPU minutes at typical in the run above) is
+The whole loop bench at one corner (11.9 CPU minutes at typical in the run above) is
 `signoff sim signoff/quadclock.toml loop --corner typ`.
 
 Run the controller's testbench around the model, and the tests of the measurement code:
@@ -165,58 +170,61 @@ Each bench prints its own CPU minutes, and `.ci/run` prints the table below, the
 time and a reference run: the pump bench at typical alone before the sign-off, one ngspice on an
 otherwise quiet machine. Compare that run on your machine with the one here to scale the table.
 
-The table is from the sign-off run on bb93021 (`.ci/run` in a clean clone with an empty HOME, on 8
-otherwise quiet cores). The whole run took 35 minutes wall: about 3 minutes to install, build and
-test, under a minute for `signoff/bank_ring.toml`, and 33 minutes for `signoff/quadclock.toml`, of
-which the three faults took 5. The reference run read 0.6 CPU minutes (the pump bench now holds the
-two reference-edge transients). The bench runs add up to 217.4 CPU minutes and the faults to 10.7, so
-with the build, the tests and `bank_ring` the run used about 231 CPU minutes. This machine is slower
-under load than the one of the earlier table: the logic and flow benches, which did not change, read
-3.6 and 7.2 CPU minutes against 2.9 and 5.7 there, 1.24 times as much. At the earlier table's speed the
-run therefore takes about 28 minutes and 186 CPU minutes.
+The table is from the sign-off run on 7db9ca1 (`.ci/run` in a clean clone with an empty HOME, on 8
+otherwise quiet cores). The whole run took 33 minutes wall: about 3 minutes to install, build and
+test, under a minute for `signoff/bank_ring.toml`, and 29 minutes for `signoff/quadclock.toml`, of
+which the three faults took 5. The reference run read 0.6 CPU minutes, as on the earlier table's
+machine. The bench runs add up to 198.4 CPU minutes, and with the faults, the build, the tests and
+`bank_ring` the run used 214.0 CPU minutes. The run before it, on 3f42371 (the same benches without
+the reuse of two short runs a corner), took 32 minutes and 201.1 CPU minutes on the same machine, with
+every bench 5 to 20 % faster, so two quiet runs differ by about 7 % here and both are over 200.
 
 | Bench | Run | CPU minutes | Budget a corner |
 |---|---|---|---|
-| blocks | fast | 23.7 | 18 |
-| blocks | slow | 22.2 | 18 |
-| blocks | typ | 23.5 | 18 |
-| divider | fast | 1.3 | 1 |
-| divider | slow | 1.2 | 1 |
+| blocks | fast | 18.2 | 18 |
+| blocks | slow | 17.0 | 18 |
+| blocks | typ | 18.9 | 18 |
+| divider | fast | 1.2 | 1 |
+| divider | slow | 1.0 | 1 |
 | divider | typ | 1.2 | 1 |
-| flow | typ | 7.2 | 6 |
-| logic | typ | 3.6 | 3 |
-| loop | fast | 11.2 | 10 |
-| loop | slow | 11.4 | 10 |
-| loop | typ | 12.7 | 10 |
-| pump | fast | 0.7 | 1 |
-| pump | slow | 0.7 | 1 |
-| pump | typ | 0.8 | 1 |
-| pump | samples | 20 samples, largest 0.3, sum 4.6 | 4 in all |
-| quadrature | fast | 8.1 | 8 |
-| quadrature | slow | 9.2 | 8 |
-| quadrature | typ | 8.5 | 8 |
-| quadrature | samples | 16 samples, largest 2.9, sum 40.6 | 40 in all |
-| relock | fast | 2.2 | 3 |
-| relock | slow | 2.4 | 3 |
-| relock | typ | 2.4 | 3 |
+| flow | typ | 5.9 | 6 |
+| logic | typ | 3.5 | 3 |
+| loop | fast | 11.9 | 10 |
+| loop | slow | 12.2 | 10 |
+| loop | typ | 11.9 | 10 |
+| pump | fast | 0.6 | 1 |
+| pump | slow | 0.6 | 1 |
+| pump | typ | 0.7 | 1 |
+| pump | samples | 20 samples, largest 0.2, sum 4.0 | 4 in all |
+| quadrature | fast | 8.7 | 8 |
+| quadrature | slow | 9.6 | 8 |
+| quadrature | typ | 8.8 | 8 |
+| quadrature | samples | 16 samples, largest 2.8, sum 39.1 | 40 in all |
+| relock | fast | 2.4 | 3 |
+| relock | slow | 2.3 | 3 |
+| relock | typ | 2.2 | 3 |
 | settled | fast | 5.5 | 6 |
-| settled | slow | 6.0 | 6 |
-| settled | typ | 6.4 | 6 |
-| faults | three, each bench at every corner | 10.7 | 15 in all |
+| settled | slow | 5.3 | 6 |
+| settled | typ | 5.8 | 6 |
 
-On this machine the blocks, loop, quadrature, divider, flow and logic benches read over their budgets,
-by 1.24 times for the benches that did not change. Scaled to the earlier table's speed, every bench
-is within its budget except blocks (19.1 against 18) and the loop at typical (10.2 against 10), whose
-ten-cycle run starts again once because the oscillator bench's preset reads 0.16 % fast on the whole
-deck. The loop bench is shorter than before because the preset walk starts from one run of band 8,
-the settling run lasts 0.8 µs, and the ten-cycle run stops after the second feedback edge and resumes
-in the same session (`doc/failures/ci-slower-machine.md`). The filter fault runs the `relock` bench,
-which fits only the preset band and its neighbours. Every time-out is at least four times its
-bench's budget.
+In this run the blocks bench at typical and fast (18.9 and 18.2), the loop bench at every corner
+(11.9 to 12.2, with the 50 ps step's run of 1.5 to 1.7 CPU minutes), the quadrature bench at every
+corner (8.7 to 9.6), the logic bench (3.5) and the divider at typical and fast (1.2) read over their
+budgets. In the run on 3f42371 the blocks bench read 17.0, 15.1 and 15.9 CPU minutes, the quadrature
+bench 7.3, 8.3 and 7.0 and its samples 35.5, within their budgets, and the loop bench 11.6 to 12.0 and
+the logic bench 3.1, over theirs. The oscillator points are short runs from settled runs, which took
+the blocks bench from 22 to 25 CPU minutes to 15 to 19 and the `settled` bench from 6 to 8 to 5 to 6
+(`doc/failures/vco-unsettled-fit.md`), and the flow places at 25 % utilisation, which took its
+detailed route from 6.6 to 3.8 CPU minutes. The filter fault runs the `relock` bench, which fits only
+the preset band and its neighbours. Every time-out is at least four times its bench's CPU minutes in
+these runs.
 
 `make pump-samples` runs the pump bench on mismatch samples 1 to 30 at typical and slow, two at a
 time, into `build/pump_samples/table.md`. On c663a75 (the kit-cell detector, schematic) the worst of
 30 was 29.2 ps at typical and 45.0 ps at slow, nine of 30 over 30 ps at slow, in 15.7 CPU minutes.
+With the third transistor detector in its place (`cells/pfd_differential.sch`, not used) the worst was
+32.7 ps at typical and 42.0 ps at slow, one and seven of 30 over 30 ps
+(`doc/failures/pfd-transistor-detector.md`).
 `make quadrature-samples` was run on samples 3, 6, 7 and 11 only (64.1 CPU minutes): the worst was
 2.72° at typical with the other starts, 3.64° at slow and 3.55° at fast
 (`doc/failures/quadrature-loads-mismatch.md`).
@@ -417,21 +425,20 @@ point.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks`, model estimate, extracted ring |
-| Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 (stretch −45) | `blocks`, model estimate, schematic pump, extracted ring's gain |
-| Free-running phase noise at 1 MHz (dBc/Hz) | −112.2 | −109.3 | −112.4 | | `blocks`, model estimate, extracted ring |
-| Preset band, lock point (V), gain there (MHz/V) | 11, 0.651, 321 | 13, 0.630, 294 | 9, 0.652, 323 | | `blocks`, extracted ring |
-| Shares of the jitter variance: pump, reference, divider, oscillator, R1, R3 (%) | 36, 24, 24, 8, 5, 3 | 49, 15, 15, 13, 4, 3 | 23, 31, 31, 9, 4, 2 | | `blocks`, model estimate |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.194 | 0.237 | 0.176 | at most 1.5 | `blocks`, model estimate, extracted ring |
+| Reference spur (dBc) | −65.8 | −65.6 | −69.1 | at most −40 (stretch −45) | `blocks`, model estimate, schematic pump, extracted ring's gain |
+| Free-running phase noise at 1 MHz (dBc/Hz) | −112.0 | −109.3 | −112.1 | | `blocks`, model estimate, extracted ring |
+| Preset band, lock point (V), gain at 0.575 V (MHz/V) | 11, 0.581, 299 | 13, 0.558, 288 | 9, 0.583, 306 | | `blocks`, extracted ring |
+| Shares of the jitter variance: pump, reference, divider, oscillator, R1, R3 (%) | 36, 24, 24, 9, 5, 3 | 49, 15, 15, 13, 4, 3 | 23, 30, 30, 10, 4, 2 | | `blocks`, model estimate |
 
-The figures come from the blocks bench runs `build/jit_typ`, `build/jit_slow` and `build/jit_fast`
-(`signoff sim`, one corner each). The pump and the stated floors of the reference and divider carry
+The figures come from the sign-off run on 7db9ca1. The pump and the stated floors of the reference and divider carry
 most of the jitter, because the loop's 3 to 4 MHz bandwidth holds the oscillator's share near a
 tenth. The pump's share is largest at slow, where its detector pulse is longest.
 
 ![phase noise](doc/phase_noise.png)
 
-`python3 benches/phase_noise_plot.py build/jit_typ` draws the picture above from the phase noise
-table that the typical run writes.
+`python3 benches/phase_noise_plot.py build/signoff/quadclock` draws the picture above from the phase
+noise table that the typical run writes.
 
 ## Quadrature
 

@@ -83,7 +83,7 @@ ramp and a band search that cannot succeed.
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit bb93021 (`.ci/run` in a clean clone),
+Every figure below comes from the sign-off run of commit 7db9ca1 (`.ci/run` in a clean clone),
 from the bench named in the table, at the typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and
 fast (ff, 1.26 V, -40 °C) corners. "Extracted" is a deck that holds Magic's extraction of the drawn
 `bank_ring` with the other blocks as xschem schematics, "schematic" a deck without `bank_ring`, and
@@ -93,32 +93,32 @@ simulated sensitivities and device noise, because ngspice has no periodic noise 
 | Parameter | Typical | Slow | Fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
 | Output frequency | 6.4 GHz | | | | | |
-| Lowest and highest frequency over vtune 0.3 to 0.85 V (GHz) | 5.71, 6.75 | 5.56, 6.62 | 5.86, 6.84 | 6.24 to 6.56 covered | `blocks` | extracted |
-| Least band overlap (steps) | 1.52 | 1.08 | 2.02 | at least 0.333 | `blocks` | extracted |
-| Tank swing, 6 to 10 ns after the start (V) | 0.377 to 0.402 | 0.369 to 0.419 | 0.383 to 0.404 | 0.35 to 0.45 | `blocks` | extracted |
-| Tank swing, settled (V) | 0.403 to 0.438 | 0.385 to 0.440 | 0.405 to 0.428 | 0.35 to 0.45 | `settled` | extracted |
+| Lowest and highest frequency over vtune 0.3 to 0.85 V (GHz) | 5.73, 6.76 | 5.57, 6.64 | 5.88, 6.85 | 6.24 to 6.56 covered | `blocks` | extracted |
+| Least band overlap (steps) | 1.41 | 1.05 | 1.87 | at least 0.333 | `blocks` | extracted |
+| Tank swing of band 8 at vtune 0.3, 0.575 and 0.85 V, settled (V) | 0.414 to 0.428 | 0.403 to 0.422 | 0.412 to 0.422 | 0.35 to 0.45 | `blocks` | extracted |
+| Tank swing, preset band and the range's ends, settled (V) | 0.403 to 0.438 | 0.385 to 0.440 | 0.405 to 0.428 | 0.35 to 0.45 | `settled` | extracted |
 | Quadrature error, worst spacing on both edges over the starts (deg) | 0.91 | 0.95 | 0.86 | at most 3 | `quadrature` | extracted |
 | Quadrature error, worst of 16 mismatch samples, equal loads (deg) | 2.14 | | | at most 3 | `quadrature` | extracted |
 | Quadrature error, worst of 16 mismatch samples, one pair's load 5 % heavier (deg) | 3.57 | | | at most 3 | `quadrature` | extracted |
-| Loop bandwidth (MHz) | 3.05 to 3.97 | 2.86 to 3.47 | 3.34 to 3.90 | 2.2 to 4.1 | `blocks` | extracted |
-| Least phase margin (deg) | 57.6 | 55.7 | 58.6 | at least 55 | `blocks` | extracted |
+| Loop bandwidth (MHz) | 3.11 to 3.62 | 2.99 to 3.25 | 3.00 to 3.90 | 2.2 to 4.1 | `blocks` | extracted |
+| Least phase margin (deg) | 56.4 | 55.1 | 57.5 | at least 55 | `blocks` | extracted |
 | Loop bandwidth, settled gain (MHz) | 3.10 to 3.59 | 2.98 to 3.26 | 3.07 to 3.81 | 2.2 to 4.1 | `settled` | extracted |
 | Least phase margin, settled gain (deg) | 56.5 | 55.1 | 57.7 | at least 55 | `settled` | extracted |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.199 | 0.238 | 0.179 | at most 1.5 | `blocks` | model estimate |
-| Reference spur (dBc) | −63.4 | −64.2 | −66.5 | at most −40 | `blocks` | model estimate |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.194 | 0.237 | 0.176 | at most 1.5 | `blocks` | model estimate |
+| Reference spur (dBc) | −65.8 | −65.6 | −69.1 | at most −40 | `blocks` | model estimate |
 | Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
 | Static phase error, worst of 10 mismatch samples (ps) | 18.8 | 41.9 | | at most 30 | `pump` | schematic |
-| Detector error in lock, last 20 cycles (ps) | 8.6 | 18.2 | 7.4 | at most 50 | `loop` | schematic, settling run |
+| Detector error in lock, last 20 cycles (ps) | 8.6 | 18.0 | 4.8 | at most 50 | `loop` | schematic, settling run |
 | Detector UP pulse at zero offset (ps) | 371.5 | 522.6 | 268.7 | 100 to 250 | `pump` | schematic |
 | Static phase error change from 20 to 150 ps reference edges (ps) | 31.6 | 32.2 | 33.5 | at most 5 | `pump` | schematic |
 | Count per reference cycle, pump correction sign | 32, correct | 32, correct | 32, correct | | `loop` | extracted, ten cycles |
-| Drift run, -40 to 125 °C: vtune range (V), band steps | 0.648 to 0.704, 0 | 0.562 to 0.630, 0 | 0.590 to 0.649, 0 | 0.3 to 0.85, at most 1 | `blocks` | model |
+| Drift run, -40 to 125 °C: vtune range (V), band steps | 0.581 to 0.648, 0 | 0.497 to 0.800, 1 | 0.582 to 0.599, 0 | 0.3 to 0.85, at most 1 | `blocks` | model |
 | Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
-| Model against transistors on a 500 ps step (%) | 17.0 | 18.1 | 16.1 | at most 20 | `loop` | model and schematic |
+| Model against transistors on a 500 ps step (%) | 18.0 | 21.6 | 15.4 | at most 20 | `loop` | model and schematic |
 | Supply pushing (MHz/V) | 61.5 | 129.5 | 41.1 | at most 50 | `blocks` | extracted |
-| Supply power in lock (mW) | 29.1 | 29.9 | 31.2 | at most 48 at typical | `loop` | extracted, ten cycles |
-| Controller power, flow's default activity (mW) | 0.99 | | | at most 1.2 | `flow` | routed controller |
-| Controller setup / hold slack, 5 % derate, worst corner (ns) | 1.81 / 0.04 | | | at least 0 | `flow` | routed controller |
+| Supply power in lock (mW) | 28.9 | 29.8 | 31.0 | at most 48 at typical | `loop` | extracted, ten cycles |
+| Controller power, flow's default activity (mW) | 1.01 | | | at most 1.2 | `flow` | routed controller |
+| Controller setup / hold slack, 5 % derate, worst corner (ns) | 1.83 / 0.03 | | | at least 0 | `flow` | routed controller |
 
 The controller's testbench, the reset test and the C bring-up cases pass with no
 failure and no unknown output after reset (`logic` bench, RTL and model).
@@ -146,18 +146,16 @@ Each is listed in `signoff/pending`, and the failure notes in `doc/failures/` gi
 | Quadrature under mismatch | 3.57° worst of 16 samples at typical with one pair's load 5 % heavier, six samples over 3° | at most 3° | The core PMOS's length draw sets the next cell's coupler current and the buffer input pair's offset moves the falling crossings. Seven recorded attempts fell short (`quadrature-mismatch-terms.md`). |
 | Static phase error, mismatch at slow | 41.9 ps worst of 10 samples, three over 30 ps | at most 30 ps | The mismatch part comes from the detector's kit flip-flops and clock buffers, not the pump (`pfd-mismatch-source.md`). Three transistor detectors were drawn and not used. The second reads 35.1 ps at slow and gives the ten-cycle run a correction of the wrong sign, and the third, with differential receivers, reads 41.6 ps at slow and 32.7 ps at typical (`pfd-transistor-detector.md`). |
 | Detector pulse and reference edge rate | 522.6 ps pulse at slow, 31.6 to 33.5 ps change between 20 and 150 ps reference edges | at most 250 ps, at most 5 ps | The kit flip-flops and their delayed reset set the pulse, and an inverter receiver's delay follows the input slew. The third transistor detector gives 205.4 ps and 1.6 to 1.9 ps but misses the mismatch rows (`pfd-transistor-detector.md`). |
+| Model against transistors at slow | 21.6 % on the 500 ps step | at most 20 % | The transistor loop overshoots to -149 ps where the model reaches -42 ps, and it settles at -13.7 ps where the model settles at 0. With the oscillator fitted from settled runs the slow corner's gain at the lock point is 3 % lower than before, and the model's overshoot fell with it. Dump followers strong enough to bring it to 19.6 % raised the static phase error at slow and 0.85 V over 28 ps (`model-step-agreement.md`, `pump-dump-tracking.md`). |
 | Supply pushing | 61.5 MHz/V typical, 129.5 slow | at most 50 MHz/V | The tanks' DC level and the cells' junction capacitances follow the supply. A `vring` held against the supply adds 46 to 50 MHz/V, because the coupling varactors sit on the tanks' DC level, and an amplitude loop that holds the swing against the supply adds pushing, because a larger swing lowers the frequency (nine recorded attempts, `supply-pushing.md`). A regulated oscillator supply is the fix that is left. |
 
-The crossing runs (`make crossings`, outside CI) miss nine oscillator rows in the 6 to 10 ns window:
+The crossing runs (`make crossings` on 5c287dc, outside CI, before the oscillator was fitted from settled runs) miss nine oscillator rows in the 6 to 10 ns window:
 the swing at ss, 1.14 V and -40 °C (0.322 V) and at ff, 1.14 V and 125 °C (0.482 V), the loop
 bandwidth with ss transistors and fast passives (up to 4.98 MHz) and the phase margin at ss and
 -40 °C (51.5°). Read 36 to 40 ns after the start they miss twelve rows, among them a swing of
 0.489 V at ff, 1.14 V and 125 °C and a least bandwidth of 1.59 MHz with ff transistors and slow
 passives (`crossings.md`). The gates of the drawn bank's cells 1 and 3 run at 90° to those of cells
-0 and 2, which no bench can see. The tuning sweep reads the tanks 6 to 10 ns after a kicked start,
-before the amplitude loop has settled. The `settled` bench reads the preset band and both ends of
-the range 36 to 40 ns after the start, where the swing is 25 to 40 mV higher and the gain falls over
-vtune, and judges the swing and loop rows again there.
+0 and 2, which no bench can see.
 
 ## Plots
 
@@ -165,7 +163,7 @@ Each plot is drawn by a committed script from the run named beside it.
 
 | Plot | Script | Run |
 |---|---|---|
-| ![tuning](tuning_typ.png) | `benches/plots.py` | blocks bench at typical, sign-off run of bb93021 (redrawn byte-identical to the plot of 4dcce56), extracted bank_ring |
-| ![lock](lock_typ.png) | `benches/plots.py` | loop bench's settling run at typical, same run, schematic detector, pump and filter with a fitted oscillator |
-| ![phase noise](phase_noise.png) | `benches/phase_noise_plot.py` | blocks bench at typical, sign-off run of 4dcce56, model estimate; the run on bb93021 gave the same jitter figures and was not redrawn |
+| ![tuning](tuning_typ.png) | `benches/plots.py` | blocks bench at typical, sign-off run of 7db9ca1, short runs from settled runs of band 8, extracted bank_ring |
+| ![lock](lock_typ.png) | `benches/plots.py` | loop bench's settling run at typical, same run, schematic detector, pump and filter with the oscillator fitted from settled runs |
+| ![phase noise](phase_noise.png) | `benches/phase_noise_plot.py` | blocks bench at typical, sign-off run of 7db9ca1, model estimate |
 | ![layout](bank_ring_layout.png) | `layout/plot.py` | `make layout`, the drawn bank_ring |

@@ -16,3 +16,22 @@ The cause was a CI sized for the developers' own machine, with time-outs near th
 | `.ci/run` times the machine with the pump bench at typical alone before the sign-off, and prints the whole run's wall time and CPU minutes | the README's CPU table states the speed it was made at |
 
 The CPU figures after the change are in the README's CPU table, from the sign-off run that it names.
+
+## CPU minutes after the settled fit
+
+The sign-off run on bb93021 used about 231 CPU minutes with the blocks bench at 22 to 25 CPU minutes a
+corner, the loop bench at 11 to 15 and the flow at 7 to 9. Three changes cut that:
+
+| Change | Effect |
+|---|---|
+| Every oscillator point is a 4.5 ns run started from the node means of a 40 ns run of band 8 (`doc/failures/vco-unsettled-fit.md`), and the model's temperatures are -40 and 125 °C with the corner's own | blocks 15 to 19 CPU minutes a corner, `settled` 5 to 6, and the ten-cycle run meets its preset on the first try |
+| The flow places at 25 % utilisation and a density of 0.5 | its detailed route starts from 556 violations instead of 726 and takes 3.8 CPU minutes instead of 6.6 |
+| A short run that the tuning table and the model's corner row both ask for runs once | two runs fewer a corner |
+
+The loop bench gained a second settling run from a 50 ps step (1.5 to 1.7 CPU minutes a corner). Two
+sign-off runs in clean clones on the same otherwise quiet machine, with the reference run at 0.6 CPU
+minutes in both, took 32 minutes and 201.1 CPU minutes (3f42371) and 33 minutes and 214.0 CPU minutes
+(7db9ca1), every bench 5 to 20 % slower in the second. The wall time is within 35 minutes, and the CPU
+time is over 200 minutes in both. What is left over budget is the loop bench (11.6 to 12.2 a corner),
+the logic bench (3.1 to 3.5, its Icarus testbench alone takes 2.75), and, in the slower run, the
+blocks bench at typical and fast and the quadrature bench.
