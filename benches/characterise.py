@@ -468,15 +468,28 @@ def settle():
 def loop_full():
     """The whole transistor deck from the 500 ps phase error until it settles."""
     vdd = float(spice.corner_value("vdd"))
-    fit, _ = fit_preset_band()
+    fit, curves = fit_preset_band()
     start_cpu = child_cpu_minutes()
     cycles = int(SETTLE_STOP / REF_PERIOD)
     data = locked_run("full", fit, vdd,
                       lambda grid: [grid - PHASE_STEP + k * REF_PERIOD for k in range(cycles)])
-    cpu = child_cpu_minutes() - start_cpu
-    ref_edges, offsets = detector_errors(data["time"], data["ref"], data["fb"], vdd)
+    figure("full_cpu_minutes", child_cpu_minutes() - start_cpu)
+    full_figures(fit, curves, data, vdd)
+
+
+def full_figures(fit, curves, data, vdd):
+    """Lock error and overshoot of the whole-deck run, and the model on the same step."""
+    # the first reference edge meets the divider's first edge, the step starts at the second
+    _, offsets = detector_errors(data["time"], data["ref"], data["fb"], vdd)
+    offsets = offsets[1:]
     figure("full_lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
-    figure("full_cpu_minutes", cpu)
+    figure("full_start_error_ps", offsets[0])
+    figure("full_overshoot_pct", overshoot_pct(offsets))
+    fit["cvtune"] = vtune_load(fit)
+
+    def neighbour_curve(band):
+        return curves[band] if band in curves else band_curve(band)
+    figure("full_model_error_pct", model.loop_comparison(fit, neighbour_curve, offsets, PHASE_STEP * 1e12))
 
 
 if __name__ == "__main__":
