@@ -368,8 +368,22 @@ The whole transistor deck runs at about 2.1 CPU seconds a simulated nanosecond a
 varactors at rfmode=0 (`doc/failures/vco-rfmode.md`; the ten-cycle run of the loop bench on commit
 d6692fa took 139 s for 66.6 ns, and about 4.8 s a nanosecond on a fully loaded machine). A settling
 run of 0.8 µs on the whole deck would take about 30 CPU minutes a corner, three times the loop bench,
-and CI uses the two-run form. `make loop-full`
-runs the whole deck from the 500 ps error; it was not run to the end here.
+and CI uses the two-run form. `make loop-full` (with `SIGNOFF_CORNER` for the other corners, after
+`python3 benches/spice.py dev-header CORNER`) runs the whole deck for 0.8 µs from the 500 ps error,
+its ring started from the settled state. It was run once at each corner on 7db9ca1's benches, three
+at a time on 8 cores, with the overshoot and the model's agreement read afterwards from its waveform
+by the code that bcd9152 adds to it:
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Detector error, last 20 reference cycles (ps) | 10.3 | 11.3 | 7.7 | at most 50 |
+| Overshoot on the 500 ps step (%) | 37.0 | 51.1 | 32.3 | |
+| Model against the whole deck (%) | 28.5 | 37.7 | 19.8 | at most 20 |
+| CPU minutes of the whole-deck run | 57.1 | 59.1 | 56.6 | |
+
+The whole deck locks at every corner, but it overshoots 7 to 15 points more than the settling run
+with the behavioural oscillator, so the model misses it at typical and slow. The difference between
+the two forms is the divider and the ring on transistors in the loop.
 
 ## Jitter and spur
 
