@@ -382,8 +382,8 @@ by the code that bcd9152 adds to it:
 | CPU minutes of the whole-deck run | 57.1 | 59.1 | 56.6 | |
 
 The whole deck locks at every corner, but it overshoots 7 to 15 points more than the settling run
-with the behavioural oscillator, so the model misses it at typical and slow. The difference between
-the two forms is the divider and the ring on transistors in the loop.
+with the behavioural oscillator, so the model misses it at typical and slow. The two forms differ in
+the divider and the ring, which run on transistors in the whole deck; which of them adds the overshoot was not run.
 
 ## Jitter and spur
 
