@@ -102,6 +102,11 @@ def walk_bands(curve, band=8, most=6):
     return curves
 
 
+def walked_curve(curves):
+    """A band's curve from the walk when it ran there, else from its own short runs."""
+    return lambda band: curves[band] if band in curves else band_curve(band)
+
+
 def fit_preset_band():
     """Band whose lock point lies nearest mid range, the band search's rule, and its quadratic fit."""
     curves = walk_bands(band_curve, walk_start(band_point(8, FIT_POINTS[1])))
@@ -426,8 +431,7 @@ def loop():
 
     print("model step comparison: the preset band's neighbours, then the model on the same step", flush=True)
     # the neighbours are usually among the bands that the preset search has run already
-    def neighbour_curve(band):
-        return curves[band] if band in curves else band_curve(band)
+    neighbour_curve = walked_curve(curves)
     figure("model_error_pct", model.loop_comparison(fit, neighbour_curve, offsets, PHASE_STEP * 1e12))
     figure("cpu_minutes", child_cpu_minutes())
 
@@ -440,8 +444,7 @@ def relock():
     print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V, "
           f"varactor load {fit['cvtune'] * 1e15:.0f} fF", flush=True)
 
-    def neighbour_curve(band):
-        return curves[band] if band in curves else band_curve(band)
+    neighbour_curve = walked_curve(curves)
     relock_us, distance = model.preset_relock(fit, neighbour_curve)
     print("figures below come from the real-number model", flush=True)
     figure("preset_band", fit["band"])
@@ -487,8 +490,7 @@ def full_figures(fit, curves, data, vdd):
     figure("full_overshoot_pct", overshoot_pct(offsets))
     fit["cvtune"] = vtune_load(fit)
 
-    def neighbour_curve(band):
-        return curves[band] if band in curves else band_curve(band)
+    neighbour_curve = walked_curve(curves)
     figure("full_model_error_pct", model.loop_comparison(fit, neighbour_curve, offsets, PHASE_STEP * 1e12))
 
 

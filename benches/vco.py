@@ -89,10 +89,9 @@ def transient(name, band, vt, tstop, pattern="+90", supply_ramp=0, tail_ramp=0, 
     """One oscillator run. A state holds its nodes at those voltages for the operating point; keep_from
     stores only the time after it and writes every node to state.raw as well."""
     params = deck_params(band, vt, tstop, pattern, supply_ramp, tail_ramp, kick, supply_step)
-    if keep_from is not None:
-        params["tstore"] = keep_from
     body = (spice.ROOT / "benches" / "vco_tran.cir").read_text()
     if keep_from is not None:
+        params["tstore"] = keep_from
         body = body.replace("wrdata out.txt", "write state.raw\nwrdata out.txt")
 
     # a temperature of its own overrides the corner header's
