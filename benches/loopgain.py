@@ -16,6 +16,7 @@ import vco
 ROOT = spice.ROOT
 F_TARGET = 6.4e9
 N = 32
+REF_PERIOD = 5e-9
 POINTS = (0.3, 0.575, 0.85)
 MIDDLE = 0.575
 
@@ -67,11 +68,12 @@ def gains(freqs, points=POINTS):
     return slopes
 
 
-def crossover(freq, impedance, current, gain, divide=N):
+def crossover(freq, impedance, current, gain, divide=N, sample_period=REF_PERIOD):
     """Unity-gain frequency and phase margin of the open loop.
 
     The detector and pump give current/(2 pi) per radian, the filter the given transimpedance,
-    the oscillator 2 pi gain/s and the divider 1/N.
+    the oscillator 2 pi gain/s and the divider 1/N. The detector compares phase once a reference
+    period, which delays the loop by half a period on average (e^(-sT/2)).
     """
     freq = np.asarray(freq, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
@@ -80,6 +82,7 @@ def crossover(freq, impedance, current, gain, divide=N):
     if current <= 0 or gain <= 0:
         raise measure.MeasurementError(f"pump current {current:g} A and gain {gain:g} Hz/V must be positive")
     loop = current * impedance * gain / (divide * 1j * 2 * np.pi * freq)
+    loop = loop * np.exp(-1j * np.pi * freq * sample_period)
     magnitude = np.abs(loop)
     below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if below.size == 0:
@@ -130,7 +133,8 @@ def open_loop(band, slopes):
         print(f"vtune {vt} V: UP {currents[0, index] * 1e6:.1f} uA, DN {currents[1, index] * 1e6:.1f} uA", flush=True)
     figure("pump_current_ua", np.mean(currents[:, 1]) * 1e6)
 
-    print("filter impedance with the varactor load, and the open loop at each point", flush=True)
+    print("filter impedance with the varactor load, and the open loop at each point with the "
+          f"detector's sampling delay of {REF_PERIOD / 2 * 1e9:g} ns", flush=True)
     bandwidths, margins = [], []
     for index, vt in enumerate(POINTS):
         freq, impedance = filter_impedance(band, vt)

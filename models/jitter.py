@@ -214,10 +214,11 @@ def filter_network(freq, r1, c1, c2, r3, c3):
 
 
 def open_loop(freq, current, impedance, gain, divide=DIVIDE):
-    """Pump current/(2 pi) per radian, filter, oscillator 2 pi gain/s, divider 1/N."""
+    """Pump current/(2 pi) per radian, filter, oscillator 2 pi gain/s, divider 1/N, and the
+    detector's sampling delay of half a reference period."""
     freq = _array(freq, "frequencies")
     return _positive(current, "pump current") * np.asarray(impedance) * _positive(gain, "oscillator gain") / (
-        divide * 2j * np.pi * freq)
+        divide * 2j * np.pi * freq) * np.exp(-1j * np.pi * freq / F_REF)
 
 
 def loop_contributions(freq, loop, oscillator, gain, temp_c, pump_noise, pump_current, divide=DIVIDE):

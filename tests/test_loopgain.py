@@ -29,9 +29,20 @@ def band(vlock, gain=277e6):
 
 def test_crossover_known_answer():
     freq = np.logspace(5, 9, 161)
-    unity, margin = loopgain.crossover(freq, third_order(freq), 600e-6, 277e6)
+    unity, margin = loopgain.crossover(freq, third_order(freq), 600e-6, 277e6, sample_period=0)
     assert unity == pytest.approx(3.39e6, rel=0.01)
     assert margin == pytest.approx(57.7, abs=0.3)
+
+
+def test_crossover_takes_half_a_reference_period_of_delay():
+    freq = np.logspace(5, 9, 1601)
+    z = third_order(freq)
+    unity, sampled = loopgain.crossover(freq, z, 600e-6, 277e6)
+    _, continuous = loopgain.crossover(freq, z, 600e-6, 277e6, sample_period=0)
+    _, doubled = loopgain.crossover(freq, z, 600e-6, 277e6, sample_period=10e-9)
+    assert continuous - sampled == pytest.approx(180 * unity * 5e-9, abs=0.05)
+    assert continuous - doubled == pytest.approx(2 * (continuous - sampled), abs=0.05)
+    assert sampled == pytest.approx(54.65, abs=0.3)
 
 
 def test_crossover_without_a_zero_reads_no_margin():
@@ -52,8 +63,8 @@ def test_crossover_follows_gain_and_current():
 
 def test_crossover_margin_falls_with_varactor_load():
     freq = np.logspace(5, 9, 161)
-    _, light = loopgain.crossover(freq, third_order(freq, c3=0.2e-12), 600e-6, 340e6)
-    _, heavy = loopgain.crossover(freq, third_order(freq, c3=1.06e-12), 600e-6, 340e6)
+    _, light = loopgain.crossover(freq, third_order(freq, c3=0.2e-12), 600e-6, 340e6, sample_period=0)
+    _, heavy = loopgain.crossover(freq, third_order(freq, c3=1.06e-12), 600e-6, 340e6, sample_period=0)
     assert heavy < light - 2
     assert heavy == pytest.approx(55.5, abs=0.5)
 
