@@ -22,7 +22,9 @@ ROOT = spice.ROOT
 REF_PERIOD = 5e-9
 F_TARGET = 6.4e9
 FIT_POINTS = (0.3, 0.575, 0.85)
-SETTLE_STOP = 0.8e-6
+SETTLE_STOP = 0.7e-6
+# the settling run's overshoot moves by up to 11 points between largest steps of 10 to 40 ps
+SETTLE_TMAX = 15e-12
 BAND_STEP_HZ = 80e6
 # the varactor gates relax through 10 kOhm into 1.1 pF and vvar within about 30 ns of a start
 # the swing is least at the lowest band and tuning point, and largest at the highest
@@ -150,7 +152,7 @@ def filter_capacitance(netlist=ROOT / "build" / "xschem" / "lf.spice"):
 def settling_run(fit, phase_error=PHASE_STEP, tstop=SETTLE_STOP, name="settle"):
     tref = 1e-9
     params = dict(f0=fit["f0"], k1=fit["k1"], k2=fit["k2"], v0=fit["v0"], vt0=fit["vlock"],
-                  cvtune=fit["cvtune"], tref=tref, tstop=tstop,
+                  cvtune=fit["cvtune"], tref=tref, tstop=tstop, tmax=SETTLE_TMAX,
                   phi0=-(tref + phase_error) / REF_PERIOD)
     body = (ROOT / "benches" / "loop_settle.cir").read_text()
     folder = work_dir(name)
@@ -223,7 +225,7 @@ def cycles_deck(name, fit, edges, tstop, vdd, session=False):
 
     # start the ring from the settled run nearest the lock point, as the fit's points were
     if vco.STARTS:
-        state = vco.nearest_start(fit["vlock"])["state"]
+        state = vco.nearest_start(fit["vlock"], band=fit["band"])["state"]
         body = "".join(f".ic v({ip_node(node)})={value:.9g}\n" for node, value in sorted(state.items())) + body
 
     # a session runs the transient itself, a command at a time
@@ -372,19 +374,15 @@ def blocks():
     figure("cpu_minutes", child_cpu_minutes())
 
 
-def settled():
-    """The preset band's gain and the loop, and the swing at both ends of the range, from settled runs."""
-    print("preset band by the loop bench's walk, short runs from a settled run of band 8", flush=True)
-    fit, _ = fit_preset_band()
-    band = fit["band"]
+def settled_preset(band):
+    """The preset band's gain and the loop, and the swing at both ends of the range, from settled runs.
 
+    Returns the preset band's settled frequencies at the fit points.
+    """
     print(f"band {band} at {', '.join(str(v) for v in FIT_POINTS)} V and the range's ends, "
           f"{vco.SETTLE_STOP * 1e9:.0f} ns each, read from {vco.SETTLE_FROM * 1e9:.0f} ns", flush=True)
     runs = [vco.settle_at(band, vt) for vt in FIT_POINTS] + [vco.settle_at(0, 0.3), vco.settle_at(15, 0.85)]
     freqs = np.array([run["freq"] for run in runs[:3]])
-    for vt, settled_f, short_f in zip(FIT_POINTS, freqs, fit["curve"]):
-        print(f"band {band} vtune {vt:.3f} V: {settled_f / 1e9:.4f} GHz settled, {short_f / 1e9:.4f} GHz "
-              f"from the walk", flush=True)
     slopes = loopgain.gains(freqs)
     figure("preset_band", band)
     print("settled gain " + ", ".join(f"{k / 1e6:.0f}" for k in slopes) + " MHz/V", flush=True)
@@ -401,16 +399,39 @@ def settled():
     ratios = vco.swing_ratios(runs[1]["data"], vco.SETTLE_FROM, vco.SETTLE_STOP)
     figure("swing_ratio_min", min(ratios))
     figure("swing_ratio_max", max(ratios))
+    return freqs
+
+
+def settled_fit(fit):
+    """The preset from the walk, its curve and lock point replaced by the band's settled runs."""
+    freqs = settled_preset(fit["band"])
+    for vt, settled_f, short_f in zip(FIT_POINTS, freqs, fit["curve"]):
+        print(f"band {fit['band']} vtune {vt:.3f} V: {settled_f / 1e9:.4f} GHz settled, {short_f / 1e9:.4f} GHz "
+              f"from the walk", flush=True)
+    vlock = loopgain.lock_point(freqs, F_TARGET, FIT_POINTS)
+    if vlock is None:
+        raise measure.MeasurementError(f"band {fit['band']} does not reach {F_TARGET / 1e9} GHz once settled")
+    k2, k1, f0 = loopgain.quadratic(freqs, FIT_POINTS)
+    return dict(fit, f0=f0, k1=k1, k2=k2, vlock=vlock, curve=freqs)
+
+
+def settled():
+    """The settled runs of the loop bench alone, for the crossings."""
+    print("preset band by the loop bench's walk, short runs from a settled run of band 8", flush=True)
+    fit, _ = fit_preset_band()
+    settled_fit(fit)
     figure("cpu_minutes", child_cpu_minutes())
 
 
 def loop():
     vdd = float(spice.corner_value("vdd"))
-    print("fitting the preset band", flush=True)
+    print("preset band by the band search's rule, short runs from a settled run of band 8", flush=True)
     fit, curves = fit_preset_band()
+    fit = settled_fit(fit)
+    curves[fit["band"]] = fit["curve"]
     fit["cvtune"] = vtune_load(fit)
     print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V, "
-          f"gain {fit['k1'] / 1e6:.1f} MHz/V at {fit['v0']} V, "
+          f"gain {fit['k1'] / 1e6:.1f} MHz/V at {fit['v0']} V from its settled runs, "
           f"varactor load {fit['cvtune'] * 1e15:.0f} fF", flush=True)
 
     print("settling run (detector, pump and filter on transistors, oscillator and divider "
@@ -453,18 +474,33 @@ def relock():
     figure("cpu_minutes", child_cpu_minutes())
 
 
+def committed_fit(path=model.TYPICAL):
+    """Preset band and its quadratic from the committed typical fit, by the band search's rule."""
+    values = model.read_params(path)
+    try:
+        knots = [values[f"vtune_knot_{k}"] for k in range(int(values["vtune_knots"]))]
+        bands = range(int(values["band_first"]), int(values["band_last"]) + 1)
+        columns = [knots.index(vt) for vt in FIT_POINTS]
+        curves = {band: [values[f"f_hz_b{band}_k{k}"] for k in columns] for band in bands}
+    except (KeyError, ValueError) as error:
+        raise measure.MeasurementError(f"{path} holds no tuning table at {FIT_POINTS} V: {error}")
+    band, vlock = loopgain.preset_band(curves, F_TARGET)
+    k2, k1, f0 = loopgain.quadratic(curves[band], FIT_POINTS)
+    return dict(band=band, f0=f0, k1=k1, k2=k2, v0=FIT_POINTS[1], vlock=vlock, curve=curves[band])
+
+
 def settle():
-    """The settling run alone at the dev header's corner, with its preset fitted first."""
+    """The settling run alone at typical, preset from the committed typical fit."""
     vdd = float(spice.corner_value("vdd"))
-    fit, _ = fit_preset_band()
+    fit = committed_fit()
     fit["cvtune"] = vtune_load(fit)
-    print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V", flush=True)
+    print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V, gain {fit['k1'] / 1e6:.1f} MHz/V at "
+          f"{fit['v0']} V, from {model.TYPICAL.name}", flush=True)
     data = settling_run(fit)
     _, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
     figure("lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
     figure("settle_start_error_ps", offsets[0])
     figure("settle_overshoot_pct", overshoot_pct(offsets))
-    figure("settle_overshoot_small_pct", small_step_overshoot(fit, vdd, offsets[0]))
     figure("cpu_minutes", child_cpu_minutes())
 
 

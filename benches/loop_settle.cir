@@ -38,12 +38,14 @@ xmf f f vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 .ic v(ph)=0 v(vtune)={vt0} v(cp_out)={vt0}
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 * Gear integration and a 1 Gohm shunt on every node, because trap stopped on a timestep too small
 * at the supply at reference edges with the regulated varactor bias, at typical with the default
 * reltol and at slow with 5e-4.
 .option method=gear rshunt=1e9
 .control
 set num_threads=1
-tran 2p $&tstop 0 20p
+* the kit cells' edges are not held by the truncation error, so the largest step sets the accuracy
+tran 1p $&tstop 0 $&tmax
 wrdata settle.txt v(ref) v(fb) v(vtune) v(up) v(dn)
 .endc

@@ -190,3 +190,37 @@ def test_walk_starts_short_of_a_distant_target(monkeypatch):
     monkeypatch.setattr(characterise, "band_point", lambda number, vt: middles[number])
     assert characterise.fit_preset_band()[0]["band"] == 13
     assert asked == [12, 13, 14]
+
+
+def write_table(path, locks, gain=300e6, knots=(0.0, 0.3, 0.575, 0.85, 1.2)):
+    lines = ["# test table", "band_first 0", f"band_last {len(locks) - 1}", f"vtune_knots {len(knots)}"]
+    lines += [f"vtune_knot_{k} {vt}" for k, vt in enumerate(knots)]
+    for band, vlock in enumerate(locks):
+        lines += [f"f_hz_b{band}_k{k} {6.4e9 + gain * (vt - vlock)}" for k, vt in enumerate(knots)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_committed_fit_picks_the_band_nearest_mid_range(tmp_path):
+    table = tmp_path / "table.params"
+    write_table(table, [0.80, 0.52, 0.31])
+    fit = characterise.committed_fit(table)
+    assert fit["band"] == 1
+    assert fit["vlock"] == pytest.approx(0.52, abs=1e-6)
+    assert fit["k1"] == pytest.approx(300e6, rel=1e-6)
+    assert fit["f0"] == pytest.approx(6.4e9 + 300e6 * 0.055, rel=1e-9)
+
+    # the same bands in the other order
+    write_table(table, [0.31, 0.52, 0.80])
+    assert characterise.committed_fit(table)["band"] == 1
+
+
+def test_committed_fit_rejects_a_table_without_the_fit_points(tmp_path):
+    table = tmp_path / "table.params"
+    write_table(table, [0.5], knots=(0.0, 0.3, 0.6, 1.2))
+    with pytest.raises(measure.MeasurementError):
+        characterise.committed_fit(table)
+    table.write_text("band_first 0\nband_last 0\n")
+    with pytest.raises(measure.MeasurementError):
+        characterise.committed_fit(table)
+    with pytest.raises(FileNotFoundError):
+        characterise.committed_fit(tmp_path / "missing.params")
