@@ -443,8 +443,8 @@ def loop():
     figure("settle_start_error_ps", offsets[0])
     figure("settle_overshoot_pct", overshoot_pct(offsets))
     settled = float(np.mean(offsets[-LOCK_CYCLES:]))
-    print(f"500 ps step against the error over its last {LOCK_CYCLES} edges ({settled:.1f} ps): "
-          f"overshoot {overshoot_pct(offsets, settled):.1f} %", flush=True)
+    print(f"500 ps step against the error over its last {LOCK_CYCLES} edges ({settled:.1f} ps)", flush=True)
+    figure("settle_overshoot_settled_pct", overshoot_pct(offsets, settled))
     figure("settle_overshoot_small_pct", small_step_overshoot(fit, vdd, offsets[0]))
     figure("count_error", count_error)
     figure("correction_sign", correct)

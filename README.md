@@ -121,10 +121,10 @@ Verilog, Verilator, GNU make, Python 3 with the packages in `requirements.txt`, 
 project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-Run the loop's settling run at the typical corner (the main job; it was not timed alone after the
-settling run was shortened to 0.8 µs, and its two parts are the first steps of the loop bench): the preset
-band's tuning curve on transistors, then the settling run from a 500 ps phase error, which prints
-`lock_error_ps`:
+Run the loop's settling run at the typical corner (the main job): the detector, pump, filter and bias
+on transistors with the oscillator and divider behavioural, preset on the band and tuning voltage that
+the committed typical fit (`models/quadclock_typ.params`, written by `make model-params`) gives by the
+band search's rule, started 500 ps from lock. It prints `lock_error_ps` and the overshoot:
 
 ```
 make all && make lock
