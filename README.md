@@ -151,8 +151,7 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 | Bench | What it runs | Main figures |
 |---|---|---|
 | `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, each a short run from a 40 ns run of band 8 at that voltage, the mid band in two cold runs with the supply 50 mV up in one, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `pushing_mhz_per_v`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
-| `settled` | the preset band at vtune 0.3, 0.575 and 0.85 V and the two ends of the range (band 0 at 0.3 V, band 15 at 0.85 V), 40 ns each and read from 36 ns, once the start has died away, with the loop gain from that gain | `tank_amplitude_max_v`, `swing_ratio_min`, `loop_bandwidth_max_mhz`, `phase_margin_min_deg` |
-| `loop` | the settling run, a second settling run of 0.5 µs from a 50 ps step (its overshoot read against the error it settles to, printed and not a row), ten reference cycles on transistors alone, and the model on the 500 ps step | `lock_error_ps`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct` |
+| `loop` | the preset band chosen by the band search's rule from short runs, then settled at vtune 0.3, 0.575 and 0.85 V with the two ends of the range (band 0 at 0.3 V, band 15 at 0.85 V), 40 ns each and read from 36 ns, with the loop gain from that gain; the settling run from that fit (0.7 µs at a largest step of 15 ps), a second settling run of 0.5 µs from a 50 ps step, ten reference cycles on transistors alone, and the model on the 500 ps step | `lock_error_ps`, `settle_overshoot_settled_pct`, `settle_overshoot_small_pct`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct`, `tank_amplitude_max_v`, `swing_ratio_min`, `loop_bandwidth_max_mhz`, `phase_margin_min_deg` |
 | `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, two +90° starts with one pair's PHY load 5 % heavier, and the supply start at band 0 with vtune 0.3 V and band 15 with 0.85 V; the four spacings on both edges and each pair's duty cycle | `error_deg`, `settle_ns` |
 | `relock` | the preset band and its neighbours from short runs off a 40 ns run of band 8, the filter and pump as simulated, and the model's relock after a granted band step, with every other band moved from them by the measured step | `relock_us` |
 | `divider` | the oscillator's top (band 15, vtune at vdd) and the divider chain from 1.15 times it upward | `divider_range_ratio` |
@@ -258,7 +257,7 @@ an HBT.
 |---|---|---|
 | `pump` | the pump bench | `static_phase_error` |
 | `oscillator` | the oscillator deck of the blocks bench from band 8 toward the preset band at vtune 0.3, 0.575 and 0.85 V (at most six bands), bands 0, 1, 14 and 15 at 0.3 and 0.85 V, the two small starts of the antiphase test, and the loop gain of the preset band | `range_low`, `range_high`, `band_overlap` (adjacent bands among those run), the amplitude and swing ratio rows over every run, `antiphase_gain`, the bandwidth and phase margin rows |
-| `settled` | the `settled` bench: the preset band at 0.3, 0.575 and 0.85 V and bands 0 and 15 at the ends of the range, read 36 to 40 ns after the start, and the loop gain from that gain | the settled swing, swing ratio, bandwidth and phase margin rows |
+| `settled` | `characterise.py settled`, the loop bench's settled runs alone: the preset band at 0.3, 0.575 and 0.85 V and bands 0 and 15 at the ends of the range, read 36 to 40 ns after the start, and the loop gain from that gain | the settled swing, swing ratio, bandwidth and phase margin rows |
 | `divider` | the blocks bench's divider range search | `divider_range` |
 | `quadrature` | the supply-ramp start at band 8 and vtune 0.575 V, band 0 and 0.3 V, band 15 and 0.85 V | `quadrature` |
 | `misc` | the buffer and window decks of `benches/misc.py` | each trip point within 15 mV of 0.35, 0.575 and 0.80 V (the comparators' offset budget), and the buffer's differential output at least 350 mV peak to peak, the quadrature bench's floor of half its 0.35 V input |

@@ -56,3 +56,7 @@ Since the oscillator is fitted from settled runs (f26a01f), the loop bench reads
 The largest difference now lies near the 40th edge, where the transistor loop swings back past zero while the model is still at -70 ps, so the transistor loop rings with less damping than the model. With a behavioural follower of 1 S in the pump the difference falls to 17.5 %, and the followers of 64 and 128 units in `pump-dump-tracking.md` give 19.6 to 20.2 %, but every follower strong enough to bring slow under 20 % raised the static phase error at slow and 0.85 V to 28.7 ps or more. The pump and the model were left as they are.
 
 The model was not given the pump's measured response. Its pump capacitance on the pump node (0.34 pF at slow) was tried in C2 and moved the figure by less than 0.1 point. The remaining difference follows the dump follower's lag, which depends on the pump node's rise within each pulse, so a charge per cycle that depends on the detector error alone would not describe it. A model of the follower (its measured transconductance and slew into the dump capacitor, and the switch nodes' capacitance) is the next step for this row, and slow stays over the limit until then.
+
+## The settling run's step size
+
+The figures above were read from settling runs with a largest step of 20 ps, where the run had not converged (`loop-settle-step-accuracy.md`); at typical that step alone added about 11 points of overshoot. With the deck at 15 ps, the loop's gain from the preset band's own settled runs and the re-centred filter, the loop bench on 4932b52 reads `model_error_pct` 20.2 % at slow (schematic settling run), still just over the row. The transistors settle at -21.5 ps at slow, the kit-cell detector's static phase error, where the model settles at zero.

@@ -79,3 +79,14 @@ The loop bench on 12a9fbe prints both overshoots with the present follower (`sig
 | Fast | 18.7 | 17.7 % | 13.7 | 15.4 | 4.8 | 31.0 | 12.2 |
 
 The three runs shared the machine, so their CPU minutes are over the loop bench's budget of 10. The 50 ps run takes 1.5 to 1.7 CPU minutes of that (its settling deck run on its own at each corner).
+
+## The settling run's step size
+
+Every settling-run figure above was read with a largest step of 20 ps, where the run had not converged (`loop-settle-step-accuracy.md`). At 5, 10 and 15 ps the typical deck of the run on 7db9ca1 overshoots 13.5 to 13.9 % on the 500 ps step instead of 24.7 %, close to the linear loop. The deck now runs at 15 ps with the re-centred filter (R1 4.1 kOhm, C1 67 pF, C2 2.0 pF). The loop bench on 4932b52 (schematic settling runs, one corner at a time on a shared machine) reads:
+
+| Corner | 500 ps step, past zero | 500 ps step, past its settled error | 50 ps step, past its settled error | Settled error |
+|---|---|---|---|---|
+| Slow | 25.1 % | 19.7 % | 14.6 % | -21.5 ps |
+| Fast | 14.9 % | 12.9 % | 8.7 % | -8.3 ps |
+
+The large step still overshoots 4 to 5 points more than the small one, so a little slewing remains, but both are under the 25 % row, so the pump keeps its follower of 32 units. The row reads the overshoot past the error the run settles to, because at slow the kit-cell detector's static phase error (about -22 ps) would otherwise count as overshoot.
