@@ -30,13 +30,14 @@ cl0n clk0_n 0 {load0}
 cl90p clk90_p 0 {load90}
 cl90n clk90_n 0 {load90}
 
-* Thermal noise of each tank's loss (about 3 mS) over 50 GHz, 1.6 uA rms in 10 ps steps, so the
-* starts without a kick grow from noise rather than from round-off. trrandom follows the
-* header's seed, so every run repeats.
-inoise0 0 tank0 dc 0 trrandom(2 10p 0 1.6u 0)
-inoise1 0 tank1 dc 0 trrandom(2 10p 0 1.6u 0)
-inoise2 0 tank2 dc 0 trrandom(2 10p 0 1.6u 0)
-inoise3 0 tank3 dc 0 trrandom(2 10p 0 1.6u 0)
+* Thermal noise of each tank's loss (about 3 mS), so the starts without a kick grow from noise
+* rather than from round-off. Each draw is a breakpoint that cuts the step to a tenth, so the draws
+* are 50 ps apart, and 0.846 uA rms gives the same density at 6.4 GHz as 1.6 uA in 10 ps steps
+* (about 4kTG). trrandom follows the header's seed, so every run repeats.
+inoise0 0 tank0 dc 0 trrandom(2 50p 0 0.846u 0)
+inoise1 0 tank1 dc 0 trrandom(2 50p 0 0.846u 0)
+inoise2 0 tank2 dc 0 trrandom(2 50p 0 0.846u 0)
+inoise3 0 tank3 dc 0 trrandom(2 50p 0 0.846u 0)
 
 * start-up kicks, one 30 ps current pulse per tank, delayed to set the pattern
 ikick0 0 tank0 pwl(0 0 {delay0} 0 {delay0+10p} {sign0*kick} {delay0+40p} {sign0*kick} {delay0+50p} 0)

@@ -148,8 +148,10 @@ def one_start(name, band=8, vt=0.575, limit=LIMIT):
         departures = [measure.quadrature_error_deg(angle) for angle in angles[index]]
         state = (f"settled by {(WINDOW + index * CHECK) * 1e9:.1f} ns, "
                  f"worst spacing {SPACINGS[departures.index(max(departures))]}")
+    end = data["time"][-1]
     print(f"{label}: worst spacing of the windows ending every {CHECK * 1e9:.1f} ns {worst}; moves {moves}; "
-          f"{state}, error {error:.2f} deg, {seconds:.0f} CPU s", flush=True)
+          f"{state}, error {error:.2f} deg, {seconds:.0f} CPU s over {end * 1e9:.0f} ns "
+          f"({data['time'].size} time points, {seconds / (end * 1e9):.2f} CPU s a ns)", flush=True)
 
     # the settled window, else the last one that read
     figure(f"error_deg_{label}", error)

@@ -1,5 +1,6 @@
 """Tests of the quadrature and oscillator-start measurements"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -342,6 +343,27 @@ def test_growth_rate_rejects_bad_input():
         measure.growth_rate(t, v, -PERIOD, 0.2e-9, 2.5e-9)
     with pytest.raises(ValueError):
         measure.growth_rate(t, v[:-1], PERIOD, 0.2e-9, 2.5e-9)
+
+
+# tank noise of the deck
+
+def noise_density(step, sigma, frequency=F_VCO):
+    """Density of a held random current at one frequency, for draws step apart."""
+    return sigma ** 2 * step * np.sinc(frequency * step) ** 2
+
+
+def test_tank_noise_keeps_the_density_of_its_10_ps_form():
+    text = (ROOT / "benches" / "quadrature.cir").read_text()
+    sources = re.findall(r"^inoise\d 0 (tank\d) dc 0 trrandom\(2 ([0-9.]+)p 0 ([0-9.]+)u 0\)$", text, re.M)
+    assert sorted(tank for tank, _, _ in sources) == ["tank0", "tank1", "tank2", "tank3"]
+    for _, step, sigma in sources:
+        density = noise_density(float(step) * 1e-12, float(sigma) * 1e-6)
+        assert density == pytest.approx(noise_density(10e-12, 1.6e-6), rel=0.02)
+
+
+def test_noise_density_follows_the_draw_spacing_and_the_square_of_the_rms():
+    assert noise_density(50e-12, 1.6e-6) == pytest.approx(3.57 * noise_density(10e-12, 1.6e-6), rel=0.01)
+    assert noise_density(10e-12, 0.8e-6) == pytest.approx(noise_density(10e-12, 1.6e-6) / 4, rel=1e-9)
 
 
 # ngspice in pipe mode
