@@ -499,7 +499,12 @@ controller passed every sequence. A second reviewer then read the plan's repairs
        model if a lag remains.
      - An overshoot row (at most 25 %) at every corner; the model's overshoot beside the settling
        run's.
-     - Open. The loop bench prints ``settle_overshoot_pct`` with no row.
+     - Built. Both margin rows include e^(-sT/2) (``loopgain.crossover``, with a test of the delay's
+       phase at the crossover). The settling run had been read at a 20 ps step, where it had not
+       converged and overshot about 11 points high at typical; at 15 ps it agrees with 5 and 10 ps
+       runs within 0.5 points (``doc/failures/loop-settle-step-accuracy.md``). The loop bench prints
+       the overshoot on the 500 ps and 50 ps steps past the error each run settles to, under project
+       rows of 25 %. FIGURES_T5
    * - T6
      - The model's grant checker counted every band move after a restart from lock as ungranted,
        the register map claimed PSLVERR for addresses that alias, and ``doc/logic_bench.md`` gave
@@ -560,7 +565,11 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - Re-centre the filter, narrow the gain's spread over vtune, a dump follower that sources and
        sinks 600 µA without slewing.
      - ``phase_margin*`` with the delay; the overshoot row on 500 and 50 ps steps.
-     - Open.
+     - Built with the filter alone. R1 4.1 kOhm, C1 67 pF and C2 2.0 pF put the zero at 0.57 MHz and
+       the C2 pole near 20 MHz, which gives the margin with the delay at every corner without
+       narrowing the gain's spread through ``vvar``. FIGURES_V4 The dump follower is unchanged:
+       with converged settling runs the large step overshoots 4 to 5 points more than the small one,
+       within the row.
    * - V5
      - The detector's pulse is 1.95 times longer at slow than at fast, so a 100 to 150 ps window at
        every corner cannot hold.
