@@ -118,16 +118,30 @@ def fit_preset_band():
     return dict(band=band, f0=f0, k1=k1, k2=k2, v0=FIT_POINTS[1], vlock=vlock, curve=curves[band]), curves
 
 
-def vtune_load(fit):
-    """Small-signal capacitance that the varactors put on vtune at the lock point."""
-    params = dict(vco.BIAS, vt=fit["vlock"])
-    params.update(vco.band_bits(fit["band"]))
+def varactor_loads(band, vtunes, temperatures, name="vtune_load"):
+    """Small-signal capacitance that the varactors put on vtune, with the bias cell's own vvar, at each
+    temperature and tuning voltage, from one deck."""
+    start = child_cpu_minutes()
+    params = dict(vt=vtunes[0])
+    params.update(vco.band_bits(band))
     body = (ROOT / "benches" / "loop_vtune_cap.cir").read_text()
-    figures = spice.run(work_dir("vtune_load"), "vtune_load",
+    body = body.replace("{sweep}", model.load_sweep(vtunes, temperatures))
+    figures = spice.run(work_dir(name), name,
                         spice.deck_text("varactor load on vtune", body, params, ["netlists/qvco.spice"]))
-    if "vtune_load_f" not in figures:
-        raise measure.MeasurementError("varactor load run printed no capacitance")
-    return figures["vtune_load_f"]
+    load = model.load_table(figures, vtunes, temperatures)
+    for temp, bias, row in zip(temperatures, load["biases"], load["farads"]):
+        print(f"varactor load at {temp:g} C, vvar {bias:.4f} V: "
+              + ", ".join(f"{value * 1e15:.0f}" for value in row) + " fF at "
+              + ", ".join(f"{vt:g}" for vt in vtunes) + " V", flush=True)
+    print(f"varactor load deck: {len(vtunes) * len(temperatures)} points, "
+          f"{child_cpu_minutes() - start:.3f} CPU minutes", flush=True)
+    return load
+
+
+def vtune_load(fit):
+    """Small-signal capacitance that the varactors put on vtune at the lock point and the corner."""
+    load = varactor_loads(fit["band"], [fit["vlock"]], [float(spice.corner_value("temp"))])
+    return load["farads"][0][0]
 
 
 def filter_capacitance(netlist=ROOT / "build" / "xschem" / "lf.spice"):
@@ -167,6 +181,12 @@ def overshoot_pct(offsets, settled=0.0):
         raise measure.MeasurementError("settling run gave no starting error to compare with")
     beyond = -np.sign(offsets[0]) * offsets[1:]
     return max(0.0, float(np.max(beyond))) / abs(offsets[0]) * 100
+
+
+def overshoot_agreement(model_ps, transistor_ps):
+    """The model's overshoot on the step, and its distance in points from the transistors'."""
+    model_pct = overshoot_pct(model_ps)
+    return model_pct, abs(model_pct - overshoot_pct(transistor_ps))
 
 
 def small_step_overshoot(fit, vdd, large_start_ps):
@@ -369,7 +389,7 @@ def transistor_cycles(fit, vdd):
 def blocks():
     table = vco.main(["tune", "cap"])
     loopgain.main(table)
-    values = model.blocks(table, lambda band, vt: vtune_load(dict(band=band, vlock=vt)))
+    values = model.blocks(table, varactor_loads)
     noise.estimate(table, values)
     figure("cpu_minutes", child_cpu_minutes())
 
@@ -453,7 +473,11 @@ def loop():
     print("model step comparison: the preset band's neighbours, then the model on the same step", flush=True)
     # the neighbours are usually among the bands that the preset search has run already
     neighbour_curve = walked_curve(curves)
-    figure("model_error_pct", model.loop_comparison(fit, neighbour_curve, offsets, PHASE_STEP * 1e12))
+    model_ps, difference = model.loop_comparison(fit, neighbour_curve, offsets, PHASE_STEP * 1e12)
+    figure("model_error_pct", difference)
+    model_overshoot, points = overshoot_agreement(model_ps, offsets)
+    figure("model_overshoot_pct", model_overshoot)
+    figure("overshoot_agreement_pts", points)
     figure("cpu_minutes", child_cpu_minutes())
 
 
@@ -527,7 +551,9 @@ def full_figures(fit, curves, data, vdd):
     fit["cvtune"] = vtune_load(fit)
 
     neighbour_curve = walked_curve(curves)
-    figure("full_model_error_pct", model.loop_comparison(fit, neighbour_curve, offsets, PHASE_STEP * 1e12))
+    model_ps, difference = model.loop_comparison(fit, neighbour_curve, offsets, PHASE_STEP * 1e12)
+    figure("full_model_error_pct", difference)
+    figure("full_model_overshoot_pct", overshoot_pct(model_ps))
 
 
 if __name__ == "__main__":

@@ -210,7 +210,8 @@ def model_values(table, shapes, temps, loop, vdd, offsets=(0.0, 0.0, 0.0)):
               "pump_headroom_v": PUMP_HEADROOM_V, "pfd_overlap_s": loop["overlap_s"],
               "lock_sample_delay_s": loop["sample_s"],
               "lf_r1_ohm": loop["r1"], "lf_c1_f": loop["c1"], "lf_c2_f": loop["c2"],
-              "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"] + loop["cvtune"]}
+              "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"]}
+    values.update(load_values(loop["load"]))
     for name, threshold, offset in zip(("lo", "mid", "hi"), WINDOW_V, offsets):
         values[f"window_{name}_v"] = threshold
         values[f"window_{name}_offset_v"] = offset
@@ -383,14 +384,82 @@ def detector_and_pump():
     return dict(pump_up_a=up_ua * 1e-6, pump_dn_a=dn_ua * 1e-6, overlap_s=overlap, sample_s=sample)
 
 
-def loop_values(cvtune):
+def loop_values(load):
     values = detector_and_pump()
     values.update(filter_values())
-    values["cvtune"] = cvtune
+    values["load"] = load
+    farads = np.asarray(load["farads"], dtype=float)
     print(f"filter R1 {values['r1']:.0f} ohm, C1 {values['c1'] * 1e12:.2f} pF, C2 {values['c2'] * 1e12:.3f} pF, "
-          f"R3 {values['r3']:.0f} ohm, C3 {values['c3'] * 1e15:.0f} fF and {cvtune * 1e15:.0f} fF of varactors",
-          flush=True)
+          f"R3 {values['r3']:.0f} ohm, C3 {values['c3'] * 1e15:.0f} fF and {farads.min() * 1e15:.0f} to "
+          f"{farads.max() * 1e15:.0f} fF of varactors", flush=True)
     return values
+
+
+# Varactor load on vtune
+
+def load_vtunes(vdd):
+    """Tuning voltages of the load table: the model's own vtune knots."""
+    return vtune_knots(vdd)
+
+
+def load_sweep(vtunes, temperatures):
+    """Control lines of the load deck: an operating point and a 3 MHz admittance at every point."""
+    lines = []
+    for i, temp in enumerate(temperatures):
+        lines += [f"option temp={temp:g}", "op", "let bias = v(vvar)", f"echo varactor_bias_v_t{i} = $&bias"]
+        for k, vt in enumerate(vtunes):
+            lines += [f"alter vt dc={vt:.6g}", "ac lin 1 3e6 3e6",
+                      "let cap = imag(1 / v(vtune)) / (2 * pi * 3e6)",
+                      f"echo varactor_load_f_t{i}_v{k} = $&cap"]
+    return "\n".join(lines)
+
+
+def load_table(figures, vtunes, temperatures):
+    """The load deck's figures as a table, with every point present and positive."""
+    farads, biases = [], []
+    for i, temp in enumerate(temperatures):
+        bias = figures.get(f"varactor_bias_v_t{i}")
+        if bias is None or not 0 < bias < 2:
+            raise measure.MeasurementError(f"load deck gave no varactor bias at {temp:g} C")
+        biases.append(bias)
+        row = []
+        for k, vt in enumerate(vtunes):
+            value = figures.get(f"varactor_load_f_t{i}_v{k}")
+            if value is None or not np.isfinite(value) or not 0 < value < 1e-9:
+                raise measure.MeasurementError(f"load deck gave no capacitance at {vt:g} V and {temp:g} C")
+            row.append(value)
+        farads.append(row)
+    if list(vtunes) != sorted(set(vtunes)) or list(temperatures) != sorted(set(temperatures)):
+        raise measure.MeasurementError("load table points must rise")
+    return dict(vtunes=list(vtunes), temperatures=list(temperatures), farads=farads, biases=biases)
+
+
+def constant_load(farads, vtune, temperature):
+    """A table of one point, which the model holds at every vtune and temperature."""
+    return dict(vtunes=[vtune], temperatures=[temperature], farads=[[farads]])
+
+
+def load_values(load):
+    values = {"varactor_load_vtunes": len(load["vtunes"]),
+              "varactor_load_temperatures": len(load["temperatures"])}
+    for k, vt in enumerate(load["vtunes"]):
+        values[f"varactor_load_vtune_{k}"] = vt
+    for i, temp in enumerate(load["temperatures"]):
+        values[f"varactor_load_temperature_{i}"] = temp
+    for i in range(len(load["temperatures"])):
+        for k in range(len(load["vtunes"])):
+            values[f"varactor_load_f_t{i}_v{k}"] = load["farads"][i][k]
+    return values
+
+
+def varactor_load(values, vtune, temperature):
+    """The load that the model puts on vtune: linear between the table's points, flat beyond them."""
+    vtunes = [values[f"varactor_load_vtune_{k}"] for k in range(int(values["varactor_load_vtunes"]))]
+    temperatures = [values[f"varactor_load_temperature_{i}"]
+                    for i in range(int(values["varactor_load_temperatures"]))]
+    rows = [np.interp(vtune, vtunes, [values[f"varactor_load_f_t{i}_v{k}"] for k in range(len(vtunes))])
+            for i in range(len(temperatures))]
+    return float(np.interp(temperature, temperatures, rows))
 
 
 # Model runs
@@ -587,8 +656,8 @@ def fit(table, vtune_load):
     print(f"model fit at the {corner_name()} corner ({corner_temperature():g} C): shape and temperature points",
           flush=True)
     shapes, temps = measure_points(table, vdd)
-    cvtune = vtune_load(REFERENCE_BAND, TABLE_POINTS[1])
-    return model_values(table, shapes, temps, loop_values(cvtune), vdd)
+    load = vtune_load(REFERENCE_BAND, load_vtunes(vdd), temperature_knots(corner_temperature()))
+    return model_values(table, shapes, temps, loop_values(load), vdd)
 
 
 def blocks(table, vtune_load):
@@ -636,7 +705,7 @@ def typical():
 
     os.environ["SIGNOFF_CORNER"] = "typ"
     table = vco.main(["tune"])
-    values = fit(table, lambda band, vt: characterise.vtune_load(dict(band=band, vlock=vt)))
+    values = fit(table, characterise.varactor_loads)
     write_params(TYPICAL, values, "typ")
 
 
@@ -662,7 +731,8 @@ def step_values(fit, neighbours, loop, vdd):
               "pump_headroom_v": PUMP_HEADROOM_V, "pfd_overlap_s": loop["overlap_s"],
               "lock_sample_delay_s": loop["sample_s"],
               "lf_r1_ohm": loop["r1"], "lf_c1_f": loop["c1"], "lf_c2_f": loop["c2"],
-              "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"] + loop["cvtune"]}
+              "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"]}
+    values.update(load_values(loop["load"]))
     for name, threshold in zip(("lo", "mid", "hi"), WINDOW_V):
         values[f"window_{name}_v"] = threshold
         values[f"window_{name}_offset_v"] = 0.0
@@ -685,6 +755,11 @@ def step_values(fit, neighbours, loop, vdd):
     values.update({"temp_knots": 1, "temp_bands": 1, "temp_vtunes": 1, "temp_knot_0": corner_temperature(),
                    "temp_band_0": fit["band"], "temp_vtune_0": TABLE_POINTS[1], "drift_b0_t0_v0": 0.0})
     return values
+
+
+def lock_load(fit):
+    """The settling run's varactor load at the lock point, held by the model at every vtune."""
+    return constant_load(fit["cvtune"], fit["vlock"], corner_temperature())
 
 
 def neighbour_fits(fit, band_curve):
@@ -737,7 +812,7 @@ def preset_relock(fit, band_curve):
     """The relock bench's part: the model's relock with the preset band and its neighbours."""
     vdd = float(spice.corner_value("vdd"))
     neighbours = neighbour_fits(fit, band_curve)
-    values = relock_values(fit, neighbours, loop_values(fit["cvtune"]), vdd)
+    values = relock_values(fit, neighbours, loop_values(lock_load(fit)), vdd)
     folder = work_dir("relock")
     params = folder / "relock.params"
     write_params(params, values, corner_name(), source="the relock bench")
@@ -772,14 +847,15 @@ def step_difference_pct(model_ps, transistor_ps, step_ps):
 
 
 def loop_comparison(fit, band_curve, transistor_ps, step_ps):
-    """The loop bench's part: the model's answer to the settling run's phase step."""
+    """The loop bench's part: the model's errors on the settling run's phase step and their largest
+    difference from the transistors' as a share of the step."""
     vdd = float(spice.corner_value("vdd"))
     neighbours = neighbour_fits(fit, band_curve)
-    values = step_values(fit, neighbours, loop_values(fit["cvtune"]), vdd)
+    values = step_values(fit, neighbours, loop_values(lock_load(fit)), vdd)
     transistor_ps = np.asarray(transistor_ps, dtype=float)
     errors = step_errors(values, work_dir("step"), fit["vlock"], fit["band"], transistor_ps.size, step_ps)
     print("model step errors (ps), every tenth edge: "
           + " ".join(f"{value:.0f}" for value in errors[::10]), flush=True)
     print("transistor step errors (ps), every tenth edge: "
           + " ".join(f"{value:.0f}" for value in transistor_ps[::10]), flush=True)
-    return step_difference_pct(errors, transistor_ps, step_ps)
+    return errors, step_difference_pct(errors, transistor_ps, step_ps)

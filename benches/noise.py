@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "models"))
 import jitter
 import loopgain
 import measure
+import model
 import pump
 import spice
 import vco
@@ -292,7 +293,7 @@ def estimate(table, values):
     band, vlock, gain = lock_gain(table)
     carrier = F_TARGET
     loop = dict(r1=values["lf_r1_ohm"], c1=values["lf_c1_f"], c2=values["lf_c2_f"], r3=values["lf_r3_ohm"],
-                c3=values["lf_c3_f"])
+                c3=values["lf_c3_f"] + model.varactor_load(values, vlock, temp_c))
     current = (values["pump_up_a"] + values["pump_dn_a"]) / 2
     print(f"jitter and spur, {jitter.LABEL}: band {band} at its lock point {vlock:.3f} V, "
           f"gain {gain / 1e6:.0f} MHz/V, pump {current * 1e6:.0f} uA", flush=True)

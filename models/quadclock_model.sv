@@ -21,6 +21,8 @@ module quadclock_model #(parameter string PARAMS = "") (
   localparam int MAX_TEMP_KNOTS = 8;
   localparam int MAX_TEMP_BANDS = 4;
   localparam int MAX_TEMP_VTUNE = 8;
+  localparam int MAX_LOAD_VTUNES = 24;
+  localparam int MAX_LOAD_TEMPERATURES = 8;
 
   // Time is read as $realtime / 1.0e9 throughout, because Verilator 5 folds $realtime * 1e-9 to
   // whole time units.
@@ -31,6 +33,10 @@ module quadclock_model #(parameter string PARAMS = "") (
 
   // Steps are shorter while the pump drives, so the compliance limit holds within a few mV
   localparam real PUMP_STEP_S = 50e-12;
+
+  // The varactor load on vtune moves with vtune and temperature. The filter's modes are rebuilt
+  // from the present node voltages whenever the load has moved by this share since the last build.
+  localparam real LOAD_TOLERANCE = 1e-3;
 
   // Parameter table
   string param_name [MAX_PARAMS];
@@ -48,6 +54,10 @@ module quadclock_model #(parameter string PARAMS = "") (
   int  temp_band [MAX_TEMP_BANDS];
   real temp_vtune [MAX_TEMP_VTUNE];
   real drift [MAX_TEMP_BANDS][MAX_TEMP_KNOTS][MAX_TEMP_VTUNE];
+  int  load_vtunes, load_temperatures;
+  real load_vtune [MAX_LOAD_VTUNES];
+  real load_temperature [MAX_LOAD_TEMPERATURES];
+  real load_f [MAX_LOAD_TEMPERATURES][MAX_LOAD_VTUNES];
 
   // Filter modes: x = V z, dz/dt = lambda z + b i
   real lambda [3];
@@ -55,6 +65,7 @@ module quadclock_model #(parameter string PARAMS = "") (
   real mode_w [3][3];
   real mode_b [3];
   real z [3];
+  real c3_used = 0.0;
 
   // Loop state, times in seconds
   real t_now = 0.0;
@@ -157,6 +168,15 @@ module quadclock_model #(parameter string PARAMS = "") (
     c2_f = need("lf_c2_f");
     r3_ohm = need("lf_r3_ohm");
     c3_f = need("lf_c3_f");
+    load_vtunes = need_count("varactor_load_vtunes", MAX_LOAD_VTUNES);
+    load_temperatures = need_count("varactor_load_temperatures", MAX_LOAD_TEMPERATURES);
+    for (int k = 0; k < load_vtunes; k++)
+      load_vtune[k] = need($sformatf("varactor_load_vtune_%0d", k));
+    for (int i = 0; i < load_temperatures; i++)
+      load_temperature[i] = need($sformatf("varactor_load_temperature_%0d", i));
+    for (int i = 0; i < load_temperatures; i++)
+      for (int k = 0; k < load_vtunes; k++)
+        load_f[i][k] = need($sformatf("varactor_load_f_t%0d_v%0d", i, k));
     th_lo_v = need("window_lo_v");
     th_mid_v = need("window_mid_v");
     th_hi_v = need("window_hi_v");
@@ -195,8 +215,19 @@ module quadclock_model #(parameter string PARAMS = "") (
   task automatic check_params();
     if (n_div < 2 || icp_up_a <= 0 || icp_dn_a <= 0 || overlap_s < 0 || sample_delay_s <= 0)
       $fatal(1, "quadclock_model: divider, pump or detector value out of range in %s", PARAMS);
-    if (r1_ohm <= 0 || r3_ohm <= 0 || c1_f <= 0 || c2_f <= 0 || c3_f <= 0)
+    if (r1_ohm <= 0 || r3_ohm <= 0 || c1_f <= 0 || c2_f <= 0 || c3_f < 0)
       $fatal(1, "quadclock_model: filter values must be positive in %s", PARAMS);
+    for (int k = 1; k < load_vtunes; k++)
+      if (load_vtune[k] <= load_vtune[k - 1])
+        $fatal(1, "quadclock_model: varactor load vtunes must rise in %s", PARAMS);
+    for (int i = 1; i < load_temperatures; i++)
+      if (load_temperature[i] <= load_temperature[i - 1])
+        $fatal(1, "quadclock_model: varactor load temperatures must rise in %s", PARAMS);
+    for (int i = 0; i < load_temperatures; i++)
+      for (int k = 0; k < load_vtunes; k++)
+        if (!(load_f[i][k] > 0.0 && load_f[i][k] < 1e-9))
+          $fatal(1, "quadclock_model: varactor load %g F at %.3f V and %.1f C is out of range in %s",
+                 load_f[i][k], load_vtune[k], load_temperature[i], PARAMS);
     if (!(th_lo_v < th_mid_v && th_mid_v < th_hi_v))
       $fatal(1, "quadclock_model: window thresholds out of order in %s", PARAMS);
     for (int k = 1; k < vtune_knots; k++)
@@ -270,16 +301,36 @@ module quadclock_model #(parameter string PARAMS = "") (
     return curve(code, v) * (1.0 + shift);
   endfunction
 
+  // Varactor load on vtune
+
+  function automatic real load_row(int i, real v);
+    if (load_vtunes == 1 || v <= load_vtune[0]) return load_f[i][0];
+    for (int k = 1; k < load_vtunes; k++)
+      if (v <= load_vtune[k])
+        return interpolate(v, load_vtune[k - 1], load_vtune[k], load_f[i][k - 1], load_f[i][k]);
+    return load_f[i][load_vtunes - 1];
+  endfunction
+
+  // Linear between the measured points, held flat beyond them
+  function automatic real varactor_load(real v, real t);
+    if (load_temperatures == 1 || t <= load_temperature[0]) return load_row(0, v);
+    for (int i = 1; i < load_temperatures; i++)
+      if (t <= load_temperature[i])
+        return interpolate(t, load_temperature[i - 1], load_temperature[i], load_row(i - 1, v), load_row(i, v));
+    return load_row(load_temperatures - 1, v);
+  endfunction
+
   // Filter modes
 
-  task automatic build_filter();
+  task automatic build_filter(real c3);
     real g1, g3, p, q, root, det;
     g1 = 1.0 / r1_ohm;
     g3 = 1.0 / r3_ohm;
+    c3_used = c3;
 
     // charge mode at zero and two decaying RC modes
-    p = g1 / c1_f + (g1 + g3) / c2_f + g3 / c3_f;
-    q = g1 * g3 * (c1_f + c2_f + c3_f) / (c1_f * c2_f * c3_f);
+    p = g1 / c1_f + (g1 + g3) / c2_f + g3 / c3;
+    q = g1 * g3 * (c1_f + c2_f + c3) / (c1_f * c2_f * c3);
     root = $sqrt(p * p - 4.0 * q);
     lambda[0] = 0.0;
     lambda[1] = (-p + root) / 2.0;
@@ -289,7 +340,7 @@ module quadclock_model #(parameter string PARAMS = "") (
     for (int k = 0; k < 3; k++) begin
       mode_v[0][k] = 1.0;
       mode_v[1][k] = 1.0 + lambda[k] * c1_f / g1;
-      mode_v[2][k] = mode_v[1][k] / (1.0 + lambda[k] * c3_f / g3);
+      mode_v[2][k] = mode_v[1][k] / (1.0 + lambda[k] * c3 / g3);
     end
 
     // invert V by cofactors
@@ -311,10 +362,21 @@ module quadclock_model #(parameter string PARAMS = "") (
     return mode_v[node][0] * z[0] + mode_v[node][1] * z[1] + mode_v[node][2] * z[2];
   endfunction
 
+  // Rebuild the modes for the load at vtune and the temperature, keeping the node voltages
+  task automatic follow_load(real t);
+    real c3, x [3];
+    c3 = c3_f + varactor_load(node_voltage(2), t);
+    if ((c3 > c3_used ? c3 - c3_used : c3_used - c3) <= LOAD_TOLERANCE * c3_used) return;
+    for (int n = 0; n < 3; n++) x[n] = node_voltage(n);
+    build_filter(c3);
+    for (int k = 0; k < 3; k++) z[k] = mode_w[k][0] * x[0] + mode_w[k][1] * x[1] + mode_w[k][2] * x[2];
+  endtask
+
   // Set every filter node to one voltage and the time to the next feedback edge, for step runs
   task automatic preset(real v, real next_edge_s);
     wait (ready);
     advance_to($realtime / 1.0e9);
+    build_filter(c3_f + varactor_load(v, temp_c));
     for (int k = 0; k < 3; k++) z[k] = (mode_w[k][0] + mode_w[k][1] + mode_w[k][2]) * v;
     vtune = v;
     f_osc_hz = en_used ? oscillator(band_used, v, temp_c) : 0.0;
@@ -378,6 +440,7 @@ module quadclock_model #(parameter string PARAMS = "") (
     real saved [3];
     if (!ready) return;
     while (t_now < t) begin
+      follow_load(temp_c);
       h = t - t_now;
       if (h > MAX_STEP_S) h = MAX_STEP_S;
       if (reset_pending && t_reset - t_now < h) h = (t_reset > t_now) ? t_reset - t_now : 0.0;
@@ -428,12 +491,12 @@ module quadclock_model #(parameter string PARAMS = "") (
     vtune = 0.0;
     load_params();
     check_params();
-    build_filter();
+    build_filter(c3_f + varactor_load(0.0, temp_c));
     for (int k = 0; k < 3; k++) z[k] = 0.0;
     fb_target = n_div;
     t_now = $realtime / 1.0e9;
     ready = 1;
-    $display("quadclock_model: %0d parameters from %s, filter poles %.3g and %.3g MHz",
+    $display("quadclock_model: %0d parameters from %s, filter poles %.3g and %.3g MHz at 0 V",
              param_count, PARAMS, -lambda[1] / 6.283185307e6, -lambda[2] / 6.283185307e6);
   end
 

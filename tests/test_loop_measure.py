@@ -86,3 +86,35 @@ def test_reference_pwl_keeps_close_edges_apart():
     assert np.all(np.diff(times) >= 0)
     rises = measure.crossings(times, np.array(values[1::2]), 0.6, "rise")
     assert rises == pytest.approx([1.025e-9, 3.625e-9, 8.625e-9])
+
+
+def test_overshoot_agreement_known_answer_in_both_orders():
+    model_ps = np.array([500.0, 300.0, -50.0, -120.0, -20.0, 0.0])
+    transistor_ps = np.array([480.0, 250.0, -150.0, -96.0, 10.0, 0.0])
+    pct, points = characterise.overshoot_agreement(model_ps, transistor_ps)
+    assert pct == pytest.approx(24.0)
+    assert points == pytest.approx(31.25 - 24.0)
+    pct, back = characterise.overshoot_agreement(transistor_ps, model_ps)
+    assert pct == pytest.approx(31.25)
+    assert back == pytest.approx(points)
+
+
+def test_overshoot_agreement_reads_a_negative_step_by_its_sign():
+    # a lead overshoots upward, so the same swings after a lag count only below zero
+    lead = np.array([-400.0, -100.0, 60.0, -10.0])
+    pct, points = characterise.overshoot_agreement(lead, np.array([-400.0, -100.0, 110.0, -10.0]))
+    assert pct == pytest.approx(15.0)
+    assert points == pytest.approx(12.5)
+    pct, _ = characterise.overshoot_agreement(-lead, -lead)
+    assert pct == pytest.approx(15.0)
+    pct, _ = characterise.overshoot_agreement(np.array([400.0, 100.0, 60.0, -10.0]), -lead)
+    assert pct == pytest.approx(2.5)
+
+
+def test_overshoot_agreement_refuses_a_broken_sequence():
+    with pytest.raises(measure.MeasurementError):
+        characterise.overshoot_agreement(np.array([500.0, np.nan, -20.0]), np.array([500.0, -20.0, 0.0]))
+    with pytest.raises(measure.MeasurementError):
+        characterise.overshoot_agreement(np.array([500.0, -20.0]), np.array([0.0, 0.0]))
+    with pytest.raises(measure.MeasurementError):
+        characterise.overshoot_agreement(np.array([]), np.array([500.0, -20.0]))

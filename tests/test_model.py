@@ -38,7 +38,7 @@ def measured():
 
 
 LOOP = dict(pump_up_a=600e-6, pump_dn_a=600e-6, overlap_s=150e-12, sample_s=0.5e-9, r1=4.6e3, c1=56e-12,
-            c2=2.8e-12, r3=2e3, c3=10e-15, cvtune=0.95e-12)
+            c2=2.8e-12, r3=2e3, c3=10e-15, load=model.constant_load(0.95e-12, 0.575, 25.0))
 
 
 # Fit
@@ -109,7 +109,8 @@ def test_parameter_file_round_trip(tmp_path):
     back = model.read_params(path)
     assert set(back) == set(values)
     assert back["f_hz_b15_k7"] == pytest.approx(values["f_hz_b15_k7"], rel=1e-8)
-    assert back["lf_c3_f"] == pytest.approx(0.96e-12)
+    assert back["lf_c3_f"] == pytest.approx(10e-15)
+    assert back["varactor_load_f_t0_v0"] == pytest.approx(0.95e-12)
 
 
 def test_garbled_parameter_line_fails(tmp_path):
@@ -279,3 +280,169 @@ def test_relock_values_refuse_a_lone_band_or_a_falling_code():
     falling[8], falling[9] = falling[9], falling[8]
     with pytest.raises(measure.MeasurementError):
         model.relock_values(fit, falling, LOOP, VDD)
+
+
+# Varactor load over vtune and temperature
+
+LOAD_VTUNES = [0.3, 0.575, 0.85]
+LOAD_TEMPERATURES = [-40.0, 25.0, 125.0]
+LOAD_FARADS = [[1.19e-12, 0.94e-12, 0.82e-12], [1.14e-12, 0.89e-12, 0.81e-12], [1.19e-12, 1.11e-12, 0.93e-12]]
+
+
+def load_figures():
+    figures = {}
+    for i, row in enumerate(LOAD_FARADS):
+        figures[f"varactor_bias_v_t{i}"] = 1.05
+        for k, value in enumerate(row):
+            figures[f"varactor_load_f_t{i}_v{k}"] = value
+    return figures
+
+
+def test_load_sweep_prints_every_name_that_the_table_reads():
+    lines = model.load_sweep(LOAD_VTUNES, LOAD_TEMPERATURES).splitlines()
+    assert [line for line in lines if line.startswith("option temp")] == [
+        "option temp=-40", "option temp=25", "option temp=125"]
+    printed = {line.split()[1] for line in lines if line.startswith("echo")}
+    assert printed == set(load_figures())
+    assert lines.index("alter vt dc=0.85") < lines.index("echo varactor_load_f_t0_v2 = $&cap")
+
+
+def test_load_table_keeps_each_point_in_its_place():
+    load = model.load_table(load_figures(), LOAD_VTUNES, LOAD_TEMPERATURES)
+    assert load["farads"] == LOAD_FARADS
+    assert load["farads"][2][1] == pytest.approx(1.11e-12)
+    assert load["biases"] == [1.05] * 3
+
+
+def test_load_table_refuses_a_missing_or_garbled_point():
+    figures = load_figures()
+    del figures["varactor_load_f_t1_v2"]
+    with pytest.raises(measure.MeasurementError, match="0.85 V and 25 C"):
+        model.load_table(figures, LOAD_VTUNES, LOAD_TEMPERATURES)
+    for bad in (-0.9e-12, float("nan"), 0.9):
+        figures = load_figures()
+        figures["varactor_load_f_t0_v0"] = bad
+        with pytest.raises(measure.MeasurementError):
+            model.load_table(figures, LOAD_VTUNES, LOAD_TEMPERATURES)
+    figures = load_figures()
+    del figures["varactor_bias_v_t2"]
+    with pytest.raises(measure.MeasurementError, match="bias"):
+        model.load_table(figures, LOAD_VTUNES, LOAD_TEMPERATURES)
+    with pytest.raises(measure.MeasurementError, match="rise"):
+        model.load_table(load_figures(), LOAD_VTUNES[::-1], LOAD_TEMPERATURES)
+
+
+def load_params():
+    return model.load_values(model.load_table(load_figures(), LOAD_VTUNES, LOAD_TEMPERATURES))
+
+
+def test_varactor_load_interpolates_vtune_and_temperature():
+    values = load_params()
+    assert model.varactor_load(values, 0.575, 125.0) == pytest.approx(1.11e-12)
+    assert model.varactor_load(values, 0.4375, 25.0) == pytest.approx((1.14e-12 + 0.89e-12) / 2)
+    assert model.varactor_load(values, 0.575, 75.0) == pytest.approx((0.89e-12 + 1.11e-12) / 2)
+    assert model.varactor_load(values, 0.0, -60.0) == pytest.approx(1.19e-12)
+    assert model.varactor_load(values, 1.2, 150.0) == pytest.approx(0.93e-12)
+
+
+LOAD_TOP = """
+`timescale 1ns/1ps
+module load_tb;
+  logic ref_in = 1'b0, en = 1'b0;
+  logic [3:0] band = 4'd8;
+  real temp_c = 25.0;
+  logic clk_ctl, clk_fbd, vt_lo, vt_mid, vt_hi, lock_smp;
+  real vtune, f_osc_hz, phase_err_s;
+  quadclock_model #(.PARAMS(`MODEL_PARAMS)) u_model (
+    .ref_in, .en, .band, .temp_c, .clk_ctl, .clk_fbd, .vt_lo, .vt_mid, .vt_hi, .lock_smp,
+    .vtune, .f_osc_hz, .phase_err_s);
+  real points [6][2] = '{'{0.575, 125.0}, '{0.4375, 25.0}, '{0.575, 75.0}, '{0.0, -60.0},
+                         '{1.2, 150.0}, '{0.7, -10.0}};
+  initial begin
+    #1;
+    for (int n = 0; n < 6; n++)
+      $display("result load %.6f %.3f %.9e", points[n][0], points[n][1],
+               u_model.varactor_load(points[n][0], points[n][1]));
+    $finish;
+  end
+endmodule
+"""
+
+
+def icarus_run(tmp_path, params_text, top_text=None, plusargs=()):
+    params = tmp_path / "case.params"
+    params.write_text(params_text)
+    sources = [str(model.MODEL), str(model.STEP_TOP)]
+    if top_text is not None:
+        top = tmp_path / "top.sv"
+        top.write_text(top_text)
+        sources = [str(model.MODEL), str(top)]
+    binary = tmp_path / "run.vvp"
+    subprocess.run(["iverilog", "-g2012", f'-DMODEL_PARAMS="{params}"', "-o", str(binary)] + sources, check=True)
+    return subprocess.run(["vvp", "-n", str(binary)] + list(plusargs), capture_output=True, text=True)
+
+
+def with_load(load):
+    """The step case with its one-point load replaced by another table."""
+    values = model.read_params(CASES / "model_step.params")
+    for name in [name for name in values if name.startswith("varactor_load_")]:
+        del values[name]
+    ordered = {}
+    for name, value in values.items():
+        ordered[name] = value
+        if name == "lf_c3_f":
+            ordered.update(model.load_values(load))
+    return "\n".join(f"{name} {value:.9g}" for name, value in ordered.items()) + "\n"
+
+
+def test_model_load_matches_the_fit_at_every_point(tmp_path):
+    load = model.load_table(load_figures(), LOAD_VTUNES, LOAD_TEMPERATURES)
+    proc = icarus_run(tmp_path, with_load(load), LOAD_TOP)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    rows = [line.split()[2:] for line in proc.stdout.splitlines() if line.startswith("result load")]
+    assert len(rows) == 6
+    values = load_params()
+    for vt, temp, farads in rows:
+        assert float(farads) == pytest.approx(model.varactor_load(values, float(vt), float(temp)), rel=1e-6)
+
+
+def step_run(tmp_path, load, temp_c, cycles=60):
+    proc = icarus_run(tmp_path, with_load(load), None, [f"+cycles={cycles}", f"+temp_c={temp_c}"])
+    assert proc.returncode == 0 and "FATAL" not in proc.stdout, proc.stdout + proc.stderr
+    return np.array([float(line.split()[2]) for line in proc.stdout.splitlines()
+                     if line.startswith("result error_ps")])
+
+
+def test_model_filter_takes_the_load_at_its_temperature(tmp_path):
+    light = model.constant_load(0.95e-12, 0.575, 25.0)
+    heavy = model.constant_load(1.9e-12, 0.575, 25.0)
+    warming = dict(vtunes=[0.3, 0.85], temperatures=[25.0, 125.0], farads=[[0.95e-12] * 2, [1.9e-12] * 2])
+    nominal = step_run(tmp_path, light, 25.0)
+    doubled = step_run(tmp_path, heavy, 25.0)
+    assert np.max(np.abs(doubled - nominal)) > 5
+    assert step_run(tmp_path, warming, 25.0) == pytest.approx(nominal, abs=0.01)
+    assert step_run(tmp_path, warming, 125.0) == pytest.approx(doubled, abs=0.01)
+
+
+def test_model_filter_follows_the_load_over_vtune(tmp_path):
+    # the step lifts vtune from 0.575 V to about 0.65 V, so a load rising over 0.5 to 0.65 V acts
+    # nearly as the heavy one and a falling one nearly as the light one
+    light = step_run(tmp_path, model.constant_load(0.95e-12, 0.575, 25.0), 25.0)
+    heavy = step_run(tmp_path, model.constant_load(1.9e-12, 0.575, 25.0), 25.0)
+    rising = step_run(tmp_path, dict(vtunes=[0.5, 0.65], temperatures=[25.0], farads=[[0.95e-12, 1.9e-12]]), 25.0)
+    falling = step_run(tmp_path, dict(vtunes=[0.5, 0.65], temperatures=[25.0], farads=[[1.9e-12, 0.95e-12]]), 25.0)
+    worst = np.argmax(np.abs(heavy - light))
+    span = heavy[worst] - light[worst]
+    share = {name: (run[worst] - light[worst]) / span for name, run in (("rising", rising), ("falling", falling))}
+    assert 0.02 < share["falling"] < 0.4
+    assert 0.6 < share["rising"] < 0.98
+
+
+def test_model_stops_on_a_falling_load_table(tmp_path):
+    falling = dict(vtunes=[0.85, 0.3], temperatures=[25.0], farads=[[0.9e-12, 1.1e-12]])
+    proc = icarus_run(tmp_path, with_load(falling), None, ["+cycles=3"])
+    assert "FATAL" in proc.stdout + proc.stderr and "must rise" in proc.stdout + proc.stderr
+    text = "\n".join(line for line in step_case_text().splitlines()
+                     if not line.startswith("varactor_load_f_t0_v0"))
+    proc = icarus_run(tmp_path, text, None, ["+cycles=3"])
+    assert "FATAL" in proc.stdout + proc.stderr and "varactor_load_f_t0_v0" in proc.stdout + proc.stderr
