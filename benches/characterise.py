@@ -183,10 +183,16 @@ def overshoot_pct(offsets, settled=0.0):
     return max(0.0, float(np.max(beyond))) / abs(offsets[0]) * 100
 
 
-def overshoot_agreement(model_ps, transistor_ps):
-    """The model's overshoot on the step, and its distance in points from the transistors'."""
-    model_pct = overshoot_pct(model_ps)
-    return model_pct, abs(model_pct - overshoot_pct(transistor_ps))
+def overshoot_agreement(model_ps, transistor_ps, cycles=LOCK_CYCLES):
+    """The model's overshoot on the step, and its distance in points from the transistors', each read
+    past the mean error of its own last cycles."""
+    def settled_overshoot(offsets):
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.size < cycles + 1:
+            raise measure.MeasurementError(f"{offsets.size} errors, fewer than {cycles} settled cycles and a start")
+        return overshoot_pct(offsets, float(np.mean(offsets[-cycles:])))
+    model_pct = settled_overshoot(model_ps)
+    return model_pct, abs(model_pct - settled_overshoot(transistor_ps))
 
 
 def small_step_overshoot(fit, vdd, large_start_ps):

@@ -91,10 +91,10 @@ def test_reference_pwl_keeps_close_edges_apart():
 def test_overshoot_agreement_known_answer_in_both_orders():
     model_ps = np.array([500.0, 300.0, -50.0, -120.0, -20.0, 0.0])
     transistor_ps = np.array([480.0, 250.0, -150.0, -96.0, 10.0, 0.0])
-    pct, points = characterise.overshoot_agreement(model_ps, transistor_ps)
+    pct, points = characterise.overshoot_agreement(model_ps, transistor_ps, cycles=1)
     assert pct == pytest.approx(24.0)
     assert points == pytest.approx(31.25 - 24.0)
-    pct, back = characterise.overshoot_agreement(transistor_ps, model_ps)
+    pct, back = characterise.overshoot_agreement(transistor_ps, model_ps, cycles=1)
     assert pct == pytest.approx(31.25)
     assert back == pytest.approx(points)
 
@@ -102,19 +102,32 @@ def test_overshoot_agreement_known_answer_in_both_orders():
 def test_overshoot_agreement_reads_a_negative_step_by_its_sign():
     # a lead overshoots upward, so the same swings after a lag count only below zero
     lead = np.array([-400.0, -100.0, 60.0, -10.0])
-    pct, points = characterise.overshoot_agreement(lead, np.array([-400.0, -100.0, 110.0, -10.0]))
+    pct, points = characterise.overshoot_agreement(np.append(lead, 0.0), np.array([-400.0, -100.0, 110.0, -10.0, 0.0]), cycles=1)
     assert pct == pytest.approx(15.0)
     assert points == pytest.approx(12.5)
-    pct, _ = characterise.overshoot_agreement(-lead, -lead)
+    pct, _ = characterise.overshoot_agreement(np.append(-lead, 0.0), np.append(-lead, 0.0), cycles=1)
     assert pct == pytest.approx(15.0)
-    pct, _ = characterise.overshoot_agreement(np.array([400.0, 100.0, 60.0, -10.0]), -lead)
+    pct, _ = characterise.overshoot_agreement(np.array([400.0, 100.0, 60.0, -10.0, 0.0]), np.append(-lead, 0.0), cycles=1)
     assert pct == pytest.approx(2.5)
 
 
 def test_overshoot_agreement_refuses_a_broken_sequence():
     with pytest.raises(measure.MeasurementError):
-        characterise.overshoot_agreement(np.array([500.0, np.nan, -20.0]), np.array([500.0, -20.0, 0.0]))
+        characterise.overshoot_agreement(np.array([500.0, np.nan, -20.0]), np.array([500.0, -20.0, 0.0]), cycles=1)
     with pytest.raises(measure.MeasurementError):
-        characterise.overshoot_agreement(np.array([500.0, -20.0]), np.array([0.0, 0.0]))
+        characterise.overshoot_agreement(np.array([500.0, -20.0]), np.array([0.0, 0.0]), cycles=1)
     with pytest.raises(measure.MeasurementError):
-        characterise.overshoot_agreement(np.array([]), np.array([500.0, -20.0]))
+        characterise.overshoot_agreement(np.array([]), np.array([500.0, -20.0]), cycles=1)
+
+
+def test_overshoot_agreement_reads_past_each_settled_error():
+    # the transistors settle at -20 ps, so their swing to -80 ps is 60 ps past it on a 520 ps step
+    transistor_ps = np.array([500.0, 200.0, -80.0, -30.0, -20.0, -20.0])
+    model_ps = np.array([500.0, 200.0, -50.0, -5.0, 0.0, 0.0])
+    pct, points = characterise.overshoot_agreement(model_ps, transistor_ps, cycles=2)
+    assert pct == pytest.approx(10.0)
+    assert points == pytest.approx(60 / 520 * 100 - 10.0)
+    _, back = characterise.overshoot_agreement(transistor_ps, model_ps, cycles=2)
+    assert back == pytest.approx(points)
+    with pytest.raises(measure.MeasurementError):
+        characterise.overshoot_agreement(model_ps[:2], transistor_ps, cycles=2)

@@ -60,3 +60,11 @@ The model was not given the pump's measured response. Its pump capacitance on th
 ## The settling run's step size
 
 The figures above were read from settling runs with a largest step of 20 ps, where the run had not converged (`loop-settle-step-accuracy.md`); at typical that step alone added about 11 points of overshoot. With the deck at 15 ps, the loop's gain from the preset band's own settled runs and the re-centred filter, the loop bench on 4932b52 reads `model_error_pct` 20.2 % at slow (schematic settling run), still just over the row. The transistors settle at -21.5 ps at slow, the kit-cell detector's static phase error, where the model settles at zero.
+
+## Varactor load and the pump's response
+
+The model's filter now takes the varactor load from a table over vtune and temperature, measured with the bias cell's own `vvar`, and the settling run takes its load at the lock point from the same deck. The bias cell gives `vvar` 1.052 V at typical and 1.069 V at slow, so the load at the lock point barely moves (879 to 882 fF at typical, 1186 to 1192 fF at slow) and the agreement with it (loop bench on a branch at b8b9b57, 20 ps settling run) stayed at 17.99 % at typical and 21.56 % at slow.
+
+A fitted lag in the model's pump was tried on the same branch. A deck of the settling run's detector, pump and filter, with the feedback stepped 500 ps late, read the pump's charge per cycle at 0.81 of the ideal in the first cycle and up to 1.21 near the eighth, and a share behind one time constant (14.7 ns at typical) brought `model_error_pct` to 9.4, 12.8 and 10.4 % at typical, slow and fast, but the model's overshoot to 27.7 % at typical. That deck ran at the same 20 ps step that had not converged, so the lag is not taken into the model; the model's pump stays ideal.
+
+The overshoot agreement row reads each overshoot past the error its own run settles to, because the transistors settle at the detector's static phase error and the model at zero.
