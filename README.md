@@ -380,9 +380,16 @@ by the code that bcd9152 adds to it:
 | Model against the whole deck (%) | 28.5 | 37.7 | 19.8 | at most 20 |
 | CPU minutes of the whole-deck run | 57.1 | 59.1 | 56.6 | |
 
-The whole deck locks at every corner, but it overshoots 7 to 15 points more than the settling run
-with the behavioural oscillator, so the model misses it at typical and slow. The two forms differ in
-the divider and the ring, which run on transistors in the whole deck; which of them adds the overshoot was not run.
+Those settling runs were read at a 20 ps step, where they had not converged
+(`doc/failures/loop-settle-step-accuracy.md`), so the comparison between the two forms in that run
+does not hold. With the re-centred filter (R1 4.1 kOhm, C1 67 pF, C2 2.0 pF), `make loop-full` was run
+again at typical only, on commit 83be9cd's benches with the probe buffer of the ten-cycle deck still
+unloaded, alone beside other runs on the machine: the detector error over the last 20 cycles read
+10.7 ps, the overshoot 25.7 %, the model against the whole deck 26.4 %, in 47.3 CPU minutes for
+706 ns. The settling run of the same filter at typical overshoots 14.8 % past zero, so the whole deck
+still overshoots about 11 points more than the two-run form, and the model misses it. The two forms
+differ in the divider and the ring, which run on transistors in the whole deck; which of them adds
+the overshoot was not run. The slow and fast corners were not run again with this filter.
 
 ## Jitter and spur
 

@@ -302,3 +302,5 @@ The IP was not switched, because one sample at typical misses 30 ps, and the loo
 ## Operating point
 
 The flip-flop stores its state on `y`, which nothing drives while the clock is low and the flip-flop is set. In 9 of 20 mismatch samples the operating point failed every stepping method with a `.nodeset` on the state nodes and left one `y` near mid-supply, which set one side of the pump. The pump testbench, the ten-cycle deck and the settling deck of 52ea2ea therefore set the detector's nodes with `.ic`, and they must be restored with this detector in place of `pfd`, which holds them during the operating point only. Without it the settling run started with DN set and drained vtune to 0.06 V for the first 100 ns. The cross-coupled pair also needs its node set, because without it the operating point at typical failed in the same way and moved the dump follower by 13 mV.
+
+The ten-cycle deck's probe buffer now drives the loads that `ref_in` drives inside the IP (a detector flip-flop's clock, the lock sampler's delay gate and the reference divider, on the bench supply). With the kit-cell detector it reads 117.9 ps at typical against 71.1 ps unloaded (loop bench on 328feec, which still counts 32 with the correcting sign).
