@@ -489,8 +489,14 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - Partly built. Every oscillator point of the ``blocks``, ``loop``, ``relock`` and ``settled``
        benches now comes from a 40 ns run of band 8 at its tuning voltage and temperature, or from a
        short run started from that run's node means, and the ten-cycle run starts its ring from the
-       same state (``doc/failures/vco-unsettled-fit.md``). The row on the model's K and the varactor
-       load over vtune and temperature are not built yet.
+       same state (``doc/failures/vco-unsettled-fit.md``), and the loop bench takes the preset band's
+       gain from 40 ns runs of that band itself. The model's filter takes the varactor load from a
+       table over its vtune knots and temperatures, measured with the bias cell's own ``vvar``. The
+       row on the model's K is not built: against the quadratic through settled runs it read 32 to
+       34 %, because the quadratic's slope at 0.3 and 0.85 V lies 33 to 50 % above the ring's local
+       gain, while settled runs 50 mV either side put the model within 6.2 % of the local gain at
+       typical; its nine long runs took the blocks bench to 22.6 to 28.7 CPU minutes a corner
+       (``model_gain_error`` in ``signoff/pending``).
    * - T5
      - The phase margin left out the detector's sampling delay, and the settling run overshot 29,
        36 and 22 % where the linear loop gives 17 %.

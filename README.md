@@ -341,14 +341,15 @@ The loop bench chooses the band whose lock point lies nearest 0.575 V at its cor
 band search. The settling run starts the loop in that band with the tuning voltage preset to the lock
 point and a 500 ps reference phase error. The detector, pump, filter and bias are transistors. The
 oscillator and divider are behavioural: a phase integrator driven by a quadratic fit of the band's
-tuning curve, measured by the oscillator bench at the same corner, with the measured varactor load on
-vtune, and a 200 MHz output through a kit buffer. The curve's points are short runs started from the
-node means of a 40 ns run of band 8 at 0.575 V, because a ring read within 10 ns of a cold start is
-still 0.3 % slow and tilts the gain the wrong way over vtune (`doc/failures/vco-unsettled-fit.md`). The run lasts 0.8 µs, having settled by 0.6 to
-0.7 µs at every corner, and `lock_error_ps` is the
-largest detector error over its last 20 reference cycles (`doc/lock_typ.png`, drawn by
-`benches/plots.py` from the loop bench's settling run at typical in the run of the results above;
-`doc/tuning_typ.png` is the blocks bench's tuning sweep at typical in the same run). The model runs the same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
+tuning curve through 40 ns runs of that band at 0.3, 0.575 and 0.85 V at the same corner, with the
+varactor load on vtune measured at the lock point with the bias cell's own `vvar`, and a 200 MHz output
+through a kit buffer. The band is chosen from short runs started from the node means of a 40 ns run of
+band 8 at 0.575 V, because a ring read within 10 ns of a cold start is still 0.3 % slow and tilts the
+gain the wrong way over vtune (`doc/failures/vco-unsettled-fit.md`). The run lasts 0.7 µs at a largest
+step of 15 ps, within half a point of 5 and 10 ps runs (`doc/failures/loop-settle-step-accuracy.md`),
+and `lock_error_ps` is the largest detector error over its last 20 reference cycles
+(`doc/lock_typ.png`, drawn by `benches/plots.py` from the loop bench's settling run at typical in the
+run of the results above; `doc/tuning_typ.png` is the blocks bench's tuning sweep at typical in the same run). The model runs the same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
 step. The dump follower must hold the dump node to the pump node while one-sided pumping draws 600 µA from
 it, because the current sources' drain nodes carry any difference into the filter at each switching
 edge. It runs with 320 µA tails for that reason (`doc/failures/model-step-agreement.md`).
@@ -475,7 +476,10 @@ to I rising, and the duty cycle of each pair. `error_deg` is the largest departu
 from 90° over every start. A start is judged when two successive 4 ns windows, checked every 2 ns,
 agree within 0.5° on every spacing, for at most 40 ns. A start that has not settled reads 180°, and
 so does a window in which either output pair's differential amplitude is below half the tank swing,
-because the zero crossings of an antiphase residue can read near 45°. Each corner runs the supply,
+because the zero crossings of an antiphase residue can read near 45°. Each tank's noise source draws
+every 50 ps at 0.846 µA rms, which has the density at 6.4 GHz of 1.6 µA drawn every 10 ps; every draw
+is a breakpoint, and the 10 ps draws nearly doubled the time points of each start
+(`doc/failures/quadrature-cpu-budget.md`). Each corner runs the supply,
 enable, −90°, antiphase, 0/0/180/180°, 30°-late and two loads starts (each pair's PHY load 5 %
 heavier in turn), and the supply start at band 0 with vtune 0.3 V and at band 15 with 0.85 V. The
 mismatch samples run the supply start at band 8 and both loads starts. `make quadrature-full` adds
