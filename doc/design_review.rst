@@ -505,12 +505,15 @@ controller passed every sequence. A second reviewer then read the plan's repairs
        model if a lag remains.
      - An overshoot row (at most 25 %) at every corner; the model's overshoot beside the settling
        run's.
-     - Built. Both margin rows include e^(-sT/2) (``loopgain.crossover``, with a test of the delay's
+     - Partly met. Both margin rows include e^(-sT/2) (``loopgain.crossover``, with a test of the delay's
        phase at the crossover). The settling run had been read at a 20 ps step, where it had not
        converged and overshot about 11 points high at typical; at 15 ps it agrees with 5 and 10 ps
        runs within 0.5 points (``doc/failures/loop-settle-step-accuracy.md``). The loop bench prints
        the overshoot on the 500 ps and 50 ps steps past the error each run settles to, under project
-       rows of 25 %. FIGURES_T5
+       rows of 25 %. In the sign-off run on 473d7c3 they read 11.8, 19.7 and 12.9 % on the
+       500 ps step and 7.2, 14.6 and 8.8 % on the 50 ps step at typical, slow and fast. The model's
+       overshoot lies 0.4, 9.2 and 1.0 points from the transistors', so the 5-point row is pending at
+       slow; a lag fitted to the pump was read at the unconverged step and not taken.
    * - T6
      - The model's grant checker counted every band move after a restart from lock as ungranted,
        the register map claimed PSLVERR for addresses that alias, and ``doc/logic_bench.md`` gave
@@ -536,7 +539,10 @@ controller passed every sequence. A second reviewer then read the plan's repairs
        the table's speed (reference run 0.6 CPU minutes), so the wall time is met and the 200 CPU minutes
        are not. The loop bench (11.6 to 12.2, with the 50 ps step), the logic bench (3.1 to 3.5) and, in
        the second run, the blocks bench at typical and fast and the quadrature bench read over their
-       budgets (README, CPU minutes).
+       budgets (README, CPU minutes). In the sign-off run on 473d7c3 the quadrature bench reads 5.8 to
+       5.9 a corner and its samples 28.0, but the loop bench, which now holds the settled runs and
+       converged settling runs, reads 18.4 to 19.2, and the run took 38 minutes and 206.4 CPU
+       minutes, so neither figure is met.
    * - V1
      - A regulated 1.05 V supply for the cells does not fit at ss and 125 °C, where tail, end B
        swing, NMOS, end A swing and PMOS already need about 1.05 V.
@@ -573,7 +579,9 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - ``phase_margin*`` with the delay; the overshoot row on 500 and 50 ps steps.
      - Built with the filter alone. R1 4.1 kOhm, C1 67 pF and C2 2.0 pF put the zero at 0.57 MHz and
        the C2 pole near 20 MHz, which gives the margin with the delay at every corner without
-       narrowing the gain's spread through ``vvar``. FIGURES_V4 The dump follower is unchanged:
+       narrowing the gain's spread through ``vvar``. In the sign-off run on 473d7c3 the margin with
+       the delay reads 59.8, 59.2 and 60.1° (blocks) and 59.9, 59.2 and 60.2° (loop bench, settled
+       gain) at typical, slow and fast, with the bandwidth 2.81 to 3.70 MHz. The dump follower is unchanged:
        with converged settling runs the large step overshoots 4 to 5 points more than the small one,
        within the row.
    * - V5
