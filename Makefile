@@ -11,7 +11,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists symbols dev rtl logic bringup test model-params lock loop-full quadrature-full quadrature-samples buffer crossings pump-samples plots layout layout-plot extracted clean
+.PHONY: all netlists symbols dev rtl logic bringup test model-params lock settle-both loop-full quadrature-full quadrature-samples buffer crossings pump-samples plots layout layout-plot extracted clean
 
 all: netlists dev rtl layout extracted
 
@@ -57,6 +57,12 @@ model-params: dev
 # The settling run at typical alone, the short form of the loop bench
 lock: dev
 	$(PYTHON) benches/characterise.py settle
+
+# The 500 ps step as a lag and as a lead at one corner, each run until settled
+SETTLE_CORNER ?= typ
+settle-both: netlists extracted
+	$(PYTHON) benches/spice.py dev-header $(SETTLE_CORNER)
+	SIGNOFF_CORNER=$(SETTLE_CORNER) $(PYTHON) benches/characterise.py settle-both
 
 loop-full: dev
 	$(PYTHON) benches/characterise.py loop-full

@@ -23,6 +23,11 @@ REF_PERIOD = 5e-9
 F_TARGET = 6.4e9
 FIT_POINTS = (0.3, 0.575, 0.85)
 SETTLE_STOP = 0.7e-6
+# R1 C1 is 275 ns, so the 500 ps step leaves a tail of 10 ps or more at 0.7 us
+SETTLE_SEGMENT = 0.1e-6
+SETTLE_LIMIT = 2.0e-6
+SETTLED_WITHIN_PS = 1.0
+LOCK_STOP = 0.25e-6
 # the settling run's overshoot moves by up to 11 points between largest steps of 10 to 40 ps
 SETTLE_TMAX = 15e-12
 BAND_STEP_HZ = 80e6
@@ -31,7 +36,7 @@ BAND_STEP_HZ = 80e6
 PROBE_STOP = 7e-9
 PHASE_STEP = 500e-12
 SMALL_STEP = 50e-12
-SMALL_STOP = 0.5e-6
+SMALL_STOP = 0.3e-6
 SMALL_ERROR = 100e-12
 LOCK_CYCLES = 20
 COUNT_CYCLES = 10
@@ -163,15 +168,102 @@ def filter_capacitance(netlist=ROOT / "build" / "xschem" / "lf.spice"):
 
 # Settling run, behavioural oscillator and divider
 
-def settling_run(fit, phase_error=PHASE_STEP, tstop=SETTLE_STOP, name="settle"):
+def settling_deck(fit, phase_error, tstop, session=False):
     tref = 1e-9
     params = dict(f0=fit["f0"], k1=fit["k1"], k2=fit["k2"], v0=fit["v0"], vt0=fit["vlock"],
                   cvtune=fit["cvtune"], tref=tref, tstop=tstop, tmax=SETTLE_TMAX,
                   phi0=-(tref + phase_error) / REF_PERIOD)
     body = (ROOT / "benches" / "loop_settle.cir").read_text()
+    if session:
+        body = "\n".join(line for line in body.splitlines() if not line.startswith(("tran ", "wrdata ")))
+    return spice.deck_text("settling run, behavioural oscillator", body, params)
+
+
+SETTLE_NAMES = [f"v({w})" for w in SETTLE_WAVES]
+
+
+def settling_run(fit, phase_error=PHASE_STEP, tstop=SETTLE_STOP, name="settle"):
     folder = work_dir(name)
-    spice.run(folder, name, spice.deck_text("settling run, behavioural oscillator", body, params))
-    return spice.read_wrdata(folder / "settle.txt", [f"v({w})" for w in SETTLE_WAVES])
+    spice.run(folder, name, settling_deck(fit, phase_error, tstop))
+    return spice.read_wrdata(folder / "settle.txt", SETTLE_NAMES)
+
+
+class SettlingSession:
+    """The settling deck in one ngspice session, run in stretches until the bench stops it."""
+
+    def __init__(self, fit, phase_error, name, vdd):
+        self.folder = work_dir(name)
+        self.vdd = vdd
+        self.session = spice.Session(self.folder, name, settling_deck(fit, phase_error, SETTLE_LIMIT, session=True))
+        self.stop = SETTLE_STOP
+        self.session.command(f"stop when time > {self.stop:.4e}")
+        self.session.command(f"tran 1p {SETTLE_LIMIT:.4e} 0 {SETTLE_TMAX:.4e}")
+
+    def errors(self):
+        self.session.command("wrdata settle.txt " + " ".join(SETTLE_NAMES))
+        data = spice.read_wrdata(self.folder / "settle.txt", SETTLE_NAMES)
+        return data, detector_errors(data["time"], data["v(ref)"], data["v(fb)"], self.vdd)[1]
+
+    def extend(self):
+        """Run one more stretch; False once the run has reached its limit."""
+        if self.stop >= SETTLE_LIMIT * (1 - 1e-9):
+            return False
+        self.stop += SETTLE_SEGMENT
+        self.session.command("delete all")
+        if self.stop < SETTLE_LIMIT * (1 - 1e-9):
+            self.session.command(f"stop when time > {self.stop:.4e}")
+        self.session.command("resume")
+        return True
+
+    def close(self):
+        self.session.close()
+
+
+def tail_change(offsets, cycles=LOCK_CYCLES):
+    """Change of the detector error over the last edges of a run."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < cycles or not np.all(np.isfinite(offsets[-cycles:])):
+        raise measure.MeasurementError(f"{offsets.size} errors, fewer than the {cycles} edges to read")
+    return float(offsets[-1] - offsets[-cycles])
+
+
+def settled_error(fit, vdd, bias_ps):
+    """The settling deck's error in lock: a run whose first edge meets the detector with no error."""
+    data = settling_run(fit, phase_error=bias_ps * 1e-12, tstop=LOCK_STOP, name="settle_lock")
+    _, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
+    settled = float(np.mean(offsets[-LOCK_CYCLES:]))
+    change = tail_change(offsets)
+    print(f"run started in lock: detector error {offsets[0]:.1f} ps at the first edge, {settled:.2f} ps "
+          f"over the last {LOCK_CYCLES} edges, which move by {change:.2f} ps", flush=True)
+    figure("settled_error_ps", settled)
+    figure("settled_change_ps", change)
+    return settled
+
+
+def settle_to_lock(fit, vdd, phase_error=PHASE_STEP, name="settle", settled=None):
+    """A phase step from the preset, run until its error has settled.
+
+    The run stops at 0.7 us while a second run, started in lock, reads the error that the deck
+    settles to (unless it is given). It then goes on in stretches of 0.1 us until the mean of its
+    last 20 edges is within 1 ps of that error.
+    """
+    run = SettlingSession(fit, phase_error, name, vdd)
+    try:
+        data, offsets = run.errors()
+        if settled is None:
+            settled = settled_error(fit, vdd, phase_error * 1e12 - offsets[0])
+        while abs(np.mean(offsets[-LOCK_CYCLES:]) - settled) > SETTLED_WITHIN_PS:
+            print(f"{phase_error * 1e12:.0f} ps step at {run.stop * 1e6:.1f} us: "
+                  f"{np.mean(offsets[-LOCK_CYCLES:]):.2f} ps over the last {LOCK_CYCLES} edges", flush=True)
+            if not run.extend():
+                raise measure.MeasurementError(f"the {phase_error * 1e12:.0f} ps step has not settled within "
+                                               f"{SETTLE_LIMIT * 1e6:g} us")
+            data, offsets = run.errors()
+    finally:
+        run.close()
+    figure(f"{name}_stop_us", data["time"][-1] * 1e6)
+    figure(f"{name}_change_ps", tail_change(offsets))
+    return data, offsets, settled
 
 
 def overshoot_pct(offsets, settled=0.0):
@@ -195,8 +287,8 @@ def overshoot_agreement(model_ps, transistor_ps, cycles=LOCK_CYCLES):
     return model_pct, abs(model_pct - settled_overshoot(transistor_ps))
 
 
-def small_step_overshoot(fit, vdd, large_start_ps):
-    """Overshoot after a 50 ps step as the detector sees it, read against the error the run settles to.
+def small_step_overshoot(fit, vdd, large_start_ps, settled):
+    """Overshoot after a 50 ps step as the detector sees it, read against the deck's settled error.
 
     The imposed step is raised by the large run's difference between imposed and measured error,
     because the reference and feedback buffers see different edges and the detector has its own offset.
@@ -204,9 +296,8 @@ def small_step_overshoot(fit, vdd, large_start_ps):
     imposed = SMALL_STEP + PHASE_STEP - large_start_ps * 1e-12
     data = settling_run(fit, phase_error=imposed, tstop=SMALL_STOP, name="settle_small")
     _, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
-    settled = float(np.mean(offsets[-LOCK_CYCLES:]))
-    print(f"50 ps step: detector error {offsets[0]:.1f} ps at the first edge, {settled:.1f} ps over the "
-          f"last {LOCK_CYCLES} edges", flush=True)
+    print(f"50 ps step: detector error {offsets[0]:.1f} ps at the first edge, "
+          f"{np.mean(offsets[-LOCK_CYCLES:]):.1f} ps over the last {LOCK_CYCLES} edges", flush=True)
     return overshoot_pct(offsets, settled)
 
 
@@ -462,16 +553,14 @@ def loop():
 
     print("settling run (detector, pump and filter on transistors, oscillator and divider "
           "behavioural) and ten reference cycles on transistors, started in lock", flush=True)
-    data = settling_run(fit)
+    data, offsets, settled = settle_to_lock(fit, vdd)
     count_error, correct, power, _ = transistor_cycles(dict(fit), vdd)
-    ref_edges, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
     figure("lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
     figure("settle_start_error_ps", offsets[0])
     figure("settle_overshoot_pct", overshoot_pct(offsets))
-    settled = float(np.mean(offsets[-LOCK_CYCLES:]))
-    print(f"500 ps step against the error over its last {LOCK_CYCLES} edges ({settled:.1f} ps)", flush=True)
+    print(f"both steps against the error of the run started in lock ({settled:.2f} ps)", flush=True)
     figure("settle_overshoot_settled_pct", overshoot_pct(offsets, settled))
-    figure("settle_overshoot_small_pct", small_step_overshoot(fit, vdd, offsets[0]))
+    figure("settle_overshoot_small_pct", small_step_overshoot(fit, vdd, offsets[0], settled))
     figure("count_error", count_error)
     figure("correction_sign", correct)
     figure("power_mw", power * 1e3)
@@ -526,11 +615,33 @@ def settle():
     fit["cvtune"] = vtune_load(fit)
     print(f"preset band {fit['band']}, vtune {fit['vlock']:.4f} V, gain {fit['k1'] / 1e6:.1f} MHz/V at "
           f"{fit['v0']} V, from {model.TYPICAL.name}", flush=True)
-    data = settling_run(fit)
-    _, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
+    data, offsets, settled = settle_to_lock(fit, vdd)
     figure("lock_error_ps", measure.worst_magnitude(offsets[-LOCK_CYCLES:]))
     figure("settle_start_error_ps", offsets[0])
     figure("settle_overshoot_pct", overshoot_pct(offsets))
+    figure("settle_overshoot_settled_pct", overshoot_pct(offsets, settled))
+    figure("cpu_minutes", child_cpu_minutes())
+
+
+def settle_both():
+    """The 500 ps step as a lag and as a lead from the loop bench's settled preset, each run until settled."""
+    vdd = float(spice.corner_value("vdd"))
+    fit, _ = fit_preset_band()
+    fit = settled_fit(fit)
+    fit["cvtune"] = vtune_load(fit)
+    _, lag, settled = settle_to_lock(fit, vdd)
+    _, lead, _ = settle_to_lock(fit, vdd, -PHASE_STEP, "settle_lead", settled)
+    figure("lag_start_error_ps", lag[0])
+    figure("lead_start_error_ps", lead[0])
+    lag_pct, lead_pct = overshoot_pct(lag, settled), overshoot_pct(lead, settled)
+    figure("lag_overshoot_pct", lag_pct)
+    figure("lead_overshoot_pct", lead_pct)
+    figure("lead_lag_difference_pts", lead_pct - lag_pct)
+
+    # compare the two answers edge by edge, each as the distance from the settled error
+    count = min(lag.size, lead.size)
+    mirrored = (lag[:count] - settled) + (lead[:count] - settled)
+    figure("lead_lag_largest_sum_ps", measure.worst_magnitude(mirrored))
     figure("cpu_minutes", child_cpu_minutes())
 
 
@@ -564,7 +675,7 @@ def full_figures(fit, curves, data, vdd):
 
 if __name__ == "__main__":
     commands = {"blocks": blocks, "settled": settled, "loop": loop, "relock": relock, "settle": settle,
-                "loop-full": loop_full}
+                "settle-both": settle_both, "loop-full": loop_full}
     if len(sys.argv) != 2 or sys.argv[1] not in commands:
         sys.exit(f"usage: characterise.py {{{','.join(commands)}}}")
     try:

@@ -203,8 +203,8 @@ def fit_drift(temps, vdd):
 
 # Parameter file
 
-def model_values(table, shapes, temps, loop, vdd, offsets=(0.0, 0.0, 0.0)):
-    """Every name the model reads, in file order."""
+def loop_block(loop, vdd, offsets=(0.0, 0.0, 0.0)):
+    """The names of the detector, pump, filter and tuning window, in file order."""
     values = {"vdd_v": vdd, "divide_ratio": DIVIDE_RATIO,
               "pump_up_a": loop["pump_up_a"], "pump_dn_a": loop["pump_dn_a"],
               "pump_headroom_v": PUMP_HEADROOM_V, "pfd_overlap_s": loop["overlap_s"],
@@ -212,9 +212,16 @@ def model_values(table, shapes, temps, loop, vdd, offsets=(0.0, 0.0, 0.0)):
               "lf_r1_ohm": loop["r1"], "lf_c1_f": loop["c1"], "lf_c2_f": loop["c2"],
               "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"]}
     values.update(load_values(loop["load"]))
+    values.update(offset_values(loop["offsets"]))
     for name, threshold, offset in zip(("lo", "mid", "hi"), WINDOW_V, offsets):
         values[f"window_{name}_v"] = threshold
         values[f"window_{name}_offset_v"] = offset
+    return values
+
+
+def model_values(table, shapes, temps, loop, vdd, offsets=(0.0, 0.0, 0.0)):
+    """Every name the model reads, in file order."""
+    values = loop_block(loop, vdd, offsets)
 
     knots, curves = fit_curves(table, shapes, vdd)
     values["band_first"] = 0
@@ -381,7 +388,28 @@ def detector_and_pump():
     print(f"pump UP {up_ua:.1f} uA, DN {dn_ua:.1f} uA at 0.575 V, detector overlap {overlap * 1e12:.0f} ps "
           f"from {(rise - ref) * 1e12:.0f} ps after the reference edge, lock sampler clocked at "
           f"{(late - ref) * 1e12:.0f} ps", flush=True)
-    return dict(pump_up_a=up_ua * 1e-6, pump_dn_a=dn_ua * 1e-6, overlap_s=overlap, sample_s=sample)
+
+    # the static phase error at each held vtune, which the model's detector takes as its own
+    errors = pump.offsets(wave)
+    offsets = [(pump.VTUNE[key], errors[key]["offset_ps"] * 1e-12) for key in pump.VTUNE]
+    print("static phase error " + ", ".join(f"{error * 1e12:.1f} ps at {vt} V" for vt, error in offsets),
+          flush=True)
+    return dict(pump_up_a=up_ua * 1e-6, pump_dn_a=dn_ua * 1e-6, overlap_s=overlap, sample_s=sample,
+                offsets=offsets)
+
+
+def offset_values(offsets):
+    """The detector's static phase error over vtune, as the model reads it."""
+    offsets = sorted(offsets)
+    if not offsets:
+        raise measure.MeasurementError("no static phase error to give the model")
+    values = {"pfd_offset_vtunes": len(offsets)}
+    for k, (vt, seconds) in enumerate(offsets):
+        if not np.isfinite(seconds) or abs(seconds) >= 200e-12:
+            raise measure.MeasurementError(f"static phase error {seconds:g} s at {vt} V is out of range")
+        values[f"pfd_offset_vtune_{k}"] = vt
+        values[f"pfd_offset_s_{k}"] = seconds
+    return values
 
 
 def loop_values(load):
@@ -726,16 +754,7 @@ STEP_KNOTS = tuple(float(v) for v in np.round(np.arange(0.15, 1.001, 0.05), 3))
 
 def step_values(fit, neighbours, loop, vdd):
     """Parameters for the step run: the preset band and its neighbours at the corner temperature."""
-    values = {"vdd_v": vdd, "divide_ratio": DIVIDE_RATIO,
-              "pump_up_a": loop["pump_up_a"], "pump_dn_a": loop["pump_dn_a"],
-              "pump_headroom_v": PUMP_HEADROOM_V, "pfd_overlap_s": loop["overlap_s"],
-              "lock_sample_delay_s": loop["sample_s"],
-              "lf_r1_ohm": loop["r1"], "lf_c1_f": loop["c1"], "lf_c2_f": loop["c2"],
-              "lf_r3_ohm": loop["r3"], "lf_c3_f": loop["c3"]}
-    values.update(load_values(loop["load"]))
-    for name, threshold in zip(("lo", "mid", "hi"), WINDOW_V):
-        values[f"window_{name}_v"] = threshold
-        values[f"window_{name}_offset_v"] = 0.0
+    values = loop_block(loop, vdd)
     bands = sorted(neighbours)
     values["band_first"] = bands[0]
     values["band_last"] = bands[-1]

@@ -23,6 +23,7 @@ module quadclock_model #(parameter string PARAMS = "") (
   localparam int MAX_TEMP_VTUNE = 8;
   localparam int MAX_LOAD_VTUNES = 24;
   localparam int MAX_LOAD_TEMPERATURES = 8;
+  localparam int MAX_OFFSET_VTUNES = 8;
 
   // Time is read as $realtime / 1.0e9 throughout, because Verilator 5 folds $realtime * 1e-9 to
   // whole time units.
@@ -58,6 +59,9 @@ module quadclock_model #(parameter string PARAMS = "") (
   real load_vtune [MAX_LOAD_VTUNES];
   real load_temperature [MAX_LOAD_TEMPERATURES];
   real load_f [MAX_LOAD_TEMPERATURES][MAX_LOAD_VTUNES];
+  int  offset_vtunes;
+  real offset_vtune [MAX_OFFSET_VTUNES];
+  real offset_s [MAX_OFFSET_VTUNES];
 
   // Filter modes: x = V z, dz/dt = lambda z + b i
   real lambda [3];
@@ -177,6 +181,11 @@ module quadclock_model #(parameter string PARAMS = "") (
     for (int i = 0; i < load_temperatures; i++)
       for (int k = 0; k < load_vtunes; k++)
         load_f[i][k] = need($sformatf("varactor_load_f_t%0d_v%0d", i, k));
+    offset_vtunes = need_count("pfd_offset_vtunes", MAX_OFFSET_VTUNES);
+    for (int k = 0; k < offset_vtunes; k++) begin
+      offset_vtune[k] = need($sformatf("pfd_offset_vtune_%0d", k));
+      offset_s[k] = need($sformatf("pfd_offset_s_%0d", k));
+    end
     th_lo_v = need("window_lo_v");
     th_mid_v = need("window_mid_v");
     th_hi_v = need("window_hi_v");
@@ -228,6 +237,13 @@ module quadclock_model #(parameter string PARAMS = "") (
         if (!(load_f[i][k] > 0.0 && load_f[i][k] < 1e-9))
           $fatal(1, "quadclock_model: varactor load %g F at %.3f V and %.1f C is out of range in %s",
                  load_f[i][k], load_vtune[k], load_temperature[i], PARAMS);
+    for (int k = 1; k < offset_vtunes; k++)
+      if (offset_vtune[k] <= offset_vtune[k - 1])
+        $fatal(1, "quadclock_model: detector offset vtunes must rise in %s", PARAMS);
+    for (int k = 0; k < offset_vtunes; k++)
+      if (!(offset_s[k] > -200e-12 && offset_s[k] < 200e-12))
+        $fatal(1, "quadclock_model: detector offset %g s at %.3f V is out of range in %s",
+               offset_s[k], offset_vtune[k], PARAMS);
     if (!(th_lo_v < th_mid_v && th_mid_v < th_hi_v))
       $fatal(1, "quadclock_model: window thresholds out of order in %s", PARAMS);
     for (int k = 1; k < vtune_knots; k++)
@@ -412,6 +428,25 @@ module quadclock_model #(parameter string PARAMS = "") (
 
   // Detector
 
+  // Static phase error of the transistor detector and pump, linear between the measured points
+  function automatic real detector_offset(real v);
+    if (offset_vtunes == 1 || v <= offset_vtune[0]) return offset_s[0];
+    for (int k = 1; k < offset_vtunes; k++)
+      if (v <= offset_vtune[k])
+        return interpolate(v, offset_vtune[k - 1], offset_vtune[k], offset_s[k - 1], offset_s[k]);
+    return offset_s[offset_vtunes - 1];
+  endfunction
+
+  // The pump's net charge of one reset, at zero phase error, that moves the loop's balance to the
+  // measured static phase error. Its own UP and DN mismatch over the overlap is taken back out.
+  function automatic real offset_charge(real v);
+    return -(icp_up_a - icp_dn_a) * overlap_s - 0.5 * (icp_up_a + icp_dn_a) * detector_offset(v);
+  endfunction
+
+  task automatic inject(real charge);
+    for (int k = 0; k < 3; k++) z[k] += mode_b[k] * charge;
+  endtask
+
   task automatic reference_edge(real t);
     if (!en_used) return;
     up = 1'b1;
@@ -471,6 +506,7 @@ module quadclock_model #(parameter string PARAMS = "") (
         up = 1'b0;
         dn = 1'b0;
         reset_pending = 0;
+        inject(offset_charge(node_voltage(1)));
       end
     end
     vtune = node_voltage(2);

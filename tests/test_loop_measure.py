@@ -131,3 +131,27 @@ def test_overshoot_agreement_reads_past_each_settled_error():
     assert back == pytest.approx(points)
     with pytest.raises(measure.MeasurementError):
         characterise.overshoot_agreement(model_ps[:2], transistor_ps, cycles=2)
+
+
+def test_tail_change_known_answer_and_sign():
+    decaying = 5.0 * np.exp(-np.arange(60) / 10.0) - 3.0
+    assert characterise.tail_change(decaying) == pytest.approx(decaying[-1] - decaying[-20])
+    assert characterise.tail_change(decaying) < 0
+    assert characterise.tail_change(-decaying) > 0
+    assert characterise.tail_change(np.full(30, -8.4)) == 0.0
+
+
+def test_tail_change_refuses_a_short_or_broken_run():
+    with pytest.raises(measure.MeasurementError):
+        characterise.tail_change(np.zeros(19))
+    broken = np.zeros(40)
+    broken[-3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        characterise.tail_change(broken)
+
+
+def test_overshoot_reads_past_a_settled_error_given_apart():
+    # a 500 ps step that swings to -60 ps and ends at -10 ps on its tail, where the deck settles at -3 ps
+    offsets = [500.0, 200.0, -60.0, -30.0, -10.0]
+    assert characterise.overshoot_pct(offsets, -3.0) == pytest.approx(57 / 503 * 100)
+    assert characterise.overshoot_pct(offsets, -10.0) == pytest.approx(50 / 510 * 100)

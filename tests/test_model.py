@@ -38,7 +38,8 @@ def measured():
 
 
 LOOP = dict(pump_up_a=600e-6, pump_dn_a=600e-6, overlap_s=150e-12, sample_s=0.5e-9, r1=4.6e3, c1=56e-12,
-            c2=2.8e-12, r3=2e3, c3=10e-15, load=model.constant_load(0.95e-12, 0.575, 25.0))
+            c2=2.8e-12, r3=2e3, c3=10e-15, load=model.constant_load(0.95e-12, 0.575, 25.0),
+            offsets=[(0.575, 0.0)])
 
 
 # Fit
@@ -446,3 +447,45 @@ def test_model_stops_on_a_falling_load_table(tmp_path):
                      if not line.startswith("varactor_load_f_t0_v0"))
     proc = icarus_run(tmp_path, text, None, ["+cycles=3"])
     assert "FATAL" in proc.stdout + proc.stderr and "varactor_load_f_t0_v0" in proc.stdout + proc.stderr
+
+
+# Detector offset
+
+def offset_run(tmp_path, points, band, vtune):
+    """Errors and the end vtune of an Icarus step run of zero size with the detector offset given."""
+    values = model.read_params(CASES / "model_step.params")
+    values.update(model.offset_values(points))
+    text = "\n".join(f"{name} {value:.9g}" for name, value in values.items()) + "\n"
+    proc = icarus_run(tmp_path, text, plusargs=[f"+band={band}", f"+vtune={vtune}", "+cycles=400", "+step_ps=0"])
+    assert proc.returncode == 0 and "FATAL" not in proc.stdout + proc.stderr, proc.stdout + proc.stderr
+    results = {}
+    for line in proc.stdout.splitlines():
+        match = model.RESULT.match(line)
+        if match:
+            results.setdefault(match.group(1), []).append(float(match.group(2)))
+    return np.array(results["error_ps"]), results["end_vtune_v"][0]
+
+
+@pytest.mark.parametrize("offset_ps", [20.0, -20.0])
+def test_model_settles_at_the_detector_offset(tmp_path, offset_ps):
+    errors, _ = offset_run(tmp_path, [(0.3, 0.0), (0.575, offset_ps * 1e-12), (0.85, 0.0)], 8, 0.575)
+    assert np.mean(errors[-20:]) == pytest.approx(offset_ps, abs=1.0)
+
+
+def test_model_offset_follows_vtune(tmp_path):
+    points = [(0.3, -30e-12), (0.575, 0.0), (0.85, 0.0)]
+
+    # band 9 locks near 0.31 V, where the offset is close to the 0.3 V point's
+    errors, vlock = offset_run(tmp_path, points, 9, 0.3)
+    expected = np.interp(vlock, [vt for vt, _ in points], [seconds * 1e12 for _, seconds in points])
+    assert expected < -20
+    assert np.mean(errors[-20:]) == pytest.approx(expected, abs=1.0)
+
+
+def test_offset_values_refuse_a_missing_or_wild_offset():
+    with pytest.raises(measure.MeasurementError):
+        model.offset_values([])
+    with pytest.raises(measure.MeasurementError):
+        model.offset_values([(0.575, float("nan"))])
+    with pytest.raises(measure.MeasurementError):
+        model.offset_values([(0.575, 1e-9)])
