@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given only
-the requirements and the plan. Each finding below was shown with a failing case worked by hand or with
-a linear model; no circuit was run for the review itself. The plan carries every fix. The table gives
-the test or run that covers each finding and where it stands in the present design.
+the requirements and the plan. The landed design was read again after each stage, and every change
+that the plan took from those readings was reviewed the same way. Each finding below was shown with a
+failing case, worked by hand or with a small numpy model, or with short runs of the project's decks
+where a section says so. The plan carries every fix. Each table gives the test or run that covers a
+finding and where it stands in the present design.
 
 Findings on the plan
 --------------------
@@ -610,4 +612,179 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - moderate
      - Each part's ``.ac`` transfer from vdd, checked by one run with a 50 MHz sine on vdd.
      - ``ripple_ps`` at 1, 10 and 50 MHz.
+     - Open.
+
+Findings on the landed repairs
+------------------------------
+
+The loop on f1dfed5 was read again (netlists, benches, failure notes and sign-off logs) for the
+quadrature under mismatch and the static phase error at slow. Four runs of the quadrature deck and
+one DC deck at typical, seven pump decks at slow, and an open-loop tuning step on the oscillator
+deck against a control run were made for it. A fresh-clone ``.ci/run`` on that commit passed in 28
+minutes and 154 CPU minutes (SIGNOFF OPEN, 51 of 58 rows met), with the main job at 2.3 CPU
+minutes. The plan's repairs for these findings were then read afresh and worked with numpy, with no
+circuit run (X1 to X5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 18 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - The buffer's input pair (M1 and M2 at 24/0.13 µm, offset σ about 3.6 mV) sees 0.6 of the
+       tank swing, so each millivolt of offset moves its edges by 0.124°. Sample 7's −7.1 and
+       +7.5 mV give 1.0° and 1.1°, the whole of its buffer term, and six of 16 samples miss 3°. A
+       wider pair loads the tanks past the slow range margin and reached 3.25° at best.
+     - serious
+     - An offset servo on each buffer that corrects the pair's gates (X1), with a residue under
+       0.1° an edge and no code or setting for each part.
+     - The quadrature samples at typical with both loads starts, and each pair's duty.
+     - Open (buffer servo).
+   * - W2
+     - A PHY load 5 % heavier on one pair costs 0.88° through the output pole (75 Ω into 169 fF,
+       12.7 ps).
+     - moderate
+     - The loads starts stay. With the servo and the coupler repair the budget is about 2.25°
+       against 2.4°, so a pre-stage (measured at +15.4 mW) goes in only if the samples miss (X5).
+     - The loads starts in the quadrature samples.
+     - Open (servo and coupler repair).
+   * - W3
+     - The core PMOS's 2 nm length draw moves the next cell's coupler current by about 2 %, and the
+       coupler's own draw as much again (σ about 3.1 % a cell, 86 % of it from length), a tank
+       term of about 1.3°.
+     - serious
+     - The coupler's gate AC-coupled and biased from its own diode, the coupler at twice the least
+       length, and the lag network redesigned for the antiphase and in-phase rows.
+     - The quadrature samples, and the antiphase and in-phase rows at three corners.
+     - Open (coupler on its own bias).
+   * - W4
+     - A kicked start is judged 8 to 10 ns after it begins, once two windows agree within 0.5°,
+       and reads about 0.4° above its settled value (sample 7 reads 3.57° when judged and 3.16°
+       at 100 ns).
+     - moderate
+     - A stricter stop rule, with a stated limit that prints a miss (X3).
+     - The quadrature bench's stop rule and its CPU minutes.
+     - Open (settled reading).
+   * - W5
+     - At slow without mismatch the dump follower's offset (+9.5, −2.8 and −19.8 mV at 0.3, 0.575
+       and 0.85 V) gives −4.2, +0.8 and +24.8 ps of the static phase error (−11.7, −2.7 and
+       +21.9 ps). At 0.85 V the follower's PMOS half is off and the UP source is deep in triode, so
+       ``srcp`` reaches 1.37 pF and the error grows by 1.25 ps/mV, not the recorded 0.5 ps/mV.
+     - serious
+     - ``dump`` held within 2 mV of ``out`` from 0.3 to 0.85 V at every corner (a nulling amplifier
+       or a second stage), and the UP source kept in saturation at 0.85 V and 1.14 V by a higher
+       W/L (X2).
+     - The pump bench prints the follower's offset at each vtune, and the static phase error at
+       three corners.
+     - Open (nulled follower).
+   * - W6
+     - At slow the detector's mismatch σ is 10.8 ps, mostly from the flip-flops, because the kit's
+       2 nm length draw moves a 0.13 µm PMOS's current by 2.2 % at any width. The reference input
+       drives one more gate than the feedback, and UP passes two stages where DN passes one.
+     - serious
+     - The transistor detector with PMOS timing devices of at least 0.26 µm and 4 µm², equal loads
+       and stage counts on both inputs and both outputs, and differential receivers. At slow the
+       systematic part is at most 3 ps and σ at most 7 ps.
+     - ``static_phase_error_mismatch_slow`` and ``make pump-samples`` (30 samples at typical and
+       slow).
+     - Open (matched transistor detector).
+   * - W7
+     - The transistor detector's pump charge of the wrong sign came from the ten-cycle run's
+       unloaded probe, which delivered its 100 ps lead as 17.8 ps.
+     - moderate
+     - The ten-cycle run sets and reads its lead at the detector's own inputs.
+     - ``correction_sign`` at three corners with the transistor detector.
+     - Open (lead set at the detector).
+   * - W8
+     - On the 500 ps step at typical the whole transistor deck overshoots 25.7 % and the two-run
+       form 14.8 %, and the model misses the whole deck by 26.4 %. The two forms differ only in the
+       ring and the divider. At slow the model misses the settling run by 20.2 %, a row once met,
+       because it settles at zero where the transistors settle at −21.5 ps. The quadratic through
+       three points puts the gain 33 to 50 % high at the ends of the tuning range.
+     - serious
+     - The ring settled before its points are read, and the rest looked for in the divider (W10).
+       The model takes the static phase error from the pump bench, and the tuning curve is an
+       S-shape through five settled points.
+     - ``model_agreement`` at three corners, the model against ``make loop-full`` at typical
+       within 20 %, and ``model_gain_error`` at most 10 %.
+     - Open (settled fit, five-point curve).
+   * - W9
+     - The loop bench's 0.7 µs settling run stops on the filter's slow tail (R1·C1 is 275 ns). At
+       typical the error still moves from −21.2 to −10.4 ps over the last 40 edges, and the deck
+       settles near −3.2 ps at typical and −8.4 ps at slow, not at the −12.5 and −21.5 ps against
+       which ``lock_error_ps`` and both overshoot rows are read. The deck also answers a lead and a
+       lag unevenly, where the model does not.
+     - serious
+     - The settled error read where the deck has settled (for example a short run started in
+       lock), the change over the last 20 edges printed, and the step run both ways after the
+       follower repair.
+     - ``lock_error_ps``, the overshoot rows and ``model_agreement`` at three corners.
+     - Open (settled error read in lock).
+   * - W10
+     - A 10 mV vtune step on band 8 at 0.575 V, read against a control run from the same start,
+       moves the ring by 280 MHz/V at once and 307 MHz/V after about 30 ns. That costs the loop
+       about 1° and does not explain W8. The control run itself drifts +4.4 MHz over 110 ns,
+       because a start from the node means leaves the bias cell's internal nodes free. ``vvar``,
+       held at 1.050 V by the start, reads 1.071 V at 16 ns and relaxes over about 100 ns, and
+       ``vring`` falls 10 mV and still moves at 200 ns. The fit's short runs are read 3 to 4.5 ns
+       after such a start, and the whole deck's start shares the drift.
+     - serious
+     - The ring's slow nodes settled before a point is read (run long enough once a point, or the
+       drifting node held for the operating point), each settled run's change over its last 20 ns
+       printed, and then the rest of W8 looked for in the divider and a truly settled start.
+     - The blocks bench's settled runs and ``make loop-full`` at typical.
+     - Open (slow nodes settled before a point).
+   * - X1
+     - A servo that injects at the loads, after the limiting pair, has a loop gain of gm·R_L,
+       about 0.075, so even a perfect null of the output's mean leaves 0.61° an edge from a 7.5 mV
+       offset. The kicked starts begin at the operating point, where only the small-signal offset is
+       nulled (−0.43°), and a 1.6 µs servo moves 2.5 % in a 40 ns run, so CI would read 0.15 to
+       0.43° where silicon settles at 0.61°.
+     - serious
+     - An integrator of at least 40 dB that senses the output and corrects the pair's gates at the
+       bias ends of R1 and R2. The quadrature figures are read in the servo's settled large-signal
+       state (a corner of a few MHz, or a buffer run of ten time constants that the quadrature deck
+       starts from).
+     - Each pair's duty and servo correction, and the quadrature samples.
+     - Open (integrating servo at the gates).
+   * - X2
+     - A longer UP source of the same area raises Vdsat in proportion to L. ``Msrcp`` at 720/2 µm
+       already sits in triode at 0.194 V (slow, 0.85 V), with 0.29 V below vdd, so a 4 µm gate
+       would need over 0.39 V and raise the error.
+     - serious
+     - A higher W/L (1440/1 µm at the same area, or four times the W/L at 2 µm with the replica
+       amplifier's compensation rescaled). The pump bench prints the source's margin over Vdsat at
+       0.85 V.
+     - ``static_phase_error`` at slow, and the margin over Vdsat.
+     - Open (UP source at a higher W/L).
+   * - X3
+     - Windows 5 ns apart that agree within 0.05° still leave 0.13° of a 10 ns mode and 0.32° of a
+       30 ns mode unread, and some starts drift upward (sample 3 reads 0.53°, 0.73° and 0.84° at
+       20, 22 and 24 ns).
+     - moderate
+     - The last three windows fitted to x∞ + b·e^(−t/τ), the start judged on the larger of the last
+       window and x∞, and a start failed when τ exceeds a stated limit.
+     - The quadrature bench's stop rule.
+     - Open (extrapolated stop rule).
+   * - X4
+     - Two more settled points, a 300 ns open-loop step at each corner and a stricter stop rule add
+       about 45 CPU minutes, past the budget of 200 CPU minutes.
+     - moderate
+     - The step continues the blocks bench's band-8 run for 150 ns, the quadrature starts stop by
+       the extrapolation of X3, and the slow and fast quadrature sets stay a make target.
+     - The CPU table of the final sign-off run.
+     - Open (step on the band-8 run).
+   * - X5
+     - A pre-stage into a 33 Ω output measured +15.4 mW, 46.4 mW in all before the servos, and its
+       samples read 3.13° because the second stage adds an offset of its own, while the budget
+       without it gives 2.25° (``doc/failures/buffer-load-pole.md``).
+     - moderate
+     - Keep the one-stage 75 Ω buffer with the servo. A pre-stage inside the servo's loop, budgeted
+       at 15.4 mW, is added only if the samples miss 2.4°.
+     - The power row and the quadrature samples.
      - Open.
