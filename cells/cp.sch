@@ -9,8 +9,8 @@ T {1/5 of the diode, 10 uA} -100 -295 0 0 0.2 0.2 {}
 T {4f, runs to both tails} 220 -320 0 0 0.15 0.15 {}
 T {50 uA reference diode, long for matching} -160 -75 0 0 0.2 0.2 {}
 T {0.5 pF, keeps switch kicks off the NMOS gates} 265 -70 0 0 0.2 0.2 {}
-T {UP source, 600 uA, 720 um wide for a low Vdsat at out 0.85 V, two fingers share each drain to halve the srcp junction} 745 -475 0 0 0.2 0.2 {}
-T {UP switch pair, bulk on source for headroom, 2 um to keep the dump kick small} 860 -345 0 0 0.2 0.2 {}
+T {UP source, 600 uA, 1440/1 um: four times the W/L of 720/2 at the same area, so it stays saturated at out 0.85 V and vdd 1.14 V; two fingers share each drain} 745 -475 0 0 0.2 0.2 {}
+T {UP switch pair, bulk on source for headroom, 2.5 um: wider switches add UP charge at out 0.85 V} 860 -345 0 0 0.2 0.2 {}
 T {8f, runs to both UP switches} 920 -370 0 0 0.15 0.15 {}
 T {DN switch pair, small for little channel charge} 860 -185 0 0 0.2 0.2 {}
 T {DN source, 12 times the diode: 600 uA, shared drains as Msrcp} 745 -25 0 0 0.2 0.2 {}
@@ -25,7 +25,7 @@ T {3f, amplifier inputs} 1400 -220 0 0 0.15 0.15 {}
 T {500 ohm, moves the Miller zero past the replica loop's crossover} 1525 -410 0 0 0.2 0.2 {}
 T {12 pF, splits the vbp and rep poles for four times the gate load} 1525 -290 0 0 0.2 0.2 {}
 T {2f} 1600 -320 0 0 0.15 0.15 {}
-T {mirror load, long for gain} 1845 -475 0 0 0.2 0.2 {}
+T {mirror load at the UP source's current density, so fold1n sits at vbp} 1845 -475 0 0 0.2 0.2 {}
 T {NMOS pair, serves the upper part of the out range} 1845 -335 0 0 0.2 0.2 {}
 T {40 uA tail} 1945 -195 0 0 0.2 0.2 {}
 T {1f} 1740 -380 0 0 0.15 0.15 {}
@@ -37,19 +37,19 @@ T {1f} 2240 -190 0 0 0.15 0.15 {}
 T {1f} 2620 -380 0 0 0.15 0.15 {}
 T {replica amplifier, 4 times the first cut's for the 1,920 um2 of gate on vbp} 1800 -560 0 0 0.3 0.3 {}
 T {20f, runs across the source array} 2200 -360 0 0 0.15 0.15 {}
-T {mirror load, long for gain} 2945 -475 0 0 0.2 0.2 {}
-T {NMOS pair, serves the upper part of the out range} 2945 -335 0 0 0.2 0.2 {}
-T {320 uA tail} 3045 -195 0 0 0.2 0.2 {}
-T {1f} 2840 -380 0 0 0.15 0.15 {}
-T {1f} 3220 -220 0 0 0.15 0.15 {}
-T {320 uA tail} 3545 -475 0 0 0.2 0.2 {}
-T {PMOS pair, serves the lower part of the out range, bulk on the tail} 3445 -335 0 0 0.2 0.2 {}
-T {mirror load, long for gain} 3445 -175 0 0 0.2 0.2 {}
-T {1f} 3340 -190 0 0 0.15 0.15 {}
-T {1f} 3720 -380 0 0 0.15 0.15 {}
-T {dump follower, 32 times the unit, so dump follows out through a phase step} 2900 -560 0 0 0.3 0.3 {}
-T {4.8 pF, holds dump through the switching edges} 3325 -130 0 0 0.2 0.2 {}
-T {6f} 3420 -360 0 0 0.15 0.15 {}
+T {mirror load, long for gain} 3645 -475 0 0 0.2 0.2 {}
+T {NMOS pair, serves the upper part of the out range} 3645 -335 0 0 0.2 0.2 {}
+T {320 uA tail} 3745 -195 0 0 0.2 0.2 {}
+T {1f} 3540 -380 0 0 0.15 0.15 {}
+T {1f} 3920 -220 0 0 0.15 0.15 {}
+T {320 uA tail} 4245 -475 0 0 0.2 0.2 {}
+T {PMOS pair, serves the lower part of the out range, bulk on the tail} 4145 -335 0 0 0.2 0.2 {}
+T {mirror load, long for gain} 4145 -175 0 0 0.2 0.2 {}
+T {1f} 4040 -190 0 0 0.15 0.15 {}
+T {1f} 4420 -380 0 0 0.15 0.15 {}
+T {dump follower, 32 times the unit, so dump follows out through a phase step} 3600 -560 0 0 0.3 0.3 {}
+T {4.8 pF, holds dump through the switching edges} 4025 -130 0 0 0.2 0.2 {}
+T {6f} 4120 -360 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=up}
 C {ipin.sym} -400 -560 0 0 {name=p2 lab=upb}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=dn}
@@ -86,15 +86,15 @@ C {sg13g2_pr/cap_cmim.sym} 240 -60 0 0 {name=Cbias model=cap_cmim w=18.2e-6 l=18
 N 120 -110 240 -110 {}
 N 240 -110 240 -90 {}
 C {lab_pin.sym} 240 -30 0 1 {name=l11 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -460 0 0 {name=Msrcp l=2u w=40u ng=2 m=18 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -460 0 0 {name=Msrcp l=1u w=40u ng=2 m=36 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -460 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} 720 -490 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 680 -460 0 0 {name=l14 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -320 0 0 {name=Mupdump l=0.13u w=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -320 0 0 {name=Mupdump l=0.13u w=2.5u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 N 620 -320 640 -320 {}
 N 640 -320 640 -350 {}
 N 640 -350 620 -350 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -320 0 0 {name=Mup l=0.13u w=2u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -320 0 0 {name=Mup l=0.13u w=2.5u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 N 820 -320 840 -320 {}
 N 840 -320 840 -350 {}
 N 840 -350 820 -350 {}
@@ -136,11 +136,11 @@ C {capa.sym} 900 -50 0 0 {name=cw_srcn value=6f}
 C {lab_pin.sym} 900 -80 0 1 {name=l28 lab=srcn}
 C {lab_pin.sym} 900 -20 0 1 {name=l29 lab=vss}
 N 820 -80 900 -80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -460 0 0 {name=Mrepp l=2u w=40u ng=2 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -460 0 0 {name=Mrepp l=1u w=40u ng=2 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -460 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1220 -490 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1180 -460 0 0 {name=l32 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -320 0 0 {name=Mrepsw l=0.13u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -320 0 0 {name=Mrepsw l=0.13u w=2.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -320 1240 -320 {}
 N 1240 -320 1240 -350 {}
 N 1240 -350 1220 -350 {}
@@ -180,9 +180,9 @@ C {lab_pin.sym} 1580 -340 0 1 {name=l46 lab=miller}
 C {lab_pin.sym} 1580 -280 0 1 {name=l47 lab=vss}
 N 1500 -340 1580 -340 {}
 C {lab_pin.sym} 1500 -250 0 1 {name=l48 lab=rep}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -460 0 0 {name=Mload1p l=1u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -460 0 0 {name=Mload1p l=1u w=12u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -460 0 1 {name=l49 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -460 0 0 {name=Mout1p l=1u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -460 0 0 {name=Mout1p l=1u w=12u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -460 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 1820 -490 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 2020 -490 0 0 {name=l52 lab=vdd}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 2280 -320 0 0 {name=l68 lab=rep}
 C {lab_pin.sym} 2480 -320 0 0 {name=l69 lab=out}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -160 0 0 {name=Mload1n l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -160 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -160 0 0 {name=Mout1n l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -160 0 0 {name=Mload1q l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -160 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2320 -130 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 2520 -130 0 0 {name=l73 lab=vss}
@@ -249,13 +249,6 @@ N 2320 -290 2320 -210 {}
 N 2320 -210 2320 -190 {}
 N 2280 -160 2280 -210 {}
 N 2280 -210 2320 -210 {}
-N 2320 -210 2400 -210 {}
-N 2400 -210 2400 -160 {}
-N 2400 -160 2480 -160 {}
-N 2520 -290 2520 -240 {}
-N 2520 -240 2520 -190 {}
-N 2520 -240 2600 -240 {}
-C {lab_pin.sym} 2600 -240 0 1 {name=l74 lab=vbp}
 C {capa.sym} 2220 -180 0 0 {name=cw_fold1p value=1f}
 C {lab_pin.sym} 2220 -210 0 1 {name=l75 lab=fold1p}
 C {lab_pin.sym} 2220 -150 0 1 {name=l76 lab=vss}
@@ -267,94 +260,139 @@ N 2520 -400 2600 -400 {}
 C {capa.sym} 2180 -350 0 0 {name=cw_vbp value=20f}
 C {lab_pin.sym} 2180 -320 0 1 {name=l79 lab=vss}
 N 2100 -380 2180 -380 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -460 0 0 {name=Mload2p l=1u w=2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 -460 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -460 0 0 {name=Mout2p l=1u w=2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 -460 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 2920 -490 0 0 {name=l82 lab=vdd}
-C {lab_pin.sym} 3120 -490 0 0 {name=l83 lab=vdd}
-N 2880 -460 2880 -400 {}
-N 2880 -400 2920 -400 {}
-N 2920 -430 2920 -400 {}
-N 2920 -400 3000 -400 {}
-N 3000 -400 3000 -460 {}
-N 3000 -460 3080 -460 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -320 0 0 {name=Min2np l=0.5u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 -320 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -320 0 0 {name=Min2nm l=0.5u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 -320 0 1 {name=l85 lab=vss}
-N 2920 -400 2920 -350 {}
-N 3120 -430 3120 -380 {}
-N 3120 -380 3120 -350 {}
-N 3120 -380 3200 -380 {}
-C {lab_pin.sym} 3200 -380 0 1 {name=l86 lab=dump}
-C {lab_pin.sym} 2880 -320 0 0 {name=l87 lab=out}
-C {lab_pin.sym} 3080 -320 0 0 {name=l88 lab=dump}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -180 0 0 {name=Mtail2n l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -180 0 1 {name=l89 lab=vss}
-N 2920 -290 2920 -240 {}
-N 2920 -240 3020 -240 {}
-N 3120 -290 3120 -240 {}
-N 3120 -240 3020 -240 {}
-N 3020 -210 3020 -240 {}
-C {lab_pin.sym} 2980 -180 0 0 {name=l90 lab=iref}
-C {lab_pin.sym} 3020 -150 0 0 {name=l91 lab=vss}
-C {capa.sym} 2820 -370 0 0 {name=cw_fold2n value=1f}
-C {lab_pin.sym} 2820 -400 0 1 {name=l92 lab=fold2n}
-C {lab_pin.sym} 2820 -340 0 1 {name=l93 lab=vss}
-N 2880 -400 2820 -400 {}
-C {capa.sym} 3200 -210 0 0 {name=cw_tail2n value=1f}
-C {lab_pin.sym} 3200 -240 0 1 {name=l94 lab=tail2n}
-C {lab_pin.sym} 3200 -180 0 1 {name=l95 lab=vss}
-N 3120 -240 3200 -240 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -460 0 0 {name=Mtail2p l=1u w=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 -460 0 1 {name=l96 lab=vdd}
-C {lab_pin.sym} 3520 -490 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 3480 -460 0 0 {name=l98 lab=pbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -320 0 0 {name=Min2pp l=0.5u w=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-N 3420 -320 3440 -320 {}
-N 3440 -320 3440 -350 {}
-N 3440 -350 3420 -350 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -320 0 0 {name=Min2pm l=0.5u w=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-N 3620 -320 3640 -320 {}
-N 3640 -320 3640 -350 {}
-N 3640 -350 3620 -350 {}
-N 3420 -350 3420 -400 {}
-N 3420 -400 3520 -400 {}
-N 3620 -350 3620 -400 {}
-N 3620 -400 3520 -400 {}
-N 3520 -430 3520 -400 {}
-C {lab_pin.sym} 3380 -320 0 0 {name=l99 lab=out}
-C {lab_pin.sym} 3580 -320 0 0 {name=l100 lab=dump}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -160 0 0 {name=Mload2n l=1u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 -160 0 1 {name=l101 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -160 0 0 {name=Mout2n l=1u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 -160 0 1 {name=l102 lab=vss}
-C {lab_pin.sym} 3420 -130 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 3620 -130 0 0 {name=l104 lab=vss}
-N 3420 -290 3420 -210 {}
-N 3420 -210 3420 -190 {}
-N 3380 -160 3380 -210 {}
-N 3380 -210 3420 -210 {}
-N 3420 -210 3500 -210 {}
-N 3500 -210 3500 -160 {}
-N 3500 -160 3580 -160 {}
-N 3620 -290 3620 -240 {}
-N 3620 -240 3620 -190 {}
-N 3620 -240 3700 -240 {}
-C {lab_pin.sym} 3700 -240 0 1 {name=l105 lab=dump}
-C {capa.sym} 3320 -180 0 0 {name=cw_fold2p value=1f}
-C {lab_pin.sym} 3320 -210 0 1 {name=l106 lab=fold2p}
-C {lab_pin.sym} 3320 -150 0 1 {name=l107 lab=vss}
-N 3380 -210 3320 -210 {}
-C {capa.sym} 3700 -370 0 0 {name=cw_tail2p value=1f}
-C {lab_pin.sym} 3700 -400 0 1 {name=l108 lab=tail2p}
-C {lab_pin.sym} 3700 -340 0 1 {name=l109 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -460 0 0 {name=Mload2p l=1u w=2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -460 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -460 0 0 {name=Mout2p l=1u w=2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -460 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 3620 -490 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 3820 -490 0 0 {name=l83 lab=vdd}
+N 3580 -460 3580 -400 {}
+N 3580 -400 3620 -400 {}
+N 3620 -430 3620 -400 {}
 N 3620 -400 3700 -400 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 -120 0 0 {name=Cdump model=cap_cmim w=14.1e-6 l=14.1e-6 m=16 spiceprefix=X}
-N 3200 -380 3300 -380 {}
-N 3300 -380 3300 -150 {}
-C {lab_pin.sym} 3300 -90 0 1 {name=l110 lab=vss}
-C {capa.sym} 3400 -350 0 0 {name=cw_dump value=6f}
-C {lab_pin.sym} 3400 -320 0 1 {name=l111 lab=vss}
-N 3300 -380 3400 -380 {}
+N 3700 -400 3700 -460 {}
+N 3700 -460 3780 -460 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -320 0 0 {name=Min2np l=0.5u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -320 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -320 0 0 {name=Min2nm l=0.5u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -320 0 1 {name=l85 lab=vss}
+N 3620 -400 3620 -350 {}
+N 3820 -430 3820 -380 {}
+N 3820 -380 3820 -350 {}
+N 3820 -380 3900 -380 {}
+C {lab_pin.sym} 3900 -380 0 1 {name=l86 lab=dump}
+C {lab_pin.sym} 3580 -320 0 0 {name=l87 lab=out}
+C {lab_pin.sym} 3780 -320 0 0 {name=l88 lab=dump}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -180 0 0 {name=Mtail2n l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -180 0 1 {name=l89 lab=vss}
+N 3620 -290 3620 -240 {}
+N 3620 -240 3720 -240 {}
+N 3820 -290 3820 -240 {}
+N 3820 -240 3720 -240 {}
+N 3720 -210 3720 -240 {}
+C {lab_pin.sym} 3680 -180 0 0 {name=l90 lab=iref}
+C {lab_pin.sym} 3720 -150 0 0 {name=l91 lab=vss}
+C {capa.sym} 3520 -370 0 0 {name=cw_fold2n value=1f}
+C {lab_pin.sym} 3520 -400 0 1 {name=l92 lab=fold2n}
+C {lab_pin.sym} 3520 -340 0 1 {name=l93 lab=vss}
+N 3580 -400 3520 -400 {}
+C {capa.sym} 3900 -210 0 0 {name=cw_tail2n value=1f}
+C {lab_pin.sym} 3900 -240 0 1 {name=l94 lab=tail2n}
+C {lab_pin.sym} 3900 -180 0 1 {name=l95 lab=vss}
+N 3820 -240 3900 -240 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -460 0 0 {name=Mtail2p l=1u w=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -460 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 4220 -490 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 4180 -460 0 0 {name=l98 lab=pbias}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -320 0 0 {name=Min2pp l=0.5u w=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+N 4120 -320 4140 -320 {}
+N 4140 -320 4140 -350 {}
+N 4140 -350 4120 -350 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -320 0 0 {name=Min2pm l=0.5u w=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+N 4320 -320 4340 -320 {}
+N 4340 -320 4340 -350 {}
+N 4340 -350 4320 -350 {}
+N 4120 -350 4120 -400 {}
+N 4120 -400 4220 -400 {}
+N 4320 -350 4320 -400 {}
+N 4320 -400 4220 -400 {}
+N 4220 -430 4220 -400 {}
+C {lab_pin.sym} 4080 -320 0 0 {name=l99 lab=out}
+C {lab_pin.sym} 4280 -320 0 0 {name=l100 lab=dump}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -160 0 0 {name=Mload2n l=1u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4120 -160 0 1 {name=l101 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -160 0 0 {name=Mout2n l=1u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 -160 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 4120 -130 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 4320 -130 0 0 {name=l104 lab=vss}
+N 4120 -290 4120 -210 {}
+N 4120 -210 4120 -190 {}
+N 4080 -160 4080 -210 {}
+N 4080 -210 4120 -210 {}
+N 4120 -210 4200 -210 {}
+N 4200 -210 4200 -160 {}
+N 4200 -160 4280 -160 {}
+N 4320 -290 4320 -240 {}
+N 4320 -240 4320 -190 {}
+N 4320 -240 4400 -240 {}
+C {lab_pin.sym} 4400 -240 0 1 {name=l105 lab=dump}
+C {capa.sym} 4020 -180 0 0 {name=cw_fold2p value=1f}
+C {lab_pin.sym} 4020 -210 0 1 {name=l106 lab=fold2p}
+C {lab_pin.sym} 4020 -150 0 1 {name=l107 lab=vss}
+N 4080 -210 4020 -210 {}
+C {capa.sym} 4400 -370 0 0 {name=cw_tail2p value=1f}
+C {lab_pin.sym} 4400 -400 0 1 {name=l108 lab=tail2p}
+C {lab_pin.sym} 4400 -340 0 1 {name=l109 lab=vss}
+N 4320 -400 4400 -400 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 -120 0 0 {name=Cdump model=cap_cmim w=14.1e-6 l=14.1e-6 m=16 spiceprefix=X}
+N 3900 -380 4000 -380 {}
+N 4000 -380 4000 -150 {}
+C {lab_pin.sym} 4000 -90 0 1 {name=l110 lab=vss}
+C {capa.sym} 4100 -350 0 0 {name=cw_dump value=6f}
+C {lab_pin.sym} 4100 -320 0 1 {name=l111 lab=vss}
+N 4000 -380 4100 -380 {}
+N 2520 -290 2520 -210 {}
+N 2520 -210 2520 -190 {}
+N 2480 -160 2480 -210 {}
+N 2480 -210 2520 -210 {}
+N 2520 -210 2600 -210 {}
+C {capa.sym} 2600 -180 0 0 {name=cw_fold1q value=1f}
+C {lab_pin.sym} 2600 -210 0 1 {name=l112 lab=fold1q}
+C {lab_pin.sym} 2600 -150 0 1 {name=l113 lab=vss}
+T {1f} 2615 -190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -160 0 0 {name=Mout1n l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 -160 0 0 {name=l114 lab=fold1p}
+C {lab_pin.sym} 2720 -160 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2720 -130 0 0 {name=l116 lab=vss}
+N 2720 -190 2720 -240 {}
+N 2720 -240 2780 -240 {}
+C {lab_pin.sym} 2780 -240 0 1 {name=l117 lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -160 0 0 {name=Mmir1q l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 -160 0 0 {name=l118 lab=fold1q}
+C {lab_pin.sym} 2920 -160 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 2920 -130 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -320 0 0 {name=Mpc1 l=1u w=12u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 -350 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 2920 -320 0 1 {name=l122 lab=vdd}
+N 2920 -290 2920 -270 {}
+N 2920 -270 2920 -230 {}
+N 2920 -230 2920 -190 {}
+N 2880 -320 2880 -270 {}
+N 2880 -270 2920 -270 {}
+N 2920 -270 3060 -270 {}
+N 3060 -270 3060 -320 {}
+N 3060 -320 3080 -320 {}
+N 2920 -230 2980 -230 {}
+C {capa.sym} 2980 -200 0 0 {name=cw_pc1 value=1f}
+C {lab_pin.sym} 2980 -230 0 1 {name=l123 lab=pc1}
+C {lab_pin.sym} 2980 -170 0 1 {name=l124 lab=vss}
+T {1f} 2995 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -320 0 0 {name=Mpo1 l=1u w=12u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -350 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 3120 -320 0 1 {name=l126 lab=vdd}
+N 3120 -290 3120 -240 {}
+N 3120 -240 3200 -240 {}
+C {lab_pin.sym} 3200 -240 0 1 {name=l127 lab=vbp}
+T {diode for the out-side drain, so both pair drains sit at diode level} 2545 -100 0 0 0.2 0.2 {}
+T {PMOS half's output folded through two mirrors: with vbp at 0.7 to 0.83 V a drain on vbp left the pair out of saturation at out 0.3 V} 2745 -400 0 0 0.2 0.2 {}
+T {same density as Mload1p, so pc1 sits at vbp} 2945 -130 0 0 0.2 0.2 {}
