@@ -27,17 +27,21 @@ vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 irefup vdd biasup 50u
 irefdn vdd biasdn 50u
+irefidle vdd biasidle 50u
 xup high 0 0 high outup biasup vdd 0 cp
 xdn 0 high high 0 outdn biasdn vdd 0 cp
+xidle 0 high 0 high out biasidle vdd 0 cp
 vout out 0 0.575
 vmeterup outup out 0
 vmeterdn out outdn 0
 .control
 set num_threads=1
+save all @n.xup.xmsrcp.nsg13_lv_pmos[vds] @n.xup.xmsrcp.nsg13_lv_pmos[vdss]
 dc vout 0.3 0.85 0.275
-wrdata dc.txt i(vmeterup) i(vmeterdn)
+wrdata dc.txt i(vmeterup) i(vmeterdn) v(xidle.dump) v(out) @n.xup.xmsrcp.nsg13_lv_pmos[vds] @n.xup.xmsrcp.nsg13_lv_pmos[vdss]
 .endc
 """
+DC_SIGNALS = ["up", "dn", "dump", "out", "source_vds", "source_vdsat"]
 
 TRAN_SIGNALS = ["i(vhold1)", "i(vhold2)", "i(vhold3)", "v(vtune1)", "v(vtune2)", "v(vtune3)",
                 "v(ref2)", "v(fb2)", "v(up2)", "v(xpfd2.dn_state)", "v(xpfd2.up_state)", "v(xpfd2.rst_b)", "v(smp1)", "v(smp2)", "v(smp3)",
@@ -56,13 +60,47 @@ def first_edge(t, v, level, edge, start):
     return edges[0]
 
 
-def pump_currents():
+def pump_dc():
+    """The UP and DN copies and the idle copy swept over the three vtune points."""
     folder = WORK / "dc"
     spice.run(folder, "dc", spice.deck_text("pump currents", DC_BODY))
-    sweep = spice.read_wrdata(folder / "dc.txt", ["up", "dn"])
+    sweep = spice.read_wrdata(folder / "dc.txt", DC_SIGNALS)
     if len(sweep["time"]) != len(VTUNE):
         raise measure.MeasurementError(f"dc sweep gave {len(sweep['time'])} points, expected {len(VTUNE)}")
+    return sweep
+
+
+def pump_currents(sweep):
     return {key: (sweep["up"][index] * 1e6, sweep["dn"][index] * 1e6) for index, key in enumerate(VTUNE)}
+
+
+def dump_offsets(sweep):
+    """Dump less the pump node at each vtune with both sides idle into dump, in mV."""
+    out = measure._array(sweep.get("out"), "out")
+    dump = measure._array(sweep.get("dump"), "dump")
+    if out.size != len(VTUNE) or dump.size != len(VTUNE):
+        raise measure.MeasurementError(f"offsets need {len(VTUNE)} points, got {out.size} and {dump.size}")
+    for (key, vtune), level in zip(VTUNE.items(), out):
+        if abs(level - vtune) > 1e-3:
+            raise measure.MeasurementError(f"pump node at {level:.4g} V where {key} expects {vtune} V")
+    return {key: 1e3 * (dump[index] - out[index]) for index, key in enumerate(VTUNE)}
+
+
+def source_margin(sweep, key="0p85"):
+    """Vds less Vdsat of the UP source with UP on at one vtune point, in mV."""
+    if key not in VTUNE:
+        raise measure.MeasurementError(f"no vtune point {key}")
+    index = list(VTUNE).index(key)
+    out = measure._array(sweep.get("out"), "out")
+    vds = measure._array(sweep.get("source_vds"), "source Vds")
+    vdsat = measure._array(sweep.get("source_vdsat"), "source Vdsat")
+    if not out.size == vds.size == vdsat.size == len(VTUNE):
+        raise measure.MeasurementError(f"margin needs {len(VTUNE)} points, got {out.size}, {vds.size} and {vdsat.size}")
+    if abs(out[index] - VTUNE[key]) > 1e-3:
+        raise measure.MeasurementError(f"pump node at {out[index]:.4g} V where {key} expects {VTUNE[key]} V")
+    if vdsat[index] <= 0:
+        raise measure.MeasurementError(f"UP source Vdsat of {vdsat[index]:.4g} V is not a saturation voltage")
+    return 1e3 * (abs(vds[index]) - vdsat[index])
 
 
 def transient(edge=None, delay=0.0):
@@ -138,11 +176,18 @@ def edge_shift(delay):
 
 def main():
     print("running pump currents at vtune 0.3, 0.575 and 0.85 V", flush=True)
-    currents = pump_currents()
-    for key, (up, dn) in currents.items():
+    sweep = pump_dc()
+    for key, (up, dn) in pump_currents(sweep).items():
         figure(f"pump_up_ua_{key}", up)
         figure(f"pump_dn_ua_{key}", dn)
         figure(f"pump_mismatch_pct_{key}", 200 * (up - dn) / (up + dn))
+
+    # read the follower's offset with the pump idle and the UP source's headroom
+    offsets_mv = dump_offsets(sweep)
+    for key, value in offsets_mv.items():
+        figure(f"dump_offset_mv_{key}", value)
+    figure("dump_offset_mv", measure.worst_magnitude(list(offsets_mv.values())))
+    figure("up_source_margin_mv", source_margin(sweep))
 
     print("running detector, pump and filter at three held vtune values", flush=True)
     wave = transient()

@@ -39,7 +39,7 @@ T {replica amplifier, 4 times the first cut's for the 1,920 um2 of gate on vbp} 
 T {20f, runs across the source array} 2200 -360 0 0 0.15 0.15 {}
 T {mirror load, long for gain} 3645 -475 0 0 0.2 0.2 {}
 T {NMOS pair, serves the upper part of the out range} 3645 -335 0 0 0.2 0.2 {}
-T {320 uA tail} 3745 -195 0 0 0.2 0.2 {}
+T {480 uA tail: this half alone holds dump at out 0.85 V} 3745 -195 0 0 0.2 0.2 {}
 T {1f} 3540 -380 0 0 0.15 0.15 {}
 T {1f} 3920 -220 0 0 0.15 0.15 {}
 T {320 uA tail} 4245 -475 0 0 0.2 0.2 {}
@@ -283,7 +283,7 @@ N 3820 -380 3900 -380 {}
 C {lab_pin.sym} 3900 -380 0 1 {name=l86 lab=dump}
 C {lab_pin.sym} 3580 -320 0 0 {name=l87 lab=out}
 C {lab_pin.sym} 3780 -320 0 0 {name=l88 lab=dump}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -180 0 0 {name=Mtail2n l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -180 0 0 {name=Mtail2n l=2u w=3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 -180 0 1 {name=l89 lab=vss}
 N 3620 -290 3620 -240 {}
 N 3620 -240 3720 -240 {}
@@ -396,3 +396,143 @@ C {lab_pin.sym} 3200 -240 0 1 {name=l127 lab=vbp}
 T {diode for the out-side drain, so both pair drains sit at diode level} 2545 -100 0 0 0.2 0.2 {}
 T {PMOS half's output folded through two mirrors: with vbp at 0.7 to 0.83 V a drain on vbp left the pair out of saturation at out 0.3 V} 2745 -400 0 0 0.2 0.2 {}
 T {same density as Mload1p, so pc1 sits at vbp} 2945 -130 0 0 0.2 0.2 {}
+T {null amplifier: holds the mean of dump at out, slowly, while the follower takes the edges} 4700 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=Mnt l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 -160 0 0 {name=l128 lab=iref}
+C {lab_pin.sym} 4820 -160 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 4820 -130 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -320 0 0 {name=Mn1 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -320 0 0 {name=Mn2 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4720 -320 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 4920 -320 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 4680 -320 0 0 {name=l133 lab=dump}
+C {lab_pin.sym} 4880 -320 0 0 {name=l134 lab=out}
+N 4720 -290 4720 -240 {}
+N 4720 -240 4820 -240 {}
+N 4820 -240 4920 -240 {}
+N 4920 -290 4920 -240 {}
+N 4820 -190 4820 -240 {}
+N 4920 -240 4980 -240 {}
+C {capa.sym} 4980 -210 0 0 {name=cw_ntail value=1f}
+C {lab_pin.sym} 4980 -240 0 1 {name=l135 lab=ntail}
+C {lab_pin.sym} 4980 -180 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -460 0 0 {name=Mna l=8u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 -490 0 0 {name=l137 lab=vdd}
+C {lab_pin.sym} 4720 -460 0 1 {name=l138 lab=vdd}
+N 4680 -460 4680 -400 {}
+N 4680 -400 4720 -400 {}
+N 4720 -430 4720 -400 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -460 0 0 {name=Mnb l=8u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 -490 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 4920 -460 0 1 {name=l140 lab=vdd}
+N 4880 -460 4880 -400 {}
+N 4880 -400 4920 -400 {}
+N 4920 -430 4920 -400 {}
+N 4720 -400 4720 -350 {}
+N 4920 -400 4920 -350 {}
+C {lab_pin.sym} 4640 -400 0 0 {name=l141 lab=na}
+N 4640 -400 4680 -400 {}
+C {lab_pin.sym} 4980 -400 0 1 {name=l142 lab=nb}
+N 4920 -400 4980 -400 {}
+T {diodes in weak inversion, so the pair keeps 0.1 V at out 0.85 V} 4545 -540 0 0 0.2 0.2 {}
+T {pair of 40 um2 each, 1 uA a side} 4545 -280 0 0 0.2 0.2 {}
+T {2 uA tail} 4845 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -460 0 0 {name=Mnao l=8u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5120 -490 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 5120 -460 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 5080 -460 0 0 {name=l145 lab=na}
+C {lab_pin.sym} 5120 -430 0 1 {name=l146 lab=nul}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -460 0 0 {name=Mnbx l=8u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5320 -490 0 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 5320 -460 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 5280 -460 0 0 {name=l149 lab=nb}
+C {lab_pin.sym} 5320 -430 0 1 {name=l150 lab=pf}
+T {na into nul, nb into the PMOS half's pf} 5045 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -460 0 0 {name=Mpt l=2.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5680 -460 0 0 {name=l151 lab=pbias}
+C {lab_pin.sym} 5720 -490 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 5720 -460 0 1 {name=l153 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -320 0 0 {name=Mp1 l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -320 0 0 {name=Mp2 l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5620 -320 5640 -320 {}
+N 5640 -320 5640 -350 {}
+N 5640 -350 5620 -350 {}
+N 5820 -320 5840 -320 {}
+N 5840 -320 5840 -350 {}
+N 5840 -350 5820 -350 {}
+C {lab_pin.sym} 5580 -320 0 0 {name=l154 lab=dump}
+C {lab_pin.sym} 5780 -320 0 0 {name=l155 lab=out}
+N 5620 -350 5620 -400 {}
+N 5620 -400 5720 -400 {}
+N 5720 -400 5820 -400 {}
+N 5820 -350 5820 -400 {}
+N 5720 -430 5720 -400 {}
+N 5820 -400 5900 -400 {}
+C {capa.sym} 5900 -370 0 0 {name=cw_ptail value=1f}
+C {lab_pin.sym} 5900 -400 0 1 {name=l156 lab=ptail}
+C {lab_pin.sym} 5900 -340 0 1 {name=l157 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 -160 0 0 {name=Mpf l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 -130 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 5620 -160 0 1 {name=l159 lab=vss}
+N 5580 -160 5580 -220 {}
+N 5580 -220 5620 -220 {}
+N 5620 -190 5620 -220 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -160 0 0 {name=Mpd l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5820 -130 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 5820 -160 0 1 {name=l161 lab=vss}
+N 5780 -160 5780 -220 {}
+N 5780 -220 5820 -220 {}
+N 5820 -190 5820 -220 {}
+N 5620 -290 5620 -220 {}
+N 5820 -290 5820 -220 {}
+C {lab_pin.sym} 5540 -220 0 0 {name=l162 lab=pf}
+N 5540 -220 5580 -220 {}
+C {lab_pin.sym} 5880 -220 0 1 {name=l163 lab=pd}
+N 5820 -220 5880 -220 {}
+T {diodes 16 um long: a Vgs near 0.5 V keeps the mirrors accurate at 125 C} 5445 -100 0 0 0.2 0.2 {}
+T {2 uA tail} 5745 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -160 0 0 {name=Mpfo l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6020 -130 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 6020 -160 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 5980 -160 0 0 {name=l166 lab=pf}
+C {lab_pin.sym} 6020 -190 0 1 {name=l167 lab=nul}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -160 0 0 {name=Mpdx l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6220 -130 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 6220 -160 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 6180 -160 0 0 {name=l170 lab=pd}
+C {lab_pin.sym} 6220 -190 0 1 {name=l171 lab=na}
+T {pf out of nul, pd out of na: nul gains the dump-side currents of both pairs less the out-side ones} 5945 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 6500 -300 0 0 {name=Cnul model=cap_cmim w=36.5e-6 l=36.5e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 6500 -330 0 0 {name=l172 lab=nul}
+C {lab_pin.sym} 6500 -270 0 0 {name=l173 lab=vss}
+T {8 pF, the null loop's slow pole} 6520 -340 0 0 0.2 0.2 {}
+C {capa.sym} 6600 -300 0 0 {name=cw_nul value=2f}
+C {lab_pin.sym} 6600 -330 0 1 {name=l174 lab=nul}
+C {lab_pin.sym} 6600 -270 0 1 {name=l175 lab=vss}
+T {2f, runs across the amplifier} 6615 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -160 0 0 {name=Mtrim l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6780 -160 0 0 {name=l176 lab=nul}
+C {lab_pin.sym} 6820 -160 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 6820 -130 0 0 {name=l178 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 -460 0 0 {name=Mtrimref l=2u w=8u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6780 -460 0 0 {name=l179 lab=pbias}
+C {lab_pin.sym} 6820 -490 0 0 {name=l180 lab=vdd}
+C {lab_pin.sym} 6820 -460 0 1 {name=l181 lab=vdd}
+N 6820 -430 6820 -310 {}
+N 6820 -310 6820 -190 {}
+N 6820 -310 6900 -310 {}
+C {lab_pin.sym} 6900 -310 0 1 {name=l182 lab=dump}
+T {trim sink, sized so that nul sits near pf, where the mirrors' Vds errors cancel} 6845 -120 0 0 0.2 0.2 {}
+T {150 uA into dump, the trim's range} 6845 -540 0 0 0.2 0.2 {}
+C {capa.sym} 7100 -300 0 0 {name=cw_na value=1f}
+C {lab_pin.sym} 7100 -330 0 1 {name=l183 lab=na}
+C {lab_pin.sym} 7100 -270 0 1 {name=l184 lab=vss}
+C {capa.sym} 7200 -300 0 0 {name=cw_nb value=1f}
+C {lab_pin.sym} 7200 -330 0 1 {name=l185 lab=nb}
+C {lab_pin.sym} 7200 -270 0 1 {name=l186 lab=vss}
+C {capa.sym} 7300 -300 0 0 {name=cw_pf value=1f}
+C {lab_pin.sym} 7300 -330 0 1 {name=l187 lab=pf}
+C {lab_pin.sym} 7300 -270 0 1 {name=l188 lab=vss}
+C {capa.sym} 7400 -300 0 0 {name=cw_pd value=1f}
+C {lab_pin.sym} 7400 -330 0 1 {name=l189 lab=pd}
+C {lab_pin.sym} 7400 -270 0 1 {name=l190 lab=vss}
