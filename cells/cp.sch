@@ -37,9 +37,9 @@ T {1f} 2240 -190 0 0 0.15 0.15 {}
 T {1f} 2620 -380 0 0 0.15 0.15 {}
 T {replica amplifier, 4 times the first cut's for the 1,920 um2 of gate on vbp} 1800 -560 0 0 0.3 0.3 {}
 T {20f, runs across the source array} 2200 -360 0 0 0.15 0.15 {}
-T {mirror load, long for gain} 3645 -475 0 0 0.2 0.2 {}
+T {mirror load, long for gain, 3 um wide to stay saturated at out 0.85 V} 3645 -475 0 0 0.2 0.2 {}
 T {NMOS pair, serves the upper part of the out range} 3645 -335 0 0 0.2 0.2 {}
-T {480 uA tail: this half alone holds dump at out 0.85 V} 3745 -195 0 0 0.2 0.2 {}
+T {640 uA tail, twice the PMOS half's: this half alone holds dump at out 0.85 V} 3745 -195 0 0 0.2 0.2 {}
 T {1f} 3540 -380 0 0 0.15 0.15 {}
 T {1f} 3920 -220 0 0 0.15 0.15 {}
 T {320 uA tail} 4245 -475 0 0 0.2 0.2 {}
@@ -260,9 +260,9 @@ N 2520 -400 2600 -400 {}
 C {capa.sym} 2180 -350 0 0 {name=cw_vbp value=20f}
 C {lab_pin.sym} 2180 -320 0 1 {name=l79 lab=vss}
 N 2100 -380 2180 -380 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -460 0 0 {name=Mload2p l=1u w=2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -460 0 0 {name=Mload2p l=1u w=3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -460 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -460 0 0 {name=Mout2p l=1u w=2u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -460 0 0 {name=Mout2p l=1u w=3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -460 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 3620 -490 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 3820 -490 0 0 {name=l83 lab=vdd}
@@ -283,7 +283,7 @@ N 3820 -380 3900 -380 {}
 C {lab_pin.sym} 3900 -380 0 1 {name=l86 lab=dump}
 C {lab_pin.sym} 3580 -320 0 0 {name=l87 lab=out}
 C {lab_pin.sym} 3780 -320 0 0 {name=l88 lab=dump}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -180 0 0 {name=Mtail2n l=2u w=3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -180 0 0 {name=Mtail2n l=2u w=4u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 -180 0 1 {name=l89 lab=vss}
 N 3620 -290 3620 -240 {}
 N 3620 -240 3720 -240 {}
@@ -401,8 +401,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -160 0 0 {name=Mnt l=5u w=1u ng=1 m=1 model=
 C {lab_pin.sym} 4780 -160 0 0 {name=l128 lab=iref}
 C {lab_pin.sym} 4820 -160 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 4820 -130 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -320 0 0 {name=Mn1 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -320 0 0 {name=Mn2 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -320 0 0 {name=Mn1 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 -320 0 0 {name=Mn2 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4720 -320 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 4920 -320 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 4680 -320 0 0 {name=l133 lab=dump}
@@ -435,7 +435,7 @@ N 4640 -400 4680 -400 {}
 C {lab_pin.sym} 4980 -400 0 1 {name=l142 lab=nb}
 N 4920 -400 4980 -400 {}
 T {diodes in weak inversion, so the pair keeps 0.1 V at out 0.85 V} 4545 -540 0 0 0.2 0.2 {}
-T {pair of 40 um2 each, 1 uA a side} 4545 -280 0 0 0.2 0.2 {}
+T {pair of 20 um2 each, 1 uA a side: small, since its gate loads out} 4545 -280 0 0 0.2 0.2 {}
 T {2 uA tail} 4845 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -460 0 0 {name=Mnao l=8u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5120 -490 0 0 {name=l143 lab=vdd}
@@ -452,8 +452,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -460 0 0 {name=Mpt l=2.5u w=2u ng=1 m=1 mode
 C {lab_pin.sym} 5680 -460 0 0 {name=l151 lab=pbias}
 C {lab_pin.sym} 5720 -490 0 0 {name=l152 lab=vdd}
 C {lab_pin.sym} 5720 -460 0 1 {name=l153 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -320 0 0 {name=Mp1 l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -320 0 0 {name=Mp2 l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -320 0 0 {name=Mp1 l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -320 0 0 {name=Mp2 l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5620 -320 5640 -320 {}
 N 5640 -320 5640 -350 {}
 N 5640 -350 5620 -350 {}
