@@ -212,7 +212,7 @@ The steps below were run with the pump testbench script (`benches/pump.py`) and 
 
 The active-low NMOS moves every corner by about the same amount, and the active-high PMOS moves slow three times as far as typical, but the two do not add linearly. The slope over vtune at slow stayed between 21.5 and 30 ps in every step, and the two smallest came with pulses 35 to 58 ps longer. With the slope at slow near 24 ps, no centring of the drivers gives less than about 12 ps at slow.
 
-Part of that slope comes from the pump's dump follower and not from the detector. In the slow transient with the pump idle, `dump` sits 9 mV above the pump node at 0.3 V and 20 mV below it at 0.85 V. At every switching edge the nodes above the UP switches and below the DN switches carry the dump voltage over to the pump node, and a 5 mV shift of the follower's input moves the error at slow and 0.85 V by 2.5 ps (`pump-dump-tracking.md`). The 29 mV change over the range therefore accounts for about 14 ps of the slope. The drivers cannot remove it.
+Part of that slope comes from the pump's dump follower and not from the detector. In the slow transient with the pump idle, `dump` sits 9 mV above the pump node at 0.3 V and 20 mV below it at 0.85 V. At every switching edge the nodes above the UP switches and below the DN switches carry the dump voltage over to the pump node, and the offset moves the error at slow by about 0.4 ps/mV at 0.3 V and 1.24 ps/mV at 0.85 V (`pump-dump-tracking.md`). The offset alone therefore accounts for about 28 ps of the slope with the detector of kit cells (-3.9 ps at 0.3 V and +24.5 ps at 0.85 V). The drivers cannot remove it.
 
 ### Pump testbench
 
