@@ -43,4 +43,20 @@ The pump bench (`signoff sim signoff/quadclock.toml pump --corner C --samples 0 
 | `ripple_mv` | 5.02 | 3.97 | 3.45 |
 | `cpu_minutes` | 0.86 | 0.78 | 0.91 |
 
+Under mismatch (`--samples 10`, on 2bc0800) the worst static phase error is 26.2 ps at typical (sample 7) and 23.8 ps at slow (sample 4, where the old pump read 41.9 ps worst), mostly the detector's. The worst `dump_offset_mv` over the samples is 2.29 mV at typical (sample 5) and 2.56 mV at slow (sample 8), from the null amplifier's own pairs and mirrors.
+
+The null amplifier's slow pole leaves the loop's rows in place. The loop bench (`signoff sim signoff/quadclock.toml loop --corner C --samples 0 -j 1`, schematic settling runs, on 2bc0800) reads:
+
+| Figure | Slow | Typical | Fast |
+|---|---|---|---|
+| `settle_overshoot_settled_pct` | 18.5 (19.7 on 5296c6f) | 9.6 | 12.7 |
+| `settle_overshoot_small_pct` | 14.5 (14.6) | 5.6 | 8.2 |
+| `lock_error_ps` | 22.1 | 13.9 | 10.0 |
+| `model_error_pct` | 18.7 (20.2) | 12.9 | 9.4 |
+| `overshoot_agreement_pts` | 8.0 (9.2) | 1.8 | 1.2 |
+| `correction_sign` | 1 | 1 | 1 |
+| Phase margin, settled gain | 59.2° | 59.9° | 60.3° |
+| Bandwidth, settled gain | 2.83 to 3.12 MHz | 2.93 to 3.42 MHz | 2.88 to 3.59 MHz |
+| `cpu_minutes` | 21.0 | 18.6 | 18.6 |
+
 The wider UP source raised the error at typical and fast by 5 to 10 ps at 0.3 and 0.575 V against the old source with a 1 S follower (5.1, 3.1, -1.3 ps at typical), and the error grows with the source's width, about 0.7 ps for each 100 µm at 0.3 V. Its lower overdrive also spreads UP against DN more under mismatch, up to 2.7 % at typical against 1.5 % before (`pump-mismatch-four-times.md`).
