@@ -43,7 +43,7 @@ The pump bench (`signoff sim signoff/quadclock.toml pump --corner C --samples 0 
 | `ripple_mv` | 5.02 | 3.97 | 3.45 |
 | `cpu_minutes` | 0.86 | 0.78 | 0.91 |
 
-Under mismatch (`--samples 10`, on 2bc0800) the worst static phase error is 26.2 ps at typical (sample 7) and 23.8 ps at slow (sample 4, where the old pump read 41.9 ps worst), mostly the detector's. The worst `dump_offset_mv` over the samples is 2.29 mV at typical (sample 5) and 2.56 mV at slow (sample 8), from the null amplifier's own pairs and mirrors.
+Under mismatch (`--samples 10`, on 2bc0800) the worst static phase error is 26.2 ps at typical (sample 7) and 23.8 ps at slow (sample 4, where the old pump read 41.9 ps worst). The detector's flip-flops still give most of it, but the UP and DN spread of up to 2.7 % over the 370 ps pulse of the kit-cell detector can add about 10 ps at typical. The worst `dump_offset_mv` over the samples is 2.29 mV at typical (sample 5) and 2.56 mV at slow (sample 8), from the null amplifier's own pairs and mirrors.
 
 The null amplifier's slow pole leaves the loop's rows in place. The loop bench (`signoff sim signoff/quadclock.toml loop --corner C --samples 0 -j 1`, schematic settling runs, on 2bc0800) reads:
 
