@@ -44,14 +44,12 @@ ikick1 0 xq.tank1 pwl(0 0 {1p+qp} 0 {11p+qp} {kick} {41p+qp} {kick} {51p+qp} 0)
 ikick2 0 xq.tank2 pwl(0 0 {1p+2*qp} 0 {11p+2*qp} {kick} {41p+2*qp} {kick} {51p+2*qp} 0)
 ikick3 0 xq.tank3 pwl(0 0 {1p+3*qp} 0 {11p+3*qp} {kick} {41p+3*qp} {kick} {51p+3*qp} 0)
 
-* Start the detector idle with its reset released, because without it the whole deck at the
-* fast corner found no operating point.
-.nodeset v(xq.xpfd.up_state)=0 v(xq.xpfd.dn_state)=0 v(xq.xpfd.up_stateb)={vdd} v(xq.xpfd.dn_stateb)={vdd}
-+ v(xq.xpfd.rst_b)={vdd}
-* Store a zero in both of the detector's flip-flops. With fb high and D tied high, the operating
-* point otherwise settles with DN set, and the pump drains the filter until the first reference edge.
-.ic v(xq.xpfd.xup.net5)=0 v(xq.xpfd.xup.net4)=0 v(xq.xpfd.xup.net2)={vdd}
-+ v(xq.xpfd.xdn.net5)=0 v(xq.xpfd.xdn.net4)=0 v(xq.xpfd.xdn.net6)={vdd} v(xq.xpfd.xdn.net2)={vdd}
+* Start the detector idle, unarmed and with its reset released. Its flip-flops keep their state on
+* y, which nothing drives while the clock is low, so the operating point holds y high and x low; x
+* charges on the first low half of each clock, so a clock that starts high sets nothing.
+.ic v(xq.xpfd.up_state)=0 v(xq.xpfd.dn_state)=0 v(xq.xpfd.up_y)={vdd} v(xq.xpfd.dn_y)={vdd}
++ v(xq.xpfd.up_x)=0 v(xq.xpfd.dn_x)=0 v(xq.xpfd.rst)=0 v(xq.xpfd.up_pass)=0 v(xq.xpfd.dn_pass)=0
++ v(xq.xpfd.up_stateb)={vdd} v(xq.xpfd.dn_stateb)={vdd}
 .ic v(xq.vtune)={vt0} v(xq.cp_out)={vt0} v(xq.xlf.zero)={vt0}
 .csparam tstop={tstop}
 .csparam tmax={tmax}

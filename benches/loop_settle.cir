@@ -37,6 +37,9 @@ xmf f f vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 .ends
 
 .ic v(ph)=0 v(vtune)={vt0} v(cp_out)={vt0}
+* start the detector idle and unarmed, as in the ten-cycle deck
+.ic v(xpfd.up_state)=0 v(xpfd.dn_state)=0 v(xpfd.up_y)={vdd} v(xpfd.dn_y)={vdd} v(xpfd.up_x)=0 v(xpfd.dn_x)=0
++ v(xpfd.rst)=0 v(xpfd.up_pass)=0 v(xpfd.dn_pass)=0 v(xpfd.up_stateb)={vdd} v(xpfd.dn_stateb)={vdd}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 * Gear integration and a 1 Gohm shunt on every node, because trap stopped on a timestep too small

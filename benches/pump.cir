@@ -49,9 +49,18 @@ vhold3 hold3 0 {vt3}
 shold3 hold3 pump3 release 0 hold
 
 * start every detector idle
-* The flip-flops also have operating points with UP or DN latched on, which mismatch can select.
-* The pump then runs one-sided from the start and needs more than 10 ns to recover.
-.nodeset v(xpfd1.up_state)=0 v(xpfd1.dn_state)=0 v(xpfd2.up_state)=0 v(xpfd2.dn_state)=0 v(xpfd3.up_state)=0 v(xpfd3.dn_state)=0
+* The flip-flops keep their state on y, which nothing drives while the clock is low, and a nodeset
+* left y near mid-supply in some mismatch samples with one pump side on from the start. Hold the
+* detector's nodes with .ic, which sets them for the operating point only.
+.ic v(xpfd1.up_state)=0 v(xpfd1.dn_state)=0 v(xpfd1.up_y)={vdd} v(xpfd1.dn_y)={vdd}
++ v(xpfd1.up_x)={vdd} v(xpfd1.dn_x)={vdd} v(xpfd1.rst)=0 v(xpfd1.up_pass)=0 v(xpfd1.dn_pass)=0
++ v(xpfd1.up_stateb)={vdd} v(xpfd1.dn_stateb)={vdd}
+.ic v(xpfd2.up_state)=0 v(xpfd2.dn_state)=0 v(xpfd2.up_y)={vdd} v(xpfd2.dn_y)={vdd}
++ v(xpfd2.up_x)={vdd} v(xpfd2.dn_x)={vdd} v(xpfd2.rst)=0 v(xpfd2.up_pass)=0 v(xpfd2.dn_pass)=0
++ v(xpfd2.up_stateb)={vdd} v(xpfd2.dn_stateb)={vdd}
+.ic v(xpfd3.up_state)=0 v(xpfd3.dn_state)=0 v(xpfd3.up_y)={vdd} v(xpfd3.dn_y)={vdd}
++ v(xpfd3.up_x)={vdd} v(xpfd3.dn_x)={vdd} v(xpfd3.rst)=0 v(xpfd3.up_pass)=0 v(xpfd3.dn_pass)=0
++ v(xpfd3.up_stateb)={vdd} v(xpfd3.dn_stateb)={vdd}
 * Dump and the pump node start at the held voltage, because some mismatch samples find no operating point otherwise.
 .nodeset v(xcp1.dump)={vt1} v(xcp2.dump)={vt2} v(xcp3.dump)={vt3} v(pump1)={vt1} v(pump2)={vt2} v(pump3)={vt3}
 
@@ -60,5 +69,5 @@ shold3 hold3 pump3 release 0 hold
 .control
 set num_threads=1
 tran 25p 20.5n
-wrdata out.txt i(vhold1) i(vhold2) i(vhold3) v(vtune1) v(vtune2) v(vtune3) v(ref2) v(fb2) v(up2) v(xpfd2.dn_state) v(xpfd2.up_state) v(xpfd2.rst_b) v(smp1) v(smp2) v(smp3) v(xpfd2.ref_late)
+wrdata out.txt i(vhold1) i(vhold2) i(vhold3) v(vtune1) v(vtune2) v(vtune3) v(ref2) v(fb2) v(up2) v(xpfd2.dn_state) v(xpfd2.up_state) v(xpfd2.rst) v(smp1) v(smp2) v(smp3) v(xpfd2.ref_late)
 .endc

@@ -44,7 +44,7 @@ wrdata dc.txt i(vmeterup) i(vmeterdn) v(xidle.dump) v(out) @n.xup.xmsrcp.nsg13_l
 DC_SIGNALS = ["up", "dn", "dump", "out", "source_vds", "source_vdsat"]
 
 TRAN_SIGNALS = ["i(vhold1)", "i(vhold2)", "i(vhold3)", "v(vtune1)", "v(vtune2)", "v(vtune3)",
-                "v(ref2)", "v(fb2)", "v(up2)", "v(xpfd2.dn_state)", "v(xpfd2.up_state)", "v(xpfd2.rst_b)", "v(smp1)", "v(smp2)", "v(smp3)",
+                "v(ref2)", "v(fb2)", "v(up2)", "v(xpfd2.dn_state)", "v(xpfd2.up_state)", "v(xpfd2.rst)", "v(smp1)", "v(smp2)", "v(smp3)",
                 "v(xpfd2.ref_late)"]
 
 
@@ -215,7 +215,7 @@ def main():
     up_state_rise = first_edge(t, wave["v(xpfd2.up_state)"], half, "rise", start)
     dn_rise = first_edge(t, wave["v(xpfd2.dn_state)"], half, "rise", start)
     up_fall = first_edge(t, wave["v(up2)"], half, "fall", start)
-    reset = first_edge(t, wave["v(xpfd2.rst_b)"], half, "fall", start)
+    reset = first_edge(t, wave["v(xpfd2.rst)"], half, "rise", start)
     figure("reset_delay_ps", (reset - max(up_state_rise, dn_rise)) * 1e12)
     figure("pulse_width_ps", (up_fall - up_rise) * 1e12)
     figure("pulse_end_ps", (up_fall - ref) * 1e12)
