@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np
+
 import crossings
 import measure
 import spice
@@ -18,6 +20,7 @@ ROOT = spice.ROOT
 OUT = ROOT / "build" / "pump_samples"
 LIMIT_PS = 30
 COLUMNS = ("spe_ps_0p3", "spe_ps_0p575", "spe_ps_0p85", "static_phase_error_ps", "pulse_width_ps", "unclean_samples")
+VTUNE_COLUMNS = COLUMNS[:3]
 
 
 def run(corner, seed, lock):
@@ -42,6 +45,19 @@ def run(corner, seed, lock):
         state = f"failed: {reason}" if reason else f"{figures['static_phase_error_ps']:.1f} ps"
         print(f"{corner} sample {seed}: {state}", flush=True)
     return dict(corner=corner, seed=seed, figures=figures, reason=reason)
+
+
+def spread(rows):
+    """Largest standard deviation over the samples of the static phase error at one vtune point."""
+    if len(rows) < 2:
+        raise measure.MeasurementError(f"a spread needs at least 2 samples, got {len(rows)}")
+    deviations = []
+    for name in VTUNE_COLUMNS:
+        if any(name not in row for row in rows):
+            raise measure.MeasurementError(f"a sample has no {name}")
+        values = measure._array([row[name] for row in rows], name)
+        deviations.append(float(np.std(values, ddof=1)))
+    return max(deviations)
 
 
 def table(results):
@@ -79,8 +95,9 @@ def main(argv):
         failed = sum(1 for result in results if result["corner"] == corner and result["reason"])
         if errors:
             over = sum(1 for value in errors if value > LIMIT_PS)
+            sigma = f"sigma {spread([result['figures'] for result in rows]):.1f} ps, " if len(rows) > 1 else ""
             summary.append(f"{corner}: worst {max(errors):.1f} ps, mean {sum(errors) / len(errors):.1f} ps, "
-                           f"{over} of {len(errors)} over {LIMIT_PS} ps, {failed} failed")
+                           f"{sigma}{over} of {len(errors)} over {LIMIT_PS} ps, {failed} failed")
         else:
             summary.append(f"{corner}: every sample failed")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
