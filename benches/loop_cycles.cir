@@ -45,8 +45,8 @@ ikick2 0 xq.tank2 pwl(0 0 {1p+2*qp} 0 {11p+2*qp} {kick} {41p+2*qp} {kick} {51p+2
 ikick3 0 xq.tank3 pwl(0 0 {1p+3*qp} 0 {11p+3*qp} {kick} {41p+3*qp} {kick} {51p+3*qp} 0)
 
 * Start the detector idle, unarmed and with its reset released. Its flip-flops keep their state on
-* y, which nothing drives while the clock is low, so the operating point holds y high and x low; x
-* charges on the first low half of each clock, so a clock that starts high sets nothing.
+* y, which nothing drives while the clock is low, so the operating point holds y high and x low.
+* Each x charges in the first low half of its clock, and a clock that starts high sets nothing.
 .ic v(xq.xpfd.up_state)=0 v(xq.xpfd.dn_state)=0 v(xq.xpfd.up_y)={vdd} v(xq.xpfd.dn_y)={vdd}
 + v(xq.xpfd.up_x)=0 v(xq.xpfd.dn_x)=0 v(xq.xpfd.rst)=0 v(xq.xpfd.up_pass)=0 v(xq.xpfd.dn_pass)=0
 + v(xq.xpfd.up_stateb)={vdd} v(xq.xpfd.dn_stateb)={vdd}

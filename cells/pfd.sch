@@ -203,13 +203,13 @@ N 1800 -130 1920 -130 {lab=up_state}
 N 1800 20 1800 120 {lab=up_state}
 N 1800 120 1880 120 {lab=up_state}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -160 0 0 {name=Mup_lop l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {16/0.26} 2230 -150 0 0 0.15 0.15 {}
+T {16/0.26, upb rises to end the pulse} 2230 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -20 0 0 {name=Mup_lon l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {16 um, turns UP on earlier} 2230 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 120 0 0 {name=Mup_hip l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {16/0.26} 2230 130 0 0 0.15 0.15 {}
+T {16/0.26, up turns the dump switch off} 2230 130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 260 0 0 {name=Mup_hin l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {5 um} 2230 270 0 0 0.15 0.15 {}
+T {5 um, up turns the dump switch on} 2230 270 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -190 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 2220 -160 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 2220 90 0 1 {name=l75 lab=vdd}
@@ -448,11 +448,11 @@ N 1800 970 1920 970 {lab=dn_state}
 N 1800 1120 1800 1220 {lab=dn_state}
 N 1800 1220 1880 1220 {lab=dn_state}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 940 0 0 {name=Mdn_lop l=0.26u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {24/0.26, ends DN earlier} 2230 950 0 0 0.15 0.15 {}
+T {24/0.26, dnb ends DN earlier} 2230 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1080 0 0 {name=Mdn_lon l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {5 um} 2230 1090 0 0 0.15 0.15 {}
+T {5 um, dnb turns the dump switch off} 2230 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1220 0 0 {name=Mdn_hip l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {16/0.26} 2230 1230 0 0 0.15 0.15 {}
+T {16/0.26, dn turns the main switch on} 2230 1230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1360 0 0 {name=Mdn_hin l=0.13u w=11.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {11.5 um, centres the static phase error at slow} 2230 1370 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 910 0 1 {name=l187 lab=vdd}

@@ -462,16 +462,13 @@ controller passed every sequence. A second reviewer then read the plan's repairs
        edge's driver, the systematic part at slow under 10 ps.
      - ``static_phase_error_mismatch_slow``; ``ref_edge_shift`` (at most 5 ps); the pulse rows;
        ``make pump-samples``.
-     - Partly built. The mismatch part at slow comes from the kit flip-flops (14 to 20 ps) and the clock
-       buffers (up to 7 ps), not the pump (``doc/failures/pfd-mismatch-source.md``). Three transistor
-       detectors were drawn (``cells/pfd_tspc.sch``, ``cells/pfd_differential.sch``). The second meets ``static_phase_error`` at every
-       corner, the ten typical samples (21.2 ps) and the pulse rows, but reads 35.1 ps at slow and gives
-       the ten-cycle run a pump charge of the wrong sign. The third (``cells/pfd_differential.sch``)
-       puts differential receivers against mid-supply on both inputs and meets ``ref_edge_shift`` at typical
-       and slow (1.9 and 1.6 ps), but its worst samples read 32.7 ps at typical and 41.6 ps at slow, so the kit-cell
-       detector stays in use and
-       ``static_phase_error_mismatch_slow``, ``detector_pulse_most`` and ``ref_edge_shift`` are pending
-       (``doc/failures/pfd-transistor-detector.md``).
+     - Met. The mismatch part at slow came from the kit flip-flops (14 to 20 ps) and the clock
+       buffers (up to 7 ps), not the pump (``doc/failures/pfd-mismatch-source.md``). The detector is
+       now drawn in transistors: differential receivers on one mid-supply reference and one bias,
+       TSPC flip-flops with every timing PMOS at 0.26 µm and at least 4 µm², and equal loads on both
+       sides. On cb65d7d it reads 3.7, 3.4 and 3.0 ps without mismatch at typical, slow and fast,
+       ``ref_edge_shift`` 0.6, 0.6 and 2.2 ps, and 15.7 and 18.2 ps worst of ten samples at typical
+       and slow (``doc/failures/pfd-transistor-detector.md``).
    * - T3
      - The jitter estimate left out ``vvar`` (about −330 MHz/V, 115 nV/√Hz at 1 MHz, 0.49 ps
        locked on its own) and the other bias lines, and assumed floors carried 48 % of the variance.
@@ -590,20 +587,18 @@ controller passed every sequence. A second reviewer then read the plan's repairs
      - moderate
      - At least 100 ps at fast and at most 250 ps at slow.
      - The pump bench prints the pulse at every corner.
-     - Printed at every corner with rows of 100 and 250 ps. The kit-cell detector in use gives 371, 523
-       and 269 ps (pending); the second transistor detector gave 138, 180 and 101 ps, the third 156 and 205 ps at
-       typical and slow.
+     - Met. The transistor detector gives 142, 195 and 106 ps at typical, slow and fast on cb65d7d,
+       where the detector of kit cells gave 371, 523 and 269 ps.
    * - V6
      - Four times the flip-flop area halves the mismatch part to 10 to 12 ps, but slow already read
        21.9 ps without mismatch.
      - moderate
      - Six to ten times the area, and the systematic part at slow under 10 ps.
      - The pump samples at slow.
-     - Tried and not used. The second transistor detector, every flip-flop device at 10 to 60 times the
-       least area, read 35.1 ps worst of 10 samples at slow and 24.5 ps at slow without mismatch. The
-       third, with differential receivers, read 41.6 ps worst of 10 samples and 22.5 ps without
-       mismatch at slow. About 14 ps of the slope over vtune
-       at slow follows the dump follower's offset, which the detector's drivers cannot remove.
+     - Met another way. Larger flip-flops alone read 35.1 ps worst of ten samples at slow. The
+       detector now in use puts every timing PMOS at 0.26 µm and at least 4 µm² and reads 18.2 ps
+       worst of ten at slow, with 0.4, 3.3 and -3.4 ps at 0.3, 0.575 and 0.85 V without mismatch,
+       after the pump's follower repair.
    * - V7
      - With a regulator in the path the ripple error rises above its bandwidth, so an estimate from
        DC pushing reads up to six times low at 10 and 50 MHz.

@@ -39,7 +39,7 @@ The two flip-flops carry 14 to 20 ps of the 20 to 25 ps due to mismatch, the buf
 
 ## Fix
 
-A transistor detector with every flip-flop device at 10 to 60 times the least area was drawn next (`doc/failures/pfd-transistor-detector.md`, attempt 2). In place of `pfd` its ten samples at slow read 35.1 ps in the worst sample, against 41.9 ps with the kit cells, and five of ten still miss 30 ps. It also gives the loop's ten-cycle run a pump charge of the wrong sign at typical, so the detector of kit cells is still the one in use and this row stays open.
+The detector is now drawn in transistors with differential receivers on one reference and one bias, 0.26 µm timing PMOS of at least 4 µm² and equal loads on both inputs and outputs (`pfd-transistor-detector.md`). Its ten samples at slow read 18.2 ps in the worst sample, and the row is met. Over seeds 1 to 30 (`make pump-samples` on c279533, schematic) the worst sample reads 15.7 ps at typical and 18.2 ps at slow, with a standard deviation of 6.1 and 8.1 ps at the widest vtune point.
 
 ## Thirty samples
 
