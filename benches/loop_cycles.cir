@@ -10,10 +10,9 @@ xrefbuf ref_in ref_src vddb 0 sg13g2_buf_1
 vprobe probe_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 xprobebuf probe probe_src vddb 0 sg13g2_buf_1
 
-* the probe loaded as ref_in is inside the IP: a detector flip-flop's clock, the sampler's delay
-* gate and the reference divider, all on the bench supply so that the IP's current reads alone
-xprobeff probe_q probe_qb probe vddb 0 vddb 0 sg13g2_dfrbp_1
-xprobedly probe_d probe vddb 0 sg13g2_dlygate4sd3_1
+* the probe loaded as ref_in is inside the IP: a detector's reference input and the reference
+* divider, both on the bench supply so that the IP's current reads alone
+xprobepfd probe 0 probe_up probe_upb probe_dn probe_dnb probe_smp vddb 0 pfd
 xprobediv probe probe_div vddb 0 tspc_div2
 
 xq ref_in clk0_p clk0_n clk90_p clk90_n clk_ctl clk_fbd band0 band1 band2 band3

@@ -737,16 +737,6 @@ def typical():
     write_params(TYPICAL, values, "typ")
 
 
-if __name__ == "__main__":
-    if sys.argv[1:] != ["typical"]:
-        sys.exit("usage: model.py typical")
-    try:
-        typical()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"failed: {error}", file=sys.stderr)
-        sys.exit(1)
-
-
 # Phase-step comparison for the loop bench
 
 STEP_KNOTS = tuple(float(v) for v in np.round(np.arange(0.15, 1.001, 0.05), 3))
@@ -878,3 +868,13 @@ def loop_comparison(fit, band_curve, transistor_ps, step_ps):
     print("transistor step errors (ps), every tenth edge: "
           + " ".join(f"{value:.0f}" for value in transistor_ps[::10]), flush=True)
     return errors, step_difference_pct(errors, transistor_ps, step_ps)
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] != ["typical"]:
+        sys.exit("usage: model.py typical")
+    try:
+        typical()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"failed: {error}", file=sys.stderr)
+        sys.exit(1)
