@@ -12,7 +12,7 @@ The typical deck of 7db9ca1 (preset band 11 at 0.5813 V, 0.8 µs) was run alone 
 4. 20 ps, the step used until then: 24.69 %, 8.55 ps.
 5. 30 ps: 13.79 %, 6.71 ps. 40 ps: 15.27 %, 10.92 ps. An earlier trial at 100 ps read 39 %.
 6. A 1 kOhm and 10 fF filter on the behavioural feedback edge at 40 ps: 15.15 %.
-7. With the transistor detector, the typical deck of the loop bench on 5944c5c at 30 and 45 ps settled at 6.87 and 7.30 ps against 8.40 ps at 15 ps, and overshot 15.3 and 16.4 % against 14.7 %, for 19 and 30 % less CPU.
+7. With the transistor detector, the typical deck of the loop bench on e30d005 at 30 and 45 ps settled at 6.87 and 7.30 ps against 8.40 ps at 15 ps, and overshot 15.3 and 16.4 % against 14.7 %, for 19 and 30 % less CPU.
 
 ## Fix
 

@@ -11,4 +11,4 @@ The loop bench stopped the 500 ps step at 0.7 µs. R1·C1 is 275 ns, so the dete
 
 The loop bench runs the deck twice. A run started in lock reads the settled error over its last 20 edges (`settled_error_ps`) and prints their change (`settled_change_ps`). The 500 ps step runs in one ngspice session, stopped at 0.7 µs, and goes on in stretches of 0.1 µs until the mean of its last 20 edges is within 1 ps of the settled error (at most 2 µs, else the bench fails). It prints where it stopped and its own change over the last 20 edges. `lock_error_ps` is read over the last 20 edges of that settled run, and both overshoot rows read past the settled error.
 
-The loop bench on 5944c5c (transistor detector, schematic settling runs) settles at 8.40, 6.00 and 4.31 ps at typical, slow and fast, the run in lock moving by -0.04, 0.17 and -0.18 ps over its last 20 edges. The step runs stop at 1.4, 1.5 and 1.1 µs, their last 20 edges moving by 0.15, 0.17 and 0.23 ps. The settling parts take about 3.5 CPU minutes a corner more than the 0.7 µs run did.
+The loop bench on e30d005 (transistor detector, schematic settling runs) settles at 8.40, 6.00 and 4.31 ps at typical, slow and fast, the run in lock moving by -0.04, 0.17 and -0.18 ps over its last 20 edges. The step runs stop at 1.4, 1.5 and 1.1 µs, their last 20 edges moving by 0.15, 0.17 and 0.23 ps. The settling parts take about 3.5 CPU minutes a corner more than the 0.7 µs run did.
