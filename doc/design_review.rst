@@ -676,7 +676,11 @@ circuit run (X1 to X5).
        W/L (X2).
      - The pump bench prints the follower's offset at each vtune, and the static phase error at
        three corners.
-     - Open (nulled follower).
+     - Met. A slow null amplifier beside the 32-unit follower holds ``dump`` within 0.14 to 1.28 mV
+       of ``out`` at every corner and vtune (``dump_offset``, at most 2 mV), and the static phase
+       error at slow reads 0.4, 3.3 and −3.4 ps with the transistor detector (pump bench,
+       schematic, on e30d005). The recorded 0.5 ps/mV is corrected to about 0.4 ps/mV at 0.3 V and
+       1.24 ps/mV at 0.85 V in the notes.
    * - W6
      - At slow the detector's mismatch σ is 10.8 ps, mostly from the flip-flops, because the kit's
        2 nm length draw moves a 0.13 µm PMOS's current by 2.2 % at any width. The reference input
@@ -687,14 +691,21 @@ circuit run (X1 to X5).
        systematic part is at most 3 ps and σ at most 7 ps.
      - ``static_phase_error_mismatch_slow`` and ``make pump-samples`` (30 samples at typical and
        slow).
-     - Open (matched transistor detector).
+     - Met in part. The transistor detector is in use. Without mismatch it reads at most 3.7, 3.4
+       and 3.0 ps at typical, slow and fast, 0.4 ps over the 3 ps aimed for at slow, because
+       about 7 ps of the change over vtune there is the pump's own. Over 30 samples σ is 6.1 ps at
+       typical and 8.1 ps at slow against 7 ps aimed for, and the worst is 15.7 and 18.2 ps, none
+       over 30 ps (``make pump-samples``, schematic).
    * - W7
      - The transistor detector's pump charge of the wrong sign came from the ten-cycle run's
        unloaded probe, which delivered its 100 ps lead as 17.8 ps.
      - moderate
      - The ten-cycle run sets and reads its lead at the detector's own inputs.
      - ``correction_sign`` at three corners with the transistor detector.
-     - Open (lead set at the detector).
+     - Met. The probe now drives a detector's reference input and the reference divider, as
+       ``ref_in`` does, and the lead is read at the detector's pins: 105.9, 107.8 and 109.4 ps
+       at the first edge and ``correction_sign`` 1 at typical, slow and fast (loop bench on
+       e30d005, extracted).
    * - W8
      - On the 500 ps step at typical the whole transistor deck overshoots 25.7 % and the two-run
        form 14.8 %, and the model misses the whole deck by 26.4 %. The two forms differ only in the
@@ -719,7 +730,13 @@ circuit run (X1 to X5).
        lock), the change over the last 20 edges printed, and the step run both ways after the
        follower repair.
      - ``lock_error_ps``, the overshoot rows and ``model_agreement`` at three corners.
-     - Open (settled error read in lock).
+     - Met. A run started in lock reads the settled error (8.40, 6.00 and 4.31 ps at typical,
+       slow and fast, moving by at most 0.18 ps over its last 20 edges), and the 500 ps step runs
+       until its last 20 edges are within 1 ps of it (1.4, 1.5 and 1.1 µs). ``lock_error_ps`` and
+       both overshoot rows read against it (loop bench on e30d005). Both ways from the same preset
+       (``make settle-both``) the lag overshoots 14.7 % and 20.6 % and the lead 8.7 % and 12.3 % at
+       typical and slow, 6.1 and 8.3 points apart, where the model's two directions agree.
+       ``model_agreement`` reads 12.8, 16.4 and 10.9 %.
    * - W10
      - A 10 mV vtune step on band 8 at 0.575 V, read against a control run from the same start,
        moves the ring by 280 MHz/V at once and 307 MHz/V after about 30 ns. That costs the loop
@@ -756,7 +773,10 @@ circuit run (X1 to X5).
        amplifier's compensation rescaled). The pump bench prints the source's margin over Vdsat at
        0.85 V.
      - ``static_phase_error`` at slow, and the margin over Vdsat.
-     - Open (UP source at a higher W/L).
+     - Met. The UP source is 1440/1 µm with 2.5 µm switches, 37.2, 147.6 and 245.4 mV over Vdsat
+       at 0.85 V at slow, typical and fast (pump bench on 2bc0800). Switches of 4 µm gave 65 mV
+       but −10.3 ps at slow and 0.85 V against −5.0 ps at 2.5 µm (ideal follower, throwaway
+       deck).
    * - X3
      - Windows 5 ns apart that agree within 0.05° still leave 0.13° of a 10 ns mode and 0.32° of a
        30 ns mode unread, and some starts drift upward (sample 3 reads 0.53°, 0.73° and 0.84° at
