@@ -541,7 +541,9 @@ controller passed every sequence. A second reviewer then read the plan's repairs
        budgets (README, CPU minutes). In the sign-off run on 473d7c3 the quadrature bench reads 5.8 to
        5.9 a corner and its samples 28.0, but the loop bench, which now holds the settled runs and
        converged settling runs, reads 18.4 to 19.2, and the run took 38 minutes and 206.4 CPU
-       minutes, so neither figure is met.
+       minutes, so neither figure is met. On 8f62182 the loop bench runs its step until settled and
+       reads 22.5 to 23.9, and the run took 42 minutes and 214.4 CPU minutes (reference run 0.7 CPU
+       minutes), still over both.
    * - V1
      - A regulated 1.05 V supply for the cells does not fit at ss and 125 °C, where tail, end B
        swing, NMOS, end A swing and PMOS already need about 1.05 V.

@@ -32,7 +32,7 @@ with its reason.
 
 ## Results
 
-Figures from one `signoff run` of the whole configuration on commit 473d7c3 (`.ci/run` in a clean
+Figures from one `signoff run` of the whole configuration on commit 8f62182 (`.ci/run` in a clean
 clone on 8 cores). "Extracted" means the deck holds Magic's extraction of the drawn `bank_ring`, with
 each transistor's fingers and each bias resistor's middle bodies merged, and the other leaves as
 xschem schematics. "Schematic" means a deck without `bank_ring`, and "model" the real-number model
@@ -52,16 +52,16 @@ sensitivities and device noise, not a noise simulation.
 | Spread of the four tank capacitances (fF) | 0.02 | 0.08 | 0.10 | at most 1 (project) | `blocks` | extracted |
 | Antiphase excess gain over the wanted mode's | 0.19 | 0.06 | 0.26 | at most 0.4 (project) | `blocks` | extracted |
 | Coupler current over the coil's loss current, band 8 at 0.575 V | 0.419 | 0.354 | 0.499 |  | `blocks` | extracted |
-| Loop bandwidth, least (MHz) | 2.94 | 2.85 | 2.81 | at least 2.2 (project) | `blocks` | extracted |
-| Loop bandwidth, largest (MHz) | 3.46 | 3.13 | 3.70 | at most 4.1 (project) | `blocks` | extracted |
-| Phase margin with the detector's delay, least (deg) | 59.8 | 59.2 | 60.1 | at least 55 (project) | `blocks` | extracted |
+| Loop bandwidth, least (MHz) | 2.94 | 2.84 | 2.81 | at least 2.2 (project) | `blocks` | extracted |
+| Loop bandwidth, largest (MHz) | 3.46 | 3.12 | 3.68 | at most 4.1 (project) | `blocks` | extracted |
+| Phase margin with the detector's delay, least (deg) | 59.8 | 59.3 | 60.1 | at least 55 (project) | `blocks` | extracted |
 | Pump current (µA) | 564 | 504 | 619 |  | `blocks` | schematic |
 | Settled tank amplitude, least (V) | 0.403 | 0.385 | 0.406 | at least 0.35 (project) | `loop` | extracted |
 | Settled tank amplitude, largest (V) | 0.438 | 0.440 | 0.428 | at most 0.45 (project) | `loop` | extracted |
 | Settled swing ratio of end A to end B | 0.958 to 0.959 | 1.073 | 0.928 | 0.9 to 1.1 (project) | `loop` | extracted |
 | Settled loop bandwidth, least (MHz) | 2.93 | 2.84 | 2.88 | at least 2.2 (project) | `loop` | extracted |
-| Settled loop bandwidth, largest (MHz) | 3.43 | 3.13 | 3.61 | at most 4.1 (project) | `loop` | extracted |
-| Settled phase margin with the detector's delay, least (deg) | 59.9 | 59.2 | 60.2 | at least 55 (project) | `loop` | extracted |
+| Settled loop bandwidth, largest (MHz) | 3.42 | 3.12 | 3.59 | at most 4.1 (project) | `loop` | extracted |
+| Settled phase margin with the detector's delay, least (deg) | 59.9 | 59.2 | 60.3 | at least 55 (project) | `loop` | extracted |
 | Divider range over 1.15 times the oscillator's top (the search stops at 1.216) | 1.216 | 1.158 | 1.216 | at least 1 (project) | `divider` | extracted |
 | Supply pushing, mid band at vtune 0.575 V, 50 mV step (MHz/V) | 61.5 | 129.5 | 41.1 | at most 50 (project) | `blocks` | extracted |
 | Drift run, least vtune (V) | 0.581 | 0.516 | 0.582 | at least 0.3 | `blocks` | model |
@@ -70,29 +70,33 @@ sensitivities and device noise, not a noise simulation.
 | Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
 | Relock, model fitted from the preset band and its neighbours (µs) | 3.80 | 3.80 | 3.80 | at most 10 (project) | `relock` | model |
 | Search at the overlap limit fails | 0 | 0 | 0 | 0 (project) | `blocks` | model |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.192 | 0.233 | 0.174 | at most 1.5 | `blocks` | model estimate |
-| Reference spur (dBc) | −63.0 | −62.8 | −66.2 | at most −40 | `blocks` | model estimate |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.168 | 0.191 | 0.161 | at most 1.5 | `blocks` | model estimate |
+| Reference spur (dBc) | −79.4 | −82.8 | −78.8 | at most −40 | `blocks` | model estimate |
 | Quadrature error, worst spacing on both edges over the starts (deg) | 0.91 | 0.94 | 0.87 | at most 3 | `quadrature` | extracted |
 | Settling of the 30° late start (ns) | 1.45 | 1.49 | 1.42 | at most 20 (project) | `quadrature` | extracted |
-| Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
-| Detector UP pulse at zero offset (ps) | 371.5 | 522.6 | 268.7 | 100 to 250 (project) | `pump` | schematic |
-| Static phase error change from 20 to 150 ps reference edges (ps) | 31.6 | 32.2 | 33.5 | at most 5 (project) | `pump` | schematic |
-| Detector error, last 20 reference cycles (ps) | 14.8 | 24.5 | 10.8 | at most 50 | `loop` | schematic, settling run |
-| Settling overshoot, 500 ps step, past zero (%) | 14.8 | 25.1 | 14.9 |  | `loop` | schematic, settling run |
-| Settling overshoot, 500 ps step, past its settled error (%) | 11.8 | 19.7 | 12.9 | at most 25 (project) | `loop` | schematic, settling run |
-| Settling overshoot, 50 ps step, past its settled error (%) | 7.2 | 14.6 | 8.8 | at most 25 (project) | `loop` | schematic, settling run |
+| Static phase error (ps) | 3.7 | 3.4 | 3.0 | at most 30 | `pump` | schematic |
+| Detector UP pulse at zero offset (ps) | 142.0 | 195.0 | 106.2 | 100 to 250 (project) | `pump` | schematic |
+| Static phase error change from 20 to 150 ps reference edges (ps) | 0.64 | 0.55 | 2.17 | at most 5 (project) | `pump` | schematic |
+| Dump node against the pump node, DC, largest over vtune (mV) | 0.53 | 0.71 | 1.28 | at most 2 (project) | `pump` | schematic |
+| UP source's margin over Vdsat at vtune 0.85 V (mV) | 148 | 37 | 245 | | `pump` | schematic |
+| Error the deck settles to, run started in lock (ps) | 8.4 | 6.0 | 4.3 | | `loop` | schematic, settling run |
+| Detector error, last 20 reference cycles of the settled step run (ps) | 7.5 | 5.2 | 3.5 | at most 50 | `loop` | schematic, settling run |
+| Time at which the step run has settled (µs) | 1.4 | 1.5 | 1.1 | | `loop` | schematic, settling run |
+| Settling overshoot, 500 ps step, past zero (%) | 12.7 | 19.1 | 12.3 |  | `loop` | schematic, settling run |
+| Settling overshoot, 500 ps step, past the settled error (%) | 14.7 | 20.6 | 13.3 | at most 25 (project) | `loop` | schematic, settling run |
+| Settling overshoot, 50 ps step, past the settled error (%) | 20.2 | 23.3 | 14.0 | at most 25 (project) | `loop` | schematic, settling run |
 | Departure from 32 cycles a reference cycle | 0 | 0 | 0 | 0 | `loop` | extracted, ten cycles |
 | Pump charge has the correcting sign | 1 | 1 | 1 | 1 | `loop` | extracted, ten cycles |
-| Supply power in lock (mW) | 28.9 | 29.8 | 31.0 | at most 48 at typical | `loop` | extracted, ten cycles |
-| Model against transistors on a 500 ps step (%) | 16.2 | 20.2 | 13.2 | at most 20 | `loop` | model and schematic |
-| Model's overshoot apart from the transistors' (points) | 0.4 | 9.2 | 1.0 | at most 5 (project) | `loop` | model and schematic |
+| Supply power in lock (mW) | 32.4 | 32.6 | 35.4 | at most 48 at typical | `loop` | extracted, ten cycles |
+| Model against transistors on a 500 ps step (%) | 12.8 | 16.4 | 10.9 | at most 20 | `loop` | model and schematic |
+| Model's overshoot apart from the transistors' (points) | 1.0 | 7.2 | 2.2 | at most 5 (project) | `loop` | model and schematic |
 | Failed checks of the controller's testbench (146 checks) | 0 | | | 0 | `logic` | RTL and model |
 | Outputs unknown after reset | 0 | | | 0 | `logic` | RTL |
 | Failed cases of the C bring-up code | 0 | | | 0 | `logic` | C, RTL and model in Verilator |
 | Quadrature error, 16 mismatch samples at typical, equal loads and each pair 5 % heavier (deg) | worst 3.57 | | | at most 3 | `quadrature` | extracted |
 | Quadrature error, the same samples with equal loads (deg) | worst 2.14 | | | | `quadrature` | extracted |
-| Static phase error, 10 mismatch samples at typical (ps) | worst 18.8 | | | at most 30 | `pump` | schematic |
-| Static phase error, 10 mismatch samples at slow (ps) | | worst 41.9 | | at most 30 (project) | `pump` | schematic |
+| Static phase error, 10 mismatch samples at typical (ps) | worst 15.7 | | | at most 30 | `pump` | schematic |
+| Static phase error, 10 mismatch samples at slow (ps) | | worst 18.2 | | at most 30 (project) | `pump` | schematic |
 | Setup slack at the flow's slow / fast corner, 5 % derate (ns) | 1.83 / 3.00 | | | at least 0 | `flow` | routed controller |
 | Hold slack at the flow's slow / fast corner, 5 % derate (ns) | 0.37 / 0.03 | | | at least 0 | `flow` | routed controller |
 | Violations left by the router | 0 | | | 0 | `flow` | routed controller |
@@ -102,20 +106,17 @@ The worst quadrature start at every corner is one of the two loads starts, in wh
 load is 5 % heavier than the other's. The blocks bench's amplitude rows read the three settled runs
 of band 8, and the loop bench reads the preset band at its three points and the range's ends
 (band 0 at 0.3 V, band 15 at 0.85 V), each from its own 40 ns run. Both overshoot rows read past the
-error that the run settles to; at slow the settling run settles at the kit-cell detector's static
-phase error of about -22 ps.
+error that the deck settles to, which a second run of the deck, started in lock, reads over its last
+20 edges.
 
 Rows not met are in `signoff/pending` with their reasons and recorded attempts. In short: read on
 both edges with the loads starts, six of the 16 quadrature mismatch samples at typical miss 3° (worst
-3.57°), three of the ten pump mismatch samples at slow miss the static phase error (worst 41.9 ps),
-the kit-cell detector's pulse is longer than 250 ps and its static phase error moves by 32 to 34 ps
-between 20 and 150 ps reference edges, the model misses the transistors' step by just over 20 % at
-slow and their overshoot by about 9 points there, and the supply pushing is over its row at typical
-and slow. The row on the model's gain against settled runs is not built, because the quadratic
+3.57°), the model's overshoot lies about 7 points under the transistors' at slow, and the supply
+pushing is over its row at typical and slow. The row on the model's gain against settled runs is not built, because the quadratic
 through three settled runs overstates the ring's local gain at 0.3 and 0.85 V by 33 to 50 %, which
 the bandwidth and margin rows also use (`model_gain_error` and `loop_gain_local` in the pending list).
-Three transistor detectors were drawn and are kept beside the one in use
-(`doc/failures/pfd-transistor-detector.md`). The crossing runs outside CI miss nine rows in the window and
+The detector is drawn in transistors, and the earlier forms are named with the commit that holds
+them in `doc/failures/pfd-transistor-detector.md`. The crossing runs outside CI miss nine rows in the window and
 twelve settled (the Crossings section below), and the gates of `bank_ring`'s cells 1 and 3 run at
 90° to those of cells 0 and 2. The user's document, with the ports, the start-up sequence and these results, is `doc/datasheet.md`.
 
@@ -129,18 +130,18 @@ project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run
 Run the loop's settling run at the typical corner (the main job): the detector, pump, filter and bias
 on transistors with the oscillator and divider behavioural, preset on the band and tuning voltage that
 the committed typical fit (`models/quadclock_typ.params`, written by `make model-params`) gives by the
-band search's rule, started 500 ps from lock. It prints `lock_error_ps` and the overshoot:
+band search's rule, started 500 ps from lock. It prints the settled error, `lock_error_ps` and the overshoot:
 
 ```
 make all && make lock
 ```
 
-On 5296c6f `make lock` took 3.8 CPU minutes and 3.8 minutes wall after `make all`, with five other
-simulations on the 8-core machine of the CPU table, against a target of 3.5; it was not timed on a
-quiet machine. Nearly all of it is the settling run of 0.7 µs at a 15 ps step
-(`doc/failures/loop-settle-step-accuracy.md`).
+On 8f62182 `make lock` took 8.8 CPU minutes and 8.9 minutes wall after `make all`, alone on the
+8-core machine of the CPU table. Nearly all of it is the settling deck at a 15 ps step: the 500 ps
+step run until it has settled (1.4 µs at typical) and the 0.25 µs run started in lock that reads the
+settled error (`doc/failures/loop-settle-tail.md`, `doc/failures/loop-settle-step-accuracy.md`).
 
-The whole loop bench at one corner (18.4 CPU minutes at typical in the run above) is
+The whole loop bench at one corner (23.2 CPU minutes at typical in the run above) is
 `signoff sim signoff/quadclock.toml loop --corner typ`.
 
 Run the controller's testbench around the model, and the tests of the measurement code:
@@ -161,11 +162,11 @@ in `signoff/`, and prints each bench's CPU minutes and `signoff/pending`.
 | Bench | What it runs | Main figures |
 |---|---|---|
 | `blocks` | the oscillator alone (every band at vtune 0.3, 0.575 and 0.85 V, each a short run from a 40 ns run of band 8 at that voltage, the mid band in two cold runs with the supply 50 mV up in one, amplitude, swing of both coil ends, growth of the antiphase mode, tank capacitances), the loop gain from the measured gain, pump current and filter impedance, the model's fit and runs, and the jitter and spur estimate | `f_low_ghz`, `f_high_ghz`, `band_overlap`, `pushing_mhz_per_v`, `tank_amplitude_min_v`, `antiphase_gain_ratio`, `phase_margin_min_deg`, `drift_vtune_min_v`, `relock_us`, `jitter_rms_ps`, `spur_dbc` |
-| `loop` | the preset band chosen by the band search's rule from short runs, then settled at vtune 0.3, 0.575 and 0.85 V with the two ends of the range (band 0 at 0.3 V, band 15 at 0.85 V), 40 ns each and read from 36 ns, with the loop gain from that gain; the settling run from that fit (0.7 µs at a largest step of 15 ps), a second settling run of 0.5 µs from a 50 ps step, ten reference cycles on transistors alone, and the model on the 500 ps step | `lock_error_ps`, `settle_overshoot_settled_pct`, `settle_overshoot_small_pct`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct`, `tank_amplitude_max_v`, `swing_ratio_min`, `loop_bandwidth_max_mhz`, `phase_margin_min_deg` |
+| `loop` | the preset band chosen by the band search's rule from short runs, then settled at vtune 0.3, 0.575 and 0.85 V with the two ends of the range (band 0 at 0.3 V, band 15 at 0.85 V), 40 ns each and read from 36 ns, with the loop gain from that gain; the settling run from that fit at a largest step of 15 ps, run until its error is within 1 ps of the error that a 0.25 µs run started in lock reads, a third settling run of 0.3 µs from a 50 ps step, ten reference cycles on transistors alone, and the model on the 500 ps step | `settled_error_ps`, `lock_error_ps`, `settle_overshoot_settled_pct`, `settle_overshoot_small_pct`, `count_error`, `correction_sign`, `power_mw`, `model_error_pct`, `tank_amplitude_max_v`, `swing_ratio_min`, `loop_bandwidth_max_mhz`, `phase_margin_min_deg` |
 | `quadrature` | oscillator, both first divider stages, both buffers and the PHY load from six starts, two +90° starts with one pair's PHY load 5 % heavier, and the supply start at band 0 with vtune 0.3 V and band 15 with 0.85 V; the four spacings on both edges and each pair's duty cycle | `error_deg`, `settle_ns` |
 | `relock` | the preset band and its neighbours from short runs off a 40 ns run of band 8, the filter and pump as simulated, and the model's relock after a granted band step, with every other band moved from them by the measured step | `relock_us` |
 | `divider` | the oscillator's top (band 15, vtune at vdd) and the divider chain from 1.15 times it upward | `divider_range_ratio` |
-| `pump` | detector, pump and filter with the pump node held at 0.3, 0.575 and 0.85 V | `static_phase_error_ps` |
+| `pump` | detector, pump and filter with the pump node held at 0.3, 0.575 and 0.85 V, the dump follower's DC offset and the UP source's margin over Vdsat | `static_phase_error_ps`, `pulse_width_ps`, `ref_edge_shift_ps`, `dump_offset_mv` |
 | `logic` | the controller's testbench around the model in Icarus, and the reset test | `failures`, `reset_unknowns` |
 | `flow` | the controller through the kit's stock OpenROAD flow, then timing of the routed block at the slow and fast corners with a 5 % derate | `setup_slack_slow_ns`, `hold_slack_fast_ns`, `route_violations`, `logic_power_mw` |
 
@@ -179,52 +180,53 @@ Each bench prints its own CPU minutes, and `.ci/run` prints the table below, the
 time and a reference run: the pump bench at typical alone before the sign-off, one ngspice on an
 otherwise quiet machine. Compare that run on your machine with the one here to scale the table.
 
-The table is from the sign-off run on 473d7c3 (`.ci/run` in a clean clone with an empty HOME, on 8
-otherwise quiet cores). The whole run took 38 minutes wall: about 2 minutes to install, build and
-test, a minute for `signoff/bank_ring.toml` and 35 minutes for `signoff/quadclock.toml`, of which the
-three faults took 6. The reference run read 0.6 CPU minutes, as on the earlier table's machine. The
-bench runs add up to 187.8 CPU minutes, and with the faults, the build, the tests and `bank_ring` the
-run used 206.4 CPU minutes, so neither the 35 minutes nor the 200 CPU minutes is met.
+The table is from the sign-off run on 8f62182 (`.ci/run` in a clean clone with an empty HOME, on 8
+otherwise quiet cores). The whole run took 42 minutes wall: about 2 minutes to install, build and
+test, a minute for `signoff/bank_ring.toml` and 40 minutes for `signoff/quadclock.toml`, of which the
+three faults took 7. The reference run read 0.7 CPU minutes; the pump bench now holds the null
+amplifier and the transistor detector, so it weighs a little more than the 0.6 of the earlier table's
+run. The bench runs add up to 194.1 CPU minutes, and with the faults, the build, the tests and
+`bank_ring` the run used 214.4 CPU minutes, so neither the 35 minutes nor the 200 CPU minutes is met.
 
 | Bench | Run | CPU minutes | Budget a corner |
 |---|---|---|---|
-| blocks | fast | 18.6 | 18 |
-| blocks | slow | 17.5 | 18 |
-| blocks | typ | 19.6 | 18 |
-| divider | fast | 1.1 | 1 |
+| blocks | fast | 17.3 | 18 |
+| blocks | slow | 17.0 | 18 |
+| blocks | typ | 18.5 | 18 |
+| divider | fast | 1.3 | 1 |
 | divider | slow | 1.1 | 1 |
-| divider | typ | 1.7 | 1 |
-| flow | typ | 6.5 | 6 |
-| logic | typ | 4.4 | 3 |
-| loop | fast | 19.2 | 10 (16 with the former settled bench's 6) |
-| loop | slow | 19.2 | 10 (16 with the former settled bench's 6) |
-| loop | typ | 18.4 | 10 (16 with the former settled bench's 6) |
-| pump | fast | 0.7 | 1 |
-| pump | slow | 0.9 | 1 |
+| divider | typ | 1.2 | 1 |
+| flow | typ | 6.3 | 6 |
+| logic | typ | 3.8 | 3 |
+| loop | fast | 22.5 | 16 |
+| loop | slow | 23.9 | 16 |
+| loop | typ | 23.2 | 16 |
+| pump | fast | 0.8 | 1 |
+| pump | slow | 0.7 | 1 |
 | pump | typ | 0.8 | 1 |
-| pump | samples | 20 samples, largest 0.4, sum 4.8 | 4 in all |
-| quadrature | fast | 5.9 | 8 |
-| quadrature | slow | 5.8 | 8 |
-| quadrature | typ | 5.8 | 8 |
-| quadrature | samples | 16 samples, largest 2.1, sum 28.0 | 40 in all |
-| relock | fast | 2.7 | 3 |
-| relock | slow | 2.6 | 3 |
-| relock | typ | 2.6 | 3 |
+| pump | samples | 20 samples, largest 0.3, sum 5.3 | 4 in all |
+| quadrature | fast | 5.2 | 8 |
+| quadrature | slow | 5.7 | 8 |
+| quadrature | typ | 5.3 | 8 |
+| quadrature | samples | 16 samples, largest 1.8, sum 25.6 | 40 in all |
+| relock | fast | 2.9 | 3 |
+| relock | slow | 2.8 | 3 |
+| relock | typ | 2.9 | 3 |
 
-The quadrature bench and its samples now sit well inside their budgets (5.8 to 5.9 a corner, 28.0 for
-the samples), because its noise sources draw every 50 ps. The loop bench (18.4 to 19.2) now holds the
-former `settled` bench's five 40 ns runs and runs its two settling runs at a 15 ps step, where they
-converge (`doc/failures/loop-settle-step-accuracy.md`); the loop bench alone is the longest chain, so
-the wall time grew from 33 to 38 minutes. The blocks bench at typical and fast (19.6 and 18.6), the
-logic bench (4.4, the model's filter now follows the varactor load) and the divider at typical (1.7)
-read over their budgets. Every time-out is at least four times its bench's CPU minutes in this run.
+The loop bench is the longest chain. `signoff` starts the benches in the order of their first row,
+so the loop bench starts about 9 minutes in, after the blocks and quadrature runs, and ends about
+33 minutes in. Against the earlier table it grew by 4 to 5 CPU minutes a corner, because its 500 ps
+step now runs until it has settled (1.1 to 1.5 µs instead of 0.7 µs) and a run started in lock reads
+the settled error (`doc/failures/loop-settle-tail.md`); the 50 ps step was cut from 0.5 to 0.3 µs.
+The loop bench, the blocks bench at typical, the logic bench, the flow, the divider and the pump
+samples read over their budgets. Every time-out is at least four times its bench's CPU minutes in
+this run.
 
 `make pump-samples` runs the pump bench on mismatch samples 1 to 30 at typical and slow, two at a
-time, into `build/pump_samples/table.md`. On c663a75 (the kit-cell detector, schematic) the worst of
-30 was 29.2 ps at typical and 45.0 ps at slow, nine of 30 over 30 ps at slow, in 15.7 CPU minutes.
-With the third transistor detector in its place (`cells/pfd_differential.sch`, not used) the worst was
-32.7 ps at typical and 42.0 ps at slow, one and seven of 30 over 30 ps
-(`doc/failures/pfd-transistor-detector.md`).
+time, into `build/pump_samples/table.md`, and prints each corner's worst, mean and standard deviation.
+On c279533 (the transistor detector and the pump with its null amplifier, schematic, three at a time,
+19.7 CPU minutes) the worst of 30 was 15.7 ps at typical and 18.2 ps at slow, none over 30 ps, with
+a standard deviation of 6.1 and 8.1 ps (`doc/failures/pfd-transistor-detector.md`).
 `make quadrature-samples` was run on samples 3, 6, 7 and 11 only (64.1 CPU minutes): the worst was
 2.72° at typical with the other starts, 3.64° at slow and 3.55° at fast
 (`doc/failures/quadrature-loads-mismatch.md`).
@@ -346,17 +348,31 @@ tuning curve through 40 ns runs of that band at 0.3, 0.575 and 0.85 V at the sam
 varactor load on vtune measured at the lock point with the bias cell's own `vvar`, and a 200 MHz output
 through a kit buffer. The band is chosen from short runs started from the node means of a 40 ns run of
 band 8 at 0.575 V, because a ring read within 10 ns of a cold start is still 0.3 % slow and tilts the
-gain the wrong way over vtune (`doc/failures/vco-unsettled-fit.md`). The run lasts 0.7 µs at a largest
-step of 15 ps, within half a point of 5 and 10 ps runs (`doc/failures/loop-settle-step-accuracy.md`),
-and `lock_error_ps` is the largest detector error over its last 20 reference cycles
+gain the wrong way over vtune (`doc/failures/vco-unsettled-fit.md`). The run stops at 0.7 µs while a
+second run of the same deck, started in lock with its first edge within 2 ps, reads the error that the
+deck settles to over the last 20 of its 50 edges (`settled_error_ps`, with their change
+`settled_change_ps`). The step run then goes on in stretches of 0.1 µs until the mean of its last 20
+edges is within 1 ps of that error, at most 2 µs, and prints where it stopped and its own change over
+the last 20 edges (`doc/failures/loop-settle-tail.md`). A third run takes a 50 ps step for 0.3 µs.
+Every run uses a largest step of 15 ps, within half a point of 5 and 10 ps runs
+(`doc/failures/loop-settle-step-accuracy.md`). `lock_error_ps` is the largest detector error over the
+last 20 reference cycles of the settled step run, and both overshoot rows read past the settled error
 (`doc/lock_typ.png`, drawn by `benches/plots.py` from the loop bench's settling run at typical in the
 run of the results above; `doc/tuning_typ.png` is the blocks bench's tuning sweep at typical in the same run). The model runs the same step, and `model_error_pct` is the largest difference of the two phase errors as a share of the
-step. The dump follower must hold the dump node to the pump node while one-sided pumping draws 600 µA from
+step. The model's detector takes the static phase error that the pump bench's deck reads at 0.3, 0.575
+and 0.85 V at the same corner, so the model settles where that deck puts the loop. The dump follower must hold the dump node to the pump node while one-sided pumping draws 600 µA from
 it, because the current sources' drain nodes carry any difference into the filter at each switching
-edge. It runs with 320 µA tails for that reason (`doc/failures/model-step-agreement.md`).
+edge. It has 32 units for that reason (`doc/failures/model-step-agreement.md`), and a slow null
+amplifier beside it holds its DC offset within 2 mV (`dump_offset`, `doc/failures/pump-dump-offset.md`).
+`make settle-both SETTLE_CORNER=CORNER` runs the 500 ps step as a lag and as a lead from the same
+preset. On e30d005 the lag overshot 14.7 % at typical and 20.6 % at slow and the lead 8.7 % and
+12.3 %, so the deck still answers the two directions unevenly, where the model does not.
 
 The ten reference cycles run the whole transistor deck (`netlists/quadclock.spice`), its ring started
 from the same node means. A short run of the same deck finds the divider's first output edge, which a reference edge then meets with no error.
+The bench times its reference buffer on a probe that drives a detector's reference input and the
+reference divider, the loads that `ref_in` drives inside the IP, so the lead is set and read at the
+detector's pins.
 The run itself stops after the second feedback edge, checks it against the grid that the first
 predicts and the ring's frequency against the preset, and resumes in the same ngspice session, or
 starts again with the tuning voltage corrected. The ten counted cycles start 100 ps ahead of the
@@ -447,15 +463,16 @@ point.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.194 | 0.237 | 0.176 | at most 1.5 | `blocks`, model estimate, extracted ring |
-| Reference spur (dBc) | −65.8 | −65.6 | −69.1 | at most −40 (stretch −45) | `blocks`, model estimate, schematic pump, extracted ring's gain |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.168 | 0.191 | 0.161 | at most 1.5 | `blocks`, model estimate, extracted ring |
+| Reference spur (dBc) | −79.4 | −82.8 | −78.8 | at most −40 (stretch −45) | `blocks`, model estimate, schematic pump, extracted ring's gain |
 | Free-running phase noise at 1 MHz (dBc/Hz) | −112.0 | −109.3 | −112.1 | | `blocks`, model estimate, extracted ring |
 | Preset band, lock point (V), gain at 0.575 V (MHz/V) | 11, 0.581, 299 | 13, 0.558, 288 | 9, 0.583, 306 | | `blocks`, extracted ring |
-| Shares of the jitter variance: pump, reference, divider, oscillator, R1, R3 (%) | 36, 24, 24, 9, 5, 3 | 49, 15, 15, 13, 4, 3 | 23, 30, 30, 10, 4, 2 | | `blocks`, model estimate |
+| Shares of the jitter variance: pump, reference, divider, oscillator, R1, R3 (%) | 16, 31, 31, 13, 6, 4 | 23, 23, 23, 21, 7, 4 | 11, 34, 34, 12, 5, 3 | | `blocks`, model estimate |
 
-The figures come from the sign-off run on 7db9ca1. The pump and the stated floors of the reference and divider carry
+The figures come from the sign-off run on 8f62182. The stated floors of the reference and divider carry
 most of the jitter, because the loop's 3 to 4 MHz bandwidth holds the oscillator's share near a
-tenth. The pump's share is largest at slow, where its detector pulse is longest.
+tenth to a fifth. The pump's share is largest at slow, where its detector pulse is longest; the
+transistor detector's pulse of 106 to 195 ps halved it against the earlier detector of kit cells.
 
 ![phase noise](doc/phase_noise.png)
 

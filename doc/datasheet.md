@@ -41,7 +41,7 @@ The analog top is `netlists/quadclock.spice` (subcircuit `quadclock`) and the co
 | `band0`..`band3` | in | Band code from the controller; code 0 is the lowest frequency |
 | `bias_en`, `en` | in | Bias enable, then oscillator and pump enable, from the sequencer |
 | `vt_lo`, `vt_mid`, `vt_hi` | out | Tuning-voltage comparators at 0.35, 0.575 and 0.80 V, clocked by `clk_ctl` |
-| `lock_smp` | out | Lock sampler: the detector's UP or DN captured 0.5 ns after each reference edge |
+| `lock_smp` | out | Lock sampler: the detector's UP or DN captured about 1 ns after each reference edge, after the reset pulse has ended |
 | `vdd`, `vss` | supply | 1.2 V ± 5 % |
 
 | Controller port | Direction | Description |
@@ -83,8 +83,8 @@ ramp and a band search that cannot succeed.
 
 ## Performance
 
-The loop rows below (bandwidth, margin, settling, overshoot and the model's agreement) come from the sign-off run of commit 473d7c3; the rows that the filter and the settling run do not touch were read in the sign-off run of 7db9ca1 and were checked unchanged against 473d7c3's run only where the README's results table lists them.
-from the bench named in the table, at the typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and
+The figures below come from the sign-off run of commit 8f62182 (`.ci/run` in a clean clone), from
+the bench named in the table, at the typical (tt, 1.2 V, 25 °C), slow (ss, 1.14 V, 125 °C) and
 fast (ff, 1.26 V, -40 °C) corners. "Extracted" is a deck that holds Magic's extraction of the drawn
 `bank_ring` with the other blocks as xschem schematics, "schematic" a deck without `bank_ring`, and
 "model" the real-number model fitted at that corner. The jitter and spur are estimates from
@@ -97,28 +97,34 @@ simulated sensitivities and device noise, because ngspice has no periodic noise 
 | Least band overlap (steps) | 1.41 | 1.05 | 1.87 | at least 0.333 | `blocks` | extracted |
 | Tank swing of band 8 at vtune 0.3, 0.575 and 0.85 V, settled (V) | 0.414 to 0.428 | 0.403 to 0.422 | 0.412 to 0.422 | 0.35 to 0.45 | `blocks` | extracted |
 | Tank swing, preset band and the range's ends, settled (V) | 0.403 to 0.438 | 0.385 to 0.440 | 0.406 to 0.428 | 0.35 to 0.45 | `loop` | extracted |
-| Quadrature error, worst spacing on both edges over the starts (deg) | 0.91 | 0.95 | 0.86 | at most 3 | `quadrature` | extracted |
+| Quadrature error, worst spacing on both edges over the starts (deg) | 0.91 | 0.94 | 0.87 | at most 3 | `quadrature` | extracted |
 | Quadrature error, worst of 16 mismatch samples, equal loads (deg) | 2.14 | | | at most 3 | `quadrature` | extracted |
 | Quadrature error, worst of 16 mismatch samples, one pair's load 5 % heavier (deg) | 3.57 | | | at most 3 | `quadrature` | extracted |
-| Loop bandwidth (MHz) | 2.94 to 3.46 | 2.85 to 3.13 | 2.81 to 3.70 | 2.2 to 4.1 | `blocks` | extracted |
-| Least phase margin, with the detector's delay (deg) | 59.8 | 59.2 | 60.1 | at least 55 | `blocks` | extracted |
-| Loop bandwidth, settled gain (MHz) | 2.93 to 3.43 | 2.84 to 3.13 | 2.88 to 3.61 | 2.2 to 4.1 | `loop` | extracted |
-| Least phase margin, settled gain, with the detector's delay (deg) | 59.9 | 59.2 | 60.2 | at least 55 | `loop` | extracted |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.194 | 0.237 | 0.176 | at most 1.5 | `blocks` | model estimate |
-| Reference spur (dBc) | −65.8 | −65.6 | −69.1 | at most −40 | `blocks` | model estimate |
-| Static phase error (ps) | 6.8 | 21.9 | 5.1 | at most 30 | `pump` | schematic |
-| Static phase error, worst of 10 mismatch samples (ps) | 18.8 | 41.9 | | at most 30 | `pump` | schematic |
-| Detector error in lock, last 20 cycles (ps) | 14.8 | 24.5 | 10.8 | at most 50 | `loop` | schematic, settling run |
-| Detector UP pulse at zero offset (ps) | 371.5 | 522.6 | 268.7 | 100 to 250 | `pump` | schematic |
-| Static phase error change from 20 to 150 ps reference edges (ps) | 31.6 | 32.2 | 33.5 | at most 5 | `pump` | schematic |
+| Loop bandwidth (MHz) | 2.94 to 3.46 | 2.84 to 3.12 | 2.81 to 3.68 | 2.2 to 4.1 | `blocks` | extracted |
+| Least phase margin, with the detector's delay (deg) | 59.8 | 59.3 | 60.1 | at least 55 | `blocks` | extracted |
+| Loop bandwidth, settled gain (MHz) | 2.93 to 3.42 | 2.84 to 3.12 | 2.88 to 3.59 | 2.2 to 4.1 | `loop` | extracted |
+| Least phase margin, settled gain, with the detector's delay (deg) | 59.9 | 59.2 | 60.3 | at least 55 | `loop` | extracted |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | 0.168 | 0.191 | 0.161 | at most 1.5 | `blocks` | model estimate |
+| Reference spur (dBc) | −79.4 | −82.8 | −78.8 | at most −40 | `blocks` | model estimate |
+| Static phase error (ps) | 3.7 | 3.4 | 3.0 | at most 30 | `pump` | schematic |
+| Static phase error, worst of 10 mismatch samples (ps) | 15.7 | 18.2 | | at most 30 | `pump` | schematic |
+| Detector UP pulse at zero offset (ps) | 142.0 | 195.0 | 106.2 | 100 to 250 | `pump` | schematic |
+| Static phase error change from 20 to 150 ps reference edges (ps) | 0.64 | 0.55 | 2.17 | at most 5 | `pump` | schematic |
+| Error the loop settles to (ps) | 8.4 | 6.0 | 4.3 | | `loop` | schematic, settling run |
+| Detector error in lock, last 20 cycles (ps) | 7.5 | 5.2 | 3.5 | at most 50 | `loop` | schematic, settling run |
+| Overshoot past the settled error, 500 ps and 50 ps steps (%) | 14.7, 20.2 | 20.6, 23.3 | 13.3, 14.0 | at most 25 | `loop` | schematic, settling run |
 | Count per reference cycle, pump correction sign | 32, correct | 32, correct | 32, correct | | `loop` | extracted, ten cycles |
-| Drift run, -40 to 125 °C: vtune range (V), band steps | 0.581 to 0.648, 0 | 0.497 to 0.800, 1 | 0.582 to 0.599, 0 | 0.3 to 0.85, at most 1 | `blocks` | model |
+| Drift run, -40 to 125 °C: vtune range (V), band steps | 0.581 to 0.648, 0 | 0.516 to 0.800, 1 | 0.582 to 0.599, 0 | 0.3 to 0.85, at most 1 | `blocks` | model |
 | Relock after a band step (µs) | 3.80 | 3.80 | 3.80 | at most 10 | `blocks` | model |
-| Model against transistors on a 500 ps step (%) | 18.0 | 21.6 | 15.4 | at most 20 | `loop` | model and schematic |
+| Model against transistors on a 500 ps step (%) | 12.8 | 16.4 | 10.9 | at most 20 | `loop` | model and schematic |
 | Supply pushing (MHz/V) | 61.5 | 129.5 | 41.1 | at most 50 | `blocks` | extracted |
-| Supply power in lock (mW) | 28.9 | 29.8 | 31.0 | at most 48 at typical | `loop` | extracted, ten cycles |
+| Supply power in lock (mW) | 32.4 | 32.6 | 35.4 | at most 48 at typical | `loop` | extracted, ten cycles |
 | Controller power, flow's default activity (mW) | 1.01 | | | at most 1.2 | `flow` | routed controller |
 | Controller setup / hold slack, 5 % derate, worst corner (ns) | 1.83 / 0.03 | | | at least 0 | `flow` | routed controller |
+
+The detector draws about 2.6 mA at typical (a deck of the detector and a pump at 0.575 V alone,
+schematic), where the plan budgets 0.3 mA. With it and the pump's null amplifier the supply power in
+lock grew by 3.5 mW against the detector of kit cells (28.9 mW at typical on 473d7c3).
 
 The controller's testbench, the reset test and the C bring-up cases pass with no
 failure and no unknown output after reset (`logic` bench, RTL and model).
@@ -144,9 +150,7 @@ Each is listed in `signoff/pending`, and the failure notes in `doc/failures/` gi
 | Row | Figure | Limit | Reason |
 |---|---|---|---|
 | Quadrature under mismatch | 3.57° worst of 16 samples at typical with one pair's load 5 % heavier, six samples over 3° | at most 3° | The core PMOS's length draw sets the next cell's coupler current and the buffer input pair's offset moves the falling crossings. Seven recorded attempts fell short (`quadrature-mismatch-terms.md`). |
-| Static phase error, mismatch at slow | 41.9 ps worst of 10 samples, three over 30 ps | at most 30 ps | The mismatch part comes from the detector's kit flip-flops and clock buffers, not the pump (`pfd-mismatch-source.md`). Three transistor detectors were drawn and not used. The second reads 35.1 ps at slow and gives the ten-cycle run a correction of the wrong sign, and the third, with differential receivers, reads 41.6 ps at slow and 32.7 ps at typical (`pfd-transistor-detector.md`). |
-| Detector pulse and reference edge rate | 522.6 ps pulse at slow, 31.6 to 33.5 ps change between 20 and 150 ps reference edges | at most 250 ps, at most 5 ps | The kit flip-flops and their delayed reset set the pulse, and an inverter receiver's delay follows the input slew. The third transistor detector gives 205.4 ps and 1.6 to 1.9 ps but misses the mismatch rows (`pfd-transistor-detector.md`). |
-| Model against transistors at slow | 20.2 % on the 500 ps step, and 9.2 points apart in overshoot | at most 20 % and 5 points | The transistor loop settles at the kit-cell detector's static phase error (about -22 ps) where the model settles at zero, and past those errors it overshoots 19.7 % against the model's 10.5 %. A lag fitted to the pump was read from a deck at a time step that had not converged and was not taken (`model-step-agreement.md`, `loop-settle-step-accuracy.md`). |
+| Model's overshoot at slow | 7.2 points apart on the 500 ps step (20.6 % against the model's 13.2 %) | at most 5 points | Past the error the deck settles to, the transistor loop rings with less damping than the model at slow, and its 50 ps step overshoots more than its 500 ps step. The pump bench reads the detector's charge over ±20 ps of offset at 1.3 to 1.5 times what the pump current alone gives, which the model's constant-current pump leaves out (`model-step-agreement.md`). |
 | Supply pushing | 61.5 MHz/V typical, 129.5 slow | at most 50 MHz/V | The tanks' DC level and the cells' junction capacitances follow the supply. A `vring` held against the supply adds 46 to 50 MHz/V, because the coupling varactors sit on the tanks' DC level, and an amplitude loop that holds the swing against the supply adds pushing, because a larger swing lowers the frequency (nine recorded attempts, `supply-pushing.md`). A regulated oscillator supply is the fix that is left. |
 
 The crossing runs (`make crossings` on 5c287dc, outside CI, before the oscillator was fitted from settled runs) miss nine oscillator rows in the 6 to 10 ns window:
@@ -163,7 +167,7 @@ Each plot is drawn by a committed script from the run named beside it.
 
 | Plot | Script | Run |
 |---|---|---|
-| ![tuning](tuning_typ.png) | `benches/plots.py` | blocks bench at typical, sign-off run of 7db9ca1, short runs from settled runs of band 8, extracted bank_ring |
-| ![lock](lock_typ.png) | `benches/plots.py` | loop bench's settling run at typical, sign-off run of 473d7c3, schematic detector, pump and filter with the oscillator fitted from settled runs |
-| ![phase noise](phase_noise.png) | `benches/phase_noise_plot.py` | blocks bench at typical, sign-off run of 7db9ca1, model estimate |
+| ![tuning](tuning_typ.png) | `benches/plots.py` | blocks bench at typical, sign-off run of 8f62182, short runs from settled runs of band 8, extracted bank_ring |
+| ![lock](lock_typ.png) | `benches/plots.py` | loop bench's settling run at typical, sign-off run of 8f62182, schematic detector, pump and filter with the oscillator fitted from settled runs, run until settled |
+| ![phase noise](phase_noise.png) | `benches/phase_noise_plot.py` | blocks bench at typical, sign-off run of 8f62182, model estimate |
 | ![layout](bank_ring_layout.png) | `layout/plot.py` | `make layout`, the drawn bank_ring |

@@ -20,4 +20,4 @@ The dump follower holds dump within 2 mV of the pump node (`pump-dump-offset.md`
 
 The transistors still settle 4.7 ps (typical), 3 ps (slow) and 1.3 ps (fast) away from the pump bench's figure at the lock point (8.40, 6.00 and 4.31 ps against 3.7, about 3.0 and 3.0 ps), about 1 % of the step. The pump bench interpolates the charge between feedback edges 20 ps early and 20 ps late, and its feedback edge is a 50 ps pulse where the settling run's is the behavioural oscillator's.
 
-The overshoot rows read past the error each run settles to. At slow the transistors still overshoot 7.2 points more than the model (20.6 % against 13.2 %, `model_overshoot_agreement`, at most 5), so that row stays open there.
+The overshoot rows read past the error each run settles to. At slow the transistors still overshoot 7.2 points more than the model (20.6 % against 13.2 %, `model_overshoot_agreement`, at most 5), so that row stays open there. The pump bench's charges with the feedback edge 20 ps early and 20 ps late differ by 31 to 35 fC at typical and 32 to 34 fC at slow (pump bench on cb65d7d, schematic), 1.3 to 1.5 times the pump current times 40 ps, which is what the model's detector gives. The transistor loop therefore has more gain near lock than the model, which fits its larger overshoot on the 50 ps step (23.3 % against 20.6 % on the 500 ps step at slow). The model was not given that gain yet.
