@@ -182,10 +182,16 @@ def settling_deck(fit, phase_error, tstop, session=False):
 SETTLE_NAMES = [f"v({w})" for w in SETTLE_WAVES]
 
 
-def settling_run(fit, phase_error=PHASE_STEP, tstop=SETTLE_STOP, name="settle"):
+def settling_errors(folder, vdd):
+    """The settling deck's waves and its detector error at each reference edge."""
+    data = spice.read_wrdata(Path(folder) / "settle.txt", SETTLE_NAMES)
+    return data, detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)[1]
+
+
+def settling_run(fit, vdd, phase_error=PHASE_STEP, tstop=SETTLE_STOP, name="settle"):
     folder = work_dir(name)
     spice.run(folder, name, settling_deck(fit, phase_error, tstop))
-    return spice.read_wrdata(folder / "settle.txt", SETTLE_NAMES)
+    return settling_errors(folder, vdd)
 
 
 class SettlingSession:
@@ -201,8 +207,7 @@ class SettlingSession:
 
     def errors(self):
         self.session.command("wrdata settle.txt " + " ".join(SETTLE_NAMES))
-        data = spice.read_wrdata(self.folder / "settle.txt", SETTLE_NAMES)
-        return data, detector_errors(data["time"], data["v(ref)"], data["v(fb)"], self.vdd)[1]
+        return settling_errors(self.folder, self.vdd)
 
     def extend(self):
         """Run one more stretch; False once the run has reached its limit."""
@@ -229,8 +234,7 @@ def tail_change(offsets, cycles=LOCK_CYCLES):
 
 def settled_error(fit, vdd, bias_ps):
     """The settling deck's error in lock: a run whose first edge meets the detector with no error."""
-    data = settling_run(fit, phase_error=bias_ps * 1e-12, tstop=LOCK_STOP, name="settle_lock")
-    _, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
+    _, offsets = settling_run(fit, vdd, phase_error=bias_ps * 1e-12, tstop=LOCK_STOP, name="settle_lock")
     settled = float(np.mean(offsets[-LOCK_CYCLES:]))
     change = tail_change(offsets)
     print(f"run started in lock: detector error {offsets[0]:.1f} ps at the first edge, {settled:.2f} ps "
@@ -294,8 +298,7 @@ def small_step_overshoot(fit, vdd, large_start_ps, settled):
     because the reference and feedback buffers see different edges and the detector has its own offset.
     """
     imposed = SMALL_STEP + PHASE_STEP - large_start_ps * 1e-12
-    data = settling_run(fit, phase_error=imposed, tstop=SMALL_STOP, name="settle_small")
-    _, offsets = detector_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd)
+    _, offsets = settling_run(fit, vdd, phase_error=imposed, tstop=SMALL_STOP, name="settle_small")
     print(f"50 ps step: detector error {offsets[0]:.1f} ps at the first edge, "
           f"{np.mean(offsets[-LOCK_CYCLES:]):.1f} ps over the last {LOCK_CYCLES} edges", flush=True)
     return overshoot_pct(offsets, settled)
