@@ -31,32 +31,10 @@ A slow null amplifier sits beside the follower and keeps the follower's fast pat
 
 A 20 mV step of out from 0.3 or 0.575 V is followed within 2 mV after 10 ns without ringing, and a 20 µA step into `dump` is nulled with a time constant of 3 to 4 µs, also without overshoot (throwaway step decks at slow on 2bc0800, schematic). A step from 0.85 V leaves the range, and the follower's own offset at 0.87 V (-5 mV) shows until the null amplifier takes it out. The pump bench and the loop's runs therefore start the null amplifier at its DC point and it barely moves during them. In lock it nulls the cycle mean of `dump` instead. In the pump bench's transient at slow with the detector of kit cells, the follower's kicks during each pump pulse (up to 11 mV) put that mean 0.4 to 2.2 mV above the idle value, so in lock the idle `dump` will settle about that much under out, which the bench does not show.
 
-The pump bench (`signoff sim signoff/quadclock.toml pump --corner C --samples 0 -j 1`, schematic, on 2bc0800) reads:
+The pump bench (`signoff sim signoff/quadclock.toml pump --corner C --samples 0 -j 1`, schematic, on 2bc0800, still with the detector of kit cells) reads `dump_offset_mv` of 0.71, 0.53 and 1.28 mV at slow, typical and fast, the UP source 37.2, 147.6 and 245.4 mV over Vdsat at 0.85 V, and UP within 0.22 % of DN. At slow the static phase error is 1.59, 1.05 and -5.12 ps at 0.3, 0.575 and 0.85 V, within 1.4 ps of the same deck with the follower and the null amplifier replaced by 1 S (throwaway deck). Ten mismatch samples read 26.2 ps worst at typical and 23.8 ps at slow, where the old pump read 41.9 ps.
 
-| Figure | Slow | Typical | Fast |
-|---|---|---|---|
-| `dump_offset_mv_0p3`, `_0p575`, `_0p85` | 0.48, 0.14, -0.71 | -0.53, -0.47, -0.39 | -1.28, -1.05, -0.91 |
-| `up_source_margin_mv` | 37.2 | 147.6 | 245.4 |
-| `spe_ps_0p3`, `_0p575`, `_0p85` | 1.59, 1.05, -5.12 | 12.94, 8.62, -0.43 | 16.91, 7.30, -2.19 |
-| The same with follower and null amplifier as 1 S (throwaway deck) | 2.10, 1.29, -3.73 | 12.7, 8.53, 0.72 | 16.6, 6.91, -1.89 |
-| `pump_mismatch_pct_0p3`, `_0p575`, `_0p85` | -0.22, -0.02, -0.09 | -0.06, -0.01, -0.04 | -0.03, -0.02, -0.03 |
-| `ripple_mv` | 5.02 | 3.97 | 3.45 |
-| `cpu_minutes` | 0.86 | 0.78 | 0.91 |
+With one pump side held on alone at DC, `dump` still moves by up to -189 mV with UP on and +63 mV with DN on, against -689 and +724 mV with the follower before (throwaway DC deck of the pump on 2bc0800, schematic), so the follower sources the DN current less well than it sinks the UP current.
 
-Under mismatch (`--samples 10`, on 2bc0800) the worst static phase error is 26.2 ps at typical (sample 7) and 23.8 ps at slow (sample 4, where the old pump read 41.9 ps worst). The detector's flip-flops still give most of it, but the UP and DN spread of up to 2.7 % over the 370 ps pulse of the kit-cell detector can add about 10 ps at typical. The worst `dump_offset_mv` over the samples is 2.29 mV at typical (sample 5) and 2.56 mV at slow (sample 8), from the null amplifier's own pairs and mirrors.
-
-The null amplifier's slow pole leaves the loop's rows in place. The loop bench (`signoff sim signoff/quadclock.toml loop --corner C --samples 0 -j 1`, schematic settling runs, on 2bc0800) reads:
-
-| Figure | Slow | Typical | Fast |
-|---|---|---|---|
-| `settle_overshoot_settled_pct` | 18.5 (19.7 on 5296c6f) | 9.6 | 12.7 |
-| `settle_overshoot_small_pct` | 14.5 (14.6) | 5.6 | 8.2 |
-| `lock_error_ps` | 22.1 | 13.9 | 10.0 |
-| `model_error_pct` | 18.7 (20.2) | 12.9 | 9.4 |
-| `overshoot_agreement_pts` | 8.0 (9.2) | 1.8 | 1.2 |
-| `correction_sign` | 1 | 1 | 1 |
-| Phase margin, settled gain | 59.2° | 59.9° | 60.3° |
-| Bandwidth, settled gain | 2.83 to 3.12 MHz | 2.93 to 3.42 MHz | 2.88 to 3.59 MHz |
-| `cpu_minutes` | 21.0 | 18.6 | 18.6 |
+The null amplifier's slow pole leaves the loop's rows in place: the loop bench on 2bc0800 (schematic settling runs) reads overshoots of 18.5 % and 14.5 % at slow on the 500 ps and 50 ps steps, `model_error_pct` 18.7 %, 12.9 % and 9.4 % at slow, typical and fast, `correction_sign` 1 and a settled phase margin of at least 59.2° at every corner.
 
 The wider UP source raised the error at typical and fast by 5 to 10 ps at 0.3 and 0.575 V against the old source with a 1 S follower (5.1, 3.1, -1.3 ps at typical), and the error grows with the source's width, about 0.7 ps for each 100 µm at 0.3 V. Its lower overdrive also spreads UP against DN more under mismatch, up to 2.7 % at typical against 1.5 % before (`pump-mismatch-four-times.md`).
