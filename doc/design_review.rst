@@ -805,3 +805,10 @@ circuit run (X1 to X5).
        at 15.4 mW, is added only if the samples miss 2.4°.
      - The power row and the quadrature samples.
      - Open.
+   * - X6
+     - Bandwidth, margin, spur, settled-error and model rows read as the running loop's, yet take
+       the pump current as gain, omit the oscillator's vtune current, or use behavioural rings.
+     - minor
+     - A sentence under each results table.
+     - README, datasheet.
+     - Done.

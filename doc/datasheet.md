@@ -122,6 +122,14 @@ simulated sensitivities and device noise, because ngspice has no periodic noise 
 | Controller power, flow's default activity (mW) | 1.01 | | | at most 1.2 | `flow` | routed controller |
 | Controller setup / hold slack, 5 % derate, worst corner (ns) | 1.83 / 0.03 | | | at least 0 | `flow` | routed controller |
 
+The loop bandwidth and phase margin rows, settled gain or not, take the pump current as the
+detector's gain. Near zero offset the pump bench reads 1.3 to 1.5 times that, so the loop bandwidth
+in lock is higher than shown and the phase margin lower. The reference spur, the error the loop
+settles to and the detector error in lock come from decks without the DC current that the running
+oscillator draws from vtune, which the pump supplies in lock. The model against transistors is read
+against the settling run (behavioural ring and divider); against the whole transistor deck at
+typical the model read 26.4 % (`make loop-full` on 83be9cd's benches).
+
 The detector draws about 2.6 mA at typical (a deck of the detector and a pump at 0.575 V alone,
 schematic), where the plan budgets 0.3 mA. With it and the pump's null amplifier the supply power in
 lock grew by 3.5 mW against the detector of kit cells (28.9 mW at typical on 473d7c3).
