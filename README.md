@@ -103,12 +103,13 @@ sensitivities and device noise, not a noise simulation.
 | Controller power, larger of slow and fast (mW) | 1.01 | | | at most 1.2 (project) | `flow` | routed controller |
 
 The loop bandwidth and phase margin rows, settled or not, take the pump current as the detector's
-gain. Near zero offset the pump bench reads 1.3 to 1.5 times that, so the loop bandwidth in lock is
-higher than shown and the phase margin lower. The reference spur, the error the deck settles to and
-the detector error of the settled step run come from decks without the DC current that the running
-oscillator draws from vtune, which the pump supplies in lock. The model against transistors is read
-against the settling run (behavioural ring and divider); against the whole transistor deck at
-typical the model read 26.4 % (`make loop-full` on 83be9cd's benches, below).
+gain. With its feedback 20 ps early and late the pump bench reads 1.3 to 1.5 times that (cb65d7d,
+schematic, typical and slow), so the loop bandwidth in lock is higher than shown and the phase
+margin lower. The reference spur, the error the deck settles to and the detector error of the
+settled step run come from decks without the DC current that the running oscillator draws from
+vtune, which the pump supplies in lock. The model against transistors is read against the settling
+run (behavioural ring and divider); against the whole transistor deck at typical the model read 26.4
+% (`make loop-full` on 83be9cd's benches, below).
 
 The worst quadrature start at every corner is one of the two loads starts, in which one pair's PHY
 load is 5 % heavier than the other's. The blocks bench's amplitude rows read the three settled runs

@@ -123,12 +123,13 @@ simulated sensitivities and device noise, because ngspice has no periodic noise 
 | Controller setup / hold slack, 5 % derate, worst corner (ns) | 1.83 / 0.03 | | | at least 0 | `flow` | routed controller |
 
 The loop bandwidth and phase margin rows, settled gain or not, take the pump current as the
-detector's gain. Near zero offset the pump bench reads 1.3 to 1.5 times that, so the loop bandwidth
-in lock is higher than shown and the phase margin lower. The reference spur, the error the loop
-settles to and the detector error in lock come from decks without the DC current that the running
-oscillator draws from vtune, which the pump supplies in lock. The model against transistors is read
-against the settling run (behavioural ring and divider); against the whole transistor deck at
-typical the model read 26.4 % (`make loop-full` on 83be9cd's benches).
+detector's gain. With its feedback 20 ps early and late the pump bench reads 1.3 to 1.5 times that
+(cb65d7d, schematic, typical and slow), so the loop bandwidth in lock is higher than shown and the
+phase margin lower. The reference spur, the error the loop settles to and the detector error in lock
+come from decks without the DC current that the running oscillator draws from vtune, which the pump
+supplies in lock. The model against transistors is read against the settling run (behavioural ring
+and divider); against the whole transistor deck at typical the model read 26.4 % (`make loop-full`
+on 83be9cd's benches).
 
 The detector draws about 2.6 mA at typical (a deck of the detector and a pump at 0.575 V alone,
 schematic), where the plan budgets 0.3 mA. With it and the pump's null amplifier the supply power in
